@@ -1,0 +1,686 @@
+package require Tcl 8.6
+
+# DEVICE CLASSES
+set hbt_models {npn13g2 npn13g2l npn13g2v}          ;# pins c b e s
+set lv_models {sg13_lv_nmos sg13_lv_pmos}            ;# pins d g s b
+set leaf_models {
+    sg13_hv_nmos sg13_hv_pmos rsil rppd rhigh cap_cmim cap_rfcmim cparasitic
+    dantenna dpantenna sg13_hv_svaricap
+}
+set logic_cells {decoder}
+
+# RUN SETTINGS
+set lo_states {0 4 8 12 16 20 24 28}
+set state_time 0.7e-9
+set edge_time 50e-12
+set lo_skip 0.3e-9
+set lo_step 2e-12
+set ramp_step 0.1e-9
+set ramp_stop 60e-9
+set vce_limit 1.5
+set lv_limit 1.2
+set report_lines 12
+
+proc fail {message} {
+    puts stderr "headroom: $message"
+    exit 1
+}
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+# NETLIST READING
+
+proc resolve_path {target from} {
+    if {[file pathtype $target] eq "absolute"} {
+        set candidates [list $target]
+    } else {
+        set candidates [list [file join [file dirname $from] $target] [file join $::root $target]]
+    }
+    foreach candidate $candidates {
+        if {[file readable $candidate]} {
+            return [file normalize $candidate]
+        }
+    }
+    fail "$from: cannot find included file $target"
+}
+
+# Logical lines of a SPICE file as {text where} pairs, continuations joined
+# and .include lines followed.
+proc read_spice {path {depth 0}} {
+    if {$depth > 8} {
+        fail "$path: includes nested deeper than 8"
+    }
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set raw [split [read $channel] \n]
+    close $channel
+
+    set lines {}
+    set number 0
+    foreach text $raw {
+        incr number
+        set text [string trim $text]
+        if {$text eq "" || [string index $text 0] eq "*"} {
+            continue
+        }
+        regsub {\s*;.*$} $text {} text
+        if {[string index $text 0] eq "+"} {
+            if {![llength $lines]} {
+                fail "$path:$number: continuation line with no line before it"
+            }
+            lset lines end 0 "[lindex $lines end 0] [string range $text 1 end]"
+            continue
+        }
+        lappend lines [list $text "$path:$number"]
+    }
+
+    set result {}
+    foreach entry $lines {
+        lassign $entry text where
+        if {[regexp -nocase {^\.include\s+(.+)$} $text -> target]} {
+            set target [string trim [string trim $target] {"'}]
+            lappend result {*}[read_spice [resolve_path $target $path] [expr {$depth + 1}]]
+        } else {
+            lappend result $entry
+        }
+    }
+    return $result
+}
+
+# Splits an instance line into name, nodes, model and parameters; a line
+# whose parameters are not all at its end is refused.
+proc split_instance {text where} {
+    regsub -all {\s*=\s*} $text {=} text
+    set words [regexp -all -inline {\S+} $text]
+    set plain {}
+    set seen_parameter 0
+    foreach word $words {
+        if {[string first = $word] >= 0} {
+            set seen_parameter 1
+        } elseif {$seen_parameter} {
+            fail "$where: cannot parse instance line: $text"
+        } else {
+            lappend plain $word
+        }
+    }
+    if {[llength $plain] < 3} {
+        fail "$where: cannot parse instance line: $text"
+    }
+    return [list [lindex $plain 0] [lrange $plain 1 end-1] [string tolower [lindex $plain end]]]
+}
+
+# Subcircuit definitions and top-level instances of a list of lines. The
+# first definition of a name is kept, as ngspice does.
+proc collect {lines subckts_var top_var} {
+    upvar 1 $subckts_var subckts $top_var top
+    set device_models [concat $::hbt_models $::lv_models]
+    set current {}
+    foreach entry $lines {
+        lassign $entry text where
+        set first [string tolower [lindex [regexp -inline {\S+} $text] 0]]
+        if {$first eq ".subckt"} {
+            if {$current ne ""} {
+                fail "$where: .subckt inside .subckt $current"
+            }
+            regsub -all {\s*=\s*} $text {=} text
+            set ports {}
+            foreach word [lrange [regexp -all -inline {\S+} $text] 2 end] {
+                if {[string first = $word] < 0} {
+                    lappend ports [string tolower $word]
+                }
+            }
+            set current [string tolower [lindex [regexp -all -inline {\S+} $text] 1]]
+            if {$current eq ""} {
+                fail "$where: .subckt without a name"
+            }
+            set body {}
+            set body_ports $ports
+            continue
+        }
+        if {$first eq ".ends"} {
+            if {$current eq ""} {
+                fail "$where: .ends outside a subcircuit"
+            }
+            if {![dict exists $subckts $current]} {
+                dict set subckts $current [dict create ports $body_ports elements $body]
+            }
+            set current {}
+            continue
+        }
+        if {[string index $first 0] eq "."} {
+            continue
+        }
+        if {[string index $first 0] eq "x"} {
+            set element [split_instance $text $where]
+            lappend element $where
+            if {$current eq ""} {
+                lappend top $element
+            } else {
+                lappend body $element
+            }
+        } else {
+            foreach word [regexp -all -inline {\S+} [string tolower $text]] {
+                if {$word in $device_models} {
+                    fail "$where: $word used on a line that is not an X instance: $text"
+                }
+            }
+        }
+    }
+    if {$current ne ""} {
+        fail "subcircuit $current has no .ends"
+    }
+}
+
+# FLATTENING
+
+proc map_node {node prefix portmap} {
+    set node [string tolower $node]
+    if {$node in {0 gnd}} {
+        return 0
+    }
+    if {[dict exists $portmap $node]} {
+        return [dict get $portmap $node]
+    }
+    if {$prefix eq ""} {
+        return $node
+    }
+    return $prefix.$node
+}
+
+# Walks one instance down to the devices; every device is a dict of its
+# path, kind and node names as ngspice flattens them.
+proc flatten {cell prefix portmap} {
+    global subckts hbt_models lv_models leaf_models logic_cells devices logic_instances
+    foreach element [dict get $subckts $cell elements] {
+        lassign $element name nodes model where
+        set mapped {}
+        foreach node $nodes {
+            lappend mapped [map_node $node $prefix $portmap]
+        }
+        set path [expr {$prefix eq "" ? $name : "$prefix.$name"}]
+        if {$model in $hbt_models || $model in $lv_models} {
+            if {[llength $mapped] != 4} {
+                fail "$where: $model needs 4 nodes, found [llength $mapped]"
+            }
+            set kind [expr {$model in $hbt_models ? "hbt" : $model}]
+            lappend devices [dict create path $path kind $kind nodes $mapped]
+        } elseif {[dict exists $subckts $model]} {
+            set ports [dict get $subckts $model ports]
+            if {[llength $ports] != [llength $mapped]} {
+                fail "$where: $model has [llength $ports] ports, the instance gives [llength $mapped] nodes"
+            }
+            if {$model in $logic_cells} {
+                lappend logic_instances [list $path $model $mapped]
+                continue
+            }
+            set child {}
+            foreach port $ports node $mapped {
+                dict set child $port $node
+            }
+            flatten $model [string tolower $path] $child
+        } elseif {$model ni $leaf_models} {
+            fail "$where: unknown subcircuit or device $model"
+        }
+    }
+}
+
+# SETUP
+set root [pwd]
+set header [environment SIGNOFF_HEADER]
+set netlist [environment SIGNOFF_NETLIST]
+set work [environment SIGNOFF_DIR]
+set vddd [environment SIGNOFF_VDDD]
+if {![string is double -strict $vddd]} {
+    fail "SIGNOFF_VDDD is not a number: $vddd"
+}
+foreach path [list $header $netlist] {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+}
+set header [file normalize $header]
+set netlist [file normalize $netlist]
+file mkdir $work
+set top_file [file join $root spice picvex.spice]
+set fixture_file [file join $root benches fixture.sp]
+
+set subckts [dict create]
+set top {}
+set ignored {}
+collect [read_spice $netlist] subckts ignored
+collect [read_spice $top_file] subckts ignored
+collect [read_spice $fixture_file] subckts top
+if {![dict exists $subckts picvex]} {
+    fail "$top_file: no subcircuit picvex"
+}
+
+# The DUT is the one picvex instance of the fixture; the mixer quad beside
+# it is the bench's load and is not counted.
+set dut {}
+foreach element $top {
+    if {[lindex $element 2] eq "picvex"} {
+        if {$dut ne ""} {
+            fail "$fixture_file: more than one picvex instance"
+        }
+        set dut $element
+    }
+}
+if {$dut eq ""} {
+    fail "$fixture_file: no picvex instance"
+}
+lassign $dut dut_name dut_nodes
+set dut_ports [dict get $subckts picvex ports]
+if {[llength $dut_ports] != [llength $dut_nodes]} {
+    fail "$fixture_file: $dut_name gives [llength $dut_nodes] nodes for [llength $dut_ports] ports"
+}
+set top_map {}
+foreach port $dut_ports node $dut_nodes {
+    dict set top_map $port [map_node $node "" {}]
+}
+foreach bit {0 1 2 3 4} {
+    if {![dict exists $top_map p$bit] || [dict get $top_map p$bit] ne "p$bit"} {
+        fail "$fixture_file: picvex port P$bit is not on net p$bit"
+    }
+}
+
+set devices {}
+set logic_instances {}
+flatten picvex [string tolower $dut_name] $top_map
+
+set hbts {}
+set mos {}
+foreach device $devices {
+    if {[dict get $device kind] eq "hbt"} {
+        lappend hbts $device
+    } else {
+        lappend mos $device
+    }
+}
+if {![llength $hbts]} {
+    fail "no npn13G2 instance found in the macro"
+}
+if {![llength $mos]} {
+    fail "no thin-oxide MOS found in the analog cells"
+}
+
+# VDDD-driven nets: every net of a logic cell, the trim pins, and the drain
+# of a thin-oxide pMOS whose source is on a logic supply.
+set logic_nets {}
+foreach instance $logic_instances {
+    lassign $instance path model mapped
+    foreach node $mapped {
+        if {$node ne "0"} {
+            dict set logic_nets $node 1
+        }
+    }
+    puts "note: $path ($model, [llength [dict get $subckts $model elements]] standard cells at VDDD) is left out of the thin-oxide figures"
+}
+dict for {port node} $top_map {
+    if {[regexp {^(gt|st|p)[0-9]+$} $port] || $port eq "vddd"} {
+        dict set logic_nets $node 1
+    }
+}
+foreach device $mos {
+    lassign [dict get $device nodes] drain gate source bulk
+    if {[dict get $device kind] eq "sg13_lv_pmos" && [dict exists $logic_nets $source]} {
+        dict set logic_nets $drain 1
+    }
+}
+
+set nodes {}
+foreach device $devices {
+    foreach node [dict get $device nodes] {
+        if {$node ne "0"} {
+            dict set nodes $node 1
+        }
+    }
+}
+set nodes [lsort [dict keys $nodes]]
+puts "note: [llength $hbts] HBTs and [llength $mos] analog thin-oxide MOS on [llength $nodes] nodes"
+
+# DECKS
+
+proc pwl_word {states} {
+    global vddd state_time edge_time
+    set text {}
+    foreach bit {0 1 2 3 4} {
+        set points {}
+        set previous {}
+        set index 0
+        foreach state $states {
+            set level [expr {(($state >> $bit) & 1) * $vddd}]
+            if {$previous eq ""} {
+                lappend points 0 $level
+            } elseif {$level != $previous} {
+                set start [expr {$index * $state_time}]
+                lappend points [format %.4g $start] $previous [format %.4g [expr {$start + $edge_time}]] $level
+            }
+            set previous $level
+            incr index
+        }
+        if {[llength $points] > 2} {
+            append text "vp$bit p${bit}s 0 pwl([join $points])\n"
+        } else {
+            append text "vp$bit p${bit}s 0 [lindex $points 1]\n"
+        }
+        append text "rp$bit p${bit}s p$bit 1k\n"
+    }
+    return $text
+}
+
+proc write_deck {name title fixture params word stop step} {
+    global work header netlist top_file nodes
+    set data [file join $work $name.txt]
+    set text "* $title\n"
+    append text ".include \"$header\"\n"
+    append text ".include \"$netlist\"\n"
+    append text ".param $params\n"
+    append text ".include \"$top_file\"\n"
+    append text ".include \"$fixture\"\n"
+    append text $word
+    append text ".options method=gear reltol=1e-4\n"
+    foreach node $nodes {
+        append text ".save v($node)\n"
+    }
+    append text ".control\n"
+    append text "set wr_singlescale\nset wr_vecnames\nset numdgt=7\n"
+    append text "tran $step $stop\n"
+    append text "wrdata $data all\n"
+    append text ".endc\n.end\n"
+    set deck [file join $work $name.sp]
+    file delete -force $data
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    return [list $deck $data]
+}
+
+set error_patterns {
+    {^\s*Error}
+    {^\s*error:}
+    {Timestep too small}
+    {simulation\(s\) aborted}
+    {no such vector}
+    {is not available or has zero length}
+    {fatal}
+    {singular matrix}
+}
+
+proc run_deck {deck} {
+    global error_patterns
+    set log [file rootname $deck].log
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {exec ngspice -b $deck >& $log} message]
+    cd $here
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    set errors {}
+    foreach line [split $output \n] {
+        foreach pattern $error_patterns {
+            if {[regexp -nocase $pattern $line]} {
+                lappend errors $line
+                break
+            }
+        }
+    }
+    if {$status || [llength $errors]} {
+        fail "ngspice failed on $deck (log $log): [join [lrange $errors 0 5] {; }] $message"
+    }
+}
+
+# Reads a wrdata file and returns, per device, its worst value and the
+# time and node voltages where it occurs.
+proc measure {data from stop} {
+    global nodes hbts mos logic_nets
+    if {![file readable $data]} {
+        fail "no data file $data"
+    }
+    set channel [open $data r]
+    set head [gets $channel]
+    set names {}
+    foreach name [regexp -all -inline {\S+} $head] {
+        regsub {^v\((.*)\)$} [string tolower $name] {\1} name
+        lappend names $name
+    }
+    if {[lindex $names 0] ne "time"} {
+        fail "$data: first column is not time"
+    }
+    set column [dict create 0 [llength $names]]
+    foreach node $nodes {
+        set index [lsearch -exact $names $node]
+        if {$index < 0} {
+            fail "$data: node $node was not saved"
+        }
+        dict set column $node $index
+    }
+
+    # index lists per device; ground reads a zero appended to every row
+    set hbt_index {}
+    foreach device $hbts {
+        set list {}
+        foreach node [dict get $device nodes] {
+            lappend list [dict get $column $node]
+        }
+        lappend hbt_index $list
+    }
+    set pairs {{0 1} {0 2} {0 3} {1 2} {1 3} {2 3}}
+    set mos_index {}
+    set mos_logic {}
+    foreach device $mos {
+        set list {}
+        foreach node [dict get $device nodes] {
+            lappend list [dict get $column $node]
+        }
+        lappend mos_index $list
+        set flags {}
+        foreach pair $pairs {
+            lassign $pair first second
+            set a [lindex [dict get $device nodes] $first]
+            set b [lindex [dict get $device nodes] $second]
+            lappend flags [expr {[dict exists $logic_nets $a] || [dict exists $logic_nets $b]}]
+        }
+        lappend mos_logic $flags
+    }
+
+    set hbt_worst [lrepeat [llength $hbts] {-1e9 0 {}}]
+    set mos_worst [lrepeat [llength $mos] {-1e9 0 {}}]
+    set mos_analog [lrepeat [llength $mos] {-1e9 0 {}}]
+    set rows 0
+    set last -1
+    while {[gets $channel line] >= 0} {
+        set row [regexp -all -inline {\S+} $line]
+        if {![llength $row]} {
+            continue
+        }
+        if {[llength $row] != [llength $names]} {
+            fail "$data: row [expr {$rows + 1}] has [llength $row] columns, expected [llength $names]"
+        }
+        lappend row 0.0
+        set time [lindex $row 0]
+        set last $time
+        incr rows
+        if {$time < $from} {
+            continue
+        }
+        set device 0
+        foreach list $hbt_index {
+            lassign $list c b e s
+            set value [expr {[lindex $row $c] - [lindex $row $e]}]
+            if {$value > [lindex $hbt_worst $device 0]} {
+                set voltages {}
+                foreach index $list {
+                    lappend voltages [lindex $row $index]
+                }
+                lset hbt_worst $device [list $value $time $voltages]
+            }
+            incr device
+        }
+        set device 0
+        foreach list $mos_index flags $mos_logic {
+            set voltages {}
+            foreach index $list {
+                lappend voltages [lindex $row $index]
+            }
+            set worst -1e9
+            set analog -1e9
+            foreach pair $pairs flag $flags {
+                set value [expr {abs([lindex $voltages [lindex $pair 0]] - [lindex $voltages [lindex $pair 1]])}]
+                if {$value > $worst} {
+                    set worst $value
+                }
+                if {!$flag && $value > $analog} {
+                    set analog $value
+                }
+            }
+            if {$worst > [lindex $mos_worst $device 0]} {
+                lset mos_worst $device [list $worst $time $voltages]
+            }
+            if {$analog > [lindex $mos_analog $device 0]} {
+                lset mos_analog $device [list $analog $time $voltages]
+            }
+            incr device
+        }
+    }
+    close $channel
+    if {$rows < 10} {
+        fail "$data: only $rows rows"
+    }
+    if {abs($last - $stop) > 1e-3 * $stop} {
+        fail "$data: the run ends at $last s, not at $stop s"
+    }
+    return [list $hbt_worst $mos_worst $mos_analog]
+}
+
+# Largest entry of a worst list: {value index}.
+proc largest {worst} {
+    set best -1e9
+    set at -1
+    set index 0
+    foreach entry $worst {
+        if {[lindex $entry 0] > $best} {
+            set best [lindex $entry 0]
+            set at $index
+        }
+        incr index
+    }
+    if {$at < 0} {
+        fail "no device was measured"
+    }
+    return [list $best $at]
+}
+
+proc describe {device entry} {
+    lassign $entry value time voltages
+    set pins [expr {[dict get $device kind] eq "hbt" ? {c b e s} : {d g s b}}]
+    set text {}
+    foreach pin $pins voltage $voltages {
+        lappend text "$pin [format %.3f $voltage]"
+    }
+    return "[dict get $device path] [format %.3f $value] V at [format %.3f [expr {$time * 1e9}]] ns ([join $text {, }] V)"
+}
+
+proc report_over {label list worst limit} {
+    global report_lines
+    set over {}
+    foreach device $list entry $worst {
+        if {[lindex $entry 0] > $limit} {
+            lappend over [list [lindex $entry 0] $device $entry]
+        }
+    }
+    set over [lsort -real -decreasing -index 0 $over]
+    puts "$label: [llength $over] over $limit V"
+    foreach item [lrange $over 0 [expr {$report_lines - 1}]] {
+        puts "  [describe [lindex $item 1] [lindex $item 2]]"
+    }
+    if {[llength $over] > $report_lines} {
+        puts "  and [expr {[llength $over] - $report_lines}] more"
+    }
+}
+
+# LO RUN, EIGHT STATES
+set lo_stop [expr {[llength $lo_states] * $state_time}]
+lassign [write_deck headroom_lo "headroom: LO on, eight states" $fixture_file \
+    "gt=8 st=4 iref=50u lo=0.2 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
+    [pwl_word $lo_states] $lo_stop $lo_step] lo_deck lo_data
+set started [clock seconds]
+run_deck $lo_deck
+lassign [measure $lo_data $lo_skip $lo_stop] lo_hbt lo_mos lo_analog
+puts "note: LO run [expr {[clock seconds] - $started}] s"
+
+# SUPPLY RAMP WITHOUT IREF
+# VCC ramps to vdd in 20 ns with IREF at zero; IREF then rises to 50 uA
+# from 40 to 50 ns. The fixture's supply and reference lines are replaced
+# in a copy, so a changed fixture stops the bench instead of running the
+# wrong case.
+set channel [open $fixture_file r]
+set fixture_text [read $channel]
+close $channel
+set count [regsub -line -nocase {^(vcc\s+\S+\s+0)\s+\{vdd\}\s*$} $fixture_text \
+    {\1 pwl(0 0 20n {vdd} 60n {vdd})} fixture_text]
+if {$count != 1} {
+    fail "$fixture_file: the VCC source line was not found once (found $count)"
+}
+set count [regsub -line -nocase {^(iref\s+\S+\s+\S+)\s+\{iref\}\s*$} $fixture_text \
+    {\1 pwl(0 0 40n 0 50n {iref} 60n {iref})} fixture_text]
+if {$count != 1} {
+    fail "$fixture_file: the IREF source line was not found once (found $count)"
+}
+set ramp_fixture [file join $work fixture_ramp.sp]
+set channel [open $ramp_fixture w]
+puts -nonewline $channel $fixture_text
+close $channel
+
+lassign [write_deck headroom_ramp "headroom: supply ramp without IREF" $ramp_fixture \
+    "gt=8 st=4 iref=50u lo=0 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
+    [pwl_word {0}] $ramp_stop $ramp_step] ramp_deck ramp_data
+set started [clock seconds]
+run_deck $ramp_deck
+lassign [measure $ramp_data 0 $ramp_stop] ramp_hbt ramp_mos ramp_analog
+puts "note: ramp run [expr {[clock seconds] - $started}] s"
+
+# RESULTS
+set both_hbt {}
+foreach a $lo_hbt b $ramp_hbt {
+    lappend both_hbt [expr {[lindex $a 0] >= [lindex $b 0] ? $a : $b}]
+}
+set both_mos {}
+foreach a $lo_mos b $ramp_mos {
+    lappend both_mos [expr {[lindex $a 0] >= [lindex $b 0] ? $a : $b}]
+}
+set both_analog {}
+foreach a $lo_analog b $ramp_analog {
+    lappend both_analog [expr {[lindex $a 0] >= [lindex $b 0] ? $a : $b}]
+}
+
+puts "hbt_count = [llength $hbts]"
+puts "lv_mos_count = [llength $mos]"
+lassign [largest $both_hbt] value index
+puts "vce_max_v = [format %.4f $value]"
+puts "vce_max_lo_v = [format %.4f [lindex [largest $lo_hbt] 0]]"
+puts "vce_max_noiref_v = [format %.4f [lindex [largest $ramp_hbt] 0]]"
+puts "worst HBT: [describe [lindex $hbts $index] [lindex $both_hbt $index]]"
+
+lassign [largest $both_mos] value index
+puts "lv_max_v = [format %.4f $value]"
+puts "lv_max_lo_v = [format %.4f [lindex [largest $lo_mos] 0]]"
+puts "lv_max_noiref_v = [format %.4f [lindex [largest $ramp_mos] 0]]"
+puts "worst thin-oxide MOS: [describe [lindex $mos $index] [lindex $both_mos $index]]"
+
+# Pairs with a terminal on a VDDD-driven net are left out of this figure.
+lassign [largest $both_analog] value index
+puts "lv_analog_max_v = [format %.4f $value]"
+puts "worst thin-oxide MOS without VDDD-driven terminals: [describe [lindex $mos $index] [lindex $both_analog $index]]"
+
+report_over "HBTs, LO run" $hbts $lo_hbt $vce_limit
+report_over "HBTs, ramp run without IREF" $hbts $ramp_hbt $vce_limit
+report_over "thin-oxide MOS without VDDD-driven terminals, LO run" $mos $lo_analog $lv_limit
+report_over "thin-oxide MOS without VDDD-driven terminals, ramp run" $mos $ramp_analog $lv_limit

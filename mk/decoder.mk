@@ -1,0 +1,19 @@
+PDK_ROOT ?= /opt/pdk
+DECODER_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+DECODER_BUILD := build/decoder
+
+.PHONY: test-decoder
+
+# SYNTHESIS AND SPICE NETLIST
+$(DECODER_BUILD)/decoder.spice: rtl/decoder.sv flow/decoder.ys flow/decoder_spice.tcl
+	mkdir -p $(DECODER_BUILD)
+	test -f $(DECODER_KIT)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+	ln -sf $(abspath $(DECODER_KIT))/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(DECODER_BUILD)/stdcell_typ.lib
+	TMPDIR=/tmp yosys -q -l $(DECODER_BUILD)/yosys.log flow/decoder.ys
+	tclsh flow/decoder_spice.tcl $(DECODER_BUILD)/decoder.json $(DECODER_KIT)/spice/sg13g2_stdcell.spice $@
+
+# RTL TESTBENCH
+test-decoder: rtl/decoder.sv tests/cases/decoder_tb.sv tests/cases/decoder.expected
+	mkdir -p $(DECODER_BUILD)
+	iverilog -g2012 -o $(DECODER_BUILD)/decoder_tb.vvp rtl/decoder.sv tests/cases/decoder_tb.sv
+	vvp -n $(DECODER_BUILD)/decoder_tb.vvp +table=tests/cases/decoder.expected

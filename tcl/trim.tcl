@@ -1,0 +1,183 @@
+package require Tcl 8.6
+source [file join [file dirname [file normalize [info script]]] phasor.tcl]
+
+namespace eval trim {
+    variable gt_step 0.026         ;# I/Q ratio per GT code
+    variable gt_range {0 15}
+    variable gt_nominal 8
+    variable st_range {0 7}
+    variable st_nominal 4
+
+    # TRIM CONDITIONS
+    variable temperature 27
+    variable vdd 2.5
+    variable vddd 1.2
+
+    variable channel stdout
+}
+
+# GT code that brings |I| to |Q|, given the ratio |I|/|Q| measured at gt_now.
+proc trim::predict_gt {ratio gt_now} {
+    variable gt_step
+    variable gt_range
+    variable gt_nominal
+    if {![phasor::is_number $ratio] || $ratio <= 0} {
+        error "trim: I/Q ratio must be a positive number, got '$ratio'"
+    }
+    if {![string is integer -strict $gt_now]} {
+        error "trim: GT code must be an integer, got '$gt_now'"
+    }
+    set gain_now [expr {1.0 + $gt_step * ($gt_now - $gt_nominal)}]
+    set code [expr {round($gt_nominal + ($gain_now / $ratio - 1.0) / $gt_step)}]
+    lassign $gt_range low high
+    return [expr {max($low, min($high, $code))}]
+}
+
+# ST code whose skew is nearest 90 degrees; a tie goes to the code nearer
+# the nominal one. skews is a dict of code -> skew in degrees.
+proc trim::nearest_st {skews} {
+    variable st_nominal
+    if {[dict size $skews] == 0} {
+        error "trim: no ST skew measured"
+    }
+    set best {}
+    dict for {code skew} $skews {
+        if {![phasor::is_number $skew]} {
+            error "trim: skew at ST $code is not a number: '$skew'"
+        }
+        set key [list [expr {abs($skew - $phasor::skew_nominal)}] [expr {abs($code - $st_nominal)}] $code]
+        if {$best eq "" || [Before $key $best]} {
+            set best $key
+        }
+    }
+    return [lindex $best 2]
+}
+
+proc trim::Before {left right} {
+    foreach a $left b $right {
+        if {$a < $b} {return 1}
+        if {$a > $b} {return 0}
+    }
+    return 0
+}
+
+proc trim::Procedure {handle} {
+    variable gt_nominal
+    variable st_nominal
+    variable st_range
+    variable temperature
+    variable vdd
+    variable vddd
+
+    # NOMINAL CODES AT TRIM CONDITIONS
+    ngspice::set_temperature $handle $temperature
+    ngspice::set_params $handle [dict create vdd $vdd vddd $vddd gt $gt_nominal st $st_nominal]
+    set before [phasor::iq $handle]
+
+    # GT FROM RATIO
+    set gt [predict_gt [dict get $before ratio] $gt_nominal]
+    ngspice::alterparam $handle gt $gt
+
+    # ST SWEEP
+    set skews [dict create]
+    lassign $st_range low high
+    for {set code $low} {$code <= $high} {incr code} {
+        ngspice::alterparam $handle st $code
+        dict set skews $code [dict get [phasor::iq $handle] skew]
+    }
+    set st [nearest_st $skews]
+    ngspice::alterparam $handle st $st
+
+    # GT AGAIN AT THE CHOSEN ST
+    set middle [phasor::iq $handle]
+    set gt [predict_gt [dict get $middle ratio] $gt]
+    ngspice::alterparam $handle gt $gt
+    set after [phasor::iq $handle]
+
+    return [dict create gt $gt st $st \
+        ratio_before [dict get $before ratio] skew_before [dict get $before skew] \
+        ratio_after [dict get $after ratio] skew_after [dict get $after skew] \
+        st_skews $skews]
+}
+
+# Puts the caller's conditions back: a dict with any of temp, vdd, vddd.
+proc trim::Restore {handle restore} {
+    if {[dict exists $restore temp]} {
+        ngspice::set_temperature $handle [dict get $restore temp]
+    }
+    set params [dict remove $restore temp]
+    if {[dict size $params]} {
+        ngspice::set_params $handle $params
+    } else {
+        ngspice::reset $handle
+    }
+}
+
+proc trim::warnings {result} {
+    variable gt_range
+    variable st_range
+    set lines {}
+    foreach {name key range} [list gt_code gt $gt_range st_code st $st_range] {
+        set code [dict get $result $key]
+        if {$code in $range} {
+            lappend lines "warning: $name = $code is at the end of its range [join $range ..]"
+        }
+    }
+    return $lines
+}
+
+proc trim::report {result} {
+    variable channel
+    puts $channel "gt_code = [dict get $result gt]"
+    puts $channel "st_code = [dict get $result st]"
+    foreach name {ratio_before skew_before ratio_after skew_after} {
+        puts $channel [format "%s = %.6f" $name [dict get $result $name]]
+    }
+    foreach line [warnings $result] {
+        puts $channel $line
+    }
+    flush $channel
+}
+
+# Trims one session and leaves the codes applied. Any failed measurement
+# raises an error. restore holds the corner's temp, vdd and vddd, which are
+# set again once the trim is done or has failed.
+proc trim::run {handle {restore {}}} {
+    if {[llength $restore] % 2 || [llength [dict keys [dict remove $restore temp vdd vddd]]]} {
+        error "trim: restore must be a dict of temp, vdd and vddd, got '$restore'"
+    }
+    try {
+        set result [Procedure $handle]
+    } on error {message options} {
+        if {[dict size $restore]} {
+            catch {Restore $handle $restore}
+        }
+        return -options $options "trim stopped: $message"
+    }
+    if {[dict size $restore]} {
+        Restore $handle $restore
+    }
+    dict set result warnings [warnings $result]
+    report $result
+    return $result
+}
+
+# SCRIPT
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] ni {1 3} || ([llength $argv] == 3 && [lindex $argv 1] ne "-seed")} {
+        puts stderr "usage: tclsh trim.tcl DECK ?-seed N?"
+        exit 2
+    }
+    set start_options {}
+    if {[llength $argv] == 3} {
+        set start_options [list -seed [lindex $argv 2]]
+    }
+    if {[catch {
+        set handle [ngspice::start [lindex $argv 0] {*}$start_options]
+        trim::run $handle
+        ngspice::stop $handle
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}
