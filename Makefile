@@ -5,9 +5,12 @@ CELLS := inbuf ppf vga outbuf bias
 LVS_NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 
-.PHONY: all netlists table test test-trim signoff check clean
+.PHONY: all setup netlists table test test-trim signoff check clean
 
 all: netlists build/decoder/decoder.spice
+
+setup:
+	tools/setup.sh
 
 include mk/decoder.mk
 
@@ -27,7 +30,7 @@ build/sim/%.spice: build/netlist/%.spice cells/%_wires.spice
 	  sed '/^\.ends/i .include cells/$*_wires.spice' $<; } > $@
 
 # MAIN JOB
-table: all
+table: setup all
 	signoff sim signoff/picvex.toml rotate --corner tt
 
 # TESTS
@@ -39,7 +42,7 @@ test: test-decoder test-trim
 signoff: all
 	signoff run signoff/picvex.toml
 
-check: test signoff
+check: setup test signoff
 
 clean:
 	rm -rf build

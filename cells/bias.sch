@@ -24,14 +24,14 @@ C {lab_pin.sym} 120 410 0 1 {name=l11 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 120 440 0 1 {name=l12 sig_type=std_logic lab=VCC}
 T {PMOS master, 10 um per 50 uA} 220 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 660 0 0 {name=Mph w=40u l=0.5u ng=8 m=1 ad=7.6p as=9.1p pd=43.04u ps=53.64u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 120 690 0 1 {name=l13 sig_type=std_logic lab=NBHV}
+C {lab_pin.sym} 120 690 0 1 {name=l13 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 80 660 0 0 {name=l14 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 120 630 0 1 {name=l15 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 120 660 0 1 {name=l16 sig_type=std_logic lab=VCC}
 T {200 uA into the thick-oxide sink diode} 220 620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 880 0 0 {name=Mnh w=5u l=0.45u ng=1 m=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 120 850 0 1 {name=l17 sig_type=std_logic lab=NBHV}
-C {lab_pin.sym} 80 880 0 0 {name=l18 sig_type=std_logic lab=NBHV}
+C {lab_pin.sym} 120 850 0 1 {name=l17 sig_type=std_logic lab=nbhd}
+C {lab_pin.sym} 80 880 0 0 {name=l18 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 120 910 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 880 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {sink diode, 5 um per 200 uA for every thick-oxide sink} 220 840 0 0 0.25 0.25 {}
@@ -161,24 +161,10 @@ C {lab_pin.sym} 1880 440 0 0 {name=l120 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 1920 470 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 440 0 1 {name=l122 sig_type=std_logic lab=VSS}
 T {diode at 0.125 mA per Nx, as the lower pairs} 2020 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1900 660 0 0 {name=Clpb w=25u l=25u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1900 660 0 0 {name=Clpb w=12.8u l=12.8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1900 630 0 0 {name=l123 sig_type=std_logic lab=LPB}
 C {lab_pin.sym} 1900 690 0 0 {name=l124 sig_type=std_logic lab=VSS}
-T {0.95 pF holds the level against LO feedthrough from the bases} 2020 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1900 880 0 0 {name=Rk1 w=0.5u l=9u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 850 0 0 {name=l125 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 1900 910 0 0 {name=l126 sig_type=std_logic lab=kg}
-T {keeper divider, 27 kohm} 2020 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1900 1100 0 0 {name=Rk2 w=0.5u l=21u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1900 1070 0 0 {name=l127 sig_type=std_logic lab=kg}
-C {lab_pin.sym} 1900 1130 0 0 {name=l128 sig_type=std_logic lab=VSS}
-T {keeper divider, 62 kohm; kg at 0.70 VCC} 2020 1060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1900 1320 0 0 {name=Mk w=30u l=0.45u ng=3 m=1 ad=7.2p as=7.2p pd=41.44u ps=41.44u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 1920 1290 0 1 {name=l129 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 1880 1320 0 0 {name=l130 sig_type=std_logic lab=kg}
-C {lab_pin.sym} 1920 1350 0 1 {name=l131 sig_type=std_logic lab=LPB}
-C {lab_pin.sym} 1920 1320 0 1 {name=l132 sig_type=std_logic lab=VSS}
-T {keeper follower, wide to stay in weak inversion; about 1 V on LPB without IREF, under 2 uA with IREF at fast_hot 2.625 V} 2020 1280 0 0 0.25 0.25 {}
+T {0.25 pF holds the level against LO feedthrough through the 5 kohm base resistors and lets the keeper charge it in 3 ns} 2020 620 0 0 0.25 0.25 {}
 T {VCC-REFERENCED LEVELS} 2700 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=Rce w=1u l=15.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l133 sig_type=std_logic lab=VCC}
@@ -294,6 +280,55 @@ C {lab_pin.sym} 5480 1540 0 0 {name=l54 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 5520 1570 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5520 1540 0 1 {name=l56 sig_type=std_logic lab=VSS}
 T {replica leg} 5620 1500 0 0 0.25 0.25 {}
+T {KEEPER} 7200 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7300 0 0 0 {name=Mkd w=1u l=0.45u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 7320 -30 0 1 {name=l1 sig_type=std_logic lab=kx1}
+C {lab_pin.sym} 7280 0 0 0 {name=l2 sig_type=std_logic lab=NBHV}
+C {lab_pin.sym} 7320 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7320 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {IREF detector, on once the sink line is up} 7420 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 7300 220 0 0 {name=Rkx w=0.5u l=370u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7300 190 0 0 {name=l5 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 7300 250 0 0 {name=l6 sig_type=std_logic lab=kx1}
+T {1 Mohm pull-up while IREF is absent} 7420 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7300 440 0 0 {name=Mki w=1u l=0.5u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 7320 470 0 1 {name=l7 sig_type=std_logic lab=kgp}
+C {lab_pin.sym} 7280 440 0 0 {name=l8 sig_type=std_logic lab=kx1}
+C {lab_pin.sym} 7320 410 0 1 {name=l9 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 7320 440 0 1 {name=l10 sig_type=std_logic lab=VCC}
+T {inverter, holds the keeper gate at VCC while IREF is present} 7420 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 7300 660 0 0 {name=Rkg w=0.5u l=370u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7300 630 0 0 {name=l11 sig_type=std_logic lab=kgp}
+C {lab_pin.sym} 7300 690 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {1 Mohm pulls the keeper gate to ground when IREF is absent} 7420 620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 7300 880 0 0 {name=Mk w=4u l=0.5u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {lab_pin.sym} 7320 910 0 1 {name=l13 sig_type=std_logic lab=kx}
+C {lab_pin.sym} 7280 880 0 0 {name=l14 sig_type=std_logic lab=kgp}
+C {lab_pin.sym} 7320 850 0 1 {name=l15 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 7320 880 0 1 {name=l16 sig_type=std_logic lab=VCC}
+T {keeper switch, on only while IREF is absent} 7420 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 7300 1100 0 0 {name=Rk w=1u l=36.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 7300 1070 0 0 {name=l17 sig_type=std_logic lab=kx}
+C {lab_pin.sym} 7300 1130 0 0 {name=l18 sig_type=std_logic lab=LPB}
+T {9.6 kohm into the 4 kohm and diode of the level holds LPB at 1.25 to 1.3 V over supply and temperature} 7420 1060 0 0 0.25 0.25 {}
+T {SINK LINE FILTER} 8100 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/rhigh.sym} 8200 0 0 0 {name=Rnbh w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 8200 -30 0 0 {name=l19 sig_type=std_logic lab=nbhd}
+C {lab_pin.sym} 8200 30 0 0 {name=l20 sig_type=std_logic lab=NBHV}
+T {200 kohm with Cnbh ramps every thick-oxide sink over about 1 us, so no coupling capacitor kicks a base when IREF arrives} 8320 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 8200 220 0 0 {name=Cnbh w=25.7u l=25.7u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 8200 190 0 0 {name=l21 sig_type=std_logic lab=NBHV}
+C {lab_pin.sym} 8200 250 0 0 {name=l22 sig_type=std_logic lab=VSS}
+T {1 pF} 8320 180 0 0 0.25 0.25 {}
+T {KEEPER RAMP} 9900 -140 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 10000 0 0 0 {name=Ckx w=11.5u l=11.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 10000 -30 0 0 {name=l1 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 10000 30 0 0 {name=l2 sig_type=std_logic lab=kx1}
+T {0.2 pF makes the detector node follow a fast VCC ramp, so the keeper can't be switched off while IREF is still absent} 10120 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 10000 220 0 0 {name=Ckg w=11.5u l=11.5u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 10000 190 0 0 {name=l3 sig_type=std_logic lab=kgp}
+C {lab_pin.sym} 10000 250 0 0 {name=l4 sig_type=std_logic lab=VSS}
+T {0.2 pF holds the keeper gate low through the ramp} 10120 180 0 0 0.25 0.25 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=IREF}
 C {ipin.sym} -300 30 0 0 {name=p1 lab=GT0}
 C {ipin.sym} -300 60 0 0 {name=p2 lab=GT1}

@@ -34,11 +34,11 @@ C {lab_pin.sym} 980 220 0 0 {name=l14 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1020 250 0 1 {name=l15 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1020 220 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {1.5 mA, as Q1} 1120 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 1000 440 0 0 {name=Re1 w=2u l=4.4u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1000 440 0 0 {name=Re1 w=4u l=9.1u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 410 0 0 {name=l17 sig_type=std_logic lab=e1}
 C {lab_pin.sym} 1000 470 0 0 {name=l18 sig_type=std_logic lab=tail}
-T {20 ohm degeneration, gain of about 4 and 100 mV input range} 1120 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 1000 660 0 0 {name=Re2 w=2u l=4.4u model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {20 ohm degeneration, gain of about 4 and 100 mV input range; 4 um wide for 1.5 mA at 85 C} 1120 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 1000 660 0 0 {name=Re2 w=4u l=9.1u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 630 0 0 {name=l19 sig_type=std_logic lab=e2}
 C {lab_pin.sym} 1000 690 0 0 {name=l20 sig_type=std_logic lab=tail}
 T {20 ohm degeneration} 1120 620 0 0 0.25 0.25 {}
