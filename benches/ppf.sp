@@ -1,4 +1,4 @@
-* ppf testbench: quadrature phase, skew trim and loss at 24 GHz
+* ppf testbench: quadrature phase, skew trim, loss and temperature drift at 24 GHz
 
 .param code=4
 .param bit0={code-2*floor(code/2)}
@@ -40,6 +40,13 @@ Vst2 drive2 0 {vddd*bit2}
 Rst0 drive0 ST0 1k
 Rst1 drive1 ST1 1k
 Rst2 drive2 ST2 1k
+
+* TEMPERATURE PROBE
+* The AC gain of this source equals the simulation temperature, so every
+* AC run records the temperature it ran at.
+Vtemp tempin 0 dc 0 ac 1
+Btemp tempout 0 V=temper*v(tempin)
+Rtemp tempout 0 1k
 
 .control
 setplot new
@@ -92,6 +99,35 @@ print skew_st4_24000mhz
 print skew_st4_24250mhz
 print loss_db
 
+* TEMPERATURE DRIFT AT ST = 4
+* An option temp set before a reset is lost, so it is set after one. The
+* following reset restores the corner's own .temp for the second run.
+setplot $keep
+let drift_ratio = vector(2)
+let drift_skew = vector(2)
+let drift_temp = vector(2)
+let okdrift = 0*vector(2)
+foreach k 0 1
+  setplot $keep
+  reset
+  if $k = 0
+    option temp = 27
+  end
+  ac lin 3 24.0g 24.25g
+  set run = $curplot
+  let vi = v(ip) - v(in)
+  let vq = v(qp) - v(qn)
+  let ratio_t = abs(vi[1])/abs(vq[1])
+  let skew_t = 180/pi*ph(vq/vi*j(-1))[1]
+  let temp_t = real(v(tempout)[1])
+  let complete = length(frequency)/3
+  setplot $keep
+  let drift_ratio[$k] = {$run}.ratio_t
+  let drift_skew[$k] = {$run}.skew_t
+  let drift_temp[$k] = {$run}.temp_t
+  let okdrift[$k] = {$run}.complete
+end
+
 * SUMMARY
 setplot $keep
 foreach c 0 1 2 3 4 5 6 7
@@ -113,5 +149,15 @@ if mean(okrun) > 0.99
   print skew_step_max
   print skew_step_min
   print qamp_step_max
+end
+if mean(okdrift) > 0.99 and abs(drift_temp[0] - 27) < 1e-6
+  let temp_ref = drift_temp[0]
+  let temp_corner = drift_temp[1]
+  let ratio_drift_pct = 100*abs(drift_ratio[1]/drift_ratio[0] - 1)
+  let skew_drift_deg = abs(drift_skew[1] - drift_skew[0])
+  print temp_ref
+  print temp_corner
+  print ratio_drift_pct
+  print skew_drift_deg
 end
 .endc

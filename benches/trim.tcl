@@ -4,28 +4,70 @@ source [file join [pwd] benches common.tcl]
 # Gain is injected as a current into (positive) or out of the Q DAC reference,
 # 50 uA at code 8, so Q scales by a pure ratio. Skew is a cap_cmim across both
 # second-stage capacitors of the Q branch (Q lags, negative skew) or of the I
-# branch (I lags, positive skew).
+# branch (I lags, positive skew). Each injection interacts with the other and
+# with the circuit's own imbalance, so both sizes are found by a Newton search
+# on the measured ratio and skew before anything is judged.
 set cases {
-    {name plus_plus   gain_ua 10.6  skew_branch i side 2.10}
-    {name plus_minus  gain_ua 5.13  skew_branch q side 3.71}
-    {name minus_plus  gain_ua -5.95 skew_branch i side 2.96}
-    {name minus_minus gain_ua -9.89 skew_branch q side 2.69}
+    {name plus_plus   gain 12.5  skew 6.25  skew_branch i gain_ua 10.6  side 2.10}
+    {name plus_minus  gain 12.5  skew -6.25 skew_branch q gain_ua 5.15  side 3.72}
+    {name minus_plus  gain -12.5 skew 6.25  skew_branch i gain_ua -5.95 side 2.96}
+    {name minus_minus gain -12.5 skew -6.25 skew_branch q gain_ua -9.9  side 2.69}
 }
+set gain_tolerance 0.2      ;# percent
+set skew_tolerance 0.1      ;# degrees
+set search_steps 6
 
 proc injection {case} {
-    set gain [dict get $case gain_ua]
-    set side [dict get $case side]
-    set lines [list "iinject vcc xdut.refq dc ${gain}u"]
     if {[dict get $case skew_branch] eq "q"} {
         set pairs {{xdut.xppf.mid_ip xdut.qp} {xdut.xppf.mid_in xdut.qn}}
     } else {
         set pairs {{xdut.xppf.mid_qn xdut.ip} {xdut.xppf.mid_qp xdut.in}}
     }
+    set lines [list ".param inject_ua=0 inject_side=2" "iinject vcc xdut.refq dc {inject_ua*1e-6}"]
     set index 0
     foreach pair $pairs {
-        lappend lines "xinject[incr index] [join $pair] cap_cmim w=${side}u l=${side}u m=1"
+        lappend lines "xinject[incr index] [join $pair] cap_cmim w={inject_side*1e-6} l={inject_side*1e-6} m=1"
     }
     return $lines
+}
+
+# Gain mismatch (|Q|/|I| - 1, percent) and skew (degrees from 90) at nominal codes
+proc mismatch {handle gain_ua side} {
+    ngspice::set_params $handle [dict create inject_ua $gain_ua inject_side $side gt 8 st 4]
+    set iq [phasor::iq $handle]
+    return [list [expr {100.0 * (1.0 / [dict get $iq ratio] - 1.0)}] [expr {[dict get $iq skew] - 90.0}]]
+}
+
+proc calibrate {handle case} {
+    global gain_tolerance skew_tolerance search_steps
+    set gain_ua [dict get $case gain_ua]
+    set side [dict get $case side]
+    set want_gain [dict get $case gain]
+    set want_skew [dict get $case skew]
+    for {set step 0} {$step < $search_steps} {incr step} {
+        lassign [mismatch $handle $gain_ua $side] gain skew
+        set gain_error [expr {$want_gain - $gain}]
+        set skew_error [expr {$want_skew - $skew}]
+        if {abs($gain_error) <= $gain_tolerance && abs($skew_error) <= $skew_tolerance} {
+            return [list $gain_ua $side $gain $skew]
+        }
+
+        # JACOBIAN BY DIFFERENCES
+        lassign [mismatch $handle [expr {$gain_ua + 1.0}] $side] gain_a skew_a
+        lassign [mismatch $handle $gain_ua [expr {$side + 0.1}]] gain_b skew_b
+        set a [expr {$gain_a - $gain}]
+        set b [expr {($gain_b - $gain) / 0.1}]
+        set c [expr {$skew_a - $skew}]
+        set d [expr {($skew_b - $skew) / 0.1}]
+        set determinant [expr {$a * $d - $b * $c}]
+        if {abs($determinant) < 1e-9} {
+            error "case [dict get $case name]: the injections no longer move gain and skew apart"
+        }
+        set gain_ua [expr {$gain_ua + ($d * $gain_error - $b * $skew_error) / $determinant}]
+        set side [expr {max(1.0, $side + ($a * $skew_error - $c * $gain_error) / $determinant)}]
+    }
+    error [format "case %s: no injection reached %.1f %% and %.2f deg in %d steps (last %.2f %%, %.2f deg)" \
+        [dict get $case name] $want_gain $want_skew $search_steps $gain $skew]
 }
 
 bench::run {
@@ -37,11 +79,8 @@ bench::run {
         set name [dict get $case name]
         set handle [bench::start [bench::deck trim_$name [injection $case]]]
 
-        # BEFORE TRIM, NOMINAL CODES
-        ngspice::set_params $handle [dict create gt 8 st 4]
-        set iq [phasor::iq $handle]
-        set gain_pct [expr {100.0 * (1.0 / [dict get $iq ratio] - 1.0)}]
-        set skew_deg [expr {[dict get $iq skew] - 90.0}]
+        # INJECTION, THEN BEFORE TRIM AT NOMINAL CODES
+        lassign [calibrate $handle $case] gain_ua side gain_pct skew_deg
         set before [bench::figures [bench::sweep $handle]]
 
         # TRIM AND AFTER
@@ -49,8 +88,10 @@ bench::run {
         set after [bench::figures [bench::sweep $handle]]
         ngspice::stop $handle
 
-        puts [format "%s: injected %+.1f uA at the Q reference, %s-branch cap %.2f um square" \
-            $name [dict get $case gain_ua] [dict get $case skew_branch] [dict get $case side]]
+        puts [format "%s: injected %+.2f uA at the Q reference, %s-branch cap_cmim %.3f um square" \
+            $name $gain_ua [dict get $case skew_branch] $side]
+        puts [format "%s_inject_ua = %.3f" $name $gain_ua]
+        puts [format "%s_inject_side_um = %.3f" $name $side]
         puts [format "%s_gain_pct = %.3f" $name $gain_pct]
         puts [format "%s_skew_deg = %.3f" $name $skew_deg]
         puts [format "%s_before_deg = %.4f" $name [dict get $before rms_phase]]
@@ -60,8 +101,8 @@ bench::run {
         puts [format "%s_final_skew_deg = %.3f" $name [expr {[dict get $trimmed skew_after] - 90.0}]]
 
         # CASE WINDOW AND SIGNS
-        set want_gain [expr {[dict get $case gain_ua] > 0 ? 1 : -1}]
-        set want_skew [expr {[dict get $case skew_branch] eq "i" ? 1 : -1}]
+        set want_gain [expr {[dict get $case gain] > 0 ? 1 : -1}]
+        set want_skew [expr {[dict get $case skew] > 0 ? 1 : -1}]
         if {abs($gain_pct) < 12.0 || abs($gain_pct) > 13.0 || $gain_pct * $want_gain < 0} {
             error [format "case %s measured %.2f %% of gain mismatch, outside 12 to 13 %% with sign %+d" $name $gain_pct $want_gain]
         }

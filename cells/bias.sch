@@ -48,25 +48,25 @@ C {lab_pin.sym} 120 1350 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 1320 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {thin-oxide diode, 8 um per 50 uA} 220 1280 0 0 0.25 0.25 {}
 T {DAC REFERENCES} 900 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=Mpq w=11.82u l=0.5u ng=2 m=1 ad=2.246p as=4.019p pd=12.58u ps=25u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=Mpq w=59.1u l=0.5u ng=10 m=1 ad=11.23p as=13p pd=62.9u ps=75.32u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 30 0 1 {name=l29 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 980 0 0 0 {name=l30 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 -30 0 1 {name=l31 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1020 0 0 1 {name=l32 sig_type=std_logic lab=VCC}
-T {59.1 uA, 1.182 times the master} 1120 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=Mdq w=8u l=1u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {295.5 uA, 1.182 times five times the master} 1120 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=Mdq w=40u l=1u ng=4 m=1 ad=7.6p as=10.6p pd=41.52u ps=62.12u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 190 0 1 {name=l33 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 980 220 0 0 {name=l34 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 1020 250 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 220 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {Q reference diode, one fifth of a DAC unit} 1120 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=Mpi w=11.82u l=0.5u ng=2 m=1 ad=2.246p as=4.019p pd=12.58u ps=25u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {Q reference diode, a whole DAC unit at 250 uA, so the line recovers from switching kicks within a nanosecond} 1120 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=Mpi w=59.1u l=0.5u ng=10 m=1 ad=11.23p as=13p pd=62.9u ps=75.32u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 690 0 1 {name=l41 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 660 0 0 {name=l42 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 630 0 1 {name=l43 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1020 660 0 1 {name=l44 sig_type=std_logic lab=VCC}
-T {59.1 uA, as Mpq} 1120 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=Mdi w=8u l=1u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {295.5 uA, as Mpq} 1120 620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=Mdi w=40u l=1u ng=4 m=1 ad=7.6p as=10.6p pd=41.52u ps=62.12u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 850 0 1 {name=l45 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 880 0 0 {name=l46 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 1020 910 0 1 {name=l47 sig_type=std_logic lab=VSS}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 4620 -30 0 1 {name=l1 sig_type=std_logic lab=l0}
 C {lab_pin.sym} 4580 0 0 0 {name=l2 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {1.3 uA unit, 2.6 % of the reference a code; one geometry for every leg keeps the steps equal} 4720 -40 0 0 0.25 0.25 {}
+T {6.5 uA unit, 2.6 % of the reference a code; one geometry for every leg keeps the steps equal} 4720 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 220 0 0 {name=Ml1 w=1u l=4u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 190 0 1 {name=l5 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 4580 220 0 0 {name=l6 sig_type=std_logic lab=NBT}
@@ -224,13 +224,13 @@ C {lab_pin.sym} 4620 850 0 1 {name=l17 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4580 880 0 0 {name=l18 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 910 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 880 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {leg bias diode, four units at 5.2 uA} 4720 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4600 1100 0 0 {name=Mpt w=1.04u l=0.5u ng=1 m=1 ad=0.3536p as=0.3536p pd=2.76u ps=2.76u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {leg bias diode, four units at 26 uA} 4720 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 1100 0 0 {name=Mpt w=5.2u l=0.5u ng=1 m=1 ad=1.768p as=1.768p pd=11.08u ps=11.08u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 1130 0 1 {name=l21 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4580 1100 0 0 {name=l22 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 4620 1070 0 1 {name=l23 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 4620 1100 0 1 {name=l24 sig_type=std_logic lab=VCC}
-T {5.2 uA, 0.104 of the master} 4720 1060 0 0 0.25 0.25 {}
+T {26 uA, 0.52 of the master} 4720 1060 0 0 0.25 0.25 {}
 T {Q REFERENCE LEGS} 5400 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5500 0 0 0 {name=Mq0 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 -30 0 1 {name=l25 sig_type=std_logic lab=REFQ}
@@ -283,10 +283,10 @@ T {replica leg} 5620 1500 0 0 0.25 0.25 {}
 T {KEEPER} 7200 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7300 0 0 0 {name=Mkd w=1u l=0.45u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 7320 -30 0 1 {name=l1 sig_type=std_logic lab=kx1}
-C {lab_pin.sym} 7280 0 0 0 {name=l2 sig_type=std_logic lab=NBHV}
+C {lab_pin.sym} 7280 0 0 0 {name=l2 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 7320 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 7320 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {IREF detector, on once the sink line is up} 7420 -40 0 0 0.25 0.25 {}
+T {IREF detector on the unfiltered sink diode, so the keeper lets go as soon as IREF arrives} 7420 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 7300 220 0 0 {name=Rkx w=0.5u l=370u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7300 190 0 0 {name=l5 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 7300 250 0 0 {name=l6 sig_type=std_logic lab=kx1}

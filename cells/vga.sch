@@ -444,15 +444,6 @@ C {lab_pin.sym} 7280 880 0 0 {name=l18 sig_type=std_logic lab=nblf}
 C {lab_pin.sym} 7320 910 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 7320 880 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {keeps the dummy pair biased at full code} 7420 840 0 0 0.25 0.25 {}
-T {DAC REFERENCE FILTER} 9000 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 9100 0 0 0 {name=Rref w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 9100 -30 0 0 {name=l1 sig_type=std_logic lab=REFIN}
-C {lab_pin.sym} 9100 30 0 0 {name=l2 sig_type=std_logic lab=REF}
-T {200 kohm with Cref delays the DAC by 200 ns at IREF turn-on, so the lower-pair bases settle before any tail current flows} 9220 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 9100 220 0 0 {name=Cref w=25.7u l=25.7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 9100 190 0 0 {name=l3 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 9100 250 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {1 pF, also filters the reference line} 9220 180 0 0 0.25 0.25 {}
 T {BLEED LINE FILTER} 10800 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 10900 0 0 0 {name=Rbl w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 10900 -30 0 0 {name=l1 sig_type=std_logic lab=NBLV}
@@ -475,7 +466,7 @@ C {ipin.sym} -300 270 0 0 {name=p9 lab=DB1}
 C {ipin.sym} -300 300 0 0 {name=p10 lab=DB2}
 C {ipin.sym} -300 330 0 0 {name=p11 lab=DB3}
 C {ipin.sym} -300 360 0 0 {name=p12 lab=NEG}
-C {ipin.sym} -300 390 0 0 {name=p13 lab=REFIN}
+C {ipin.sym} -300 390 0 0 {name=p13 lab=REF}
 C {ipin.sym} -300 420 0 0 {name=p14 lab=LPB}
 C {ipin.sym} -300 450 0 0 {name=p15 lab=QON}
 C {ipin.sym} -300 480 0 0 {name=p16 lab=NBHV}

@@ -84,9 +84,11 @@ how much it matters, what was changed and the run that now covers it.
      - With VCC up and IREF absent the lower-pair base level falls to 0 V while the quad bases sit
        near VCC, so the lower and dummy pairs see about 2 V from collector to emitter.
      - reliability
-     - A keeper (a thick-oxide source follower from a VCC divider) holds the lower-pair level near
-       1.1 V when IREF is absent and is off when it is present.
-     - vce, whose ``headroom`` figure includes a VCC ramp with IREF at 0 and IREF switched on later
+     - A keeper (a thick-oxide PMOS switch that an IREF detector enables) holds the lower-pair level
+       near 1.2 V while IREF is absent and lets go when it arrives. The sink lines and DAC references
+       are filtered so that nothing couples a step into the lower-pair bases at IREF turn-on.
+     - vce, whose ``headroom`` figure includes a 1 us VCC ramp with IREF at 0 and IREF switched on
+       later
 
 The code table and quadrant map, the GT correction's sign, the DAC headroom and the 90 ± 45 degree
 window that catches a swapped I and Q were worked through and found sound.

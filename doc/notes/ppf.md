@@ -1,27 +1,31 @@
-# ppf: skew trim sizing
+# ppf: I/Q amplitude drift over temperature
 
 ## What failed
 
-The first sizing put the trim bank across the Q capacitors of a 21 GHz second stage (R 100 ohm, C about 76 fF) and sized the unit from the unloaded estimate of about 8 % of the stage capacitance per code. In simulation (tt, bench benches/ppf.sp) the reach above code 4 stayed near 5 degrees for every unit size tried, the Q amplitude moved by 1.5 to 2.5 % a code and the I/Q ratio at code 4 was 1.05 to 1.2.
+The macro is trimmed at 27 C and nominal supply, and the GT and ST codes are then held from -20 to 85 C. In full-macro simulation at fast_hot after a 27 C trim, the I/Q amplitudes were about 14 % apart and the RMS phase error was 2.4 to 2.9 degrees, above the 2.0 degree limit. With the filter bench (benches/ppf.sp) at ST = 4, the I/Q ratio moved by 8.4 % from 27 C to 85 C at fast_hot and by 5.7 % from 27 C to -20 C at slow_cold.
 
 ## Cause
 
-Every trim unit also loads both of its ends to ground through the drain and source junctions of its switch. With seven units this is 20 to 30 fF on QP/QN and on the stage 1 outputs, which raises the loaded time constant of the Q branch well above 1/omega. The phase then moves along the flat part of the arctangent, so the steps above code 4 shrink. The on-resistance of the switches adds an in-phase current to Q, which the centring of code 4 turns into a Q amplitude deficit.
+The filter worked as one RC stage. Stage 1 (50 ohm, 132 fF) had its pole at 24 GHz, and stage 2 had a time constant too short to reject the negative sequence. The I/Q ratio of a single stage is 1/(omega R C), so it follows the rsil resistance, which rises about 18 % from 27 C to 85 C (3100 ppm/K).
+
+A true two-stage filter with staggered poles was tried next. It makes the imbalance second order in RC only near the centre of the stagger. At the process corners the RC product at 27 C is already 0.77 (bcs) or 1.25 (wcs) of nominal, so the temperature drift falls on the slope of the response. Without the trim bank, 21 and 27.7 GHz poles with 100 ohm rsil arms still drifted by 2.7 % at fast_hot and 2.1 % at slow_cold.
 
 ## Fix
 
-- The second stage was moved to a short time constant (C2 of 20 fF on I, 7 fF plus four trim units on Q), so code 4 sits on the steep part of the arctangent.
-- A copy of the trim bank, always off, is placed across C2IP and C2IN. It gives the I outputs the same junction load as Q.
-- The I branch of stage 2 uses 130 ohm and the Q branch 100 ohm. The higher I resistance offsets the Q amplitude lost in the on switches, so the I/Q ratio at code 4 is 1.02 at tt.
-- Stage 1 is 50 ohm and 132 fF (pole at 24 GHz), so it drives stage 2 stiffly. Insertion loss dropped from about 8 dB to 5.5 dB.
-- The common-mode resistors on qcm were reduced from 20 kohm to 6 kohm. With 20 kohm the fast_hot operating point started from a singular matrix at qcm and needed gmin stepping.
+- Every filter arm is an rsil and an rhigh in series. The rhigh takes 57.4 % of the arm, so its -2300 ppm/K cancels the +3100 ppm/K of the rsil. The rhigh parts are at the 0.96 um minimum length, which makes them 53 um (stage 1) and 32 um (stage 2) wide.
+- Stage 1 has 48 ohm arms with 166 fF (pole at 20 GHz). Stage 2 has 81 ohm arms with its pole at 50 GHz, so the trim still works on the steep part of the arctangent. The Q capacitor of stage 2 is only 3.9 fF, because four on units and three off units supply the rest at code 4.
+- The trim unit is 21.5 fF on each side of a 4.5 um switch. The always-off dummy bank of seven units on the I side was kept, so I and Q see the same junction load.
 
-## Results after the fix
+Note that the absolute I/Q ratio at ST = 4 now spreads from 1.00 to 1.15 over the corners, because rhigh varies by 25 % with process. GT covers this at the 27 C trim.
 
-| Corner | Reach below code 4 | Reach above code 4 | Step min / max | Worst Q amplitude step | I/Q at code 4 | Loss |
-|---|---|---|---|---|---|---|
-| tt | 17.3 deg | 7.77 deg | 2.26 / 5.28 deg | 1.09 % | 1.021 | 5.49 dB |
-| slow_cold | 17.2 deg | 7.72 deg | 2.24 / 5.27 deg | 2.01 % | 1.020 | 5.49 dB |
-| fast_hot | 16.8 deg | 7.75 deg | 2.26 / 5.07 deg | 0.81 % | 1.050 | 5.43 dB |
+## Results
 
-The steps are not uniform. They are largest at the low codes, where the Q time constant is smallest. The Q amplitude step stays below 1 % at every step at fast_hot and above code 4 at tt. It exceeds 1 % below code 4 at tt (up to 1.09 %) and on most steps at slow_cold (up to 2.01 %). Code 4 sits 0.45 degrees off quadrature at slow_cold.
+Bench benches/ppf.sp, 24.125 GHz, ST = 4 unless stated. Drift is taken between 27 C and the corner's own temperature at the same process corner.
+
+| Corner | Ratio drift | Skew drift | Reach below / above code 4 | Step min / max | Worst Q amplitude step | I/Q at code 4 | Loss |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0 | 19.5 / 8.53 deg | 2.47 / 6.11 deg | 1.83 % | 1.030 | 6.22 dB |
+| slow_cold | 0.22 % | 0.15 deg | 19.1 / 7.86 deg | 2.25 / 6.16 deg | 4.24 % | 1.004 | 6.69 dB |
+| fast_hot | 0.14 % | 0.09 deg | 18.9 / 8.84 deg | 2.59 / 5.71 deg | 0.52 % | 1.148 | 5.45 dB |
+
+The steps are still uneven, largest at the low codes. The Q amplitude falls as the code rises, by up to 4.2 % a step at slow_cold, so GT has to be set again after ST. The full-macro trim run over temperature has not been repeated with this filter.
