@@ -1,7 +1,7 @@
 source [file join [pwd] benches common.tcl]
 
 # One transient walks the 32 words through the decoder's transistors
-set word_ns 1.0
+set word_ns 1.6
 set window_ns 0.3316
 set edge_ps 50
 
@@ -41,7 +41,8 @@ bench::run {
     # TRANSIENT WALK
     set stop_ns [expr {32 * $word_ns}]
     set extra [word_sources $word_ns $edge_ps]
-    set handle [bench::start [bench::deck walk_tran $extra ""]]
+    # The transient runs for up to an hour at slow corners, beyond the driver's default count of polls
+    set handle [ngspice::start [bench::deck walk_tran $extra ""] -seed [bench::seed] -polls 720000]
     ngspice::set_params $handle [dict create gt [dict get $trimmed gt] st [dict get $trimmed st]]
     set wave [file join [bench::env SIGNOFF_DIR] walk.txt]
     ngspice::command $handle "save outp outn\ntran 2p ${stop_ns}n 0\nwrdata $wave v(outp)-v(outn)"

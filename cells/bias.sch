@@ -172,10 +172,10 @@ C {lab_pin.sym} 2800 30 0 0 {name=l134 sig_type=std_logic lab=VBCE}
 T {4 kohm with 100 uA sets the CE base 0.4 V below VCC} 2920 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 220 0 0 {name=Mce w=2.5u l=0.45u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2820 190 0 1 {name=l135 sig_type=std_logic lab=VBCE}
-C {lab_pin.sym} 2780 220 0 0 {name=l136 sig_type=std_logic lab=NBHV}
+C {lab_pin.sym} 2780 220 0 0 {name=l136 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 2820 250 0 1 {name=l137 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 220 0 1 {name=l138 sig_type=std_logic lab=VSS}
-T {100 uA sink} 2920 180 0 0 0.25 0.25 {}
+T {100 uA sink on the unfiltered diode, so the level follows IREF at once} 2920 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 440 0 0 {name=Cce w=25u l=25u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2800 410 0 0 {name=l139 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 2800 470 0 0 {name=l140 sig_type=std_logic lab=VBCE}
@@ -186,10 +186,10 @@ C {lab_pin.sym} 2800 690 0 0 {name=l142 sig_type=std_logic lab=QON}
 T {1.5 kohm with 100 uA sets the dummy cascode base 0.15 V below VCC} 2920 620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 880 0 0 {name=Mqo w=2.5u l=0.45u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2820 850 0 1 {name=l143 sig_type=std_logic lab=QON}
-C {lab_pin.sym} 2780 880 0 0 {name=l144 sig_type=std_logic lab=NBHV}
+C {lab_pin.sym} 2780 880 0 0 {name=l144 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 2820 910 0 1 {name=l145 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 880 0 1 {name=l146 sig_type=std_logic lab=VSS}
-T {100 uA sink} 2920 840 0 0 0.25 0.25 {}
+T {100 uA sink on the unfiltered diode, so the level follows IREF at once} 2920 840 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 1100 0 0 {name=Cqo w=25u l=25u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2800 1070 0 0 {name=l147 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 2800 1130 0 0 {name=l148 sig_type=std_logic lab=QON}
