@@ -155,12 +155,12 @@ C {sg13g2_pr/rppd.sym} 1900 220 0 0 {name=Rl w=1u l=15.2u model=rppd body=VSS sp
 C {lab_pin.sym} 1900 190 0 0 {name=l117 sig_type=std_logic lab=LPB}
 C {lab_pin.sym} 1900 250 0 0 {name=l118 sig_type=std_logic lab=ld}
 T {4 kohm, 0.5 V above a Vbe puts the DAC node at 0.5 V} 2020 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 1900 440 0 0 {name=Ql Nx=1 selft=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
+C {sg13g2_pr/npn13G2.sym} 1900 440 0 0 {name=Ql Nx=1 selft=0 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 1920 410 0 1 {name=l119 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 1880 440 0 0 {name=l120 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 1920 470 0 1 {name=l121 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 440 0 1 {name=l122 sig_type=std_logic lab=VSS}
-T {diode at 0.125 mA per Nx, as the lower pairs} 2020 400 0 0 0.25 0.25 {}
+T {diode at 0.125 mA per Nx, as the lower pairs; selft=0 because its 0.1 mW heats it by nothing, and the self-heating model stalled the operating point of two ff mismatch samples at 27 C} 2020 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 660 0 0 {name=Clpb w=12.8u l=12.8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1900 630 0 0 {name=l123 sig_type=std_logic lab=LPB}
 C {lab_pin.sym} 1900 690 0 0 {name=l124 sig_type=std_logic lab=VSS}

@@ -72,6 +72,18 @@ proc rotation {{offset 0.0} {amplitude 1.0} {extra {}} {drift 0.0}} {
     return $phasors
 }
 
+# Samples of offset + amplitude cos(wt + phase) at count points
+proc sine {count step freq offset amplitude degrees} {
+    set times {}
+    set values {}
+    for {set n 0} {$n < $count} {incr n} {
+        set time [expr {$n * $step}]
+        lappend times $time
+        lappend values [expr {$offset + $amplitude * cos(2 * acos(-1.0) * $freq * $time + $degrees * acos(-1.0) / 180.0)}]
+    }
+    return [list $times $values]
+}
+
 proc print_value {text name} {
     if {![regexp -line "^[string map {( \\( ) \\)} $name] = (\\S+)\\s*$" $text -> value]} {
         error "no '$name = ...' line in:\n$text"
@@ -222,26 +234,14 @@ proc main {} {
     # SINE FIT
     test "fit_sine: amplitude 0.7 at +40 degrees with an offset" {
         set freq 24.125e9
-        set times {}
-        set values {}
-        for {set n 0} {$n < 157} {incr n} {
-            set time [expr {$n * 0.37e-12}]
-            lappend times $time
-            lappend values [expr {0.3 + 0.7 * cos(2 * acos(-1.0) * $freq * $time + 40.0 * acos(-1.0) / 180.0)}]
-        }
+        lassign [sine 157 0.37e-12 $freq 0.3 0.7 40.0] times values
         set z [phasor::fit_sine $times $values $freq]
         near amplitude [phasor::amplitude $z] 0.7 1e-9
         near phase [phasor::phase_deg $z] 40.0 1e-7
     }
     test "fit_sine: a swapped sign reads -140 degrees, not +40" {
         set freq 24.125e9
-        set times {}
-        set values {}
-        for {set n 0} {$n < 100} {incr n} {
-            set time [expr {$n * 0.41e-12}]
-            lappend times $time
-            lappend values [expr {-0.7 * cos(2 * acos(-1.0) * $freq * $time + 40.0 * acos(-1.0) / 180.0)}]
-        }
+        lassign [sine 100 0.41e-12 $freq 0.0 -0.7 40.0] times values
         set z [phasor::fit_sine $times $values $freq]
         near phase [phasor::phase_deg $z] -140.0 1e-7
         set sine [phasor::fit_sine $times [lmap value $values {expr {-$value}}] $freq]

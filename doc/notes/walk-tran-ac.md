@@ -2,17 +2,21 @@
 
 ## What was seen
 
-The walk at tt (one transient through all 32 words with the decoder acting, 1 ns a word, each phase
-fitted over the last 8 LO periods of its word) differs from the AC phase of the same word by up to
-1.82 degrees once the mean offset is removed. The plan budgets 1 degree for this.
+The first walk gave each word 1 ns and fitted its phase over the last 8 LO periods. At slow_cold
+one word read 27 degrees off its AC phase. Fitting short windows through each word at tt showed the
+old word's phase for the first 0.3 ns, a swing of up to 25 degrees, and a settled phase after about
+0.7 ns. At slow_cold the same took more than 1 ns.
 
 ## Cause
 
-The lower pairs run at about 80 mV peak differential, well into limiting, and the summing node
-swings about 500 mV. AC analysis linearises every stage at its bias point, so any difference between
-the slices' large-signal phase and their small-signal phase shows here. The walk's RMS phase error
-after trim is 1.53 degrees against 1.23 from AC.
+The decoder's standard cells drive the DAC switch gates directly, so a word takes effect about
+0.3 ns after its edge at tt and later at slow_cold. The current then moves between slice and dummy
+tails at different voltages, and every slice settles with it.
 
 ## Fix
 
-None yet. There is no locked row on this figure, and it is printed by every walk run as tran_ac_deg.
+Each word now lasts 1.6 ns, which settles at every corner (step error at most 3.85 degrees). The
+transient phase still differs from the AC phase by 2.26 degrees at tt and 3.91 at fast_hot once the
+mean offset is removed (walk, signoff run), against a plan budget of 1 degree with no locked row.
+The lower pairs run well into limiting, so AC analysis at each state's bias point is not the whole
+story. Buffering the decoder outputs and steering between tails at one voltage are the next steps.
