@@ -26,30 +26,29 @@ as sg13g2 standard-cell transistors), simulated in ngspice through `signoff`. No
 extracted yet. "tt" is 2.5 V and 27 C; "all corners" adds slow_cold (ss, wcs, 2.375 V, -20 C) and
 fast_hot (ff, bcs, 2.625 V, 85 C); "20 samples" are the fixed-seed mismatch samples of a corner.
 
-The figures come from `signoff run signoff/picvex.toml` at the commit "Walk at 1.6 ns a word, level
-sinks on the unfiltered diode" (37 minutes on 8 cores), except rms_phase at fast_hot, which was run
-again with `signoff sim signoff/picvex.toml rotate --corner fast_hot` after the LPB diode's
-self-heating was turned off.
+The figures come from one run of `bash .ci/run` in a clean clone of this code (its
+`signoff run signoff/picvex.toml`, 41 minutes on 8 cores). A row without samples is judged on the
+three corners; the worst over the mismatch samples is given where it differs.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| RMS phase error after trim | at most 2.0 deg | 1.45 deg (fast_hot sample 7); 1.12, 1.08 and 1.22 deg at the three corners without mismatch | rotate, all corners, 20 samples each | open: fast_hot sample 19 reaches no operating point at one state |
-| RMS gain error | at most 0.8 dB | 0.38 dB | rotate, all corners and samples | met |
-| Largest step error | at most 5.6 deg | 2.70 deg | rotate, all corners and samples | met |
-| Output amplitude into the mixer quad | at least 200 mV | 182 mV at slow_cold, 262 at tt, 343 at fast_hot | swing, all corners | open |
+| RMS phase error after trim | at most 2.0 deg | 1.45 deg (fast_hot sample 7); 1.12, 1.08 and 1.22 deg at tt, slow_cold and fast_hot | rotate, all corners, 20 samples each | open: fast_hot sample 19 reaches no operating point at one state |
+| RMS gain error | at most 0.8 dB | 0.33 dB (0.38 over the samples) | rotate, all corners | met |
+| Largest step error | at most 5.6 deg | 2.08 deg (2.70 over the samples) | rotate, all corners | met |
+| Output amplitude into the mixer quad | at least 200 mV | 182 mV at slow_cold, 261 at tt, 343 at fast_hot | swing, all corners | open |
 | Trim: RMS phase before trim | at least 2.5 deg | 3.45 deg | trim, tt | met |
 | Trim: RMS phase after trim | at most 2.0 deg | 1.33 deg | trim, tt | met |
 | Trim: injected gain mismatch | at least 12 % | 12.4 % | trim, tt | met |
 | Trim: injected skew | at least 6 deg | 6.25 deg | trim, tt | met |
 | Supply current | at most 30 mA | 27.9 mA | supply, tt | met |
-| Largest HBT Vce | at most 1.5 V | 1.474 V (slow_cold, 85 C, 2.625 V) | headroom, all corners at both supply and temperature ends | met |
+| Largest HBT Vce | at most 1.5 V | 1.481 V (slow_cold, 85 C, 2.625 V) | headroom, all corners at both supply and temperature ends | met |
 | Ringing 3 to 4 ns after a kick | at most 1 mV | 0.0005 mV | quiet, all corners | met |
-| Whole circuit at typical, RMS phase | at most 2.0 deg | 1.63 deg | walk, tt | met |
+| Whole circuit at typical, RMS phase | at most 2.0 deg | 1.64 deg | walk, tt | met |
 | Whole circuit, largest step error | at most 5.6 deg | 3.85 deg (fast_hot) | walk, all corners | met |
 | Model phase against transistors | at most 1.5 deg | not built | | open |
 | Logic bench and flow | | not built | | open |
-| Stretch: RMS phase | at most 1.5 deg | 1.45 deg over the runs that converged | rotate | printed |
-| Stretch: second harmonic | at most -30 dBc | -74.5 dBc | swing | printed |
+| Stretch: RMS phase | at most 1.5 deg | 1.45 deg over the 62 runs that converged | rotate | printed |
+| Stretch: second harmonic | at most -30 dBc | -72.0 dBc | swing | printed |
 
 The project adds rows of its own, all met in the same run:
 
@@ -58,11 +57,11 @@ The project adds rows of its own, all met in the same run:
 | Skew trim reach below and above ST = 4 | at least 7 deg each | 18.9 and 7.86 deg | ppf, all corners |
 | Filter I/Q ratio drift from 27 C | at most 1.5 % | 0.22 % | ppf, all corners |
 | Filter skew drift from 27 C | at most 1 deg | 0.15 deg | ppf, all corners |
-| DAC node at the state-4 operating point | at least 0.3 V | 0.46 V | opcheck, all corners |
+| DAC node at the state-4 operating point | at least 0.3 V | 0.45 V | opcheck, all corners |
 | Single-ended follower ringing after a kick | at most 1 mV | 0.013 mV | quiet, all corners |
 
 The walk also prints how far each word's transient phase lies from its AC phase once the mean offset
-is removed: 2.26 deg at tt, 1.03 at slow_cold and 3.91 at fast_hot, against a budget of 1 deg (see
+is removed: 2.30 deg at tt, 1.04 at slow_cold and 3.93 at fast_hot, against a budget of 1 deg (see
 the design notes).
 
 Rows that are not met, and every part that is not built yet, stand in `signoff/pending`, which CI
@@ -83,12 +82,11 @@ whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is 
 come with the machine. One bench at one corner runs with
 `signoff sim signoff/picvex.toml BENCH --corner tt`.
 
-Bench run times at tt, each measured on its own run folder's files in the run above (other benches
-ran at the same time on the 8 cores): rotate 75 s a run (63 runs), walk 979 s, trim 646 s, swing
-215 s, quiet 177 s, headroom 170 s (each of its four supply and temperature points), supply 128 s,
-ppf and opcheck about 1 s. Earlier `signoff sim` runs at tt took 99 s for rotate without samples,
-144 s for headroom with its four points side by side and 626 s for the walk at 1 ns a word. The
-whole sign-off took 37 minutes, and CI takes about 40 minutes with the tests.
+Bench run times at tt in the same run, read from each run folder's files while other benches ran
+on the 8 cores: rotate 91 s a run (63 runs), walk 950 s, trim 669 s, swing 253 s, quiet 187 s,
+headroom 174 s (each of its four supply and temperature points), supply 149 s, ppf and opcheck about
+1 s. Earlier `signoff sim` runs at tt took 99 s for rotate without samples and 144 s for headroom with
+its four points side by side. The whole CI run, tests included, took 2468 s.
 
 ## Layout of the repository
 

@@ -28,4 +28,4 @@ Bench benches/ppf.sp, 24.125 GHz, ST = 4 unless stated. Drift is taken between 2
 | slow_cold | 0.22 % | 0.15 deg | 19.1 / 7.86 deg | 2.25 / 6.16 deg | 4.24 % | 1.004 | 6.69 dB |
 | fast_hot | 0.14 % | 0.09 deg | 18.9 / 8.84 deg | 2.59 / 5.71 deg | 0.52 % | 1.148 | 5.45 dB |
 
-The steps are still uneven, largest at the low codes. The Q amplitude falls as the code rises, by up to 4.2 % a step at slow_cold, so GT has to be set again after ST. The full-macro trim run over temperature has not been repeated with this filter.
+The steps are still uneven, largest at the low codes. The Q amplitude falls as the code rises, by up to 4.2 % a step at slow_cold, so GT has to be set again after ST. With this filter the whole macro, trimmed at 27 C, gives 1.08 and 1.22 degrees RMS at slow_cold and fast_hot without mismatch (rotate, signoff run), against 1.71 and 2.43 before.

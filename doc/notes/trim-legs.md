@@ -16,4 +16,8 @@ another width, so it did not equal the I reference at GT = 8.
 
 Every leg is now the same 1 um by 4 um unit with m = 1, 2, 4 and 8, fed from a diode of four units.
 The Q reference carries a replica of the whole leg set with its switches tied to code 8. The ratio at
-GT = 8 is now 1.004 at tt.
+GT = 8 was then 1.004 at tt (rotate, signoff sim, with the first filter).
+
+Each reference diode was later made a whole DAC unit carrying 250 uA, five times the first current,
+so that it matches the units it sets and drives their 15 gates from a lower impedance. The legs were
+scaled with it to 6.5 uA a unit.
