@@ -41,7 +41,7 @@ bench::run {
     # TRANSIENT WALK
     set stop_ns [expr {32 * $word_ns}]
     set extra [word_sources $word_ns $edge_ps]
-    # The transient runs for up to an hour at slow corners, beyond the driver's default count of polls
+    # The transient runs for well over ten minutes at slow corners, beyond the driver's default count of polls
     set handle [ngspice::start [bench::deck walk_tran $extra ""] -seed [bench::seed] -polls 720000]
     ngspice::set_params $handle [dict create gt [dict get $trimmed gt] st [dict get $trimmed st]]
     set wave [file join [bench::env SIGNOFF_DIR] walk.txt]

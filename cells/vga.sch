@@ -415,43 +415,43 @@ C {lab_pin.sym} 5500 2010 0 0 {name=l262 sig_type=std_logic lab=VSS}
 T {as Cgp} 5620 1940 0 0 0.25 0.25 {}
 T {BLEEDS} 7200 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7300 0 0 0 {name=Mb1 w=0.4u l=5u ng=1 m=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 7320 -30 0 1 {name=l1 sig_type=std_logic lab=t1}
-C {lab_pin.sym} 7280 0 0 0 {name=l2 sig_type=std_logic lab=nblf}
-C {lab_pin.sym} 7320 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 7320 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7320 -30 0 1 {name=l263 sig_type=std_logic lab=t1}
+C {lab_pin.sym} 7280 0 0 0 {name=l264 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 7320 30 0 1 {name=l265 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7320 0 0 1 {name=l266 sig_type=std_logic lab=VSS}
 T {0.5 uA keeps an off slice biased, so its tail and collectors can't float up; 0.2 % of slice 1} 7420 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7300 220 0 0 {name=Mb2 w=0.4u l=5u ng=1 m=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 7320 190 0 1 {name=l5 sig_type=std_logic lab=t2}
-C {lab_pin.sym} 7280 220 0 0 {name=l6 sig_type=std_logic lab=nblf}
-C {lab_pin.sym} 7320 250 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 7320 220 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7320 190 0 1 {name=l267 sig_type=std_logic lab=t2}
+C {lab_pin.sym} 7280 220 0 0 {name=l268 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 7320 250 0 1 {name=l269 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7320 220 0 1 {name=l270 sig_type=std_logic lab=VSS}
 T {as Mb1} 7420 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7300 440 0 0 {name=Mb4 w=0.4u l=5u ng=1 m=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 7320 410 0 1 {name=l9 sig_type=std_logic lab=t4}
-C {lab_pin.sym} 7280 440 0 0 {name=l10 sig_type=std_logic lab=nblf}
-C {lab_pin.sym} 7320 470 0 1 {name=l11 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 7320 440 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7320 410 0 1 {name=l271 sig_type=std_logic lab=t4}
+C {lab_pin.sym} 7280 440 0 0 {name=l272 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 7320 470 0 1 {name=l273 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7320 440 0 1 {name=l274 sig_type=std_logic lab=VSS}
 T {as Mb1} 7420 400 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7300 660 0 0 {name=Mb8 w=0.4u l=5u ng=1 m=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 7320 630 0 1 {name=l13 sig_type=std_logic lab=t8}
-C {lab_pin.sym} 7280 660 0 0 {name=l14 sig_type=std_logic lab=nblf}
-C {lab_pin.sym} 7320 690 0 1 {name=l15 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 7320 660 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7320 630 0 1 {name=l275 sig_type=std_logic lab=t8}
+C {lab_pin.sym} 7280 660 0 0 {name=l276 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 7320 690 0 1 {name=l277 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7320 660 0 1 {name=l278 sig_type=std_logic lab=VSS}
 T {as Mb1} 7420 620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7300 880 0 0 {name=Mbd w=0.4u l=5u ng=1 m=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 7320 850 0 1 {name=l17 sig_type=std_logic lab=td}
-C {lab_pin.sym} 7280 880 0 0 {name=l18 sig_type=std_logic lab=nblf}
-C {lab_pin.sym} 7320 910 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 7320 880 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7320 850 0 1 {name=l279 sig_type=std_logic lab=td}
+C {lab_pin.sym} 7280 880 0 0 {name=l280 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 7320 910 0 1 {name=l281 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 7320 880 0 1 {name=l282 sig_type=std_logic lab=VSS}
 T {keeps the dummy pair biased at full code} 7420 840 0 0 0.25 0.25 {}
 T {BLEED LINE FILTER} 10800 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 10900 0 0 0 {name=Rbl w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 10900 -30 0 0 {name=l1 sig_type=std_logic lab=NBLV}
-C {lab_pin.sym} 10900 30 0 0 {name=l2 sig_type=std_logic lab=nblf}
+C {sg13g2_pr/rhigh.sym} 10900 0 0 0 {name=Rbl w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 10900 -30 0 0 {name=l283 sig_type=std_logic lab=NBLV}
+C {lab_pin.sym} 10900 30 0 0 {name=l284 sig_type=std_logic lab=nblf}
 T {200 kohm with Cbl holds the bleeds off for 100 ns after IREF arrives, while the lower-pair bases settle} 11020 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 10900 220 0 0 {name=Cbl w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 10900 190 0 0 {name=l3 sig_type=std_logic lab=nblf}
-C {lab_pin.sym} 10900 250 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 10900 190 0 0 {name=l285 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 10900 250 0 0 {name=l286 sig_type=std_logic lab=VSS}
 T {0.5 pF} 11020 180 0 0 0.25 0.25 {}
 C {ipin.sym} -300 0 0 0 {name=p0 lab=INP}
 C {ipin.sym} -300 30 0 0 {name=p1 lab=INN}

@@ -2,9 +2,9 @@ package require Tcl 8.6
 
 namespace eval ngspice {
     variable count 0
-    variable sessions
+    variable runs
 
-    # SESSION DEFAULTS
+    # RUN DEFAULTS
     variable defaults {
         -seed 1
         -poll_ms 5
@@ -37,7 +37,7 @@ namespace eval ngspice {
 # the deck so that the deck's .spiceinit is read.
 proc ngspice::start {deck args} {
     variable count
-    variable sessions
+    variable runs
     variable defaults
 
     set options [dict merge $defaults $args]
@@ -68,7 +68,7 @@ proc ngspice::start {deck args} {
     fconfigure $chan -blocking 0 -buffering line -translation auto
 
     set handle ngspice[incr count]
-    set sessions($handle) [dict create \
+    set runs($handle) [dict create \
         chan $chan pid [pid $chan] deck $deck \
         seed [dict get $options -seed] \
         poll_ms [dict get $options -poll_ms] \
@@ -87,35 +87,35 @@ proc ngspice::start {deck args} {
     return $handle
 }
 
-proc ngspice::Session {handle} {
-    variable sessions
-    if {![info exists sessions($handle)]} {
-        error "ngspice: no session '$handle' (never started or already stopped)"
+proc ngspice::Run {handle} {
+    variable runs
+    if {![info exists runs($handle)]} {
+        error "ngspice: no ngspice run '$handle' (never started or already stopped)"
     }
-    return $sessions($handle)
+    return $runs($handle)
 }
 
-# Kills a session that cannot be used any more and forgets it.
+# Kills a run that cannot be used any more and forgets it.
 proc ngspice::Abandon {handle} {
-    variable sessions
-    set session $sessions($handle)
-    catch {exec kill [dict get $session pid]}
-    catch {close [dict get $session chan]}
-    unset sessions($handle)
+    variable runs
+    set run $runs($handle)
+    catch {exec kill [dict get $run pid]}
+    catch {close [dict get $run chan]}
+    unset runs($handle)
 }
 
 # Sends a block of commands and returns what ngspice printed up to the end
 # marker, without the echoed command lines.
 proc ngspice::command {handle text} {
-    variable sessions
+    variable runs
     variable error_patterns
     variable question_patterns
     variable prompt_pattern
 
-    set session [Session $handle]
-    set chan [dict get $session chan]
-    dict incr sessions($handle) marker
-    set marker "@@ngspice_done_[dict get $sessions($handle) marker]@@"
+    set run [Run $handle]
+    set chan [dict get $run chan]
+    dict incr runs($handle) marker
+    set marker "@@ngspice_done_[dict get $runs($handle) marker]@@"
 
     if {[catch {puts $chan "$text\necho $marker"; flush $chan} message]} {
         Abandon $handle
@@ -124,9 +124,9 @@ proc ngspice::command {handle text} {
 
     set lines {}
     set errors {}
-    set pending [dict get $session pending]
+    set pending [dict get $run pending]
     set idle 0
-    set deadline [expr {[clock milliseconds] + 1000 * [dict get $session timeout_s]}]
+    set deadline [expr {[clock milliseconds] + 1000 * [dict get $run timeout_s]}]
     set done 0
     while {!$done} {
         set chunk [read $chan]
@@ -171,17 +171,17 @@ proc ngspice::command {handle text} {
             error "ngspice ($handle): process ended during '[FirstLine $text]'; last output:\n$tail"
         }
         if {$chunk eq ""} {
-            if {[incr idle] > [dict get $session polls] || [clock milliseconds] > $deadline} {
+            if {[incr idle] > [dict get $run polls] || [clock milliseconds] > $deadline} {
                 set tail [join [concat [lrange $lines end-15 end] [list $pending]] "\n"]
                 Abandon $handle
                 error "ngspice ($handle): no end marker after $idle polls during '[FirstLine $text]'; process killed; last output:\n$tail"
             }
-            after [dict get $session poll_ms]
+            after [dict get $run poll_ms]
         }
     }
 
     # The next prompt is kept for the next command.
-    dict set sessions($handle) pending $pending
+    dict set runs($handle) pending $pending
     set output [join $lines "\n"]
     if {[llength $errors]} {
         return -code error -errorcode [list NGSPICE ERROR $handle] \
@@ -201,20 +201,20 @@ proc ngspice::FirstLine {text} {
 # Asks ngspice to quit and waits for the end of its output; a process that
 # is still there after the poll count is killed.
 proc ngspice::stop {handle} {
-    variable sessions
-    set session [Session $handle]
-    set chan [dict get $session chan]
-    unset sessions($handle)
+    variable runs
+    set run [Run $handle]
+    set chan [dict get $run chan]
+    unset runs($handle)
 
     catch {puts $chan quit; flush $chan}
     set idle 0
     while {![catch {read $chan} chunk] && ![eof $chan]} {
-        if {$chunk eq "" && [incr idle] > [dict get $session polls]} {
-            catch {exec kill [dict get $session pid]}
+        if {$chunk eq "" && [incr idle] > [dict get $run polls]} {
+            catch {exec kill [dict get $run pid]}
             catch {close $chan}
             error "ngspice ($handle): did not quit after $idle polls; process killed"
         }
-        after [dict get $session poll_ms]
+        after [dict get $run poll_ms]
     }
     fconfigure $chan -blocking 1
     if {[catch {close $chan} message]} {
@@ -226,14 +226,14 @@ proc ngspice::stop {handle} {
 # RESET AND CONDITIONS
 
 # ngspice draws agauss() again on every reset, so the random generator is
-# reseeded first to keep the same mismatch sample for the whole session.
+# reseeded first to keep the same mismatch sample for the whole run.
 # A reset also restores the deck's own options, so the temperature is set
 # again after it.
 proc ngspice::reset {handle} {
-    set session [Session $handle]
-    set text "setseed [dict get $session seed]\nreset"
-    if {[dict get $session temperature] ne ""} {
-        append text "\noption temp=[dict get $session temperature]"
+    set run [Run $handle]
+    set text "setseed [dict get $run seed]\nreset"
+    if {[dict get $run temperature] ne ""} {
+        append text "\noption temp=[dict get $run temperature]"
     }
     command $handle $text
     return
@@ -246,16 +246,16 @@ proc ngspice::CheckNumber {what value} {
 }
 
 proc ngspice::set_temperature {handle celsius} {
-    variable sessions
-    Session $handle
+    variable runs
+    Run $handle
     CheckNumber temperature $celsius
-    dict set sessions($handle) temperature $celsius
+    dict set runs($handle) temperature $celsius
     command $handle "option temp=$celsius"
     return
 }
 
 proc ngspice::temperature {handle} {
-    return [dict get [Session $handle] temperature]
+    return [dict get [Run $handle] temperature]
 }
 
 # Changes one deck parameter; it takes effect at the next reset.

@@ -139,7 +139,7 @@ proc trim::report {result} {
     flush $channel
 }
 
-# Trims one session and leaves the codes applied. Any failed measurement
+# Trims one ngspice run and leaves the codes applied. Any failed measurement
 # raises an error. restore holds the corner's temp, vdd and vddd, which are
 # set again once the trim is done or has failed.
 proc trim::run {handle {restore {}}} {

@@ -253,7 +253,7 @@ proc main {} {
         fails "*singular fit*" {phasor::fit_sine {0 0 0 0} {1 2 3 4} 1e9}
     }
 
-    # NGSPICE SESSION
+    # NGSPICE RUN
     test "ngspice: option temp after reset sets the temperature" {
         set handle [ngspice::start [file join $here temperature.cir]]
         try {
@@ -269,7 +269,7 @@ proc main {} {
             ngspice::stop $handle
         }
     }
-    test "ngspice: one mismatch sample per session across resets" {
+    test "ngspice: one mismatch sample per ngspice run across resets" {
         set values {}
         foreach seed {3 3 4} {
             set handle [ngspice::start [file join $here mismatch.cir] -seed $seed]
@@ -297,7 +297,7 @@ proc main {} {
             fails "*meas*failed*" {ngspice::command $handle "op\nmeas dc level find v(a) at=5"}
             fails "*vector outp is not available*" {ngspice::command $handle "op\nprint v(outp)"}
             fails "*parameter 'state' not found*" {phasor::measure $handle 0 {24.125e9}}
-            near "session still usable" [print_value [ngspice::command $handle "op\nprint v(a)"] v(a)] 1.0 1e-9
+            near "run still usable" [print_value [ngspice::command $handle "op\nprint v(a)"] v(a)] 1.0 1e-9
         } finally {
             ngspice::stop $handle
         }
@@ -305,7 +305,7 @@ proc main {} {
     test "ngspice: a process that ends is reported" {
         set handle [ngspice::start [file join $here temperature.cir]]
         fails "*process ended during 'quit'*" {ngspice::command $handle quit}
-        fails "*no session*" {ngspice::stop $handle}
+        fails "*no ngspice run*" {ngspice::stop $handle}
     }
     test "ngspice: a command that never ends times out by poll count" {
         set handle [ngspice::start [file join $here temperature.cir] -polls 200 -poll_ms 1]

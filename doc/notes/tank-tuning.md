@@ -3,7 +3,7 @@
 ## What failed
 
 The first inbuf and outbuf coils (350 pH and 300 pH) were sized from estimated device capacitance.
-An AC sweep of the whole chain at tt put the inbuf collector peak near 60 GHz and the summing-node
+An AC sweep of the whole first-cut chain (plain ngspice on the schematic, tt) put the inbuf collector peak near 60 GHz and the summing-node
 peak near 32 GHz, so the output was 32 mV for a 200 mV EMF, ten times short.
 
 ## Cause
