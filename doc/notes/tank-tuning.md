@@ -15,5 +15,5 @@ the resonance as well as the Q.
 ## Fix
 
 The shunts were fixed first (550 ohm, rsil 1 um by 78 um across each coil) and the coils were then
-tuned with the shunts in place: 2.2 nH for the input stage and 0.51 nH for the summing node. The AC
-gain at 24.125 GHz is now 4.4 for the input stage and 8.7 from lower-pair base to summing node.
+tuned with the shunts in place: 2.2 nH for the input stage and 0.51 nH for the summing node. In the same
+sweep the AC gain at 24.125 GHz became 4.4 for the input stage and 8.7 from lower-pair base to summing node.

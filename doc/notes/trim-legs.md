@@ -2,8 +2,8 @@
 
 ## What failed
 
-The first rotate run at tt ended the trim at GT = 8 with an I/Q ratio of 1.029. Sweeping GT with the
-Q reference fixed gave ratios of 0.971 at GT = 7, 1.029 at 8 and 1.052 at 9, a 5.8 % step across the
+The first rotate run at tt ended the trim at GT = 8 with an I/Q ratio of 1.029. Sweeping GT in the same rotate
+deck (tt, schematic) gave ratios of 0.971 at GT = 7, 1.029 at 8 and 1.052 at 9, a 5.8 % step across the
 major carry where 2.6 % was intended, so the linear GT prediction could not converge.
 
 ## Cause

@@ -5,13 +5,14 @@
 With the Q VGA held at code 0, the I VGA's differential lower-pair input at 24.125 GHz read
 83.6 mV at code 15, 79.0 mV at code 14, 78.4 mV at code 12 and 87.9 mV at code 3, while the filter
 output moved by only 0.5 % over the same codes. The output per unit of code moves by the same
-amount, so the weights are up to 5 % off. The rotate bench at tt shows it as about 1.1 degrees RMS
+amount, so the weights are up to 5 % off. The rotate bench at tt (signoff sim, schematic) shows it as about 1.1 degrees RMS
 after trim where quantisation alone gives 0.35, with small codes relatively strong (state 2 reads
 +2.1 degrees, state 6 -1.35).
 
 ## What was tried
 
-These runs used the first cut of the VGA with its own input stage and filter, AC at 24.125 GHz:
+These runs used the first cut of the VGA with its own input stage and filter, plain ngspice AC at
+24.125 GHz on the schematic at tt:
 
 - Ideal current sources in place of the DAC: the same variation, so the DAC is not the cause.
 - A 30 ohm AC path on every lower-pair collector: the same variation, so the floating collectors of
