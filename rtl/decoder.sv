@@ -1,12 +1,14 @@
-// Phase word to I/Q DAC magnitudes and signs for the vector-sum phase shifter.
+// Phase word to I/Q DAC magnitudes and signs, and skew trim code to its thermometer lines.
 module decoder (
   input  logic [4:0] p,     // state k = 8q + r
+  input  logic [2:0] st,    // filter skew trim, 4 nominal
   output logic [3:0] im,
   output logic [3:0] imb,
   output logic [3:0] qm,
   output logic [3:0] qmb,
   output logic       ineg,
-  output logic       qneg
+  output logic       qneg,
+  output logic [6:0] sk     // skew units, sk[n] on for st > n
 );
 
   logic [1:0] quadrant;
@@ -40,5 +42,11 @@ module decoder (
 
   assign imb = ~im;
   assign qmb = ~qm;
+
+  // SKEW THERMOMETER
+  // The skew units are graded, so they are switched in order and never as binary weights.
+  always_comb
+    for (int unit = 0; unit < 7; unit++)
+      sk[unit] = (st > unit);
 
 endmodule

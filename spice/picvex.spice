@@ -12,6 +12,6 @@ xvgaq qp qn sp sn qm0 qm1 qm2 qm3 qmb0 qmb1 qmb2 qmb3 qneg refq lpb qon nbhv nbl
 xoutbuf sp sn OUTP OUTN nbhv VCC GND outbuf
 
 * LOGIC
-xdecoder VDDD GND P0 P1 P2 P3 P4 im0 im1 im2 im3 imb0 imb1 imb2 imb3 qm0 qm1 qm2 qm3 qmb0 qmb1 qmb2 qmb3 ineg qneg decoder
+xdecoder VDDD GND P0 P1 P2 P3 P4 ST0 ST1 ST2 im0 im1 im2 im3 imb0 imb1 imb2 imb3 qm0 qm1 qm2 qm3 qmb0 qmb1 qmb2 qmb3 ineg qneg sk0 sk1 sk2 sk3 sk4 sk5 sk6 decoder
 
 .ends picvex

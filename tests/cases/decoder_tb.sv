@@ -3,8 +3,10 @@
 module decoder_tb;
 
   logic [4:0] p;
+  logic [2:0] st;
   logic [3:0] im, imb, qm, qmb;
   logic       ineg, qneg;
+  logic [6:0] sk;
 
   decoder dut (.*);
 
@@ -50,6 +52,20 @@ module decoder_tb;
         $fatal(1, "decoder: word %0d missing from %s", word, table_path);
   endtask
 
+  // Thermometer lines, written out per code so that a shifted or reversed decode fails
+  function automatic logic [6:0] want_sk(logic [2:0] code);
+    case (code)
+      3'd0: return 7'b0000000;
+      3'd1: return 7'b0000001;
+      3'd2: return 7'b0000011;
+      3'd3: return 7'b0000111;
+      3'd4: return 7'b0001111;
+      3'd5: return 7'b0011111;
+      3'd6: return 7'b0111111;
+      3'd7: return 7'b1111111;
+    endcase
+  endfunction
+
   // SWEEP
   initial begin
     logic [1:0] quadrant;
@@ -59,7 +75,8 @@ module decoder_tb;
     load_table();
 
     for (int word = 0; word < 32; word++) begin
-      p = word[4:0];
+      p  = word[4:0];
+      st = word[2:0];
       #1;
       quadrant = p[4:3];
       sign_i   = (quadrant == 2'd1) || (quadrant == 2'd2);
@@ -70,15 +87,16 @@ module decoder_tb;
         && im == want_im[word] && qm == want_qm[word]
         && imb == ~want_im[word] && qmb == ~want_qm[word]
         && ineg == want_ineg[word] && qneg == want_qneg[word]
-        && ineg == sign_i && qneg == sign_q;
+        && ineg == sign_i && qneg == sign_q
+        && (^sk) !== 1'bx && sk == want_sk(st);
 
       if (ok) begin
         passed++;
       end else begin
         failed++;
-        $display("decoder: word %0d got ineg=%b im=%b imb=%b qneg=%b qm=%b qmb=%b, want ineg=%b im=%b qneg=%b qm=%b",
-                 word, ineg, im, imb, qneg, qm, qmb,
-                 want_ineg[word], want_im[word], want_qneg[word], want_qm[word]);
+        $display("decoder: word %0d st %0d got ineg=%b im=%b imb=%b qneg=%b qm=%b qmb=%b sk=%b, want ineg=%b im=%b qneg=%b qm=%b sk=%b",
+                 word, st, ineg, im, imb, qneg, qm, qmb, sk,
+                 want_ineg[word], want_im[word], want_qneg[word], want_qm[word], want_sk(st));
       end
     end
 
