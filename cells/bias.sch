@@ -166,16 +166,16 @@ C {lab_pin.sym} 1900 630 0 0 {name=l103 sig_type=std_logic lab=LPB}
 C {lab_pin.sym} 1900 690 0 0 {name=l104 sig_type=std_logic lab=VSS}
 T {0.25 pF holds the level against LO feedthrough through the 5 kohm base resistors and lets the keeper charge it in 3 ns} 2020 620 0 0 0.25 0.25 {}
 T {VCC-REFERENCED LEVELS} 2700 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=Rce w=1u l=15.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2800 0 0 0 {name=Rce w=2u l=7.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l105 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 2800 30 0 0 {name=l106 sig_type=std_logic lab=VBCE}
-T {4 kohm with 100 uA sets the CE base 0.4 V below VCC} 2920 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 220 0 0 {name=Mce w=2.5u l=0.45u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {1 kohm with 400 uA sets the CE base 0.4 V below VCC and recharges the 2 pF of input coupling within a 20 ns VCC ramp} 2920 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 220 0 0 {name=Mce w=10u l=0.45u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2820 190 0 1 {name=l107 sig_type=std_logic lab=VBCE}
 C {lab_pin.sym} 2780 220 0 0 {name=l108 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 2820 250 0 1 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 220 0 1 {name=l110 sig_type=std_logic lab=VSS}
-T {100 uA sink on the unfiltered diode, so the level follows IREF at once} 2920 180 0 0 0.25 0.25 {}
+T {400 uA sink on the unfiltered diode, so the level follows IREF at once} 2920 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 440 0 0 {name=Cce w=25u l=25u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2800 410 0 0 {name=l111 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 2800 470 0 0 {name=l112 sig_type=std_logic lab=VBCE}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 2820 850 0 1 {name=l115 sig_type=std_logic lab=QON}
 C {lab_pin.sym} 2780 880 0 0 {name=l116 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 2820 910 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 880 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {100 uA sink on the unfiltered diode, so the level follows IREF at once} 2920 840 0 0 0.25 0.25 {}
+T {400 uA sink on the unfiltered diode, so the level follows IREF at once} 2920 840 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 1100 0 0 {name=Cqo w=25u l=25u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2800 1070 0 0 {name=l119 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 2800 1130 0 0 {name=l120 sig_type=std_logic lab=QON}
