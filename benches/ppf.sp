@@ -1,9 +1,6 @@
-* ppf testbench: quadrature phase, skew trim, loss and temperature drift at 24 GHz
+* ppf testbench: quadrature phase, skew trim, I/Q ratio, loss and temperature drift at 24 GHz
 
 .param code=4
-.param bit0={code-2*floor(code/2)}
-.param bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)}
 
 * LO SOURCE AND INPUT FOLLOWERS
 Vcc vcc 0 {vdd}
@@ -16,7 +13,7 @@ Xbufn vcc basen FN 0 npn13G2 Nx=4
 Ibufp FP 0 2.6m
 Ibufn FN 0 2.6m
 
-xppf FP FN IP IN QP QN ST0 ST1 ST2 0 ppf
+xppf FP FN IP IN QP QN SK0 SK1 SK2 SK3 SK4 SK5 SK6 0 ppf
 
 * VGA INPUT FOLLOWERS
 Vcol vcol 0 {vdd-0.8}
@@ -33,13 +30,21 @@ Cin ein 0 60f
 Cqp eqp 0 60f
 Cqn eqn 0 60f
 
-* SKEW CODE
-Vst0 drive0 0 {vddd*bit0}
-Vst1 drive1 0 {vddd*bit1}
-Vst2 drive2 0 {vddd*bit2}
-Rst0 drive0 ST0 1k
-Rst1 drive1 ST1 1k
-Rst2 drive2 ST2 1k
+* SKEW CODE, THERMOMETER LINES AS THE DECODER DRIVES THEM
+Vsk0 drive0 0 {vddd*min(max(code-0,0),1)}
+Vsk1 drive1 0 {vddd*min(max(code-1,0),1)}
+Vsk2 drive2 0 {vddd*min(max(code-2,0),1)}
+Vsk3 drive3 0 {vddd*min(max(code-3,0),1)}
+Vsk4 drive4 0 {vddd*min(max(code-4,0),1)}
+Vsk5 drive5 0 {vddd*min(max(code-5,0),1)}
+Vsk6 drive6 0 {vddd*min(max(code-6,0),1)}
+Rsk0 drive0 SK0 1k
+Rsk1 drive1 SK1 1k
+Rsk2 drive2 SK2 1k
+Rsk3 drive3 SK3 1k
+Rsk4 drive4 SK4 1k
+Rsk5 drive5 SK5 1k
+Rsk6 drive6 SK6 1k
 
 * TEMPERATURE PROBE
 * The AC gain of this source equals the simulation temperature, so every
@@ -92,12 +97,24 @@ let ratio_st4_24250mhz = abs(vi[2])/abs(vq[2])
 let skew_st4_24000mhz = 180/pi*ph(vq/vi*j(-1))[0]
 let skew_st4_24250mhz = 180/pi*ph(vq/vi*j(-1))[2]
 let loss_db = -20*log10(abs(vi[1])/abs(vf[1]))
+let i_out_mv = 1000*abs(vi[1])
 print ratio_st4_24000mhz
 print ratio_st4_24125mhz
 print ratio_st4_24250mhz
 print skew_st4_24000mhz
 print skew_st4_24250mhz
 print loss_db
+print i_out_mv
+
+* GT RANGE ABOUT THIS CORNER'S OWN RATIO
+* GT sets the I weight from gt_low to gt_high of nominal, so a die whose
+* other I/Q error is e trims only while 1/(ratio*(1+e)) stays in that range.
+let gt_low = 0.792
+let gt_high = 1.182
+let gt_reach_low_pct = 100*(1 - 1/(gt_high*ratio_st4_24125mhz))
+let gt_reach_high_pct = 100*(1/(gt_low*ratio_st4_24125mhz) - 1)
+print gt_reach_low_pct
+print gt_reach_high_pct
 
 * TEMPERATURE DRIFT AT ST = 4
 * An option temp set before a reset is lost, so it is set after one. The
@@ -141,13 +158,17 @@ if mean(okrun) > 0.99
   let steps = direction*(skew[1,7] - skew[0,6])
   let skew_range_low = direction*(skew[4] - skew[0])
   let skew_range_high = direction*(skew[7] - skew[4])
+  let skew_reach_deg = (skew_range_low + skew_range_high - abs(skew_range_low - skew_range_high))/2
   let skew_step_max = vecmax(steps)
   let skew_step_min = vecmin(steps)
+  let step_ratio = skew_step_max/mean(steps)
   let qamp_step_max = 100*vecmax(abs(qmag[1,7]/qmag[0,6] - 1))
   print skew_range_low
   print skew_range_high
+  print skew_reach_deg
   print skew_step_max
   print skew_step_min
+  print step_ratio
   print qamp_step_max
 end
 if mean(okdrift) > 0.99 and abs(drift_temp[0] - 27) < 1e-6
