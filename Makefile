@@ -4,10 +4,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := inbuf ppf vga outbuf bias
 LVS_NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
+LAYOUTS := build/gds/ppf.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all setup netlists table test test-trim signoff check clean
+.PHONY: all setup netlists layouts table test test-trim signoff check clean
 
-all: netlists build/decoder/decoder.spice
+all: netlists layouts build/decoder/decoder.spice
 
 setup:
 	tools/setup.sh
@@ -28,6 +31,16 @@ build/sim/%.spice: build/netlist/%.spice cells/%_wires.spice
 	mkdir -p build/sim
 	{ ! grep -q ' coil ' $< || echo '.include spice/coil.spice'; \
 	  sed '/^\.ends/i .include cells/$*_wires.spice' $<; } > $@
+
+# LAYOUTS
+layouts: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl layout/rhigh_marks.py
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
+	test -s $@
+	$(PYTHON_EXE) layout/rhigh_marks.py $@
 
 # MAIN JOB
 table: setup all

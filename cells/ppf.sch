@@ -125,7 +125,7 @@ mid_qp, IP and IN as the seven off units load the Q side} 840 -1960 0 0 0.2 0.2 
 N 160 -1800 600 -1800 {lab=mid_qp}
 N 600 -1500 2720 -1500 {lab=IN}
 C {sg13g2_pr/cap_cmim.sym} 600 -1740 0 0 {name=CDNA model=cap_cmim w=8.73e-6 l=8.73e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -1650 0 0 {name=MDN l=0.13u w=17.36u ng=4 m=1 ad=3.30p as=4.60p pd=18.68u ps=27.88u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -1650 0 0 {name=MDN l=0.13u w=17.36u ng=1 m=1 ad=5.90p as=5.90p pd=35.40u ps=35.40u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/cap_cmim.sym} 600 -1560 2 0 {name=CDNB model=cap_cmim w=8.73e-6 l=8.73e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 700 -1670 0 0 {name=RDNA w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
@@ -142,14 +142,14 @@ C {lab_pin.sym} 640 -1650 0 1 {name=p20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 530 -1650 0 0 {name=p21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 700 -1640 0 1 {name=p22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 -1540 0 1 {name=p23 sig_type=std_logic lab=VSS}
-T {115.7 fF plates, 17.36 um in four fingers:
+T {115.7 fF plates, one 17.36 um finger:
 the sum of the seven Q units, gate held off} 840 -1760 0 0 0.2 0.2 {}
 T {20 kohm returns hold both
 plates' inner nodes at 0 V} 840 -1620 0 0 0.2 0.2 {}
 N 180 -1400 600 -1400 {lab=mid_qn}
 N 600 -1100 2680 -1100 {lab=IP}
 C {sg13g2_pr/cap_cmim.sym} 600 -1340 0 0 {name=CDPA model=cap_cmim w=8.73e-6 l=8.73e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -1250 0 0 {name=MDP l=0.13u w=17.36u ng=4 m=1 ad=3.30p as=4.60p pd=18.68u ps=27.88u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -1250 0 0 {name=MDP l=0.13u w=17.36u ng=1 m=1 ad=5.90p as=5.90p pd=35.40u ps=35.40u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {sg13g2_pr/cap_cmim.sym} 600 -1160 2 0 {name=CDPB model=cap_cmim w=8.73e-6 l=8.73e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 700 -1270 0 0 {name=RDPA w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
