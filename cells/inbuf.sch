@@ -83,21 +83,21 @@ C {sg13g2_pr/rsil.sym} 2800 660 0 0 {name=Rf2 w=4u l=0.5u model=rsil body=VSS sp
 C {lab_pin.sym} 2800 630 0 0 {name=l42 sig_type=std_logic lab=fe2}
 C {lab_pin.sym} 2800 690 0 0 {name=l43 sig_type=std_logic lab=FN}
 T {as Rf1} 2920 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 2800 880 0 0 {name=Rs1 w=2u l=28u model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2800 880 0 0 {name=Rs1 w=2u l=42u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 850 0 0 {name=l44 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 2800 910 0 0 {name=l45 sig_type=std_logic lab=s1}
-T {100 ohm isolates the sink's drain capacitance from the filter} 2920 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 2800 1100 0 0 {name=Rs2 w=2u l=28u model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {150 ohm isolates the sink's drain capacitance from the filter and leaves 0.4 V across the sink at slow_cold} 2920 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 2800 1100 0 0 {name=Rs2 w=2u l=42u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 1070 0 0 {name=l46 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 2800 1130 0 0 {name=l47 sig_type=std_logic lab=s2}
 T {as Rs1} 2920 1060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1320 0 0 {name=Ms1 w=65u l=0.45u ng=13 m=1 ad=13.1p as=13.1p pd=75.24u ps=75.24u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1320 0 0 {name=Ms1 w=105u l=0.45u ng=21 m=1 ad=21.15p as=21.15p pd=121.6u ps=121.6u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2820 1290 0 1 {name=l48 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 2780 1320 0 0 {name=l49 sig_type=std_logic lab=NBHV}
 C {lab_pin.sym} 2820 1350 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 1320 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {2.6 mA sink, 13 bias units; thick oxide, node follows VCC} 2920 1280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1540 0 0 {name=Ms2 w=65u l=0.45u ng=13 m=1 ad=13.1p as=13.1p pd=75.24u ps=75.24u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {4.2 mA sink, 21 bias units: the filter input (about 47 ohm a side) takes 3.4 mA peak at fast_hot, so the follower keeps 20 % of its bias; thick oxide, node follows VCC} 2920 1280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1540 0 0 {name=Ms2 w=105u l=0.45u ng=21 m=1 ad=21.15p as=21.15p pd=121.6u ps=121.6u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2820 1510 0 1 {name=l52 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 2780 1540 0 0 {name=l53 sig_type=std_logic lab=NBHV}
 C {lab_pin.sym} 2820 1570 0 1 {name=l54 sig_type=std_logic lab=VSS}
