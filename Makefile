@@ -29,6 +29,14 @@ build/sim/%.spice: build/netlist/%.spice cells/%_wires.spice
 	{ ! grep -q ' coil ' $< || echo '.include spice/coil.spice'; \
 	  sed '/^\.ends/i .include cells/$*_wires.spice' $<; } > $@
 
+# VGA NETLISTS
+# The VGA's slices are vga_unit instances, and each subcircuit takes its own wire loads.
+build/netlist/vga.spice: cells/vga_unit.sch cells/vga_unit.sym
+
+build/sim/vga.spice: build/netlist/vga.spice cells/vga_wires.spice cells/vga_unit_wires.spice
+	mkdir -p build/sim
+	awk '/^\.subckt /{cell=$$2} /^\.ends/{print ".include cells/" cell "_wires.spice"} {print}' $< > $@
+
 # MAIN JOB
 table: setup all
 	signoff sim signoff/picvex.toml rotate --corner tt
