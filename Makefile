@@ -42,6 +42,14 @@ build/gds/%.gds: layout/%.tcl layout/rhigh_marks.py
 	test -s $@
 	$(PYTHON_EXE) layout/rhigh_marks.py $@
 
+# VGA NETLISTS
+# The VGA's slices are vga_unit instances, and each subcircuit takes its own wire loads.
+build/netlist/vga.spice: cells/vga_unit.sch cells/vga_unit.sym
+
+build/sim/vga.spice: build/netlist/vga.spice cells/vga_wires.spice cells/vga_unit_wires.spice
+	mkdir -p build/sim
+	awk '/^\.subckt /{cell=$$2} /^\.ends/{print ".include cells/" cell "_wires.spice"} {print}' $< > $@
+
 # MAIN JOB
 table: setup all
 	signoff sim signoff/picvex.toml rotate --corner tt
