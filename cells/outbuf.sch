@@ -5,15 +5,15 @@ V {}
 S {}
 E {}
 T {SUMMING LOAD} 0 -140 0 0 0.4 0.4 {}
-C {coil.sym} 100 0 0 0 {name=coil l=0.51n q=10}
+C {coil.sym} 100 0 0 0 {name=coil l=0.38n q=10}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 120 -30 0 1 {name=l2 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 100 30 0 0 {name=l3 sig_type=std_logic lab=VCC}
-T {resonates near 24.1 GHz with 60 Nx of quad collectors a side and the followers} 220 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 100 220 0 0 {name=Rq w=1u l=78u model=rsil body=VSS spiceprefix=X b=0 m=1}
+T {0.38 nH resonates near 24.5 GHz at tt with the unit cells' quad collectors and the followers, 23.5 at slow_cold and 25.5 at fast_hot} 220 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 100 220 0 0 {name=Rq w=1u l=110u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 190 0 0 {name=l4 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 100 250 0 0 {name=l5 sig_type=std_logic lab=SN}
-T {550 ohm sets the summing-node Q near 2.5, so the state-dependent collector load moves the phase little} 220 180 0 0 0.25 0.25 {}
+T {775 ohm with the coil's loss gives the gain for 200 mV at slow_cold; the unit-cell quads load the node alike in every state} 220 180 0 0 0.25 0.25 {}
 T {OUTPUT FOLLOWERS} 900 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Qo1 Nx=4 selft=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 1020 -30 0 1 {name=l6 sig_type=std_logic lab=VCC}
