@@ -6,13 +6,13 @@ load ppf
 snap internal
 
 # CHANNEL
-# Metal3 buses, one per net. Each pair of an output and the net across its
-# second-stage capacitor shares a lane, so their coupling adds to that
-# capacitor, and VSS shields the pairs from each other.
-set buses {VSS SK0 SK1 SK2 SK3 SK4 SK5 SK6 VSS QN mid_in VSS QP mid_ip VSS IN mid_qp VSS IP mid_qn VSS qcm FN FP}
+# Metal3 buses. Every bus next to another signal bus lies beside the net
+# that a filter capacitor already joins it to, so the coupling only adds to
+# that capacitor, and each of the eight capacitors gets one such pair.
+set buses {VSS SK0 SK1 SK2 SK3 SK4 SK5 SK6 VSS QP mid_ip qcm mid_in QN VSS IP mid_qn FN VSS IN mid_qp FP VSS}
 set pitch 1.4
 set bus_width 0.6
-set top_row 35.0
+set top_row [expr {0.7 + $pitch * ([llength $buses] - 1) + 1.5}]
 
 proc bus_y {net {lowest 1}} {
     global buses pitch
@@ -59,27 +59,83 @@ proc place {name device params x y} {
     select clear
 }
 
-# Metal2 tap from y down or up to the net's bus
-proc tap2 {net x y {lowest 1}} {
+# rhigh with its pads widened to the Metal2 minimum area
+proc return_resistor {name x y length} {
+    place $name rhigh [list w 0.5 l $length bar 0 guard 0] $x $y
+    set pad [expr {$length / 2.0 + 0.24}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y + $pad - 0.2}] [expr {$x + 0.2}] [expr {$y + $pad + 0.2}]
+    rect metal2 [expr {$x - 0.2}] [expr {$y - $pad - 0.2}] [expr {$x + 0.2}] [expr {$y - $pad + 0.2}]
+    return $pad
+}
+
+# Via2 on a switch's 0.2 um source or drain strip, Metal3 drawn long enough for its end cap
+proc strip_via {x y} {
+    square via2 $x $y 0.2
+    vwire metal3 $x [expr {$y - 0.2}] [expr {$y + 0.2}] 0.2
+}
+
+# Vertical tracks already taken through the channel, by layer
+set tracks(metal2) {}
+set tracks(metal4) {}
+
+proc clear_of {layer x margin} {
+    global tracks
+    foreach taken $tracks($layer) {
+        if {abs($taken - $x) < $margin} {return 0}
+    }
+    return 1
+}
+
+# Metal2 tap from y to the net's bus
+proc tap2 {net x y {lowest 1} {width 0.3}} {
+    global tracks
+    lappend tracks(metal2) $x
     set target [bus_y $net $lowest]
-    vwire metal2 $x $y $target
+    vwire metal2 $x $y $target $width
     square via2 $x $target 0.3
 }
 
-# Metal4 tap from a via4 at x y to the net's bus
+# Metal4 tap from y to the net's bus
 proc tap4 {net x y} {
+    global tracks
+    lappend tracks(metal4) $x
     set target [bus_y $net 0]
     vwire metal4 $x $y $target 0.4
     square via3 $x $target 0.4
 }
 
-# Top plate of a MIM cell: TopMetal1 out to a TopVia1 landing on the right
-proc top_plate {xc yc half_plate} {
-    set landing [expr {$xc + $half_plate + 0.8}]
-    hwire metal6 $yc $xc [expr {$landing + 0.82}] 1.64
+# Substrate tie under a Metal2 strip
+proc tie {x1 x2 y} {
+    rect ptap $x1 [expr {$y - 0.45}] $x2 [expr {$y + 0.45}]
+    rect ptapc [expr {$x1 + 0.2}] [expr {$y - 0.15}] [expr {$x2 - 0.2}] [expr {$y + 0.15}]
+    rect metal1 $x1 [expr {$y - 0.4}] $x2 [expr {$y + 1.4}]
+    rect via1 [expr {$x1 + 0.2}] [expr {$y + 0.85}] [expr {$x2 - 0.2}] [expr {$y + 1.15}]
+    hwire metal2 [expr {$y + 1.0}] $x1 $x2 0.6
+}
+
+# MIM cell beside the channel. Its bottom plate leaves on a Metal5 tab
+# towards the channel, its top plate on TopMetal1 to a TopVia1 landing on
+# the right, and both reach their buses on Metal4. side is +1 above the
+# channel and -1 below it.
+proc channel_cap {name plate top bottom x edge side} {
+    set half_plate [expr {$plate / 2.0 + 0.6}]
+    set yc [expr {$edge + $side * $half_plate}]
+    place $name cap_cmim [list w $plate l $plate] $x $yc
+
+    set tab [expr {$x - $half_plate / 2.0}]
+    set near [expr {$edge - $side * 1.6}]
+    vwire metal5 $tab $near [expr {$edge + $side * 0.2}] 0.6
+    square via4 $tab [expr {$near + $side * 0.3}] 0.4
+    tap4 $bottom $tab [expr {$near + $side * 0.3}]
+
+    set landing [expr {$x + $half_plate + 0.8}]
+    hwire metal6 $yc $x [expr {$landing + 0.82}] 1.64
     square metal6 $landing $yc 1.64
     square via5 $landing $yc 0.8
-    return $landing
+    vwire metal5 $landing [expr {$yc - $side * 1.3}] [expr {$yc + $side * 0.4}] 0.8
+    square via4 $landing [expr {$yc - $side * 1.0}] 0.4
+    tap4 $top $landing [expr {$yc - $side * 1.0}]
+    return [expr {$landing + 0.82}]
 }
 
 # RESISTOR ROW ABOVE THE CHANNEL
@@ -112,56 +168,48 @@ foreach {name low high} {
 # COMMON-MODE RESISTORS
 set centre [expr {$top_row + 2.5}]
 foreach {name low high x} {RCMP qcm FP -4.0 RCMN qcm FN -6.5} {
-    place $name rhigh {w 0.5 l 2 bar 0 guard 0} $x $centre
-    tap2 $low $x [expr {$centre - 1.28}] 0
-    set top [expr {$centre + 1.28}]
+    set pad [return_resistor $name $x $centre 2]
+    tap2 $low $x [expr {$centre - $pad}] 0
+    set top [expr {$centre + $pad}]
     hwire metal2 $top $x [expr {$x + 0.8}]
     tap2 $high [expr {$x + 0.8}] $top 0
 }
 
-# FILTER CAPACITORS ABOVE THE CHANNEL
-# Bottom plates leave on a Metal5 tab below the plate, top plates on
-# TopMetal1 to the right; both reach the channel on Metal4.
-set x 52.0
-set previous_edge {}
-foreach {name side top bottom} {
-    C1IP 7.69 mid_ip qcm
-    C1QP 7.69 mid_qp FP
-    C1IN 7.69 mid_in qcm
-    C1QN 7.69 mid_qn FN
-    C2IP 5.39 IP mid_qn
-    C2QP 3.78 QP mid_ip
-    C2IN 5.39 IN mid_qp
-    C2QN 3.78 QN mid_in
-} {
-    set half_plate [expr {$side / 2.0 + 0.6}]
-    set half_contact [expr {$side / 2.0 - 0.2}]
-    if {$previous_edge ne {}} {
-        set x [expr {$previous_edge + 1.64 + $half_contact}]
-    }
-    set yc [expr {$top_row + 2.0 + $half_plate}]
-    place $name cap_cmim [list w $side l $side] $x $yc
-
-    set tab [expr {$x - $half_plate / 2.0}]
-    vwire metal5 $tab [expr {$top_row + 0.2}] [expr {$yc - $half_plate}] 0.6
-    square via4 $tab [expr {$top_row + 0.6}] 0.4
-    tap4 $bottom $tab [expr {$top_row + 0.6}]
-
-    set landing [top_plate $x $yc $half_plate]
-    vwire metal5 $landing [expr {$yc - 1.3}] [expr {$yc + 0.4}] 0.8
-    square via4 $landing [expr {$yc - 1.0}] 0.4
-    tap4 $top $landing [expr {$yc - 1.0}]
-
-    set previous_edge [expr {$landing + 0.82}]
+# STAGE 1 CAPACITORS ABOVE THE RESISTORS
+# Their Metal4 taps pass the resistor row, whose own taps are Metal2.
+set edge [expr {$top_row + 31.0}]
+set x 5.0
+foreach {name top bottom} {C1IP mid_ip qcm C1QP mid_qp FP C1IN mid_in qcm C1QN mid_qn FN} {
+    set right [channel_cap $name 7.69 $top $bottom $x $edge 1]
+    set x [expr {$right + 1.64 + 7.69 / 2.0 - 0.2}]
 }
-set top_end $previous_edge
+set top_end $right
 
-# SKEW BANK BELOW THE CHANNEL
-# Each unit is a column: Ca (mid node to node a), the switch, Cb (output to
-# node b), and the two rhigh returns on the right. The top plates land on
-# TopMetal1 beside their plate and climb to the channel on Metal2.
+# STAGE 2 CAPACITORS BELOW THE CHANNEL
+# Same order as their resistors above, mirrored about the centre. Each is
+# moved right until its Metal4 taps clear those of stage 1.
+set x 4.0
+foreach {name plate top bottom} {
+    C2QN 3.78 QN mid_in
+    C2IN 5.39 IN mid_qp
+    C2QP 3.78 QP mid_ip
+    C2IP 5.39 IP mid_qn
+} {
+    set half_plate [expr {$plate / 2.0 + 0.6}]
+    for {set step 0} {$step < 400} {incr step} {
+        if {[clear_of metal4 [expr {$x - $half_plate / 2.0}] 1.0] && [clear_of metal4 [expr {$x + $half_plate + 0.8}] 1.0]} break
+        set x [expr {$x + 0.1}]
+    }
+    set right [channel_cap $name $plate $top $bottom $x -2.0 -1]
+    set x [expr {$right + 1.64 + 5.39 / 2.0}]
+}
+set second_end $right
+
+# ALWAYS-OFF UNITS BELOW THE CHANNEL
+# Ca (mid node to node a), the switch with its gate on VSS, Cb (output to
+# node b) and the two returns. Top plates land on TopMetal1 beside their
+# plate and climb to the channel on Metal2.
 proc climb {net x y} {
-    # TopVia1 landing at x y, stacked down to Metal2 going up
     square via5 $x $y 0.8
     vwire metal5 $x [expr {$y - 0.4}] [expr {$y + 1.2}] 0.8
     square via4 $x [expr {$y + 0.9}] 0.4
@@ -172,43 +220,46 @@ proc climb {net x y} {
     tap2 $net $x [expr {$y + 2.7}]
 }
 
-proc unit {name x0 side width gate upper lower} {
-    global rail_bottom
-    set half_plate [expr {$side / 2.0 + 0.6}]
+proc dummy_unit {name x0 top plate width upper lower} {
+    set half_plate [expr {$plate / 2.0 + 0.6}]
     set rail [expr {$width / 2.0 + 0.6}]
-    if {$rail < 3.9} {set rail 3.9}
 
-    # Ca and node a
-    set ya [expr {-1.5 - $half_plate}]
-    place C${name}A cap_cmim [list w $side l $side] $x0 $ya
+    set ya [expr {$top - $half_plate}]
+    place C${name}A cap_cmim [list w $plate l $plate] $x0 $ya
     set landing [expr {$x0 + $half_plate + 0.8}]
     hwire metal6 $ya $x0 [expr {$landing + 0.82}] 1.64
     square metal6 $landing $ya 1.64
     climb $upper $landing $ya
     set edge [expr {$ya - $half_plate}]
-    vwire metal5 $x0 [expr {$edge - 2.0}] [expr {$edge + 0.2}] 0.6
+    vwire metal5 $x0 [expr {$edge - 1.0}] [expr {$edge + 0.2}] 0.6
     square via4 $x0 [expr {$edge - 0.5}] 0.4
     vwire metal4 $x0 [expr {$edge - 1.7}] [expr {$edge - 0.2}] 0.5
     set node_a [expr {$edge - 1.4}]
     square via3 $x0 $node_a 0.4
 
-    # Switch
     set ys [expr {$node_a - $rail}]
     place M${name} sg13_lv_nmos [list w $width l 0.13 nf 1] $x0 $ys
-    set gate_top [expr {$ys + $width / 2.0 + 0.22}]
-    tap2 $gate $x0 $gate_top
-    set drain [expr {$ys + $width / 2.0 - 0.15}]
-    set source [expr {$ys - $width / 2.0 + 0.15}]
-    square via2 [expr {$x0 - 0.255}] $drain 0.2
-    square via2 [expr {$x0 + 0.255}] $source 0.2
+    tap2 VSS $x0 [expr {$ys + $width / 2.0 + 0.22}] 1 0.2
+    set drain [expr {$ys + $width / 2.0 - 0.35}]
+    set source [expr {$ys - $width / 2.0 + 0.35}]
+    strip_via [expr {$x0 - 0.255}] $drain
+    strip_via [expr {$x0 + 0.255}] $source
     vwire metal3 [expr {$x0 - 0.255}] $drain $node_a 0.2
 
-    # Cb and node b
+    # substrate tie beside the switch, on the gate's VSS
+    set gate_low [expr {$ys - $width / 2.0 - 0.22}]
+    hwire metal2 $gate_low [expr {$x0 - 2.2}] $x0 0.2
+    rect ptap [expr {$x0 - 3.2}] [expr {$gate_low - 0.45}] [expr {$x0 - 2.2}] [expr {$gate_low + 0.45}]
+    square ptapc [expr {$x0 - 2.7}] $gate_low 0.3
+    rect metal1 [expr {$x0 - 3.1}] [expr {$gate_low - 0.4}] [expr {$x0 - 1.2}] [expr {$gate_low + 0.4}]
+    square via1 [expr {$x0 - 1.6}] $gate_low 0.3
+    square metal2 [expr {$x0 - 1.6}] $gate_low 0.6
+
     set node_b [expr {$ys - $rail}]
     set yb [expr {$node_b - 1.4 - $half_plate}]
-    place C${name}B cap_cmim [list w $side l $side] $x0 $yb
+    place C${name}B cap_cmim [list w $plate l $plate] $x0 $yb
     set edge [expr {$yb + $half_plate}]
-    vwire metal5 $x0 [expr {$edge - 0.2}] [expr {$edge + 2.0}] 0.6
+    vwire metal5 $x0 [expr {$edge - 0.2}] [expr {$edge + 1.0}] 0.6
     square via4 $x0 [expr {$edge + 0.5}] 0.4
     vwire metal4 $x0 [expr {$edge + 0.2}] [expr {$edge + 1.7}] 0.5
     square via3 $x0 $node_b 0.4
@@ -218,82 +269,176 @@ proc unit {name x0 side width gate upper lower} {
     square metal6 $landing $yb 1.64
     climb $lower $landing $yb
 
-    # Returns to VSS
     set xa [expr {$x0 + $half_plate + 2.2}]
-    set xb [expr {$xa + 1.0}]
+    set xb [expr {$xa + 1.3}]
     hwire metal3 $node_a [expr {$x0 - 0.355}] $xa
     hwire metal3 $node_b [expr {$x0 + 0.105}] $xb
+    set bottoms {}
     foreach {resistor xr node} [list R${name}A $xa $node_a R${name}B $xb $node_b] {
-        set centre [expr {$node - 4.5}]
-        place $resistor rhigh {w 0.5 l 7 bar 0 guard 0} $xr $centre
-        vwire metal3 $xr $node [expr {$centre + 3.74}]
-        square via2 $xr [expr {$centre + 3.74}] 0.2
-        vwire metal2 $xr [expr {$centre - 3.74}] [expr {$centre - 3.74 - 0.5}]
-        lappend rail_bottom [list $xr [expr {$centre - 3.74}]]
+        set centre [expr {$node - 3.74}]
+        return_resistor $resistor $xr $centre 7
+        square via2 $xr $node 0.3
+        lappend bottoms $xr [expr {$centre - 3.74}]
     }
-    lappend rail_bottom [list {} [expr {$yb - $half_plate}]]
-    return [expr {$xb + 0.25}]
+    return [list [expr {$xb + 0.25}] [expr {$yb - $half_plate}] $bottoms]
 }
 
-set rail_bottom {}
-set units {
-    DP  8.73 17.36 VSS mid_qn IP
-    SP0 2.72 1.73 SK0 mid_ip QP
-    SN0 2.72 1.73 SK0 mid_in QN
-    SN1 2.86 1.91 SK1 mid_in QN
-    SP1 2.86 1.91 SK1 mid_ip QP
-    SP2 3.02 2.12 SK2 mid_ip QP
-    SN2 3.02 2.12 SK2 mid_in QN
-    SN3 3.20 2.38 SK3 mid_in QN
-    SP3 3.20 2.38 SK3 mid_ip QP
-    SP4 3.40 2.68 SK4 mid_ip QP
-    SN4 3.40 2.68 SK4 mid_in QN
-    SN5 3.63 3.04 SK5 mid_in QN
-    SP5 3.63 3.04 SK5 mid_ip QP
-    SP6 3.89 3.49 SK6 mid_ip QP
-    SN6 3.89 3.49 SK6 mid_in QN
-    DN  8.73 17.36 VSS mid_qp IN
-}
-set x0 {}
-set right_end 52.0
-foreach {name side width gate upper lower} $units {
-    set half_plate [expr {$side / 2.0 + 0.6}]
-    if {$x0 eq {}} {
-        set x0 [expr {52.0 + $half_plate + 2.5}]
-    } else {
-        set x0 [expr {max($x0 + $previous_half + $half_plate + 5.0, $right_end + $half_plate + 2.5)}]
-    }
-    set right_end [unit $name $x0 $side $width $gate $upper $lower]
-    set previous_half $half_plate
-}
-
-# VSS RAIL AND SUBSTRATE TIE
+# Keep the climbs clear of the resistor taps, which come down to x = 44.3
+# They sit under stage 2, each moved right until its climbs clear the
+# resistor taps.
+set x0 7.0
 set lowest 0
-foreach item $rail_bottom {
-    set lowest [expr {min($lowest, [lindex $item 1])}]
+set ends {}
+set reach [expr {8.73 / 2.0 + 1.4}]
+foreach {name upper lower} {DP mid_qn IP DN mid_qp IN} {
+    for {set step 0} {$step < 400} {incr step} {
+        if {[clear_of metal2 [expr {$x0 - $reach}] 0.8] && [clear_of metal2 [expr {$x0 + $reach}] 0.8] && [clear_of metal2 $x0 0.8]} break
+        set x0 [expr {$x0 + 0.05}]
+    }
+    lassign [dummy_unit $name $x0 -10.5 8.73 17.36 $upper $lower] right bottom pads
+    set lowest [expr {min($lowest, $bottom)}]
+    lappend ends {*}$pads
+    set x0 [expr {$right + 4.0 + 5.0 + 1.64}]
 }
+set bottom_end [expr {max($right, $second_end)}]
+
+# VSS rail under the always-off units
 set rail [expr {$lowest - 1.5}]
-set left 50.0
-set right [expr {$right_end + 1.0}]
-foreach item $rail_bottom {
-    lassign $item xr yr
-    if {$xr ne {}} {vwire metal2 $xr $yr $rail}
+set rail_left -9.0
+foreach {xr yr} $ends {vwire metal2 $xr $yr $rail}
+tie $rail_left [expr {$bottom_end + 1.0}] [expr {$rail - 1.0}]
+hwire metal2 $rail $rail_left [expr {$bottom_end + 1.0}] 0.6
+vwire metal2 $rail_left $rail [bus_y VSS] 0.6
+square via2 $rail_left [bus_y VSS] 0.4
+
+# SKEW BANKS
+# Two rows of seven units, P above the channel and N below, mirrored and
+# shifted by half a unit so that their gate taps and drops never share a
+# track. The
+# top plates of each row's Ca and Cb are joined by a TopMetal1 line, which
+# drops to its bus at the left end of the bank. Returns and the substrate
+# tie hang on two Metal4 VSS lines that run along the row.
+set bank_x [expr {max($top_end, $bottom_end) + 16.0}]
+set unit_pitch 6.5
+set largest [expr {3.89 / 2.0 + 0.6}]
+set units {
+    0 2.72 1.73
+    1 2.86 1.91
+    2 3.02 2.12
+    3 3.20 2.38
+    4 3.40 2.68
+    5 3.63 3.04
+    6 3.89 3.49
 }
-hwire metal2 $rail $left $right 1.0
-square via1 $left $rail 0.3
-rect via1 $left [expr {$rail - 0.15}] $right [expr {$rail + 0.15}]
-rect metal1 $left [expr {$rail - 2.2}] $right [expr {$rail + 0.5}]
-rect ptap $left [expr {$rail - 2.1}] $right [expr {$rail - 1.2}]
-rect ptapc [expr {$left + 0.2}] [expr {$rail - 1.8}] [expr {$right - 0.2}] [expr {$rail - 1.5}]
-vwire metal2 $left $rail [bus_y VSS] 1.0
-square via2 $left [bus_y VSS] 0.4
+set order {0 1 2 3 4 5 6}
+
+proc bank {branch side upper lower shift drops} {
+    global units bank_x unit_pitch largest order channel_top
+    if {$side > 0} {set base [expr {$channel_top + 1.5}]} else {set base -2.0}
+    set y_a [expr {$base + $side * $largest}]
+    set node_a [expr {$y_a + $side * ($largest + 1.4)}]
+    set ys [expr {$node_a + $side * 4.2}]
+    set node_b [expr {$ys + $side * 4.2}]
+    set y_b [expr {$node_b + $side * ($largest + 1.4)}]
+    set vss_a [expr {$node_a + $side * 1.52}]
+    set vss_b [expr {$node_b - $side * 1.52}]
+
+    set position 0
+    foreach k $order {
+        lassign [lrange $units [expr {3 * $k}] [expr {3 * $k + 2}]] index plate width
+        set half_plate [expr {$plate / 2.0 + 0.6}]
+        set x0 [expr {$bank_x + $shift + $unit_pitch * $position}]
+        incr position
+
+        # Ca, its tab to node a
+        place CS${branch}${k}A cap_cmim [list w $plate l $plate] $x0 $y_a
+        set far [expr {$y_a + $side * $half_plate}]
+        vwire metal5 $x0 [expr {$far - $side * 0.2}] [expr {$node_a - $side * 0.6}] 0.6
+        square via4 $x0 [expr {$node_a - $side * 0.9}] 0.4
+        vwire metal4 $x0 [expr {$node_a - $side * 1.2}] [expr {$node_a + $side * 0.3}] 0.5
+        square via3 $x0 $node_a 0.4
+
+        # Switch, gate towards the channel
+        place MS${branch}${k} sg13_lv_nmos [list w $width l 0.13 nf 1] $x0 $ys
+        rect metal2 [expr {$x0 - 0.15}] [expr {$ys + $side * ($width / 2.0 + 0.075)}] [expr {$x0 + 0.15}] [expr {$ys + $side * ($width / 2.0 + 0.6)}]
+        set gate [expr {$ys - $side * ($width / 2.0 + 0.22)}]
+        tap2 SK$k $x0 $gate 1 0.2
+        set to_a [expr {$ys - $side * ($width / 2.0 - 0.35)}]
+        set to_b [expr {$ys + $side * ($width / 2.0 - 0.35)}]
+        strip_via [expr {$x0 + 0.255}] $to_a
+        strip_via [expr {$x0 - 0.255}] $to_b
+        vwire metal3 [expr {$x0 + 0.255}] $to_a $node_a 0.2
+        vwire metal3 [expr {$x0 - 0.255}] $to_b $node_b 0.2
+
+        # Cb, its tab to node b
+        place CS${branch}${k}B cap_cmim [list w $plate l $plate] $x0 $y_b
+        set near [expr {$y_b - $side * $half_plate}]
+        vwire metal5 $x0 [expr {$near + $side * 0.2}] [expr {$node_b + $side * 0.6}] 0.6
+        square via4 $x0 [expr {$node_b + $side * 0.9}] 0.4
+        vwire metal4 $x0 [expr {$node_b - $side * 0.3}] [expr {$node_b + $side * 1.2}] 0.5
+        square via3 $x0 $node_b 0.4
+
+        # Returns: RA from node a, RB to node b, far ends on the VSS lines
+        set xa [expr {$x0 + 1.9}]
+        set xb [expr {$x0 + 3.2}]
+        hwire metal3 $node_a [expr {$x0 - 0.2}] [expr {$xa + 0.15}]
+        hwire metal3 $node_b [expr {$x0 - 0.355}] [expr {$xb + 0.15}]
+        return_resistor RS${branch}${k}A $xa [expr {$node_a + $side * 3.74}] 7
+        return_resistor RS${branch}${k}B $xb [expr {$node_b - $side * 3.74}] 7
+        square via2 $xa $node_a 0.3
+        square via2 $xb $node_b 0.3
+        foreach {xr pad line} [list $xa [expr {$node_a + $side * 7.48}] $vss_b $xb [expr {$node_b - $side * 7.48}] $vss_a] {
+            square via2 $xr $pad 0.3
+            vwire metal3 $xr [expr {$pad - 0.25}] [expr {$pad + 0.25}] 0.4
+            vwire metal3 $xr $pad $line 0.4
+            square via3 $xr $line 0.4
+        }
+    }
+    set last [expr {$bank_x + $shift + $unit_pitch * ($position - 1)}]
+    set left [expr {$bank_x + $shift - 3.0}]
+    set right [expr {$last + 4.5}]
+
+    # TopMetal1 lines over the top plates, dropped to the channel
+    foreach {net y drop} [list $upper $y_a [lindex $drops 0] $lower $y_b [lindex $drops 1]] {
+        hwire metal6 $y [expr {$drop - 0.82}] $last 1.64
+        square metal6 $drop $y 1.64
+        square via5 $drop $y 0.8
+        vwire metal5 $drop [expr {$y - $side * 1.3}] [expr {$y + $side * 0.4}] 0.8
+        square via4 $drop [expr {$y - $side * 1.0}] 0.4
+        tap4 $net $drop [expr {$y - $side * 1.0}]
+    }
+
+    # VSS lines, the substrate tie beyond Cb and the strap to the channel
+    hwire metal4 $vss_a $left $right 0.4
+    hwire metal4 $vss_b $left $right 0.4
+    set outer [expr {$y_b + $side * ($largest + 2.0)}]
+    tie $left $right $outer
+    set strap [expr {$right + 1.0}]
+    hwire metal2 [expr {$outer + 1.0}] $right $strap 0.6
+    tap2 VSS $strap [expr {$outer + 1.0}] 1 0.6
+    foreach line [list $vss_a $vss_b] {
+        hwire metal4 $line $right $strap 0.4
+        square via3 $strap $line 0.4
+        vwire metal3 $strap $line [expr {$line + 0.6}] 0.4
+        square via2 $strap [expr {$line + 0.6}] 0.3
+    }
+    return $strap
+}
+
+set channel_top [expr {0.7 + $pitch * ([llength $buses] - 1) + 0.3}]
+set bank_end [bank P 1 mid_ip QP 0 [list [expr {$bank_x - 3.5}] [expr {$bank_x - 6.5}]]]
+set order {1 0 3 2 5 4 6}
+set bank_end [expr {max($bank_end, [bank N -1 mid_in QN [expr {$unit_pitch / 2.0}] [list [expr {$bank_x - 9.5}] [expr {$bank_x - 12.5}]]])}]
 
 # CHANNEL BUSES AND VSS STRAP
+# Signal buses stop at the bank drops, SK and VSS buses run under the banks.
 set bus_left -13.0
-set bus_right [expr {max($top_end, $right_end) + 1.0}]
+set signal_right [expr {$bank_x - 2.5}]
 set index 0
 foreach name $buses {
-    hwire metal3 [expr {0.7 + $pitch * $index}] $bus_left $bus_right $bus_width
+    set right $signal_right
+    if {[string match SK* $name] || $name eq "VSS"} {set right [expr {$bank_end + 1.0}]}
+    hwire metal3 [expr {0.7 + $pitch * $index}] $bus_left $right $bus_width
     if {$name eq "VSS"} {square via2 -12.0 [expr {0.7 + $pitch * $index}] 0.4}
     incr index
 }
