@@ -9,7 +9,8 @@ snap internal
 # Metal3 buses. Every bus next to another signal bus lies beside the net
 # that a filter capacitor already joins it to, so the coupling only adds to
 # that capacitor, and each of the eight capacitors gets one such pair.
-set buses {VSS SK0 SK1 SK2 SK3 SK4 SK5 SK6 VSS QP mid_ip qcm mid_in QN VSS IP mid_qn FN VSS IN mid_qp FP VSS}
+# Nets of the banks below the channel lie below those of the banks above.
+set buses {VSS SK0 SK1 SK2 SK3 SK4 SK5 SK6 VSS IN mid_qp FP VSS QN mid_in qcm mid_ip QP VSS FN mid_qn IP VSS}
 set pitch 1.4
 set bus_width 0.6
 set top_row [expr {0.7 + $pitch * ([llength $buses] - 1) + 1.5}]
@@ -180,8 +181,8 @@ foreach {name low high x} {RCMP qcm FP -4.0 RCMN qcm FN -6.5} {
 set edge [expr {$top_row + 31.0}]
 set x 5.0
 foreach {name top bottom} {C1IP mid_ip qcm C1QP mid_qp FP C1IN mid_in qcm C1QN mid_qn FN} {
-    set right [channel_cap $name 7.69 $top $bottom $x $edge 1]
-    set x [expr {$right + 1.64 + 7.69 / 2.0 - 0.2}]
+    set right [channel_cap $name 7.47 $top $bottom $x $edge 1]
+    set x [expr {$right + 1.64 + 7.47 / 2.0 - 0.2}]
 }
 set top_end $right
 
@@ -190,10 +191,10 @@ set top_end $right
 # moved right until its Metal4 taps clear those of stage 1.
 set x 4.0
 foreach {name plate top bottom} {
-    C2QN 3.78 QN mid_in
-    C2IN 5.39 IN mid_qp
-    C2QP 3.78 QP mid_ip
-    C2IP 5.39 IP mid_qn
+    C2QN 3.31 QN mid_in
+    C2IN 5.49 IN mid_qp
+    C2QP 3.31 QP mid_ip
+    C2IP 5.49 IP mid_qn
 } {
     set half_plate [expr {$plate / 2.0 + 0.6}]
     for {set step 0} {$step < 400} {incr step} {
@@ -201,140 +202,34 @@ foreach {name plate top bottom} {
         set x [expr {$x + 0.1}]
     }
     set right [channel_cap $name $plate $top $bottom $x -2.0 -1]
-    set x [expr {$right + 1.64 + 5.39 / 2.0}]
+    set x [expr {$right + 1.64 + 5.49 / 2.0}]
 }
 set second_end $right
 
-# ALWAYS-OFF UNITS BELOW THE CHANNEL
-# Ca (mid node to node a), the switch with its gate on VSS, Cb (output to
-# node b) and the two returns. Top plates land on TopMetal1 beside their
-# plate and climb to the channel on Metal2.
-proc climb {net x y} {
-    square via5 $x $y 0.8
-    vwire metal5 $x [expr {$y - 0.4}] [expr {$y + 1.2}] 0.8
-    square via4 $x [expr {$y + 0.9}] 0.4
-    vwire metal4 $x [expr {$y + 0.6}] [expr {$y + 2.1}] 0.5
-    square via3 $x [expr {$y + 1.8}] 0.4
-    vwire metal3 $x [expr {$y + 1.5}] [expr {$y + 3.0}] 0.5
-    square via2 $x [expr {$y + 2.7}] 0.3
-    tap2 $net $x [expr {$y + 2.7}]
-}
-
-proc dummy_unit {name x0 top plate width upper lower} {
-    set half_plate [expr {$plate / 2.0 + 0.6}]
-    set rail [expr {$width / 2.0 + 0.6}]
-
-    set ya [expr {$top - $half_plate}]
-    place C${name}A cap_cmim [list w $plate l $plate] $x0 $ya
-    set landing [expr {$x0 + $half_plate + 0.8}]
-    hwire metal6 $ya $x0 [expr {$landing + 0.82}] 1.64
-    square metal6 $landing $ya 1.64
-    climb $upper $landing $ya
-    set edge [expr {$ya - $half_plate}]
-    vwire metal5 $x0 [expr {$edge - 1.0}] [expr {$edge + 0.2}] 0.6
-    square via4 $x0 [expr {$edge - 0.5}] 0.4
-    vwire metal4 $x0 [expr {$edge - 1.7}] [expr {$edge - 0.2}] 0.5
-    set node_a [expr {$edge - 1.4}]
-    square via3 $x0 $node_a 0.4
-
-    set ys [expr {$node_a - $rail}]
-    place M${name} sg13_lv_nmos [list w $width l 0.13 nf 1] $x0 $ys
-    tap2 VSS $x0 [expr {$ys + $width / 2.0 + 0.22}] 1 0.2
-    set drain [expr {$ys + $width / 2.0 - 0.35}]
-    set source [expr {$ys - $width / 2.0 + 0.35}]
-    strip_via [expr {$x0 - 0.255}] $drain
-    strip_via [expr {$x0 + 0.255}] $source
-    vwire metal3 [expr {$x0 - 0.255}] $drain $node_a 0.2
-
-    # substrate tie beside the switch, on the gate's VSS
-    set gate_low [expr {$ys - $width / 2.0 - 0.22}]
-    hwire metal2 $gate_low [expr {$x0 - 2.2}] $x0 0.2
-    rect ptap [expr {$x0 - 3.2}] [expr {$gate_low - 0.45}] [expr {$x0 - 2.2}] [expr {$gate_low + 0.45}]
-    square ptapc [expr {$x0 - 2.7}] $gate_low 0.3
-    rect metal1 [expr {$x0 - 3.1}] [expr {$gate_low - 0.4}] [expr {$x0 - 1.2}] [expr {$gate_low + 0.4}]
-    square via1 [expr {$x0 - 1.6}] $gate_low 0.3
-    square metal2 [expr {$x0 - 1.6}] $gate_low 0.6
-
-    set node_b [expr {$ys - $rail}]
-    set yb [expr {$node_b - 1.4 - $half_plate}]
-    place C${name}B cap_cmim [list w $plate l $plate] $x0 $yb
-    set edge [expr {$yb + $half_plate}]
-    vwire metal5 $x0 [expr {$edge - 0.2}] [expr {$edge + 1.0}] 0.6
-    square via4 $x0 [expr {$edge + 0.5}] 0.4
-    vwire metal4 $x0 [expr {$edge + 0.2}] [expr {$edge + 1.7}] 0.5
-    square via3 $x0 $node_b 0.4
-    vwire metal3 [expr {$x0 + 0.255}] $source $node_b 0.2
-    set landing [expr {$x0 - $half_plate - 0.8}]
-    hwire metal6 $yb [expr {$landing - 0.82}] $x0 1.64
-    square metal6 $landing $yb 1.64
-    climb $lower $landing $yb
-
-    set xa [expr {$x0 + $half_plate + 2.2}]
-    set xb [expr {$xa + 1.3}]
-    hwire metal3 $node_a [expr {$x0 - 0.355}] $xa
-    hwire metal3 $node_b [expr {$x0 + 0.105}] $xb
-    set bottoms {}
-    foreach {resistor xr node} [list R${name}A $xa $node_a R${name}B $xb $node_b] {
-        set centre [expr {$node - 3.74}]
-        return_resistor $resistor $xr $centre 7
-        square via2 $xr $node 0.3
-        lappend bottoms $xr [expr {$centre - 3.74}]
-    }
-    return [list [expr {$xb + 0.25}] [expr {$yb - $half_plate}] $bottoms]
-}
-
-# Keep the climbs clear of the resistor taps, which come down to x = 44.3
-# They sit under stage 2, each moved right until its climbs clear the
-# resistor taps.
-set x0 7.0
-set lowest 0
-set ends {}
-set reach [expr {8.73 / 2.0 + 1.4}]
-foreach {name upper lower} {DP mid_qn IP DN mid_qp IN} {
-    for {set step 0} {$step < 400} {incr step} {
-        if {[clear_of metal2 [expr {$x0 - $reach}] 0.8] && [clear_of metal2 [expr {$x0 + $reach}] 0.8] && [clear_of metal2 $x0 0.8]} break
-        set x0 [expr {$x0 + 0.05}]
-    }
-    lassign [dummy_unit $name $x0 -10.5 8.73 17.36 $upper $lower] right bottom pads
-    set lowest [expr {min($lowest, $bottom)}]
-    lappend ends {*}$pads
-    set x0 [expr {$right + 4.0 + 5.0 + 1.64}]
-}
-set bottom_end [expr {max($right, $second_end)}]
-
-# VSS rail under the always-off units
-set rail [expr {$lowest - 1.5}]
-set rail_left -9.0
-foreach {xr yr} $ends {vwire metal2 $xr $yr $rail}
-tie $rail_left [expr {$bottom_end + 1.0}] [expr {$rail - 1.0}]
-hwire metal2 $rail $rail_left [expr {$bottom_end + 1.0}] 0.6
-vwire metal2 $rail_left $rail [bus_y VSS] 0.6
-square via2 $rail_left [bus_y VSS] 0.4
-
-# SKEW BANKS
-# Two rows of seven units, P above the channel and N below, mirrored and
-# shifted by half a unit so that their gate taps and drops never share a
-# track. The
-# top plates of each row's Ca and Cb are joined by a TopMetal1 line, which
-# drops to its bus at the left end of the bank. Returns and the substrate
-# tie hang on two Metal4 VSS lines that run along the row.
-set bank_x [expr {max($top_end, $bottom_end) + 16.0}]
-set unit_pitch 6.5
-set largest [expr {3.89 / 2.0 + 0.6}]
+# BANKS
+# Four rows of seven units, each across one second-stage capacitor: the
+# skew units across C2QP (P) and C2QN (N) next to the channel, the
+# always-off copies across C2IP (DP) and C2IN (DN) beyond them. Every unit is
+# a column: Ca (mid node to node a), the switch, Cb (output to node b), and
+# the returns RA and RB. The top plates of a row's Ca and of its Cb are
+# joined by TopMetal1 lines, which drop to their buses left of the banks.
+# Rows below the channel use only buses below those of the rows above, so
+# the drops share four tracks. The rows are shifted against each other so
+# that no two gate taps share a track.
+set unit_pitch 7.2
+set largest [expr {4.88 / 2.0 + 0.6}]
 set units {
-    0 2.72 1.73
-    1 2.86 1.91
-    2 3.02 2.12
-    3 3.20 2.38
-    4 3.40 2.68
-    5 3.63 3.04
-    6 3.89 3.49
+    0 3.12 2.26
+    1 3.32 2.56
+    2 3.54 2.91
+    3 3.81 3.35
+    4 4.11 3.90
+    5 4.46 4.59
+    6 4.88 5.47
 }
-set order {0 1 2 3 4 5 6}
 
-proc bank {branch side upper lower shift drops} {
-    global units bank_x unit_pitch largest order channel_top
-    if {$side > 0} {set base [expr {$channel_top + 1.5}]} else {set base -2.0}
+proc bank {prefix side base upper lower shift drops gate order} {
+    global units bank_x unit_pitch largest strap
     set y_a [expr {$base + $side * $largest}]
     set node_a [expr {$y_a + $side * ($largest + 1.4)}]
     set ys [expr {$node_a + $side * 4.2}]
@@ -351,18 +246,28 @@ proc bank {branch side upper lower shift drops} {
         incr position
 
         # Ca, its tab to node a
-        place CS${branch}${k}A cap_cmim [list w $plate l $plate] $x0 $y_a
+        place C${prefix}${k}A cap_cmim [list w $plate l $plate] $x0 $y_a
         set far [expr {$y_a + $side * $half_plate}]
         vwire metal5 $x0 [expr {$far - $side * 0.2}] [expr {$node_a - $side * 0.6}] 0.6
         square via4 $x0 [expr {$node_a - $side * 0.9}] 0.4
         vwire metal4 $x0 [expr {$node_a - $side * 1.2}] [expr {$node_a + $side * 0.3}] 0.5
         square via3 $x0 $node_a 0.4
 
-        # Switch, gate towards the channel
-        place MS${branch}${k} sg13_lv_nmos [list w $width l 0.13 nf 1] $x0 $ys
+        # Switch
+        place M${prefix}${k} sg13_lv_nmos [list w $width l 0.13 nf 1] $x0 $ys
         rect metal2 [expr {$x0 - 0.15}] [expr {$ys + $side * ($width / 2.0 + 0.075)}] [expr {$x0 + 0.15}] [expr {$ys + $side * ($width / 2.0 + 0.6)}]
-        set gate [expr {$ys - $side * ($width / 2.0 + 0.22)}]
-        tap2 SK$k $x0 $gate 1 0.2
+        set pad [expr {$ys - $side * ($width / 2.0 + 0.22)}]
+        if {$gate eq "VSS"} {
+            # held off from the row's own VSS line
+            set xg [expr {$x0 + 1.2}]
+            hwire metal2 $pad $x0 [expr {$xg + 0.15}] 0.2
+            vwire metal2 $xg $pad [expr {$vss_a + $side * 0.75}]
+            square via2 $xg [expr {$vss_a + $side * 0.6}] 0.3
+            vwire metal3 $xg $vss_a [expr {$vss_a + $side * 0.6}] 0.4
+            square via3 $xg $vss_a 0.4
+        } else {
+            tap2 $gate$k $x0 $pad 1 0.2
+        }
         set to_a [expr {$ys - $side * ($width / 2.0 - 0.35)}]
         set to_b [expr {$ys + $side * ($width / 2.0 - 0.35)}]
         strip_via [expr {$x0 + 0.255}] $to_a
@@ -371,7 +276,7 @@ proc bank {branch side upper lower shift drops} {
         vwire metal3 [expr {$x0 - 0.255}] $to_b $node_b 0.2
 
         # Cb, its tab to node b
-        place CS${branch}${k}B cap_cmim [list w $plate l $plate] $x0 $y_b
+        place C${prefix}${k}B cap_cmim [list w $plate l $plate] $x0 $y_b
         set near [expr {$y_b - $side * $half_plate}]
         vwire metal5 $x0 [expr {$near + $side * 0.2}] [expr {$node_b + $side * 0.6}] 0.6
         square via4 $x0 [expr {$node_b + $side * 0.9}] 0.4
@@ -383,19 +288,19 @@ proc bank {branch side upper lower shift drops} {
         set xb [expr {$x0 + 3.2}]
         hwire metal3 $node_a [expr {$x0 - 0.2}] [expr {$xa + 0.15}]
         hwire metal3 $node_b [expr {$x0 - 0.355}] [expr {$xb + 0.15}]
-        return_resistor RS${branch}${k}A $xa [expr {$node_a + $side * 3.74}] 7
-        return_resistor RS${branch}${k}B $xb [expr {$node_b - $side * 3.74}] 7
+        return_resistor R${prefix}${k}A $xa [expr {$node_a + $side * 3.74}] 7
+        return_resistor R${prefix}${k}B $xb [expr {$node_b - $side * 3.74}] 7
         square via2 $xa $node_a 0.3
         square via2 $xb $node_b 0.3
-        foreach {xr pad line} [list $xa [expr {$node_a + $side * 7.48}] $vss_b $xb [expr {$node_b - $side * 7.48}] $vss_a] {
-            square via2 $xr $pad 0.3
-            vwire metal3 $xr [expr {$pad - 0.25}] [expr {$pad + 0.25}] 0.4
-            vwire metal3 $xr $pad $line 0.4
+        foreach {xr end line} [list $xa [expr {$node_a + $side * 7.48}] $vss_b $xb [expr {$node_b - $side * 7.48}] $vss_a] {
+            square via2 $xr $end 0.3
+            vwire metal3 $xr [expr {$end - 0.25}] [expr {$end + 0.25}] 0.4
+            vwire metal3 $xr $end $line 0.4
             square via3 $xr $line 0.4
         }
     }
     set last [expr {$bank_x + $shift + $unit_pitch * ($position - 1)}]
-    set left [expr {$bank_x + $shift - 3.0}]
+    set left [expr {$bank_x + $shift - 3.3}]
     set right [expr {$last + 4.5}]
 
     # TopMetal1 lines over the top plates, dropped to the channel
@@ -408,12 +313,11 @@ proc bank {branch side upper lower shift drops} {
         tap4 $net $drop [expr {$y - $side * 1.0}]
     }
 
-    # VSS lines, the substrate tie beyond Cb and the strap to the channel
+    # VSS lines, the substrate tie beyond Cb and the shared strap to the channel
     hwire metal4 $vss_a $left $right 0.4
     hwire metal4 $vss_b $left $right 0.4
     set outer [expr {$y_b + $side * ($largest + 2.0)}]
     tie $left $right $outer
-    set strap [expr {$right + 1.0}]
     hwire metal2 [expr {$outer + 1.0}] $right $strap 0.6
     tap2 VSS $strap [expr {$outer + 1.0}] 1 0.6
     foreach line [list $vss_a $vss_b] {
@@ -422,13 +326,22 @@ proc bank {branch side upper lower shift drops} {
         vwire metal3 $strap $line [expr {$line + 0.6}] 0.4
         square via2 $strap [expr {$line + 0.6}] 0.3
     }
-    return $strap
+    return [list $strap [expr {$outer + $side * 2.0}]]
 }
 
+set bank_x [expr {max($top_end, $second_end) + 16.0}]
 set channel_top [expr {0.7 + $pitch * ([llength $buses] - 1) + 0.3}]
-set bank_end [bank P 1 mid_ip QP 0 [list [expr {$bank_x - 3.5}] [expr {$bank_x - 6.5}]]]
-set order {1 0 3 2 5 4 6}
-set bank_end [expr {max($bank_end, [bank N -1 mid_in QN [expr {$unit_pitch / 2.0}] [list [expr {$bank_x - 9.5}] [expr {$bank_x - 12.5}]]])}]
+set near_drops [list [expr {$bank_x - 3.5}] [expr {$bank_x - 6.5}]]
+set far_drops [list [expr {$bank_x - 9.5}] [expr {$bank_x - 12.5}]]
+set half [expr {$unit_pitch / 2.0}]
+# One VSS strap right of every row, shared by all four
+set strap [expr {$bank_x + $half + 6 * $unit_pitch + 6.5}]
+set quarter [expr {$unit_pitch / 4.0}]
+lassign [bank SP 1 [expr {$channel_top + 1.5}] mid_ip QP 0 $near_drops SK {0 1 2 3 4 5 6}] end_p outer_p
+lassign [bank SN -1 -2.0 mid_in QN $half $near_drops SK {1 0 3 2 5 4 6}] end_n outer_n
+lassign [bank DP 1 $outer_p mid_qn IP [expr {3 * $quarter}] $far_drops VSS {0 1 2 3 4 5 6}] end_dp outer_dp
+lassign [bank DN -1 $outer_n mid_qp IN $quarter $far_drops VSS {1 0 3 2 5 4 6}] end_dn outer_dn
+set bank_end [expr {max($end_p, $end_n, $end_dp, $end_dn)}]
 
 # CHANNEL BUSES AND VSS STRAP
 # Signal buses stop at the bank drops, SK and VSS buses run under the banks.
