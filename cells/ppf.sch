@@ -77,13 +77,13 @@ C {lab_wire.sym} 250 -400 0 0 {name=p18 sig_type=std_logic lab=mid_in}
 C {lab_wire.sym} 250 -200 0 0 {name=p19 sig_type=std_logic lab=mid_qn}
 T {STAGE 2, POLE 27 GHZ AT ST = 4} 340 -960 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 400 -800 1 0 {name=R2IP w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -700 1 0 {name=C2IP model=cap_cmim w=5.49e-6 l=5.49e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -700 1 0 {name=C2IP model=cap_cmim w=5.09e-6 l=5.09e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -600 1 0 {name=R2QP w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -500 1 0 {name=C2QP model=cap_cmim w=3.31e-6 l=3.31e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -500 1 0 {name=C2QP model=cap_cmim w=2.00e-6 l=2.00e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -400 1 0 {name=R2IN w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -300 1 0 {name=C2IN model=cap_cmim w=5.49e-6 l=5.49e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -300 1 0 {name=C2IN model=cap_cmim w=5.09e-6 l=5.09e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -200 1 0 {name=R2QN w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -100 1 0 {name=C2QN model=cap_cmim w=3.31e-6 l=3.31e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -100 1 0 {name=C2QN model=cap_cmim w=2.00e-6 l=2.00e-6 m=1 spiceprefix=X}
 T {100 ohm rsil, same cell as stage 1} 340 -1120 0 0 0.2 0.2 {}
 T {C2IP, C2IN 46.1 fF: equals the Q branch
 at ST = 4 with its always-off bank, so the
@@ -123,10 +123,10 @@ T {Copies of the skew units with their gates held off, so I sees the junction an
 that the Q branch sees. The mid-code difference is set by C2IP and C2IN} 200 -1920 0 0 0.2 0.2 {}
 N 160 -1800 2460 -1800 {lab=mid_qp}
 N 300 -1500 2720 -1500 {lab=IN}
-C {sg13g2_pr/cap_cmim.sym} 300 -1740 0 0 {name=CDN0A model=cap_cmim w=3.12e-6 l=3.12e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -1650 0 0 {name=MDN0 l=0.13u w=2.26u ng=1 m=1 ad=0.768p as=0.768p pd=5.20u ps=5.20u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 300 -1740 0 0 {name=CDN0A model=cap_cmim w=3.25e-6 l=3.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -1650 0 0 {name=MDN0 l=0.13u w=2.46u ng=1 m=1 ad=0.836p as=0.836p pd=5.60u ps=5.60u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 300 -1560 2 0 {name=CDN0B model=cap_cmim w=3.12e-6 l=3.12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -1560 2 0 {name=CDN0B model=cap_cmim w=3.25e-6 l=3.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 -1670 0 0 {name=RDN0A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 480 -1570 0 0 {name=RDN0B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 300 -1800 300 -1770 {lab=mid_qp}
@@ -141,10 +141,10 @@ C {lab_pin.sym} 340 -1650 0 1 {name=p160 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 -1650 0 0 {name=p161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 -1640 0 1 {name=p162 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 -1540 0 1 {name=p163 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 660 -1740 0 0 {name=CDN1A model=cap_cmim w=3.32e-6 l=3.32e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -1650 0 0 {name=MDN1 l=0.13u w=2.56u ng=1 m=1 ad=0.870p as=0.870p pd=5.80u ps=5.80u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 660 -1740 0 0 {name=CDN1A model=cap_cmim w=3.47e-6 l=3.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -1650 0 0 {name=MDN1 l=0.13u w=2.79u ng=1 m=1 ad=0.949p as=0.949p pd=6.26u ps=6.26u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 660 -1560 2 0 {name=CDN1B model=cap_cmim w=3.32e-6 l=3.32e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 -1560 2 0 {name=CDN1B model=cap_cmim w=3.47e-6 l=3.47e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 760 -1670 0 0 {name=RDN1A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 840 -1570 0 0 {name=RDN1B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 660 -1800 660 -1770 {lab=mid_qp}
@@ -159,10 +159,10 @@ C {lab_pin.sym} 700 -1650 0 1 {name=p164 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 -1650 0 0 {name=p165 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -1640 0 1 {name=p166 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 -1540 0 1 {name=p167 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1020 -1740 0 0 {name=CDN2A model=cap_cmim w=3.54e-6 l=3.54e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1650 0 0 {name=MDN2 l=0.13u w=2.91u ng=1 m=1 ad=0.989p as=0.989p pd=6.50u ps=6.50u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1020 -1740 0 0 {name=CDN2A model=cap_cmim w=3.71e-6 l=3.71e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1650 0 0 {name=MDN2 l=0.13u w=3.18u ng=1 m=1 ad=1.081p as=1.081p pd=7.04u ps=7.04u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1020 -1560 2 0 {name=CDN2B model=cap_cmim w=3.54e-6 l=3.54e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 -1560 2 0 {name=CDN2B model=cap_cmim w=3.71e-6 l=3.71e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1120 -1670 0 0 {name=RDN2A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1200 -1570 0 0 {name=RDN2B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1020 -1800 1020 -1770 {lab=mid_qp}
@@ -177,10 +177,10 @@ C {lab_pin.sym} 1060 -1650 0 1 {name=p168 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 -1650 0 0 {name=p169 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -1640 0 1 {name=p170 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -1540 0 1 {name=p171 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1380 -1740 0 0 {name=CDN3A model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -1650 0 0 {name=MDN3 l=0.13u w=3.35u ng=1 m=1 ad=1.139p as=1.139p pd=7.38u ps=7.38u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1380 -1740 0 0 {name=CDN3A model=cap_cmim w=3.98e-6 l=3.98e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -1650 0 0 {name=MDN3 l=0.13u w=3.66u ng=1 m=1 ad=1.244p as=1.244p pd=8.00u ps=8.00u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1380 -1560 2 0 {name=CDN3B model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 -1560 2 0 {name=CDN3B model=cap_cmim w=3.98e-6 l=3.98e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1480 -1670 0 0 {name=RDN3A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1560 -1570 0 0 {name=RDN3B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1380 -1800 1380 -1770 {lab=mid_qp}
@@ -195,10 +195,10 @@ C {lab_pin.sym} 1420 -1650 0 1 {name=p172 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1310 -1650 0 0 {name=p173 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 -1640 0 1 {name=p174 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 -1540 0 1 {name=p175 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1740 -1740 0 0 {name=CDN4A model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -1650 0 0 {name=MDN4 l=0.13u w=3.90u ng=1 m=1 ad=1.326p as=1.326p pd=8.48u ps=8.48u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1740 -1740 0 0 {name=CDN4A model=cap_cmim w=5.02e-6 l=5.02e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -1650 0 0 {name=MDN4 l=0.13u w=5.79u ng=1 m=1 ad=1.969p as=1.969p pd=12.26u ps=12.26u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1740 -1560 2 0 {name=CDN4B model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 -1560 2 0 {name=CDN4B model=cap_cmim w=5.02e-6 l=5.02e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1840 -1670 0 0 {name=RDN4A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1920 -1570 0 0 {name=RDN4B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1740 -1800 1740 -1770 {lab=mid_qp}
@@ -213,10 +213,10 @@ C {lab_pin.sym} 1780 -1650 0 1 {name=p176 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 -1650 0 0 {name=p177 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 -1640 0 1 {name=p178 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 -1540 0 1 {name=p179 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2100 -1740 0 0 {name=CDN5A model=cap_cmim w=4.46e-6 l=4.46e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -1650 0 0 {name=MDN5 l=0.13u w=4.59u ng=1 m=1 ad=1.561p as=1.561p pd=9.86u ps=9.86u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2100 -1740 0 0 {name=CDN5A model=cap_cmim w=5.45e-6 l=5.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -1650 0 0 {name=MDN5 l=0.13u w=6.81u ng=1 m=1 ad=2.315p as=2.315p pd=14.30u ps=14.30u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 2100 -1560 2 0 {name=CDN5B model=cap_cmim w=4.46e-6 l=4.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -1560 2 0 {name=CDN5B model=cap_cmim w=5.45e-6 l=5.45e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2200 -1670 0 0 {name=RDN5A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2280 -1570 0 0 {name=RDN5B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2100 -1800 2100 -1770 {lab=mid_qp}
@@ -231,10 +231,10 @@ C {lab_pin.sym} 2140 -1650 0 1 {name=p180 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2030 -1650 0 0 {name=p181 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2200 -1640 0 1 {name=p182 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 -1540 0 1 {name=p183 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2460 -1740 0 0 {name=CDN6A model=cap_cmim w=4.88e-6 l=4.88e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -1650 0 0 {name=MDN6 l=0.13u w=5.47u ng=1 m=1 ad=1.860p as=1.860p pd=11.62u ps=11.62u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2460 -1740 0 0 {name=CDN6A model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -1650 0 0 {name=MDN6 l=0.13u w=8.10u ng=1 m=1 ad=2.754p as=2.754p pd=16.88u ps=16.88u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 2460 -1560 2 0 {name=CDN6B model=cap_cmim w=4.88e-6 l=4.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2460 -1560 2 0 {name=CDN6B model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2560 -1670 0 0 {name=RDN6A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2640 -1570 0 0 {name=RDN6B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2460 -1800 2460 -1770 {lab=mid_qp}
@@ -252,10 +252,10 @@ C {lab_pin.sym} 2640 -1540 0 1 {name=p187 sig_type=std_logic lab=VSS}
 T {ACROSS C2IP} 200 -1460 0 0 0.3 0.3 {}
 N 180 -1400 2460 -1400 {lab=mid_qn}
 N 300 -1100 2680 -1100 {lab=IP}
-C {sg13g2_pr/cap_cmim.sym} 300 -1340 0 0 {name=CDP0A model=cap_cmim w=3.12e-6 l=3.12e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -1250 0 0 {name=MDP0 l=0.13u w=2.26u ng=1 m=1 ad=0.768p as=0.768p pd=5.20u ps=5.20u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 300 -1340 0 0 {name=CDP0A model=cap_cmim w=3.25e-6 l=3.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -1250 0 0 {name=MDP0 l=0.13u w=2.46u ng=1 m=1 ad=0.836p as=0.836p pd=5.60u ps=5.60u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 300 -1160 2 0 {name=CDP0B model=cap_cmim w=3.12e-6 l=3.12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -1160 2 0 {name=CDP0B model=cap_cmim w=3.25e-6 l=3.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 -1270 0 0 {name=RDP0A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 480 -1170 0 0 {name=RDP0B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 300 -1400 300 -1370 {lab=mid_qn}
@@ -270,10 +270,10 @@ C {lab_pin.sym} 340 -1250 0 1 {name=p130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 -1250 0 0 {name=p131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 -1240 0 1 {name=p132 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 -1140 0 1 {name=p133 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 660 -1340 0 0 {name=CDP1A model=cap_cmim w=3.32e-6 l=3.32e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -1250 0 0 {name=MDP1 l=0.13u w=2.56u ng=1 m=1 ad=0.870p as=0.870p pd=5.80u ps=5.80u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 660 -1340 0 0 {name=CDP1A model=cap_cmim w=3.47e-6 l=3.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -1250 0 0 {name=MDP1 l=0.13u w=2.79u ng=1 m=1 ad=0.949p as=0.949p pd=6.26u ps=6.26u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 660 -1160 2 0 {name=CDP1B model=cap_cmim w=3.32e-6 l=3.32e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 -1160 2 0 {name=CDP1B model=cap_cmim w=3.47e-6 l=3.47e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 760 -1270 0 0 {name=RDP1A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 840 -1170 0 0 {name=RDP1B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 660 -1400 660 -1370 {lab=mid_qn}
@@ -288,10 +288,10 @@ C {lab_pin.sym} 700 -1250 0 1 {name=p134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 -1250 0 0 {name=p135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -1240 0 1 {name=p136 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 -1140 0 1 {name=p137 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1020 -1340 0 0 {name=CDP2A model=cap_cmim w=3.54e-6 l=3.54e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1250 0 0 {name=MDP2 l=0.13u w=2.91u ng=1 m=1 ad=0.989p as=0.989p pd=6.50u ps=6.50u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1020 -1340 0 0 {name=CDP2A model=cap_cmim w=3.71e-6 l=3.71e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1250 0 0 {name=MDP2 l=0.13u w=3.18u ng=1 m=1 ad=1.081p as=1.081p pd=7.04u ps=7.04u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1020 -1160 2 0 {name=CDP2B model=cap_cmim w=3.54e-6 l=3.54e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 -1160 2 0 {name=CDP2B model=cap_cmim w=3.71e-6 l=3.71e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1120 -1270 0 0 {name=RDP2A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1200 -1170 0 0 {name=RDP2B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1020 -1400 1020 -1370 {lab=mid_qn}
@@ -306,10 +306,10 @@ C {lab_pin.sym} 1060 -1250 0 1 {name=p138 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 -1250 0 0 {name=p139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -1240 0 1 {name=p140 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -1140 0 1 {name=p141 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1380 -1340 0 0 {name=CDP3A model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -1250 0 0 {name=MDP3 l=0.13u w=3.35u ng=1 m=1 ad=1.139p as=1.139p pd=7.38u ps=7.38u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1380 -1340 0 0 {name=CDP3A model=cap_cmim w=3.98e-6 l=3.98e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -1250 0 0 {name=MDP3 l=0.13u w=3.66u ng=1 m=1 ad=1.244p as=1.244p pd=8.00u ps=8.00u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1380 -1160 2 0 {name=CDP3B model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 -1160 2 0 {name=CDP3B model=cap_cmim w=3.98e-6 l=3.98e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1480 -1270 0 0 {name=RDP3A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1560 -1170 0 0 {name=RDP3B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1380 -1400 1380 -1370 {lab=mid_qn}
@@ -324,10 +324,10 @@ C {lab_pin.sym} 1420 -1250 0 1 {name=p142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1310 -1250 0 0 {name=p143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 -1240 0 1 {name=p144 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 -1140 0 1 {name=p145 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1740 -1340 0 0 {name=CDP4A model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -1250 0 0 {name=MDP4 l=0.13u w=3.90u ng=1 m=1 ad=1.326p as=1.326p pd=8.48u ps=8.48u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1740 -1340 0 0 {name=CDP4A model=cap_cmim w=5.02e-6 l=5.02e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -1250 0 0 {name=MDP4 l=0.13u w=5.79u ng=1 m=1 ad=1.969p as=1.969p pd=12.26u ps=12.26u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1740 -1160 2 0 {name=CDP4B model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 -1160 2 0 {name=CDP4B model=cap_cmim w=5.02e-6 l=5.02e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1840 -1270 0 0 {name=RDP4A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1920 -1170 0 0 {name=RDP4B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1740 -1400 1740 -1370 {lab=mid_qn}
@@ -342,10 +342,10 @@ C {lab_pin.sym} 1780 -1250 0 1 {name=p146 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 -1250 0 0 {name=p147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 -1240 0 1 {name=p148 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 -1140 0 1 {name=p149 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2100 -1340 0 0 {name=CDP5A model=cap_cmim w=4.46e-6 l=4.46e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -1250 0 0 {name=MDP5 l=0.13u w=4.59u ng=1 m=1 ad=1.561p as=1.561p pd=9.86u ps=9.86u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2100 -1340 0 0 {name=CDP5A model=cap_cmim w=5.45e-6 l=5.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -1250 0 0 {name=MDP5 l=0.13u w=6.81u ng=1 m=1 ad=2.315p as=2.315p pd=14.30u ps=14.30u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 2100 -1160 2 0 {name=CDP5B model=cap_cmim w=4.46e-6 l=4.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -1160 2 0 {name=CDP5B model=cap_cmim w=5.45e-6 l=5.45e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2200 -1270 0 0 {name=RDP5A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2280 -1170 0 0 {name=RDP5B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2100 -1400 2100 -1370 {lab=mid_qn}
@@ -360,10 +360,10 @@ C {lab_pin.sym} 2140 -1250 0 1 {name=p150 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2030 -1250 0 0 {name=p151 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2200 -1240 0 1 {name=p152 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 -1140 0 1 {name=p153 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2460 -1340 0 0 {name=CDP6A model=cap_cmim w=4.88e-6 l=4.88e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -1250 0 0 {name=MDP6 l=0.13u w=5.47u ng=1 m=1 ad=1.860p as=1.860p pd=11.62u ps=11.62u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2460 -1340 0 0 {name=CDP6A model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 -1250 0 0 {name=MDP6 l=0.13u w=8.10u ng=1 m=1 ad=2.754p as=2.754p pd=16.88u ps=16.88u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 2460 -1160 2 0 {name=CDP6B model=cap_cmim w=4.88e-6 l=4.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2460 -1160 2 0 {name=CDP6B model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2560 -1270 0 0 {name=RDP6A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2640 -1170 0 0 {name=RDP6B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2460 -1400 2460 -1370 {lab=mid_qn}
@@ -385,10 +385,10 @@ which shrinks the steps and the Q output, and narrower ones make the unit lossy.
 hold the switch at 0 V} 200 180 0 0 0.2 0.2 {}
 N 150 300 2460 300 {lab=mid_ip}
 N 300 600 2700 600 {lab=QP}
-C {sg13g2_pr/cap_cmim.sym} 300 360 0 0 {name=CSP0A model=cap_cmim w=3.12e-6 l=3.12e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 450 0 0 {name=MSP0 l=0.13u w=2.26u ng=1 m=1 ad=0.768p as=0.768p pd=5.20u ps=5.20u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 300 360 0 0 {name=CSP0A model=cap_cmim w=3.25e-6 l=3.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 450 0 0 {name=MSP0 l=0.13u w=2.46u ng=1 m=1 ad=0.836p as=0.836p pd=5.60u ps=5.60u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 300 540 2 0 {name=CSP0B model=cap_cmim w=3.12e-6 l=3.12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 540 2 0 {name=CSP0B model=cap_cmim w=3.25e-6 l=3.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 430 0 0 {name=RSP0A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 480 530 0 0 {name=RSP0B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 300 300 300 330 {lab=mid_ip}
@@ -404,10 +404,10 @@ C {lab_pin.sym} 230 450 0 0 {name=p31 sig_type=std_logic lab=SK0}
 C {lab_pin.sym} 400 460 0 1 {name=p32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 560 0 1 {name=p33 sig_type=std_logic lab=VSS}
 T {7.55 fF unit: 15.1 fF plates, 2.26 um} 240 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 660 360 0 0 {name=CSP1A model=cap_cmim w=3.32e-6 l=3.32e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 450 0 0 {name=MSP1 l=0.13u w=2.56u ng=1 m=1 ad=0.870p as=0.870p pd=5.80u ps=5.80u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 660 360 0 0 {name=CSP1A model=cap_cmim w=3.47e-6 l=3.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 450 0 0 {name=MSP1 l=0.13u w=2.79u ng=1 m=1 ad=0.949p as=0.949p pd=6.26u ps=6.26u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 660 540 2 0 {name=CSP1B model=cap_cmim w=3.32e-6 l=3.32e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 540 2 0 {name=CSP1B model=cap_cmim w=3.47e-6 l=3.47e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 760 430 0 0 {name=RSP1A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 840 530 0 0 {name=RSP1B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 660 300 660 330 {lab=mid_ip}
@@ -423,10 +423,10 @@ C {lab_pin.sym} 590 450 0 0 {name=p35 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} 760 460 0 1 {name=p36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 560 0 1 {name=p37 sig_type=std_logic lab=VSS}
 T {8.52 fF unit: 17.0 fF plates, 2.56 um} 600 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 360 0 0 {name=CSP2A model=cap_cmim w=3.54e-6 l=3.54e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=MSP2 l=0.13u w=2.91u ng=1 m=1 ad=0.989p as=0.989p pd=6.50u ps=6.50u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1020 360 0 0 {name=CSP2A model=cap_cmim w=3.71e-6 l=3.71e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=MSP2 l=0.13u w=3.18u ng=1 m=1 ad=1.081p as=1.081p pd=7.04u ps=7.04u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1020 540 2 0 {name=CSP2B model=cap_cmim w=3.54e-6 l=3.54e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 540 2 0 {name=CSP2B model=cap_cmim w=3.71e-6 l=3.71e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1120 430 0 0 {name=RSP2A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1200 530 0 0 {name=RSP2B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1020 300 1020 330 {lab=mid_ip}
@@ -442,10 +442,10 @@ C {lab_pin.sym} 950 450 0 0 {name=p39 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 1120 460 0 1 {name=p40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 560 0 1 {name=p41 sig_type=std_logic lab=VSS}
 T {9.71 fF unit: 19.4 fF plates, 2.91 um} 960 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1380 360 0 0 {name=CSP3A model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 450 0 0 {name=MSP3 l=0.13u w=3.35u ng=1 m=1 ad=1.139p as=1.139p pd=7.38u ps=7.38u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1380 360 0 0 {name=CSP3A model=cap_cmim w=3.98e-6 l=3.98e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 450 0 0 {name=MSP3 l=0.13u w=3.66u ng=1 m=1 ad=1.244p as=1.244p pd=8.00u ps=8.00u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1380 540 2 0 {name=CSP3B model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 540 2 0 {name=CSP3B model=cap_cmim w=3.98e-6 l=3.98e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1480 430 0 0 {name=RSP3A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1560 530 0 0 {name=RSP3B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1380 300 1380 330 {lab=mid_ip}
@@ -461,10 +461,10 @@ C {lab_pin.sym} 1310 450 0 0 {name=p43 sig_type=std_logic lab=SK3}
 C {lab_pin.sym} 1480 460 0 1 {name=p44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 560 0 1 {name=p45 sig_type=std_logic lab=VSS}
 T {11.17 fF unit: 22.3 fF plates, 3.35 um} 1320 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1740 360 0 0 {name=CSP4A model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 450 0 0 {name=MSP4 l=0.13u w=3.90u ng=1 m=1 ad=1.326p as=1.326p pd=8.48u ps=8.48u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1740 360 0 0 {name=CSP4A model=cap_cmim w=5.02e-6 l=5.02e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 450 0 0 {name=MSP4 l=0.13u w=5.79u ng=1 m=1 ad=1.969p as=1.969p pd=12.26u ps=12.26u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1740 540 2 0 {name=CSP4B model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 540 2 0 {name=CSP4B model=cap_cmim w=5.02e-6 l=5.02e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1840 430 0 0 {name=RSP4A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1920 530 0 0 {name=RSP4B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1740 300 1740 330 {lab=mid_ip}
@@ -480,10 +480,10 @@ C {lab_pin.sym} 1670 450 0 0 {name=p47 sig_type=std_logic lab=SK4}
 C {lab_pin.sym} 1840 460 0 1 {name=p48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 560 0 1 {name=p49 sig_type=std_logic lab=VSS}
 T {12.99 fF unit: 26.0 fF plates, 3.90 um} 1680 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 360 0 0 {name=CSP5A model=cap_cmim w=4.46e-6 l=4.46e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 450 0 0 {name=MSP5 l=0.13u w=4.59u ng=1 m=1 ad=1.561p as=1.561p pd=9.86u ps=9.86u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2100 360 0 0 {name=CSP5A model=cap_cmim w=5.45e-6 l=5.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 450 0 0 {name=MSP5 l=0.13u w=6.81u ng=1 m=1 ad=2.315p as=2.315p pd=14.30u ps=14.30u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 2100 540 2 0 {name=CSP5B model=cap_cmim w=4.46e-6 l=4.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 540 2 0 {name=CSP5B model=cap_cmim w=5.45e-6 l=5.45e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2200 430 0 0 {name=RSP5A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2280 530 0 0 {name=RSP5B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2100 300 2100 330 {lab=mid_ip}
@@ -499,10 +499,10 @@ C {lab_pin.sym} 2030 450 0 0 {name=p51 sig_type=std_logic lab=SK5}
 C {lab_pin.sym} 2200 460 0 1 {name=p52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 560 0 1 {name=p53 sig_type=std_logic lab=VSS}
 T {15.28 fF unit: 30.6 fF plates, 4.59 um} 2040 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2460 360 0 0 {name=CSP6A model=cap_cmim w=4.88e-6 l=4.88e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 450 0 0 {name=MSP6 l=0.13u w=5.47u ng=1 m=1 ad=1.860p as=1.860p pd=11.62u ps=11.62u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2460 360 0 0 {name=CSP6A model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 450 0 0 {name=MSP6 l=0.13u w=8.10u ng=1 m=1 ad=2.754p as=2.754p pd=16.88u ps=16.88u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 2460 540 2 0 {name=CSP6B model=cap_cmim w=4.88e-6 l=4.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2460 540 2 0 {name=CSP6B model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2560 430 0 0 {name=RSP6A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2640 530 0 0 {name=RSP6B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2460 300 2460 330 {lab=mid_ip}
@@ -521,10 +521,10 @@ T {18.23 fF unit: 36.5 fF plates, 5.47 um} 2400 620 0 0 0.2 0.2 {}
 T {SKEW BANK ACROSS C2QN, SAME UNITS} 200 740 0 0 0.3 0.3 {}
 N 120 900 2460 900 {lab=mid_in}
 N 300 1200 2750 1200 {lab=QN}
-C {sg13g2_pr/cap_cmim.sym} 300 960 0 0 {name=CSN0A model=cap_cmim w=3.12e-6 l=3.12e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 1050 0 0 {name=MSN0 l=0.13u w=2.26u ng=1 m=1 ad=0.768p as=0.768p pd=5.20u ps=5.20u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 300 960 0 0 {name=CSN0A model=cap_cmim w=3.25e-6 l=3.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 1050 0 0 {name=MSN0 l=0.13u w=2.46u ng=1 m=1 ad=0.836p as=0.836p pd=5.60u ps=5.60u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 300 1140 2 0 {name=CSN0B model=cap_cmim w=3.12e-6 l=3.12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1140 2 0 {name=CSN0B model=cap_cmim w=3.25e-6 l=3.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 1030 0 0 {name=RSN0A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 480 1130 0 0 {name=RSN0B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 300 900 300 930 {lab=mid_in}
@@ -540,10 +540,10 @@ C {lab_pin.sym} 230 1050 0 0 {name=p61 sig_type=std_logic lab=SK0}
 C {lab_pin.sym} 400 1060 0 1 {name=p62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1160 0 1 {name=p63 sig_type=std_logic lab=VSS}
 T {7.55 fF unit: 15.1 fF plates, 2.26 um} 240 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 660 960 0 0 {name=CSN1A model=cap_cmim w=3.32e-6 l=3.32e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1050 0 0 {name=MSN1 l=0.13u w=2.56u ng=1 m=1 ad=0.870p as=0.870p pd=5.80u ps=5.80u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 660 960 0 0 {name=CSN1A model=cap_cmim w=3.47e-6 l=3.47e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1050 0 0 {name=MSN1 l=0.13u w=2.79u ng=1 m=1 ad=0.949p as=0.949p pd=6.26u ps=6.26u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 660 1140 2 0 {name=CSN1B model=cap_cmim w=3.32e-6 l=3.32e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 1140 2 0 {name=CSN1B model=cap_cmim w=3.47e-6 l=3.47e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 760 1030 0 0 {name=RSN1A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 840 1130 0 0 {name=RSN1B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 660 900 660 930 {lab=mid_in}
@@ -559,10 +559,10 @@ C {lab_pin.sym} 590 1050 0 0 {name=p65 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} 760 1060 0 1 {name=p66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 1160 0 1 {name=p67 sig_type=std_logic lab=VSS}
 T {8.52 fF unit: 17.0 fF plates, 2.56 um} 600 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 960 0 0 {name=CSN2A model=cap_cmim w=3.54e-6 l=3.54e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MSN2 l=0.13u w=2.91u ng=1 m=1 ad=0.989p as=0.989p pd=6.50u ps=6.50u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1020 960 0 0 {name=CSN2A model=cap_cmim w=3.71e-6 l=3.71e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MSN2 l=0.13u w=3.18u ng=1 m=1 ad=1.081p as=1.081p pd=7.04u ps=7.04u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1020 1140 2 0 {name=CSN2B model=cap_cmim w=3.54e-6 l=3.54e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 1140 2 0 {name=CSN2B model=cap_cmim w=3.71e-6 l=3.71e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1120 1030 0 0 {name=RSN2A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1200 1130 0 0 {name=RSN2B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1020 900 1020 930 {lab=mid_in}
@@ -578,10 +578,10 @@ C {lab_pin.sym} 950 1050 0 0 {name=p69 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 1120 1060 0 1 {name=p70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 1160 0 1 {name=p71 sig_type=std_logic lab=VSS}
 T {9.71 fF unit: 19.4 fF plates, 2.91 um} 960 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1380 960 0 0 {name=CSN3A model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1050 0 0 {name=MSN3 l=0.13u w=3.35u ng=1 m=1 ad=1.139p as=1.139p pd=7.38u ps=7.38u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1380 960 0 0 {name=CSN3A model=cap_cmim w=3.98e-6 l=3.98e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1050 0 0 {name=MSN3 l=0.13u w=3.66u ng=1 m=1 ad=1.244p as=1.244p pd=8.00u ps=8.00u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1380 1140 2 0 {name=CSN3B model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 1140 2 0 {name=CSN3B model=cap_cmim w=3.98e-6 l=3.98e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1480 1030 0 0 {name=RSN3A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1560 1130 0 0 {name=RSN3B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1380 900 1380 930 {lab=mid_in}
@@ -597,10 +597,10 @@ C {lab_pin.sym} 1310 1050 0 0 {name=p73 sig_type=std_logic lab=SK3}
 C {lab_pin.sym} 1480 1060 0 1 {name=p74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 1160 0 1 {name=p75 sig_type=std_logic lab=VSS}
 T {11.17 fF unit: 22.3 fF plates, 3.35 um} 1320 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1740 960 0 0 {name=CSN4A model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1050 0 0 {name=MSN4 l=0.13u w=3.90u ng=1 m=1 ad=1.326p as=1.326p pd=8.48u ps=8.48u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1740 960 0 0 {name=CSN4A model=cap_cmim w=5.02e-6 l=5.02e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1050 0 0 {name=MSN4 l=0.13u w=5.79u ng=1 m=1 ad=1.969p as=1.969p pd=12.26u ps=12.26u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1740 1140 2 0 {name=CSN4B model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 1140 2 0 {name=CSN4B model=cap_cmim w=5.02e-6 l=5.02e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1840 1030 0 0 {name=RSN4A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1920 1130 0 0 {name=RSN4B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1740 900 1740 930 {lab=mid_in}
@@ -616,10 +616,10 @@ C {lab_pin.sym} 1670 1050 0 0 {name=p77 sig_type=std_logic lab=SK4}
 C {lab_pin.sym} 1840 1060 0 1 {name=p78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 1160 0 1 {name=p79 sig_type=std_logic lab=VSS}
 T {12.99 fF unit: 26.0 fF plates, 3.90 um} 1680 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 960 0 0 {name=CSN5A model=cap_cmim w=4.46e-6 l=4.46e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1050 0 0 {name=MSN5 l=0.13u w=4.59u ng=1 m=1 ad=1.561p as=1.561p pd=9.86u ps=9.86u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2100 960 0 0 {name=CSN5A model=cap_cmim w=5.45e-6 l=5.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1050 0 0 {name=MSN5 l=0.13u w=6.81u ng=1 m=1 ad=2.315p as=2.315p pd=14.30u ps=14.30u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 2100 1140 2 0 {name=CSN5B model=cap_cmim w=4.46e-6 l=4.46e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 1140 2 0 {name=CSN5B model=cap_cmim w=5.45e-6 l=5.45e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2200 1030 0 0 {name=RSN5A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2280 1130 0 0 {name=RSN5B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2100 900 2100 930 {lab=mid_in}
@@ -635,10 +635,10 @@ C {lab_pin.sym} 2030 1050 0 0 {name=p81 sig_type=std_logic lab=SK5}
 C {lab_pin.sym} 2200 1060 0 1 {name=p82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 1160 0 1 {name=p83 sig_type=std_logic lab=VSS}
 T {15.28 fF unit: 30.6 fF plates, 4.59 um} 2040 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2460 960 0 0 {name=CSN6A model=cap_cmim w=4.88e-6 l=4.88e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1050 0 0 {name=MSN6 l=0.13u w=5.47u ng=1 m=1 ad=1.860p as=1.860p pd=11.62u ps=11.62u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2460 960 0 0 {name=CSN6A model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1050 0 0 {name=MSN6 l=0.13u w=8.10u ng=1 m=1 ad=2.754p as=2.754p pd=16.88u ps=16.88u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 2460 1140 2 0 {name=CSN6B model=cap_cmim w=4.88e-6 l=4.88e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2460 1140 2 0 {name=CSN6B model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2560 1030 0 0 {name=RSN6A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2640 1130 0 0 {name=RSN6B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2460 900 2460 930 {lab=mid_in}

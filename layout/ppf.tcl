@@ -191,10 +191,10 @@ set top_end $right
 # moved right until its Metal4 taps clear those of stage 1.
 set x 4.0
 foreach {name plate top bottom} {
-    C2QN 3.31 QN mid_in
-    C2IN 5.49 IN mid_qp
-    C2QP 3.31 QP mid_ip
-    C2IP 5.49 IP mid_qn
+    C2QN 2.0 QN mid_in
+    C2IN 5.09 IN mid_qp
+    C2QP 2.0 QP mid_ip
+    C2IP 5.09 IP mid_qn
 } {
     set half_plate [expr {$plate / 2.0 + 0.6}]
     for {set step 0} {$step < 400} {incr step} {
@@ -202,7 +202,7 @@ foreach {name plate top bottom} {
         set x [expr {$x + 0.1}]
     }
     set right [channel_cap $name $plate $top $bottom $x -2.0 -1]
-    set x [expr {$right + 1.64 + 5.49 / 2.0}]
+    set x [expr {$right + 1.64 + 5.09 / 2.0}]
 }
 set second_end $right
 
@@ -216,16 +216,16 @@ set second_end $right
 # Rows below the channel use only buses below those of the rows above, so
 # the drops share four tracks. The rows are shifted against each other so
 # that no two gate taps share a track.
-set unit_pitch 7.2
-set largest [expr {4.88 / 2.0 + 0.6}]
+set largest [expr {5.95 / 2.0 + 0.6}]
+set unit_pitch [expr {max(7.2, 2.0 * $largest + 1.0)}]
 set units {
-    0 3.12 2.26
-    1 3.32 2.56
-    2 3.54 2.91
-    3 3.81 3.35
-    4 4.11 3.90
-    5 4.46 4.59
-    6 4.88 5.47
+    0 3.25 2.46
+    1 3.47 2.79
+    2 3.71 3.18
+    3 3.98 3.66
+    4 5.02 5.79
+    5 5.45 6.81
+    6 5.95 8.10
 }
 
 proc bank {prefix side base upper lower shift drops gate order} {
