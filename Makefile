@@ -2,8 +2,9 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := inbuf ppf vga outbuf bias
+DRAWN := ppf
 LVS_NETLISTS := $(CELLS:%=build/netlist/%.spice)
-SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
+SIM_NETLISTS := $(filter-out $(DRAWN:%=build/sim/%.spice),$(CELLS:%=build/sim/%.spice))
 LAYOUTS := build/gds/ppf.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -27,6 +28,7 @@ build/netlist/%.spice: cells/%.sch cells/coil.sym
 	grep -q '^\.subckt $* ' $@
 
 # Simulated netlists carry the estimated wire loads; the LVS netlists do not.
+# A drawn cell is simulated from its extracted layout instead.
 build/sim/%.spice: build/netlist/%.spice cells/%_wires.spice
 	mkdir -p build/sim
 	{ ! grep -q ' coil ' $< || echo '.include spice/coil.spice'; \

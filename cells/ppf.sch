@@ -45,12 +45,14 @@ C {sg13g2_pr/cap_cmim.sym} 0 -300 1 0 {name=C1IN model=cap_cmim w=7.47e-6 l=7.47
 C {sg13g2_pr/rsil.sym} 0 -200 1 0 {name=R1QN w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 0 -100 1 0 {name=C1QN model=cap_cmim w=7.47e-6 l=7.47e-6 m=1 spiceprefix=X}
 T {100 ohm rsil, 2 um wide for matching.
-Input about 58 ohm a side with the load,
-within the followers' pull-down} -60 -1160 0 0 0.2 0.2 {}
+Input about 54 ohm a side with the drawn
+wiring and the load, within the followers'
+pull-down} -60 -1160 0 0 0.2 0.2 {}
 T {85 fF, top plate on the output.
 Pole below the band, sized with
 stage 2 so that I/Q at ST = 4 is
-1.055 to 1.064 over the corners} -60 -80 0 0 0.2 0.2 {}
+1.017 to 1.027 over the corners
+on the extracted layout} -60 -80 0 0 0.2 0.2 {}
 N -30 -700 -60 -700 {lab=qcm}
 N -60 -700 -60 -600 {lab=qcm}
 N 30 -700 100 -700 {lab=mid_ip}
@@ -75,7 +77,7 @@ C {lab_wire.sym} 250 -800 0 0 {name=p16 sig_type=std_logic lab=mid_ip}
 C {lab_wire.sym} 250 -600 0 0 {name=p17 sig_type=std_logic lab=mid_qp}
 C {lab_wire.sym} 250 -400 0 0 {name=p18 sig_type=std_logic lab=mid_in}
 C {lab_wire.sym} 250 -200 0 0 {name=p19 sig_type=std_logic lab=mid_qn}
-T {STAGE 2, POLE 27 GHZ AT ST = 4} 340 -960 0 0 0.3 0.3 {}
+T {STAGE 2, POLE 34 GHZ AT ST = 4} 340 -960 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 400 -800 1 0 {name=R2IP w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 400 -700 1 0 {name=C2IP model=cap_cmim w=5.09e-6 l=5.09e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -600 1 0 {name=R2QP w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
@@ -85,11 +87,13 @@ C {sg13g2_pr/cap_cmim.sym} 400 -300 1 0 {name=C2IN model=cap_cmim w=5.09e-6 l=5.
 C {sg13g2_pr/rsil.sym} 400 -200 1 0 {name=R2QN w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 400 -100 1 0 {name=C2QN model=cap_cmim w=2.00e-6 l=2.00e-6 m=1 spiceprefix=X}
 T {100 ohm rsil, same cell as stage 1} 340 -1120 0 0 0.2 0.2 {}
-T {C2IP, C2IN 46.1 fF: equals the Q branch
+T {C2IP, C2IN 39.7 fF: equals the Q branch
 at ST = 4 with its always-off bank, so the
-skew is zero there at tt.
-C2QP, C2QN 17 fF fixed: the skew bank adds
-37 fF at ST = 4 and 83 fF at ST = 7} 340 -80 0 0 0.2 0.2 {}
+skew is near zero there at tt.
+C2QP, C2QN 6.3 fF, the smallest MIM cell:
+the skew bank adds 40 fF at ST = 4 and
+109 fF at ST = 7, and the drawn bus pair
+about 5 fF} 340 -80 0 0 0.2 0.2 {}
 N 370 -700 340 -700 {lab=mid_qn}
 N 340 -700 340 -200 {lab=mid_qn}
 N 430 -700 500 -700 {lab=IP}
@@ -379,10 +383,11 @@ C {lab_pin.sym} 2390 -1250 0 0 {name=p155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2560 -1240 0 1 {name=p156 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2640 -1140 0 1 {name=p157 sig_type=std_logic lab=VSS}
 T {SKEW BANK ACROSS C2QP, ST UP MAKES Q LAG} 200 140 0 0 0.3 0.3 {}
-T {Each unit is two plates of twice its value in series through the switch. The units grow so that
-every step is 2.75 deg at tt. Switch width is 0.3 um a fF of unit: wider switches add junction load,
-which shrinks the steps and the Q output, and narrower ones make the unit lossy. 20 kohm rhigh returns
-hold the switch at 0 V} 200 180 0 0 0.2 0.2 {}
+T {Each unit is two plates of twice its value in series through the switch. Units 0 to 3 give about
+2.05 deg a step and units 4 to 6 about 2.7 at tt on the extracted layout, so that both halves of the range
+reach 8 deg. The upper units are larger because the Q node carries more capacitance once the lower ones
+are on. Switch width is 0.3 um a fF of unit: wider switches add junction load, which shrinks the steps
+and the Q output, and narrower ones make the unit lossy. 20 kohm rhigh returns hold the switch at 0 V} 200 180 0 0 0.2 0.2 {}
 N 150 300 2460 300 {lab=mid_ip}
 N 300 600 2700 600 {lab=QP}
 C {sg13g2_pr/cap_cmim.sym} 300 360 0 0 {name=CSP0A model=cap_cmim w=3.25e-6 l=3.25e-6 m=1 spiceprefix=X}
@@ -403,7 +408,7 @@ C {lab_pin.sym} 340 450 0 1 {name=p30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 450 0 0 {name=p31 sig_type=std_logic lab=SK0}
 C {lab_pin.sym} 400 460 0 1 {name=p32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 560 0 1 {name=p33 sig_type=std_logic lab=VSS}
-T {7.55 fF unit: 15.1 fF plates, 2.26 um} 240 620 0 0 0.2 0.2 {}
+T {8.2 fF unit: 16.4 fF plates, 2.46 um} 240 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 660 360 0 0 {name=CSP1A model=cap_cmim w=3.47e-6 l=3.47e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 450 0 0 {name=MSP1 l=0.13u w=2.79u ng=1 m=1 ad=0.949p as=0.949p pd=6.26u ps=6.26u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -422,7 +427,7 @@ C {lab_pin.sym} 700 450 0 1 {name=p34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 450 0 0 {name=p35 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} 760 460 0 1 {name=p36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 560 0 1 {name=p37 sig_type=std_logic lab=VSS}
-T {8.52 fF unit: 17.0 fF plates, 2.56 um} 600 620 0 0 0.2 0.2 {}
+T {9.3 fF unit: 18.6 fF plates, 2.79 um} 600 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 360 0 0 {name=CSP2A model=cap_cmim w=3.71e-6 l=3.71e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=MSP2 l=0.13u w=3.18u ng=1 m=1 ad=1.081p as=1.081p pd=7.04u ps=7.04u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -441,7 +446,7 @@ C {lab_pin.sym} 1060 450 0 1 {name=p38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 450 0 0 {name=p39 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 1120 460 0 1 {name=p40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 560 0 1 {name=p41 sig_type=std_logic lab=VSS}
-T {9.71 fF unit: 19.4 fF plates, 2.91 um} 960 620 0 0 0.2 0.2 {}
+T {10.6 fF unit: 21.2 fF plates, 3.18 um} 960 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1380 360 0 0 {name=CSP3A model=cap_cmim w=3.98e-6 l=3.98e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 450 0 0 {name=MSP3 l=0.13u w=3.66u ng=1 m=1 ad=1.244p as=1.244p pd=8.00u ps=8.00u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -460,7 +465,7 @@ C {lab_pin.sym} 1420 450 0 1 {name=p42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1310 450 0 0 {name=p43 sig_type=std_logic lab=SK3}
 C {lab_pin.sym} 1480 460 0 1 {name=p44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 560 0 1 {name=p45 sig_type=std_logic lab=VSS}
-T {11.17 fF unit: 22.3 fF plates, 3.35 um} 1320 620 0 0 0.2 0.2 {}
+T {12.2 fF unit: 24.4 fF plates, 3.66 um} 1320 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1740 360 0 0 {name=CSP4A model=cap_cmim w=5.02e-6 l=5.02e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 450 0 0 {name=MSP4 l=0.13u w=5.79u ng=1 m=1 ad=1.969p as=1.969p pd=12.26u ps=12.26u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -479,7 +484,7 @@ C {lab_pin.sym} 1780 450 0 1 {name=p46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 450 0 0 {name=p47 sig_type=std_logic lab=SK4}
 C {lab_pin.sym} 1840 460 0 1 {name=p48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 560 0 1 {name=p49 sig_type=std_logic lab=VSS}
-T {12.99 fF unit: 26.0 fF plates, 3.90 um} 1680 620 0 0 0.2 0.2 {}
+T {19.3 fF unit: 38.6 fF plates, 5.79 um} 1680 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 360 0 0 {name=CSP5A model=cap_cmim w=5.45e-6 l=5.45e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 450 0 0 {name=MSP5 l=0.13u w=6.81u ng=1 m=1 ad=2.315p as=2.315p pd=14.30u ps=14.30u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -498,7 +503,7 @@ C {lab_pin.sym} 2140 450 0 1 {name=p50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2030 450 0 0 {name=p51 sig_type=std_logic lab=SK5}
 C {lab_pin.sym} 2200 460 0 1 {name=p52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 560 0 1 {name=p53 sig_type=std_logic lab=VSS}
-T {15.28 fF unit: 30.6 fF plates, 4.59 um} 2040 620 0 0 0.2 0.2 {}
+T {22.7 fF unit: 45.4 fF plates, 6.81 um} 2040 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2460 360 0 0 {name=CSP6A model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 450 0 0 {name=MSP6 l=0.13u w=8.10u ng=1 m=1 ad=2.754p as=2.754p pd=16.88u ps=16.88u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -517,7 +522,7 @@ C {lab_pin.sym} 2500 450 0 1 {name=p54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2390 450 0 0 {name=p55 sig_type=std_logic lab=SK6}
 C {lab_pin.sym} 2560 460 0 1 {name=p56 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2640 560 0 1 {name=p57 sig_type=std_logic lab=VSS}
-T {18.23 fF unit: 36.5 fF plates, 5.47 um} 2400 620 0 0 0.2 0.2 {}
+T {27.0 fF unit: 54.0 fF plates, 8.10 um} 2400 620 0 0 0.2 0.2 {}
 T {SKEW BANK ACROSS C2QN, SAME UNITS} 200 740 0 0 0.3 0.3 {}
 N 120 900 2460 900 {lab=mid_in}
 N 300 1200 2750 1200 {lab=QN}
@@ -539,7 +544,7 @@ C {lab_pin.sym} 340 1050 0 1 {name=p60 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 1050 0 0 {name=p61 sig_type=std_logic lab=SK0}
 C {lab_pin.sym} 400 1060 0 1 {name=p62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1160 0 1 {name=p63 sig_type=std_logic lab=VSS}
-T {7.55 fF unit: 15.1 fF plates, 2.26 um} 240 1220 0 0 0.2 0.2 {}
+T {8.2 fF unit: 16.4 fF plates, 2.46 um} 240 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 660 960 0 0 {name=CSN1A model=cap_cmim w=3.47e-6 l=3.47e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1050 0 0 {name=MSN1 l=0.13u w=2.79u ng=1 m=1 ad=0.949p as=0.949p pd=6.26u ps=6.26u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -558,7 +563,7 @@ C {lab_pin.sym} 700 1050 0 1 {name=p64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 1050 0 0 {name=p65 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} 760 1060 0 1 {name=p66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 1160 0 1 {name=p67 sig_type=std_logic lab=VSS}
-T {8.52 fF unit: 17.0 fF plates, 2.56 um} 600 1220 0 0 0.2 0.2 {}
+T {9.3 fF unit: 18.6 fF plates, 2.79 um} 600 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 960 0 0 {name=CSN2A model=cap_cmim w=3.71e-6 l=3.71e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MSN2 l=0.13u w=3.18u ng=1 m=1 ad=1.081p as=1.081p pd=7.04u ps=7.04u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -577,7 +582,7 @@ C {lab_pin.sym} 1060 1050 0 1 {name=p68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 1050 0 0 {name=p69 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 1120 1060 0 1 {name=p70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 1160 0 1 {name=p71 sig_type=std_logic lab=VSS}
-T {9.71 fF unit: 19.4 fF plates, 2.91 um} 960 1220 0 0 0.2 0.2 {}
+T {10.6 fF unit: 21.2 fF plates, 3.18 um} 960 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1380 960 0 0 {name=CSN3A model=cap_cmim w=3.98e-6 l=3.98e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1050 0 0 {name=MSN3 l=0.13u w=3.66u ng=1 m=1 ad=1.244p as=1.244p pd=8.00u ps=8.00u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -596,7 +601,7 @@ C {lab_pin.sym} 1420 1050 0 1 {name=p72 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1310 1050 0 0 {name=p73 sig_type=std_logic lab=SK3}
 C {lab_pin.sym} 1480 1060 0 1 {name=p74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 1160 0 1 {name=p75 sig_type=std_logic lab=VSS}
-T {11.17 fF unit: 22.3 fF plates, 3.35 um} 1320 1220 0 0 0.2 0.2 {}
+T {12.2 fF unit: 24.4 fF plates, 3.66 um} 1320 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1740 960 0 0 {name=CSN4A model=cap_cmim w=5.02e-6 l=5.02e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1050 0 0 {name=MSN4 l=0.13u w=5.79u ng=1 m=1 ad=1.969p as=1.969p pd=12.26u ps=12.26u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -615,7 +620,7 @@ C {lab_pin.sym} 1780 1050 0 1 {name=p76 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 1050 0 0 {name=p77 sig_type=std_logic lab=SK4}
 C {lab_pin.sym} 1840 1060 0 1 {name=p78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 1160 0 1 {name=p79 sig_type=std_logic lab=VSS}
-T {12.99 fF unit: 26.0 fF plates, 3.90 um} 1680 1220 0 0 0.2 0.2 {}
+T {19.3 fF unit: 38.6 fF plates, 5.79 um} 1680 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 960 0 0 {name=CSN5A model=cap_cmim w=5.45e-6 l=5.45e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1050 0 0 {name=MSN5 l=0.13u w=6.81u ng=1 m=1 ad=2.315p as=2.315p pd=14.30u ps=14.30u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -634,7 +639,7 @@ C {lab_pin.sym} 2140 1050 0 1 {name=p80 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2030 1050 0 0 {name=p81 sig_type=std_logic lab=SK5}
 C {lab_pin.sym} 2200 1060 0 1 {name=p82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 1160 0 1 {name=p83 sig_type=std_logic lab=VSS}
-T {15.28 fF unit: 30.6 fF plates, 4.59 um} 2040 1220 0 0 0.2 0.2 {}
+T {22.7 fF unit: 45.4 fF plates, 6.81 um} 2040 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2460 960 0 0 {name=CSN6A model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1050 0 0 {name=MSN6 l=0.13u w=8.10u ng=1 m=1 ad=2.754p as=2.754p pd=16.88u ps=16.88u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -653,4 +658,4 @@ C {lab_pin.sym} 2500 1050 0 1 {name=p84 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2390 1050 0 0 {name=p85 sig_type=std_logic lab=SK6}
 C {lab_pin.sym} 2560 1060 0 1 {name=p86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2640 1160 0 1 {name=p87 sig_type=std_logic lab=VSS}
-T {18.23 fF unit: 36.5 fF plates, 5.47 um} 2400 1220 0 0 0.2 0.2 {}
+T {27.0 fF unit: 54.0 fF plates, 8.10 um} 2400 1220 0 0 0.2 0.2 {}
