@@ -10,9 +10,11 @@ snap internal
 # that a filter capacitor already joins it to, so the coupling only adds to
 # that capacitor, and each of the eight capacitors gets one such pair.
 # Nets of the banks below the channel lie below those of the banks above.
-set buses {VSS SK0 SK1 SK2 SK3 SK4 SK5 SK6 VSS IN mid_qp FP VSS QN mid_in qcm mid_ip QP VSS FN mid_qn IP VSS}
+# Empty tracks keep the three groups apart, and each signal bus spans only
+# its own taps and, for a port, the label at the left end.
+set buses {VSS SK0 SK1 SK2 SK3 SK4 SK5 SK6 {} IN mid_qp FP {} QN mid_in qcm mid_ip QP {} FN mid_qn IP VSS}
 set pitch 1.4
-set bus_width 0.6
+set bus_width 0.4
 set top_row [expr {0.7 + $pitch * ([llength $buses] - 1) + 1.5}]
 
 proc bus_y {net {lowest 1}} {
@@ -89,8 +91,9 @@ proc clear_of {layer x margin} {
 
 # Metal2 tap from y to the net's bus
 proc tap2 {net x y {lowest 1} {width 0.3}} {
-    global tracks
+    global tracks reach
     lappend tracks(metal2) $x
+    lappend reach($net) $x
     set target [bus_y $net $lowest]
     vwire metal2 $x $y $target $width
     square via2 $x $target 0.3
@@ -98,8 +101,9 @@ proc tap2 {net x y {lowest 1} {width 0.3}} {
 
 # Metal4 tap from y to the net's bus
 proc tap4 {net x y} {
-    global tracks
+    global tracks reach
     lappend tracks(metal4) $x
+    lappend reach($net) $x
     set target [bus_y $net 0]
     vwire metal4 $x $y $target 0.4
     square via3 $x $target 0.4
@@ -192,9 +196,9 @@ set top_end $right
 set x 4.0
 foreach {name plate top bottom} {
     C2QN 2.0 QN mid_in
-    C2IN 5.09 IN mid_qp
+    C2IN 5.19 IN mid_qp
     C2QP 2.0 QP mid_ip
-    C2IP 5.09 IP mid_qn
+    C2IP 5.19 IP mid_qn
 } {
     set half_plate [expr {$plate / 2.0 + 0.6}]
     for {set step 0} {$step < 400} {incr step} {
@@ -202,7 +206,7 @@ foreach {name plate top bottom} {
         set x [expr {$x + 0.1}]
     }
     set right [channel_cap $name $plate $top $bottom $x -2.0 -1]
-    set x [expr {$right + 1.64 + 5.09 / 2.0}]
+    set x [expr {$right + 1.64 + 5.19 / 2.0}]
 }
 set second_end $right
 
@@ -346,14 +350,19 @@ set bank_end [expr {max($end_p, $end_n, $end_dp, $end_dn)}]
 # CHANNEL BUSES AND VSS STRAP
 # Signal buses stop at the bank drops, SK and VSS buses run under the banks.
 set bus_left -13.0
-set signal_right [expr {$bank_x - 2.5}]
+set ports {FP FN IP IN QP QN SK0 SK1 SK2 SK3 SK4 SK5 SK6 VSS}
 set index 0
 foreach name $buses {
-    set right $signal_right
-    if {[string match SK* $name] || $name eq "VSS"} {set right [expr {$bank_end + 1.0}]}
-    hwire metal3 [expr {0.7 + $pitch * $index}] $bus_left $right $bus_width
-    if {$name eq "VSS"} {square via2 -12.0 [expr {0.7 + $pitch * $index}] 0.4}
+    set y [expr {0.7 + $pitch * $index}]
     incr index
+    if {$name eq {}} continue
+    set xs [lsort -real $reach($name)]
+    set left [expr {[lindex $xs 0] - 0.5}]
+    set right [expr {[lindex $xs end] + 0.5}]
+    if {$name in $ports} {set left $bus_left}
+    if {$name eq "VSS"} {set right [expr {max($right, $bank_end + 1.0)}]}
+    hwire metal3 $y $left $right $bus_width
+    if {$name eq "VSS"} {square via2 -12.0 $y 0.4}
 }
 vwire metal2 -12.0 [bus_y VSS] [bus_y VSS 0] 0.6
 
@@ -361,7 +370,7 @@ vwire metal2 -12.0 [bus_y VSS] [bus_y VSS 0] 0.6
 set number 1
 foreach name {FP FN IP IN QP QN SK0 SK1 SK2 SK3 SK4 SK5 SK6 VSS} {
     set y [bus_y $name]
-    box -11.0um [expr {$y - 0.3}]um -10.0um [expr {$y + 0.3}]um
+    box -11.0um [expr {$y - 0.15}]um -10.0um [expr {$y + 0.15}]um
     label $name FreeSans 0.3 0 0 0 c metal3
     port make $number
     incr number
