@@ -6,10 +6,11 @@ The filter is drawn by `layout/ppf.tcl`, which places the kit's Magic device gen
 every wire. `make layouts` runs it and then `layout/rhigh_marks.py`, which adds the EXTBlock and nSD
 layers that Magic leaves out of its rhigh cells, and writes `build/gds/ppf.gds`.
 
-- A channel of 23 Metal3 buses runs left to right through the middle. Each signal bus lies beside
+- A channel of 20 Metal3 buses runs left to right through the middle. Each signal bus lies beside
   the net that a filter capacitor already joins it to (QP beside mid_ip, IP beside mid_qn, FP beside
   mid_qp and so on), so the bus coupling only adds to that capacitor, and each of the eight
-  capacitors gets one such pair (5 to 6 fF). VSS buses separate the three groups of signal buses.
+  capacitors gets one such pair (2 to 4 fF). Empty tracks separate the three groups of signal buses,
+  and every signal bus spans only its own taps, or reaches the port label at the left end.
 - Above the channel sits the resistor row: the eight 100 ohm rsil arms with a dummy at each end,
   stage 2 mirrored about the centre (R1IP R1QP R1IN R1QN R2QN R2IN R2QP R2IP), so every phase has its
   centroid in the middle. Their ends reach the buses on Metal2. The stage 1 capacitors sit above the
@@ -25,7 +26,7 @@ layers that Magic leaves out of its rhigh cells, and writes `build/gds/ppf.gds`.
   Cb row (within 12 um of every switch), and one VSS strap right of all rows joins them to the
   channel. The always-off units hold their gates on their own row's VSS line.
 
-The cell is 20,231 um² (ppf.area_um2) and Magic extracts 646 fF of wiring in all (ppf.wiring_fF),
+The cell is 20,231 um² (ppf.area_um2) and Magic extracts 572 fF of wiring in all (ppf.wiring_fF),
 from `signoff run signoff/ppf.toml`.
 
 ## What failed
@@ -34,7 +35,9 @@ from `signoff run signoff/ppf.toml`.
   between every pair of buses. The extracted filter nodes carried 30 to 70 fF, the skew reach above
   ST = 4 fell to 3.5 degrees and the I output to 231 mV. Moving the banks into four short rows beside
   the channel, the stage 1 capacitors over the resistors and the always-off units into bank rows cut
-  the channel to about 70 um and the nodes to 29 to 40 fF, couplings included.
+  the channel to about 70 um and the nodes to 29 to 40 fF, couplings included. Dropping the VSS
+  shields between bus groups, narrowing the buses to 0.4 um and ending each at its last tap brought
+  them to 24 to 33 fF.
 - Gate taps and drops of the rows above and below the channel overlapped on the same track and
   shorted SK pairs and QP to QN. The rows are now shifted against each other, and the bus order keeps
   the drops of both sides apart.
@@ -56,5 +59,6 @@ from `signoff run signoff/ppf.toml`.
   symmetric about the resistor row's centre rather than four-fold. The skew bank units and their
   always-off copies are in four identical rows, and every capacitor gets the same bus coupling.
 - The drawn wiring costs about 4 dB of LO at the VGA inputs against the schematic with estimated
-  wiring (215 against 345 mV of I output at tt). Most of it is the 18 to 23 fF from each stage output
-  to ground and to the inner nodes of the banks.
+  wiring (220 against 345 mV of I output at tt). Most of it is the 15 to 21 fF from each stage output
+  to ground, to the SK lines and to the inner nodes of the banks. The longest pieces are the Metal4
+  drops of the outer bank rows and of the stage 1 capacitors, 35 to 45 um each.
