@@ -79,15 +79,15 @@ C {lab_wire.sym} 250 -400 0 0 {name=p18 sig_type=std_logic lab=mid_in}
 C {lab_wire.sym} 250 -200 0 0 {name=p19 sig_type=std_logic lab=mid_qn}
 T {STAGE 2, POLE 34 GHZ AT ST = 4} 340 -960 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 400 -800 1 0 {name=R2IP w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -700 1 0 {name=C2IP model=cap_cmim w=5.19e-6 l=5.19e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -700 1 0 {name=C2IP model=cap_cmim w=5.40e-6 l=5.40e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -600 1 0 {name=R2QP w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 400 -500 1 0 {name=C2QP model=cap_cmim w=2.00e-6 l=2.00e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -400 1 0 {name=R2IN w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -300 1 0 {name=C2IN model=cap_cmim w=5.19e-6 l=5.19e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -300 1 0 {name=C2IN model=cap_cmim w=5.40e-6 l=5.40e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -200 1 0 {name=R2QN w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 400 -100 1 0 {name=C2QN model=cap_cmim w=2.00e-6 l=2.00e-6 m=1 spiceprefix=X}
 T {100 ohm rsil, same cell as stage 1} 340 -1120 0 0 0.2 0.2 {}
-T {C2IP, C2IN 41.2 fF: equals the Q branch
+T {C2IP, C2IN 44.6 fF: equals the Q branch
 at ST = 4 with its always-off bank, so the
 skew is near zero there at tt.
 C2QP, C2QN 6.3 fF, the smallest MIM cell:

@@ -181,10 +181,11 @@ foreach {name low high x} {RCMP qcm FP -4.0 RCMN qcm FN -6.5} {
 }
 
 # STAGE 1 CAPACITORS ABOVE THE RESISTORS
-# Their Metal4 taps pass the resistor row, whose own taps are Metal2.
+# Their Metal4 taps pass the resistor row, whose own taps are Metal2. A
+# dummy with both plates on VSS closes each end of this row and the next.
 set edge [expr {$top_row + 31.0}]
 set x 5.0
-foreach {name top bottom} {C1IP mid_ip qcm C1QP mid_qp FP C1IN mid_in qcm C1QN mid_qn FN} {
+foreach {name top bottom} {C1DUM0 VSS VSS C1IP mid_ip qcm C1QP mid_qp FP C1IN mid_in qcm C1QN mid_qn FN C1DUM1 VSS VSS} {
     set right [channel_cap $name 7.47 $top $bottom $x $edge 1]
     set x [expr {$right + 1.64 + 7.47 / 2.0 - 0.2}]
 }
@@ -195,10 +196,12 @@ set top_end $right
 # moved right until its Metal4 taps clear those of stage 1.
 set x 4.0
 foreach {name plate top bottom} {
+    C2DUM0 5.4 VSS VSS
     C2QN 2.0 QN mid_in
-    C2IN 5.19 IN mid_qp
+    C2IN 5.4 IN mid_qp
     C2QP 2.0 QP mid_ip
-    C2IP 5.19 IP mid_qn
+    C2IP 5.4 IP mid_qn
+    C2DUM1 5.4 VSS VSS
 } {
     set half_plate [expr {$plate / 2.0 + 0.6}]
     for {set step 0} {$step < 400} {incr step} {
@@ -206,7 +209,7 @@ foreach {name plate top bottom} {
         set x [expr {$x + 0.1}]
     }
     set right [channel_cap $name $plate $top $bottom $x -2.0 -1]
-    set x [expr {$right + 1.64 + 5.19 / 2.0}]
+    set x [expr {$right + 1.64 + 5.4 / 2.0}]
 }
 set second_end $right
 
