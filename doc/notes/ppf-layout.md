@@ -14,8 +14,9 @@ layers that Magic leaves out of its rhigh cells, and writes `build/gds/ppf.gds`.
 - Above the channel sits the resistor row: the eight 100 ohm rsil arms with a dummy at each end,
   stage 2 mirrored about the centre (R1IP R1QP R1IN R1QN R2QN R2IN R2QP R2IP), so every phase has its
   centroid in the middle. Their ends reach the buses on Metal2. The stage 1 capacitors sit above the
-  resistors, the stage 2 capacitors below the channel in the same mirrored order, and both reach the
-  buses on Metal4, with their top plates brought out on TopMetal1.
+  resistors, the stage 2 capacitors below the channel in the same mirrored order, each row between two
+  dummy capacitors with both plates on VSS. They reach the buses on Metal4, with their top plates
+  brought out on TopMetal1.
 - Right of the channel are four bank rows of seven units: the skew units across C2QP (P) and C2QN
   (N) next to the channel, the always-off units across C2IP (DP) and C2IN (DN) beyond them. P and DP
   lie above the channel, N and DN below it, mirrored. The top plates of each row's Ca and Cb are joined
@@ -26,7 +27,7 @@ layers that Magic leaves out of its rhigh cells, and writes `build/gds/ppf.gds`.
   Cb row (within 12 um of every switch), and one VSS strap right of all rows joins them to the
   channel. The always-off units hold their gates on their own row's VSS line.
 
-The cell is 20,231 um² (ppf.area_um2) and Magic extracts 572 fF of wiring in all (ppf.wiring_fF),
+The cell is 23,596 um² (ppf.area_um2) and Magic extracts 597 fF of wiring in all (ppf.wiring_fF),
 from `signoff run signoff/ppf.toml`.
 
 ## What failed
@@ -55,10 +56,10 @@ from `signoff run signoff/ppf.toml`.
 
 ## Open points
 
-- The filter capacitors have no dummy cells at the ends of their rows, and the arrangement is mirror
-  symmetric about the resistor row's centre rather than four-fold. The skew bank units and their
+- The arrangement is mirror symmetric about the resistor row's centre rather than four-fold, and each
+  filter capacitor is a single cell in its row, between dummies at the row ends. The skew bank units and their
   always-off copies are in four identical rows, and every capacitor gets the same bus coupling.
 - The drawn wiring costs about 4 dB of LO at the VGA inputs against the schematic with estimated
-  wiring (220 against 345 mV of I output at tt). Most of it is the 15 to 21 fF from each stage output
+  wiring (219 against 345 mV of I output at tt). Most of it is the 15 to 21 fF from each stage output
   to ground, to the SK lines and to the inner nodes of the banks. The longest pieces are the Metal4
   drops of the outer bank rows and of the stage 1 capacitors, 35 to 45 um each.

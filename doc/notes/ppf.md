@@ -5,7 +5,7 @@
 The filter is two RC polyphase stages in rsil and cap_cmim only. The LO drives the I inputs (FP, FN)
 and the Q inputs sit on qcm, which two 6 kohm rhigh parts hold at the LO common mode and which carries
 no AC by symmetry. Every arm is a 100 ohm rsil, 2 um wide. Stage 1 has 85 fF (pole at 18.7 GHz).
-Stage 2 has 41.2 fF on the I branch, and 6.3 fF plus the switched units on the Q branch (46.6 fF at
+Stage 2 has 44.6 fF on the I branch, and 6.3 fF plus the switched units on the Q branch (46.6 fF at
 ST = 4, pole near 34 GHz). The drawn wiring adds 2 to 4 fF beside every filter capacitor (the bus
 pairs in the layout note) and 15 to 21 fF from every stage output to ground, to the SK lines or to inner
 nodes of the banks. The stage values were
@@ -28,7 +28,7 @@ load.
 | 5 | SK5 | 22.7 | 45.4 | 6.81 |
 | 6 | SK6 | 27.0 | 54.0 | 8.10 |
 
-Units 0 to 3 give about 2.2 degrees a step and units 4 to 6 about 2.8, so that both halves of the
+Units 0 to 3 give about 2.1 degrees a step and units 4 to 6 about 2.8, so that both halves of the
 range reach 8 degrees. The total range of the bank is what the wiring limits, and we split it evenly
 about ST = 4 rather than make every step equal.
 
@@ -63,7 +63,7 @@ the kit's corner libraries and the testbench's followers. The layout rounds ran 
 
 ## I/Q ratio drift from 27 C
 
-The ratio at ST = 4 moves by 1.20 % from 27 C to -20 C at slow_cold and by 2.76 % from 27 C to 85 C at
+The ratio at ST = 4 moves by 1.64 % from 27 C to -20 C at slow_cold and by 2.33 % from 27 C to 85 C at
 fast_hot on the extracted filter, against the project's limit of 1.5 %. The rsil arms carry
 +3100 ppm/K, so RC moves by about 18 % from 27 to 85 C, and the I/Q ratio of a two-stage filter is
 flat in RC only near the middle of its stagger. The corners already sit at 0.77 and 1.25 of nominal
@@ -82,18 +82,18 @@ come from `signoff sim signoff/picvex.toml ppf`, which now simulates the extract
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Reach from ST = 4 down to ST = 0 (deg) | 8.77 | 8.75 | 8.51 |
-| Reach from ST = 4 up to ST = 7 (deg) | 8.31 | 8.47 | 8.24 |
-| Step, smallest and largest (deg) | 2.18 / 2.96 | 2.14 / 3.01 | 2.10 / 2.91 |
+| Reach from ST = 4 down to ST = 0 (deg) | 8.50 | 8.49 | 8.24 |
+| Reach from ST = 4 up to ST = 7 (deg) | 8.09 | 8.26 | 8.02 |
+| Step, smallest and largest (deg) | 2.11 / 2.87 | 2.07 / 2.93 | 2.03 / 2.83 |
 | Largest step over mean step | 1.21 | 1.22 | 1.22 |
-| Skew at ST = 4 (deg) | -0.31 | 0.30 | -0.57 |
-| I/Q ratio at ST = 4 | 1.038 | 1.046 | 1.044 |
-| GT reach below and above that ratio (%) | 18.5 / 21.7 | 19.1 / 20.7 | 19.0 / 21.0 |
-| Largest Q amplitude change a step (%) | 1.20 | 1.64 | 0.89 |
-| I output (mV, 1 V source EMF) | 220 | 224 | 215 |
-| Loss from the filter input to I (dB) | 11.4 | 11.2 | 11.7 |
-| Ratio drift from 27 C (%) | 0 | 1.20 | 2.76 |
-| Skew drift from 27 C (deg) | 0 | 0.11 | 0.15 |
+| Skew at ST = 4 (deg) | -0.01 | 0.63 | -0.31 |
+| I/Q ratio at ST = 4 | 1.049 | 1.058 | 1.054 |
+| GT reach below and above that ratio (%) | 19.4 / 20.4 | 20.0 / 19.3 | 19.7 / 19.8 |
+| Largest Q amplitude change a step (%) | 1.13 | 1.57 | 0.83 |
+| I output (mV, 1 V source EMF) | 219 | 222 | 213 |
+| Loss from the filter input to I (dB) | 11.5 | 11.2 | 11.7 |
+| Ratio drift from 27 C (%) | 0 | 1.64 | 2.33 |
+| Skew drift from 27 C (deg) | 0 | 0.25 | 0.29 |
 
 GT covers I weights from 0.792 to 1.182 of nominal, so a die whose other I/Q error is e can be trimmed
 while 1/(ratio (1 + e)) stays in that range. The testbench prints that room on both sides as
@@ -103,5 +103,5 @@ With the extracted filter in the whole macro, `signoff sim signoff/picvex.toml r
 --samples 0` gives 1.13 degrees RMS phase, 0.33 dB RMS gain and a largest step error of 2.03 degrees,
 with the trim ending at GT = 8 and ST = 4.
 
-The I output is 220 mV at tt here against 345 mV on the schematic with 3 to 4 fF of estimated wiring, so the
+The I output is 219 mV at tt here against 345 mV on the schematic with 3 to 4 fF of estimated wiring, so the
 drawn filter costs about 4 dB of LO at the VGA inputs. That cost belongs to the amplitude row.
