@@ -100,8 +100,10 @@ while 1/(ratio (1 + e)) stays in that range. The testbench prints that room on b
 gt_reach_low_pct and gt_reach_high_pct.
 
 With the extracted filter in the whole macro, `signoff sim signoff/picvex.toml rotate --corner tt
---samples 0` gives 1.13 degrees RMS phase, 0.33 dB RMS gain and a largest step error of 2.03 degrees,
-with the trim ending at GT = 8 and ST = 4.
+--samples 0` gives 1.10 degrees RMS phase, 0.33 dB RMS gain and a largest step error of 1.88 degrees,
+with the trim ending at GT = 6 and ST = 4.
 
 The I output is 219 mV at tt here against 345 mV on the schematic with 3 to 4 fF of estimated wiring, so the
-drawn filter costs about 4 dB of LO at the VGA inputs. That cost belongs to the amplitude row.
+drawn filter costs about 4 dB of LO at the VGA inputs. `signoff sim signoff/picvex.toml swing --corner
+slow_cold --samples 0` gives 143.2 mV into the mixer quad with the extracted filter, against 181.9 mV
+with the first cut's schematic filter and the 200 mV that the amplitude row asks for.
