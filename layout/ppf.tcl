@@ -186,8 +186,8 @@ foreach {name low high x} {RCMP qcm FP -4.0 RCMN qcm FN -6.5} {
 set edge [expr {$top_row + 31.0}]
 set x 5.0
 foreach {name top bottom} {C1DUM0 VSS VSS C1IP mid_ip qcm C1QP mid_qp FP C1IN mid_in qcm C1QN mid_qn FN C1DUM1 VSS VSS} {
-    set right [channel_cap $name 7.47 $top $bottom $x $edge 1]
-    set x [expr {$right + 1.64 + 7.47 / 2.0 - 0.2}]
+    set right [channel_cap $name 7.91 $top $bottom $x $edge 1]
+    set x [expr {$right + 1.64 + 7.91 / 2.0 - 0.2}]
 }
 set top_end $right
 
@@ -196,12 +196,12 @@ set top_end $right
 # moved right until its Metal4 taps clear those of stage 1.
 set x 4.0
 foreach {name plate top bottom} {
-    C2DUM0 5.4 VSS VSS
-    C2QN 2.0 QN mid_in
-    C2IN 5.4 IN mid_qp
-    C2QP 2.0 QP mid_ip
-    C2IP 5.4 IP mid_qn
-    C2DUM1 5.4 VSS VSS
+    C2DUM0 5.51 VSS VSS
+    C2QN 2.78 QN mid_in
+    C2IN 5.51 IN mid_qp
+    C2QP 2.78 QP mid_ip
+    C2IP 5.51 IP mid_qn
+    C2DUM1 5.51 VSS VSS
 } {
     set half_plate [expr {$plate / 2.0 + 0.6}]
     for {set step 0} {$step < 400} {incr step} {
@@ -209,7 +209,7 @@ foreach {name plate top bottom} {
         set x [expr {$x + 0.1}]
     }
     set right [channel_cap $name $plate $top $bottom $x -2.0 -1]
-    set x [expr {$right + 1.64 + 5.4 / 2.0}]
+    set x [expr {$right + 1.64 + 5.51 / 2.0}]
 }
 set second_end $right
 
@@ -223,16 +223,16 @@ set second_end $right
 # Rows below the channel use only buses below those of the rows above, so
 # the drops share four tracks. The rows are shifted against each other so
 # that no two gate taps share a track.
-set largest [expr {5.95 / 2.0 + 0.6}]
+set largest [expr {5.80 / 2.0 + 0.6}]
 set unit_pitch [expr {max(7.2, 2.0 * $largest + 1.0)}]
 set units {
-    0 3.25 2.46
-    1 3.47 2.79
-    2 3.71 3.18
-    3 3.98 3.66
-    4 5.02 5.79
-    5 5.45 6.81
-    6 5.95 8.10
+    0 3.36 1.75
+    1 3.59 1.99
+    2 3.81 2.24
+    3 4.11 2.60
+    4 4.91 3.70
+    5 5.33 4.34
+    6 5.80 5.14
 }
 
 proc bank {prefix side base upper lower shift drops gate order} {
