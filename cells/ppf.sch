@@ -384,9 +384,9 @@ C {lab_pin.sym} 2560 -1240 0 1 {name=p156 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2640 -1140 0 1 {name=p157 sig_type=std_logic lab=VSS}
 T {SKEW BANK ACROSS C2QP, ST UP MAKES Q LAG} 200 140 0 0 0.3 0.3 {}
 T {Each unit is two plates of twice its value in series through the switch. Units 0 to 3 give about
-2.1 deg a step and units 4 to 6 about 2.6 at tt on the extracted layout, so that both halves of the range
-reach 7.6 deg at every corner. The upper units are larger because the Q node carries more capacitance once the lower ones
-are on. Switch width is 0.2 um a fF of unit: wider switches add junction load, which shrinks the steps
+2.1 deg a step and units 4 to 6 about 2.6 at tt on the extracted layout, so that both halves of the
+range reach 7.6 deg at every corner. The upper units are larger because the Q node carries more
+capacitance once the lower ones are on. Switch width is 0.2 um a fF of unit: wider switches add junction load, which shrinks the steps
 and the LO at both outputs, and narrower ones make the unit lossy and move the skew at ST = 4 with
 the corner. 20 kohm rhigh returns hold the switch at 0 V} 200 180 0 0 0.2 0.2 {}
 N 150 300 2460 300 {lab=mid_ip}
