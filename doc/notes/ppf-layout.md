@@ -9,7 +9,7 @@ layers that Magic leaves out of its rhigh cells, and writes `build/gds/ppf.gds`.
 - A channel of 20 Metal3 buses runs left to right through the middle. Each signal bus lies beside
   the net that a filter capacitor already joins it to (QP beside mid_ip, IP beside mid_qn, FP beside
   mid_qp and so on), so the bus coupling only adds to that capacitor, and each of the eight
-  capacitors gets one such pair (2 to 4 fF). Empty tracks separate the three groups of signal buses,
+  capacitors gets one such pair (2 to 5 fF). Empty tracks separate the three groups of signal buses,
   and every signal bus spans only its own taps, or reaches the port label at the left end.
 - Above the channel sits the resistor row: the eight 100 ohm rsil arms with a dummy at each end,
   stage 2 mirrored about the centre (R1IP R1QP R1IN R1QN R2QN R2IN R2QP R2IP), so every phase has its
@@ -27,7 +27,7 @@ layers that Magic leaves out of its rhigh cells, and writes `build/gds/ppf.gds`.
   Cb row (within 12 um of every switch), and one VSS strap right of all rows joins them to the
   channel. The always-off units hold their gates on their own row's VSS line.
 
-The cell is 23,596 um² (ppf.area_um2) and Magic extracts 597 fF of wiring in all (ppf.wiring_fF),
+The cell is 23,626 um² (ppf.area_um2) and Magic extracts 582 fF of wiring in all (ppf.wiring_fF),
 from `signoff run signoff/ppf.toml`.
 
 ## What failed
@@ -59,7 +59,7 @@ from `signoff run signoff/ppf.toml`.
 - The arrangement is mirror symmetric about the resistor row's centre rather than four-fold, and each
   filter capacitor is a single cell in its row, between dummies at the row ends. The skew bank units and their
   always-off copies are in four identical rows, and every capacitor gets the same bus coupling.
-- The drawn wiring costs about 4 dB of LO at the VGA inputs against the schematic with estimated
-  wiring (219 against 345 mV of I output at tt). Most of it is the 15 to 21 fF from each stage output
+- The drawn wiring costs about 3 dB of LO at the VGA inputs against the schematic with estimated
+  wiring (239 against 345 mV of I output at tt). Most of it is the 15 to 21 fF from each stage output
   to ground, to the SK lines and to the inner nodes of the banks. The longest pieces are the Metal4
   drops of the outer bank rows and of the stage 1 capacitors, 35 to 45 um each.
