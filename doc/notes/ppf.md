@@ -104,11 +104,16 @@ GT covers I weights from 0.792 to 1.182 of nominal, so a die whose other I/Q err
 while 1/(ratio (1 + e)) stays in that range. The testbench prints that room on both sides as
 gt_reach_low_pct and gt_reach_high_pct.
 
-With the extracted filter in the whole macro, `signoff sim signoff/picvex.toml rotate --corner tt
---samples 0` gives 1.10 degrees RMS phase, 0.33 dB RMS gain and a largest step error of 1.88 degrees,
-with the trim ending at GT = 6 and ST = 4.
+With the extracted filter in the whole macro, `signoff sim signoff/picvex.toml rotate --corner CORNER
+--samples 0` gives the following after a 27 C trim.
 
-The I output is 239 mV at tt here against 345 mV on the schematic with 3 to 4 fF of estimated wiring, so the
-drawn filter costs about 3 dB of LO at the VGA inputs. `signoff sim signoff/picvex.toml swing --corner
-slow_cold --samples 0` gives 143.2 mV into the mixer quad with the extracted filter, against 181.9 mV
-with the first cut's schematic filter and the 200 mV that the amplitude row asks for.
+| Corner | RMS phase (deg) | RMS gain (dB) | Largest step error (deg) | GT | ST |
+|---|---|---|---|---|---|
+| tt | 1.09 | 0.33 | 1.87 | 6 | 4 |
+| fast_hot | 1.18 | 0.33 | 2.00 | 5 | 4 |
+
+The I output is 239 mV at tt here against 345 mV on the schematic with 3 to 4 fF of estimated
+wiring, so the drawn filter costs about 3 dB of LO at the VGA inputs. `signoff sim
+signoff/picvex.toml swing --corner slow_cold --samples 0` gives 154.7 mV into the mixer quad with the
+extracted filter, against 181.9 mV with the first cut's schematic filter and the 200 mV that the
+amplitude row asks for.
