@@ -110,6 +110,7 @@ With the extracted filter in the whole macro, `signoff sim signoff/picvex.toml r
 | Corner | RMS phase (deg) | RMS gain (dB) | Largest step error (deg) | GT | ST |
 |---|---|---|---|---|---|
 | tt | 1.09 | 0.33 | 1.87 | 6 | 4 |
+| slow_cold | 1.04 | 0.33 | 2.07 | 4 | 5 |
 | fast_hot | 1.18 | 0.33 | 2.00 | 5 | 4 |
 
 The I output is 239 mV at tt here against 345 mV on the schematic with 3 to 4 fF of estimated
