@@ -5,9 +5,9 @@ CELLS := inbuf ppf vga outbuf bias
 LVS_NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 
-.PHONY: all setup netlists table test test-trim signoff check clean
+.PHONY: all setup netlists layouts table test test-trim signoff check clean
 
-all: netlists build/decoder/decoder.spice
+all: netlists layouts build/decoder/decoder.spice
 
 setup:
 	tools/setup.sh
@@ -36,6 +36,17 @@ build/netlist/vga.spice: cells/vga_unit.sch cells/vga_unit.sym
 build/sim/vga.spice: build/netlist/vga.spice cells/vga_wires.spice cells/vga_unit_wires.spice
 	mkdir -p build/sim
 	awk '/^\.subckt /{cell=$$2} /^\.ends/{print ".include cells/" cell "_wires.spice"} {print}' $< > $@
+
+# LAYOUTS
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layouts: build/gds/vga.gds
+
+# Magic leaves the resistors' EXTBlock and nSD marks out; the script adds them to the GDS.
+build/gds/vga.gds: layout/vga.tcl layout/resistor_marks.py
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vga.tcl < /dev/null > build/gds/vga.log 2>&1
+	$(PYTHON_EXE) layout/resistor_marks.py $@
 
 # MAIN JOB
 table: setup all

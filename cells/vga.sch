@@ -155,7 +155,7 @@ T {SIGN DRIVER} 2800 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -300 0 0 {name=Mip w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2920 -330 0 1 {name=l76 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 2920 -300 0 1 {name=l77 sig_type=std_logic lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -180 0 0 {name=Min w=0.5u l=0.13u ng=1 m=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -180 0 0 {name=Min w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {local inverter gives the complement of the sign bit} 2740 -120 0 0 0.25 0.25 {}
 C {lab_pin.sym} 2920 -180 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2920 -150 0 1 {name=l79 sig_type=std_logic lab=VSS}
