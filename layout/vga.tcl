@@ -52,24 +52,35 @@ proc npn {name x y} {
     select clear
 }
 
-# Metal2 track to Metal4 through a via stack
-proc up24 {x y} {
+# Metal1 pin to Metal4 through a via stack, with the pads that the area rules need
+proc up14 {x y} {
+    square via1 $x $y 0.3
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     square via2 $x $y 0.3
-    square metal3 $x $y 0.5
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    square via3 $x $y 0.3
+}
+
+# Metal2 line to Metal4
+proc up24 {x y} {
+    square via2 $x $y 0.2
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
     square via3 $x $y 0.3
 }
 
 # UNIT CELL
-# One row of ten HBTs, the positive half on the left and the negative half
-# mirrored on the right. Collectors leave upwards and bases downwards on
-# Metal1 to Metal2 tracks; emitters leave on Metal3. The MOS devices sit
-# below, and every shared net reaches the bus channel on the left.
+# A strip of ten stacked HBTs with its DAC devices below. Shared nets cross
+# the strip on Metal4 at the height of their terminals, so the fifteen strips
+# side by side form the buses. Collector, base and emitter nets that stay in
+# the unit run on three Metal3 lanes over the emitters.
 cellname create vga_unit
 load vga_unit
 snap internal
 
 set pitch 7.2
-set hbts {
+set row_pitch 7.5
+set half_strip 3.6
+set rows {
     Qca VCC QON cda
     Qda cda BP td
     Qla ca BP t
@@ -81,208 +92,225 @@ set hbts {
     Qdb cdb BN td
     Qcb VCC QON cdb
 }
-array set track {
-    cda 4.3 ca 4.3 cb 4.3 cdb 4.3 SP 5.2 SN 6.1 VCC 7.0
-    BP -4.0 BN -4.9 GP -5.8 GN -6.7 QON -7.6
+array set lane {cda -0.6 ca -0.6 cb -0.6 cdb -0.6 t 0.0 td 0.6}
+set shared {VCC QON BP BN SP SN GP GN}
+set lane_bottom -72.3
+
+proc bus {y} {
+    global half_strip
+    hwire metal4 $y -$half_strip $half_strip 0.4
 }
-set t_y -8.5        ;# Metal3
-set td_y -9.4       ;# Metal4
-set channel -3.6    ;# tracks of shared nets start here
 
 set index 0
-foreach {name collector base emitter} $hbts {
-    set x [expr {$index * $pitch}]
-    npn $name $x 0
-    lappend span($collector) $x
-    lappend span($base) $x
-    lappend span($emitter) $x
+foreach {name collector base emitter} $rows {
+    set y [expr {-$index * $row_pitch}]
+    npn $name 0 $y
 
-    vwire metal1 $x 1.01 [expr {$track($collector) + 0.2}] 0.6
-    square via1 $x $track($collector) 0.3
-    vwire metal1 $x -1.02 [expr {$track($base) - 0.2}] 0.6
-    square via1 $x $track($base) 0.3
-
-    square via2 $x 0 0.3
-    switch $emitter {
-        t {
-            vwire metal3 $x 0 $t_y
-        }
-        td {
-            vwire metal3 $x 0 $td_y
-            square via3 $x $td_y 0.3
-        }
-        default {
-            vwire metal3 $x 0 $track($emitter)
-            square via2 $x $track($emitter) 0.3
-        }
+    # Collector
+    set cy [expr {$y + 1.13}]
+    if {[lsearch -exact $shared $collector] >= 0} {
+        rect metal1 -1.45 [expr {$y + 1.01}] -0.9 [expr {$y + 1.25}]
+        up14 -1.3 $cy
+        bus $cy
+    } else {
+        set x $lane($collector)
+        square via1 $x $cy 0.3
+        rect metal2 [expr {$x - 0.15}] [expr {$cy - 0.15}] [expr {$x + 0.15}] [expr {$cy + 0.37}]
+        square via2 $x $cy 0.3
+        lappend ends($collector) $cy
     }
+
+    # Base
+    set by [expr {$y - 1.14}]
+    rect metal1 0.9 [expr {$y - 1.26}] 1.45 [expr {$y - 1.02}]
+    up14 1.3 $by
+    bus $by
+
+    # Emitter
+    square via2 $lane($emitter) $y 0.3
+    lappend ends($emitter) $y
     incr index
 }
 
-# Local collector and emitter nets share one track
 foreach net {cda ca cb cdb} {
-    set xs [lsort -real $span($net)]
-    hwire metal2 $track($net) [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]
+    set ys [lsort -real $ends($net)]
+    vwire metal3 $lane($net) [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}] 0.3
+}
+foreach net {t td} {
+    set ys [lsort -real $ends($net)]
+    vwire metal3 $lane($net) [expr {$lane_bottom - 1.6}] [expr {[lindex $ys end] + 0.2}] 0.3
 }
 
-# Shared nets run to the channel
-foreach net {SP SN VCC BP BN GP GN QON} {
-    set xs [lsort -real $span($net)]
-    hwire metal2 $track($net) $channel [expr {[lindex $xs end] + 0.3}]
+# DAC DEVICES
+set ms_x -1.2
+set md_x 1.2
+set switch_y -75.8
+set bleed_x 2.6
+set bleed_y -76.8
+set mu_y -93.5
+set tail_y $lane_bottom
+set u_y -76.3
+set nbl_y -76.8
+set vss2_y -81.25
+set line_y {D0 -82.3 D1 -83.0 D2 -83.7 D3 -84.4 DB0 -85.1 DB1 -85.8 DB2 -86.5 DB3 -87.2}
+set gate_bottom -87.5
+set vss_y -93.0
+set ref_y -99.12
+
+place Ms sg13_lv_nmos {w 5 l 0.13 nf 1 topc 0} $ms_x $switch_y
+place Md sg13_lv_nmos {w 5 l 0.13 nf 1 topc 0} $md_x $switch_y
+place Mu sg13_lv_nmos {w 10 l 1 nf 4 botc 0} 0 $mu_y 180
+place Mbt sg13_lv_nmos {w 0.4 l 8 nf 1} -$bleed_x $bleed_y 90
+place Mbd sg13_lv_nmos {w 0.4 l 8 nf 1} $bleed_x $bleed_y 90
+
+# Tails: switch drains and bleed tops join the t and td lanes
+foreach {side x drain} [list -1 -$bleed_x [expr {$ms_x - 0.255}] 1 $bleed_x [expr {$md_x - 0.255}]] {
+    set top [expr {$bleed_y + 4.19}]
+    vwire metal1 $x [expr {$top - 0.1}] [expr {$top + 0.45}] 0.2
+    vwire metal2 $x [expr {$top - 0.1}] [expr {$top + 0.65}] 0.2
+    square via2 $x [expr {$top + 0.35}] 0.2
+    vwire metal3 $x [expr {$top + 0.15}] [expr {$tail_y + 0.15}] 0.3
+    set lane_x [expr {$side < 0 ? 0.0 : 0.6}]
+    hwire metal3 $tail_y $x $lane_x 0.3
+    set drain_y [expr {$switch_y + 2.2}]
+    square via2 $drain $drain_y 0.2
+    set far [expr {$drain < $lane_x ? $drain - 0.2 : $drain + 0.2}]
+    hwire metal3 $drain_y $far $lane_x 0.3
 }
 
-# MOS ROW
-set ms_x 22.0
-set md_x 43.2
-set mu_x 32.4
-set mos_y -13.5
-set mu_y -16.0
-set bleed_y -14.5
-set u_y -13.6
-set nbl_y -14.5
-set d_y -16.22
-set db_y -17.2
-set vss_y -18.7
-set ref_y -21.22
-set tap_y -23.4
-
-place Ms sg13_lv_nmos {w 5 l 0.13 nf 1 topc 0} $ms_x $mos_y
-place Md sg13_lv_nmos {w 5 l 0.13 nf 1 topc 0} $md_x $mos_y
-place Mu sg13_lv_nmos {w 10 l 1 nf 4 botc 0} $mu_x $mu_y 180
-place Mbt sg13_lv_nmos {w 0.4 l 8 nf 1} 18.0 $bleed_y 90
-place Mbd sg13_lv_nmos {w 0.4 l 8 nf 1} 47.0 $bleed_y 90
-
-# Tail t: Ms drain and the bleed
-hwire metal3 $t_y [expr {[lindex [lsort -real $span(t)] 0] - 0.2}] [expr {[lindex [lsort -real $span(t)] end] + 0.2}]
-square via2 [expr {$ms_x - 0.255}] -11.3 0.2
-vwire metal3 [expr {$ms_x - 0.255}] -11.5 $t_y
-square via2 18.0 -10.31 0.2
-vwire metal3 18.0 -10.51 $t_y
-
-# Dummy tail td on Metal4: Md drain and the bleed
-hwire metal4 $td_y [expr {[lindex [lsort -real $span(td)] 0] - 0.2}] [expr {[lindex [lsort -real $span(td)] end] + 0.2}]
-square via2 [expr {$md_x - 0.255}] -11.3 0.2
-vwire metal3 [expr {$md_x - 0.255}] -11.5 [expr {$td_y + 0.2}]
-square via3 [expr {$md_x - 0.255}] $td_y 0.3
-square via2 47.0 -10.31 0.2
-vwire metal3 47.0 -10.51 [expr {$td_y + 0.2}]
-square via3 47.0 $td_y 0.3
-
-# DAC node u: switch sources and the unit source's drains
-foreach x [list [expr {$ms_x + 0.255}] [expr {$md_x + 0.255}]] {
-    square via2 $x $u_y 0.2
-}
+# DAC node u
+square via2 [expr {$ms_x + 0.255}] $u_y 0.2
+square via2 [expr {$md_x + 0.255}] $u_y 0.2
+hwire metal3 $u_y [expr {$ms_x + 0.1}] [expr {$md_x + 0.4}] 0.3
+set drain_top [expr {$mu_y + 5.065 - 0.2}]
 foreach dx {-2.76 0 2.76} {
-    square via2 [expr {$mu_x + $dx}] $u_y 0.2
+    square via2 $dx $drain_top 0.2
 }
-hwire metal3 $u_y [expr {$ms_x + 0.1}] [expr {$md_x + 0.4}]
+hwire metal3 $drain_top -2.86 2.86 0.3
+vwire metal3 0 [expr {$drain_top - 0.15}] [expr {$u_y + 0.15}] 0.3
 
-# Unit source: sources to VSS, gate strap to REF
+# Unit source to VSS and REF
 foreach dx {-1.38 1.38} {
-    square via2 [expr {$mu_x + $dx}] $vss_y 0.2
+    square via2 $dx $vss_y 0.2
 }
+hwire metal3 $vss_y -$half_strip $half_strip 0.4
 foreach dx {-2.07 -0.69 0.69 2.07} {
-    vwire metal2 [expr {$mu_x + $dx}] $ref_y [expr {$ref_y - 0.9}] 0.2
-    square via2 [expr {$mu_x + $dx}] $ref_y 0.2
+    set pad [expr {$mu_y - 5.22}]
+    vwire metal2 $dx $pad [expr {$pad - 0.9}] 0.2
+    square via2 $dx $ref_y 0.2
 }
-hwire metal3 $ref_y $channel [expr {$mu_x + 2.3}]
+hwire metal3 $ref_y -$half_strip $half_strip 0.3
 
-# Switch gates on their own tracks; the array's vias pick the slice's line
-vwire metal2 $ms_x $d_y [expr {$d_y - 0.75}] 0.2
-square via2 $ms_x $d_y 0.2
-hwire metal3 $d_y $channel [expr {$ms_x + 0.2}]
-vwire metal2 $md_x -16.22 [expr {$db_y - 0.25}] 0.2
-square via2 $md_x $db_y 0.2
-hwire metal3 $db_y $channel [expr {$md_x + 0.2}]
-
-# Bleed gates and sources
-foreach x {18.0 47.0} {
-    foreach {y outward} {-10.31 1 -18.69 -1} {
-        vwire metal1 $x [expr {$y - 0.1 * $outward}] [expr {$y + 0.45 * $outward}] 0.2
-        vwire metal2 $x [expr {$y - 0.1 * $outward}] [expr {$y + 0.65 * $outward}] 0.2
-    }
-    square via2 [expr {$x - 0.42}] $nbl_y 0.2
-    square via2 $x -18.69 0.2
+# Switch gates reach down across the D and DB lines; the array picks one of each
+foreach x [list $ms_x $md_x] {
+    vwire metal2 $x [expr {$switch_y - 2.72}] $gate_bottom 0.2
 }
-hwire metal3 $nbl_y $channel 46.8
-hwire metal3 $vss_y $channel 47.2
-
-# Substrate tie along the bottom
-rect ptap -3.0 [expr {$tap_y - 0.5}] 68.0 [expr {$tap_y + 0.5}]
-rect ptapc -2.8 [expr {$tap_y - 0.3}] 67.8 [expr {$tap_y + 0.3}]
-rect metal1 -3.0 [expr {$tap_y - 0.5}] 68.0 [expr {$tap_y + 0.5}]
-rect via1 -2.8 [expr {$tap_y - 0.15}] 67.8 [expr {$tap_y + 0.15}]
-hwire metal2 $tap_y $channel 68.0 0.6
-foreach x {-2.0 30.0 66.0} {
-    square via2 $x $tap_y 0.3
-}
-hwire metal3 $tap_y $channel 68.0 0.6
-vwire metal2 -2.0 $tap_y $vss_y 0.4
-square via2 -2.0 $vss_y 0.3
-
-# Unit ports at the channel side of each track
-set number 1
-foreach {name layer y} [list BP metal2 $track(BP) BN metal2 $track(BN) SP metal2 $track(SP) SN metal2 $track(SN) \
-        GP metal2 $track(GP) GN metal2 $track(GN) QON metal2 $track(QON) D metal3 $d_y DB metal3 $db_y \
-        REF metal3 $ref_y NBL metal3 $nbl_y VCC metal2 $track(VCC) VSS metal3 $vss_y] {
-    box [expr {$channel}]um [expr {$y - 0.15}]um [expr {$channel + 0.3}]um [expr {$y + 0.15}]um
-    label $name FreeSans 0.2 0 0 0 c $layer
-    port make $number
-    incr number
+foreach {net y} $line_y {
+    hwire metal4 $y -$half_strip $half_strip 0.3
 }
 
+# Bleed gates to NBL, bleed sources to VSS
+foreach x [list -$bleed_x $bleed_x] side {-1 1} {
+    set gx [expr {$x + $side * 0.42}]
+    square via2 $gx $nbl_y 0.2
+    rect metal3 [expr {$gx - 0.15}] [expr {$nbl_y - 0.25}] [expr {$gx + 0.15}] [expr {$nbl_y + 0.25}]
+    square via3 $gx $nbl_y 0.3
+    set bottom [expr {$bleed_y - 4.19}]
+    vwire metal1 $x [expr {$bottom + 0.1}] [expr {$bottom - 0.45}] 0.2
+    vwire metal2 $x [expr {$bottom + 0.1}] [expr {$bottom - 0.65}] 0.2
+    up24 $x $vss2_y
+}
+hwire metal4 $nbl_y -$half_strip $half_strip 0.4
+hwire metal4 $vss2_y -$half_strip $half_strip 0.4
+
+# Substrate ties above the HBTs, between HBTs and MOS, and at the bottom
+foreach y {4.6 -71.5 -101.5} {
+    rect ptap -$half_strip [expr {$y - 0.3}] $half_strip [expr {$y + 0.3}]
+    rect ptapc [expr {0.2 - $half_strip}] [expr {$y - 0.15}] [expr {$half_strip - 0.2}] [expr {$y + 0.15}]
+    rect metal1 -$half_strip [expr {$y - 0.3}] $half_strip [expr {$y + 0.3}]
+}
+foreach y {4.6 -71.5} {
+    up14 -2.0 $y
+    up14 2.0 $y
+    hwire metal4 $y -$half_strip $half_strip 0.4
+}
+up14 -2.0 -101.5
+up14 2.0 -101.5
+hwire metal4 -101.5 -$half_strip $half_strip 0.4
 
 # TOP CELL
 cellname create vga
 load vga
 snap internal
 
-# SLICE COLUMN
-# Fifteen units in common-centroid order: every slice has its centroid on
-# the middle unit, which is slice 1.
-set unit_pitch 31.8
+# UNIT ARRAY
+# Fifteen strips in common-centroid order: every slice has its centroid on
+# the middle strip, which is slice 1.
 set order {3 2 3 1 3 2 3 0 3 2 3 1 3 2 3}
-set column_bottom [expr {-14 * $unit_pitch - 24.2}]
-
-# Metal4 buses of the channel left of the column, one per net
-set buses {VSS VCC SP SN BP BN GP GN QON REF NBL D0 D1 D2 D3 DB0 DB1 DB2 DB3}
-proc bus_x {net} {
-    global buses
-    set index [lsearch -exact $buses $net]
-    if {$index < 0} {error "no bus for $net"}
-    return [expr {-5.0 - 1.1 * $index}]
-}
-set bus_top 7.8
-set bus_bottom [expr {$column_bottom - 2.4}]
-foreach net $buses {
-    vwire metal4 [bus_x $net] $bus_bottom $bus_top 0.5
-}
-
 set index 0
 foreach bit $order {
-    set y [expr {-$index * $unit_pitch}]
+    set x [expr {$index * $pitch}]
     box 0um 0um 0um 0um
-    getcell vga_unit child 0 0 parent 0um ${y}um
+    getcell vga_unit child 0 0 parent ${x}um 0um
     select clear
-
-    foreach net {SP SN VCC BP BN GP GN QON} {
-        set ty [expr {$y + $track($net)}]
-        hwire metal2 $ty [expr {[bus_x $net] - 0.3}] $channel
-        up24 [bus_x $net] $ty
-    }
-    foreach {net ty} [list REF $ref_y NBL $nbl_y VSS $vss_y D$bit $d_y DB$bit $db_y] {
-        set ty [expr {$y + $ty}]
-        hwire metal3 $ty [expr {[bus_x $net] - 0.3}] $channel
-        square via3 [bus_x $net] $ty 0.3
+    foreach {net y} $line_y {
+        if {$net eq "D$bit"} {up24 [expr {$x + $ms_x}] $y}
+        if {$net eq "DB$bit"} {up24 [expr {$x + $md_x}] $y}
     }
     incr index
 }
+set array_left -$half_strip
+set array_right [expr {14 * $pitch + $half_strip}]
+
+# Metal5 straps left of the array join the buses of a net and carry it down
+set straps {VSS VCC SP SN GP GN BP BN QON NBL REF D0 D1 D2 D3 DB0 DB1 DB2 DB3}
+proc strap_x {net} {
+    global straps
+    set index [lsearch -exact $straps $net]
+    if {$index < 0} {error "no strap for $net"}
+    return [expr {-4.6 - 0.9 * $index}]
+}
+
+# Bus heights by net: Metal4 unless listed under Metal3
+set index 0
+foreach {name collector base emitter} $rows {
+    set y [expr {-$index * $row_pitch}]
+    if {[lsearch -exact $shared $collector] >= 0} {lappend metal4_buses $collector [expr {$y + 1.13}]}
+    lappend metal4_buses $base [expr {$y - 1.14}]
+    incr index
+}
+lappend metal4_buses NBL $nbl_y VSS $vss2_y VSS 4.6 VSS -71.5 VSS -101.5
+foreach {net y} $line_y {lappend metal4_buses $net $y}
+set metal3_buses [list VSS $vss_y REF $ref_y]
+
+set strap_bottom -106.5
+foreach {net y} $metal4_buses {
+    set x [strap_x $net]
+    hwire metal4 $y [expr {$x - 0.3}] $array_left 0.4
+    square via4 $x $y 0.4
+    lappend strap_ys($net) $y
+}
+foreach {net y} $metal3_buses {
+    set x [strap_x $net]
+    hwire metal3 $y [expr {$x - 0.3}] $array_left 0.4
+    square via3 $x $y 0.3
+    square metal4 $x $y 0.6
+    square via4 $x $y 0.4
+    lappend strap_ys($net) $y
+}
+# Straps of nets that leave only through a port span just their buses
+foreach net $straps {
+    set top [expr {[tcl::mathfunc::max {*}$strap_ys($net)] + 0.4}]
+    set bottom [expr {[tcl::mathfunc::min {*}$strap_ys($net)] - 0.4}]
+    if {[lsearch -exact {VSS VCC BP BN GP GN NBL} $net] >= 0} {set bottom $strap_bottom}
+    vwire metal5 [strap_x $net] $bottom $top 0.5
+}
 
 # PERIPHERY CHANNEL
-# Metal4 tracks under the column; devices sit in one row below and reach
-# their tracks on Metal2 and Metal3 stubs.
+# Metal4 tracks under the array; devices sit in one row below and reach
+# their tracks on Metal2 and Metal3 stubs. Each track spans its own taps.
 set tracks {VSS VCC VDDD BP BN GP GN NBL NEG negb LPB NBHV NBLV INP INN ep en cf ng pd gx st}
-set track_top [expr {$bus_bottom - 1.6}]
+set track_top [expr {$strap_bottom + 0.6}]
 proc track_y {net} {
     global tracks track_top
     set index [lsearch -exact $tracks $net]
@@ -291,24 +319,31 @@ proc track_y {net} {
 }
 set row_top [expr {[track_y st] - 2.5}]
 
+proc reach {net x} {
+    global reach_of
+    lappend reach_of($net) $x
+}
+
 proc stub2 {net x y {width 0.2}} {
     set ty [track_y $net]
     vwire metal2 $x $y [expr {$ty + 0.15}] $width
     up24 $x $ty
+    reach $net $x
 }
 
 proc stub3 {net x y} {
     set ty [track_y $net]
     vwire metal3 $x [expr {$y - 0.2}] [expr {$ty + 0.15}] 0.3
     square via3 $x $ty 0.3
+    reach $net $x
 }
 
-# Column buses that the periphery uses drop to Metal3 and land on their tracks
+# Straps that the periphery uses land on their tracks
 foreach net {VSS VCC BP BN GP GN NBL} {
-    set x [bus_x $net]
-    square via3 $x [expr {$bus_bottom + 0.2}] 0.3
-    vwire metal3 $x [expr {$bus_bottom + 0.35}] [expr {[track_y $net] - 0.15}] 0.3
-    square via3 $x [track_y $net] 0.3
+    set x [strap_x $net]
+    vwire metal5 $x [track_y $net] $strap_bottom 0.5
+    square via4 $x [track_y $net] 0.4
+    reach $net $x
 }
 
 # DEVICE ROW
@@ -420,17 +455,21 @@ proc mim {name side top bottom} {
     stub3 $top $landing $y
 }
 
-# Input followers and their collector diode, one Nx a cell
-foreach {name c b e} {
-    Qd_a VCC VCC cf  Qd_b VCC VCC cf  Qfp_a cf INP ep  Qfn_a cf INN en
-    Qfn_b cf INN en  Qfp_b cf INP ep  Qd_c VCC VCC cf  Qd_d VCC VCC cf
-} {
+# Coupling and base feed next to the array, then the followers and their sinks
+mim Ccp 25.7 ep BP
+mim Ccn 25.7 en BN
+resistor Rbp rppd {w 1 l 19 bar 0 guard 0} 19 BP LPB
+resistor Rbn rppd {w 1 l 19 bar 0 guard 0} 19 BN LPB
+foreach {name c b e} {Qfp_a cf INP ep  Qfn_a cf INN en  Qfn_b cf INN en  Qfp_b cf INP ep} {
     hbt $name [advance 6.7] $c $b $e
 }
-
-# Follower sinks and their bias
 mos Mfp sg13_hv_nmos {w 5 l 0.45 nf 20 topc 0} 0.83 20 2.565 -2.625 {ep VSS} ng
 mos Mfn sg13_hv_nmos {w 5 l 0.45 nf 20 topc 0} 0.83 20 2.565 -2.625 {en VSS} ng
+foreach name {Qd_a Qd_b Qd_c Qd_d} {
+    hbt $name [advance 6.7] VCC VCC cf
+}
+
+# Sink bias
 mos Mn1 sg13_hv_nmos {w 5 l 0.45 nf 2 topc 0} 0.83 2 2.565 -2.625 {ng VSS} ng
 mos Mr sg13_hv_nmos {w 5 l 0.45 nf 1 topc 0} 0.83 1 2.565 -2.625 {pd VSS} NBHV
 set cursor [expr {$cursor + 1.0}]
@@ -438,12 +477,6 @@ mos Mp1 sg13_hv_pmos {w 5 l 0.5 nf 2 guard 1} 0.88 2 2.565 -2.72 {pd VCC} pd 1.3
 set cursor [expr {$cursor + 1.0}]
 mos Mp2 sg13_hv_pmos {w 5 l 0.5 nf 1 guard 1} 0.88 1 2.565 -2.72 {ng VCC} pd 0.95
 set cursor [expr {$cursor + 1.0}]
-
-# Coupling and base feed
-mim Ccp 25.7 ep BP
-mim Ccn 25.7 en BN
-resistor Rbp rppd {w 1 l 19 bar 0 guard 0} 19 BP LPB
-resistor Rbn rppd {w 1 l 19 bar 0 guard 0} 19 BN LPB
 
 # Sign driver
 set cursor [expr {$cursor + 1.0}]
@@ -474,23 +507,28 @@ square metal2 0.6 $tie_y 0.5
 square via2 0.6 $tie_y 0.3
 stub3 VSS 0.6 $tie_y
 
-# Tracks
+# Tracks, each from its leftmost to its rightmost tap; ports start at the array's left
 foreach net $tracks {
-    hwire metal4 [track_y $net] -27.0 $row_right 0.5
+    set xs [lsort -real $reach_of($net)]
+    set left [lindex $xs 0]
+    if {[lsearch -exact {INP INN NEG LPB NBHV NBLV VCC VDDD VSS} $net] >= 0} {set left -26.0}
+    hwire metal4 [track_y $net] [expr {$left - 0.3}] [expr {[lindex $xs end] + 0.3}] 0.5
 }
 
 # PORTS
-# Ports on the column buses at their top, the rest at the left end of the tracks.
+# Ports on the straps at their top, the rest at the left end of their tracks.
 set number 1
 foreach name {INP INN SP SN D0 D1 D2 D3 DB0 DB1 DB2 DB3 NEG REF LPB QON NBHV NBLV VCC VDDD VSS} {
     if {[lsearch -exact {SP SN D0 D1 D2 D3 DB0 DB1 DB2 DB3 REF QON} $name] >= 0} {
-        set x [bus_x $name]
-        box [expr {$x - 0.2}]um [expr {$bus_top - 0.6}]um [expr {$x + 0.2}]um [expr {$bus_top - 0.2}]um
+        set x [strap_x $name]
+        set top [tcl::mathfunc::max {*}$strap_ys($name)]
+        box [expr {$x - 0.2}]um [expr {$top - 0.2}]um [expr {$x + 0.2}]um [expr {$top + 0.2}]um
+        label $name FreeSans 0.3 0 0 0 c metal5
     } else {
         set y [track_y $name]
-        box -26.8um [expr {$y - 0.2}]um -26.2um [expr {$y + 0.2}]um
+        box -25.8um [expr {$y - 0.2}]um -25.4um [expr {$y + 0.2}]um
+        label $name FreeSans 0.3 0 0 0 c metal4
     }
-    label $name FreeSans 0.3 0 0 0 c metal4
     port make $number
     incr number
 }
