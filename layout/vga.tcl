@@ -315,7 +315,7 @@ proc track_y {net} {
     global tracks track_top
     set index [lsearch -exact $tracks $net]
     if {$index < 0} {error "no track for $net"}
-    return [expr {$track_top - 1.0 * $index}]
+    return [expr {$track_top - 1.2 * $index}]
 }
 set row_top [expr {[track_y st] - 2.5}]
 
@@ -348,11 +348,13 @@ foreach net {VSS VCC BP BN GP GN NBL} {
 
 # DEVICE ROW
 set cursor 2.0
+# Next place in the row, rightwards or, with direction -1, leftwards
+set direction 1
 proc advance {width} {
-    global cursor
-    set left $cursor
-    set cursor [expr {$cursor + $width + 3.0}]
-    return [expr {$left + $width / 2.0}]
+    global cursor direction
+    set start $cursor
+    set cursor [expr {$cursor + $direction * ($width + 3.0)}]
+    return [expr {$start + $direction * $width / 2.0}]
 }
 
 # HBT of the kit with its collector, emitter and base stubs
@@ -428,15 +430,15 @@ proc resistor {name device params length a b} {
 }
 
 # MIM capacitor: top plate lands right of the plate, bottom plate leaves on a tab
-proc mim {name side top bottom} {
+proc mim {name side top bottom {facing 1}} {
     global row_top
     set half [expr {$side / 2.0 + 0.6}]
     set x [advance [expr {2 * $half + 2.5}]]
-    set x [expr {$x - 1.2}]
+    set x [expr {$x - $facing * 1.2}]
     set y [expr {$row_top - 2.0 - $half}]
     place $name cap_cmim [list w $side l $side] $x $y
 
-    set tab [expr {$x - $half / 2.0}]
+    set tab [expr {$x - $facing * $half / 2.0}]
     set edge [expr {$y + $half}]
     vwire metal5 $tab [expr {$edge - 0.2}] [expr {$edge + 1.2}] 0.6
     square via4 $tab [expr {$edge + 0.8}] 0.4
@@ -444,8 +446,8 @@ proc mim {name side top bottom} {
     square via3 $tab [expr {$edge + 0.8}] 0.3
     stub3 $bottom $tab [expr {$edge + 0.8}]
 
-    set landing [expr {$x + $half + 0.8}]
-    hwire metal6 $y $x [expr {$landing + 0.82}] 1.64
+    set landing [expr {$x + $facing * ($half + 0.8)}]
+    hwire metal6 $y $x [expr {$landing + $facing * 0.82}] 1.64
     square metal6 $landing $y 1.64
     square via5 $landing $y 0.8
     square metal5 $landing $y 1.0
@@ -455,15 +457,26 @@ proc mim {name side top bottom} {
     stub3 $top $landing $y
 }
 
-# Coupling and base feed next to the array, then the followers and their sinks
-mim Ccp 25.7 ep BP
-mim Ccn 25.7 en BN
+# The positive input's devices go left of the straps and the negative input's
+# right of them, each as base resistor, coupling capacitor, followers and sink,
+# so that the base, emitter and input tracks stay short.
+set direction -1
+set cursor -25.0
 resistor Rbp rppd {w 1 l 19 bar 0 guard 0} 19 BP LPB
-resistor Rbn rppd {w 1 l 19 bar 0 guard 0} 19 BN LPB
-foreach {name c b e} {Qfp_a cf INP ep  Qfn_a cf INN en  Qfn_b cf INN en  Qfp_b cf INP ep} {
-    hbt $name [advance 6.7] $c $b $e
+mim Ccp 25.7 ep BP -1
+foreach name {Qfp_a Qfp_b} {
+    hbt $name [advance 6.7] cf INP ep
 }
 mos Mfp sg13_hv_nmos {w 5 l 0.45 nf 20 topc 0} 0.83 20 2.565 -2.625 {ep VSS} ng
+set row_left [expr {$cursor - 1.0}]
+
+set direction 1
+set cursor 2.0
+resistor Rbn rppd {w 1 l 19 bar 0 guard 0} 19 BN LPB
+mim Ccn 25.7 en BN
+foreach name {Qfn_a Qfn_b} {
+    hbt $name [advance 6.7] cf INN en
+}
 mos Mfn sg13_hv_nmos {w 5 l 0.45 nf 20 topc 0} 0.83 20 2.565 -2.625 {en VSS} ng
 foreach name {Qd_a Qd_b Qd_c Qd_d} {
     hbt $name [advance 6.7] VCC VCC cf
@@ -499,9 +512,9 @@ mim Cbl 18 NBL VSS
 # Substrate tie along the top of the row
 set row_right [expr {$cursor + 1.0}]
 set tie_y [expr {$row_top + 0.25}]
-rect ptap 0.0 [expr {$tie_y - 0.35}] $row_right [expr {$tie_y + 0.35}]
-rect ptapc 0.2 [expr {$tie_y - 0.15}] [expr {$row_right - 0.2}] [expr {$tie_y + 0.15}]
-rect metal1 0.0 [expr {$tie_y - 0.35}] $row_right [expr {$tie_y + 0.35}]
+rect ptap $row_left [expr {$tie_y - 0.35}] $row_right [expr {$tie_y + 0.35}]
+rect ptapc [expr {$row_left + 0.2}] [expr {$tie_y - 0.15}] [expr {$row_right - 0.2}] [expr {$tie_y + 0.15}]
+rect metal1 $row_left [expr {$tie_y - 0.35}] $row_right [expr {$tie_y + 0.35}]
 square via1 0.6 $tie_y 0.3
 square metal2 0.6 $tie_y 0.5
 square via2 0.6 $tie_y 0.3
@@ -511,7 +524,7 @@ stub3 VSS 0.6 $tie_y
 foreach net $tracks {
     set xs [lsort -real $reach_of($net)]
     set left [lindex $xs 0]
-    if {[lsearch -exact {INP INN NEG LPB NBHV NBLV VCC VDDD VSS} $net] >= 0} {set left -26.0}
+    if {[lsearch -exact {NEG LPB NBHV NBLV VCC VDDD VSS} $net] >= 0} {set left [expr {min($left, -26.0)}]}
     hwire metal4 [track_y $net] [expr {$left - 0.3}] [expr {[lindex $xs end] + 0.3}] 0.5
 }
 
@@ -526,7 +539,9 @@ foreach name {INP INN SP SN D0 D1 D2 D3 DB0 DB1 DB2 DB3 NEG REF LPB QON NBHV NBL
         label $name FreeSans 0.3 0 0 0 c metal5
     } else {
         set y [track_y $name]
-        box -25.8um [expr {$y - 0.2}]um -25.4um [expr {$y + 0.2}]um
+        set x [lindex [lsort -real $reach_of($name)] 0]
+        if {[lsearch -exact {NEG LPB NBHV NBLV VCC VDDD VSS} $name] >= 0} {set x -25.6}
+        box [expr {$x - 0.2}]um [expr {$y - 0.2}]um [expr {$x + 0.2}]um [expr {$y + 0.2}]um
         label $name FreeSans 0.3 0 0 0 c metal4
     }
     port make $number
