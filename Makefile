@@ -3,7 +3,7 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := inbuf ppf vga outbuf bias
 LVS_NETLISTS := $(CELLS:%=build/netlist/%.spice)
-SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
+SIM_NETLISTS := $(patsubst %,build/sim/%.spice,$(filter-out vga,$(CELLS)))
 
 .PHONY: all setup netlists layouts table test test-trim signoff check clean
 
@@ -29,13 +29,9 @@ build/sim/%.spice: build/netlist/%.spice cells/%_wires.spice
 	{ ! grep -q ' coil ' $< || echo '.include spice/coil.spice'; \
 	  sed '/^\.ends/i .include cells/$*_wires.spice' $<; } > $@
 
-# VGA NETLISTS
-# The VGA's slices are vga_unit instances, and each subcircuit takes its own wire loads.
+# VGA NETLIST
+# The slices are vga_unit instances. The VGA is drawn, so its wire loads come from extraction.
 build/netlist/vga.spice: cells/vga_unit.sch cells/vga_unit.sym
-
-build/sim/vga.spice: build/netlist/vga.spice cells/vga_wires.spice cells/vga_unit_wires.spice
-	mkdir -p build/sim
-	awk '/^\.subckt /{cell=$$2} /^\.ends/{print ".include cells/" cell "_wires.spice"} {print}' $< > $@
 
 # LAYOUTS
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
