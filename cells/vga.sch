@@ -94,63 +94,217 @@ T {10 um at 0.1 mA puts the sinks near 0.2 V of saturation voltage at slow_cold,
 C {lab_pin.sym} 980 200 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 230 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {SLICES} 1560 -480 0 0 0.4 0.4 {}
-T {every slice is its weight in identical units, so its devices, bleeds and wiring scale with the weight} 1720 -440 0 0 0.25 0.25 {}
-C {vga_unit.sym} 1600 -200 0 0 {name=xu1}
-C {vga_unit.sym} 1600 300 0 0 {name=xu2[1:0]}
-C {vga_unit.sym} 1600 800 0 0 {name=xu4[3:0]}
-C {vga_unit.sym} 1600 1300 0 0 {name=xu8[7:0]}
-C {lab_pin.sym} 1520 -320 0 0 {name=l24 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 1520 -300 0 0 {name=l25 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1520 -260 0 0 {name=l26 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1520 -240 0 0 {name=l27 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1520 -220 0 0 {name=l28 sig_type=std_logic lab=QON}
-C {lab_pin.sym} 1520 -180 0 0 {name=l29 sig_type=std_logic lab=D0}
-C {lab_pin.sym} 1520 -160 0 0 {name=l30 sig_type=std_logic lab=DB0}
-C {lab_pin.sym} 1520 -120 0 0 {name=l31 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 1520 -100 0 0 {name=l32 sig_type=std_logic lab=nblf}
-C {lab_pin.sym} 1680 -320 0 1 {name=l33 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1680 -300 0 1 {name=l34 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1600 -360 0 1 {name=l35 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 1600 -40 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 180 0 0 {name=l37 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 1520 200 0 0 {name=l38 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1520 240 0 0 {name=l39 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1520 260 0 0 {name=l40 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1520 280 0 0 {name=l41 sig_type=std_logic lab=QON}
-C {lab_pin.sym} 1520 320 0 0 {name=l42 sig_type=std_logic lab=D1}
-C {lab_pin.sym} 1520 340 0 0 {name=l43 sig_type=std_logic lab=DB1}
-C {lab_pin.sym} 1520 380 0 0 {name=l44 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 1520 400 0 0 {name=l45 sig_type=std_logic lab=nblf}
-C {lab_pin.sym} 1680 180 0 1 {name=l46 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1680 200 0 1 {name=l47 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1600 140 0 1 {name=l48 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 1600 460 0 1 {name=l49 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 680 0 0 {name=l50 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 1520 700 0 0 {name=l51 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1520 740 0 0 {name=l52 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1520 760 0 0 {name=l53 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1520 780 0 0 {name=l54 sig_type=std_logic lab=QON}
-C {lab_pin.sym} 1520 820 0 0 {name=l55 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1520 840 0 0 {name=l56 sig_type=std_logic lab=DB2}
-C {lab_pin.sym} 1520 880 0 0 {name=l57 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 1520 900 0 0 {name=l58 sig_type=std_logic lab=nblf}
-C {lab_pin.sym} 1680 680 0 1 {name=l59 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1680 700 0 1 {name=l60 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1600 640 0 1 {name=l61 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 1600 960 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1520 1180 0 0 {name=l63 sig_type=std_logic lab=bp}
-C {lab_pin.sym} 1520 1200 0 0 {name=l64 sig_type=std_logic lab=bn}
-C {lab_pin.sym} 1520 1240 0 0 {name=l65 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 1520 1260 0 0 {name=l66 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1520 1280 0 0 {name=l67 sig_type=std_logic lab=QON}
-C {lab_pin.sym} 1520 1320 0 0 {name=l68 sig_type=std_logic lab=D3}
-C {lab_pin.sym} 1520 1340 0 0 {name=l69 sig_type=std_logic lab=DB3}
-C {lab_pin.sym} 1520 1380 0 0 {name=l70 sig_type=std_logic lab=REF}
-C {lab_pin.sym} 1520 1400 0 0 {name=l71 sig_type=std_logic lab=nblf}
-C {lab_pin.sym} 1680 1180 0 1 {name=l72 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1680 1200 0 1 {name=l73 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1600 1140 0 1 {name=l74 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 1600 1460 0 1 {name=l75 sig_type=std_logic lab=VSS}
+T {every slice is its weight in identical units, so its devices, bleeds and wiring scale with the weight; they stand in the drawn order 8 4 8 2 8 4 8 1 8 4 8 2 8 4 8} 1720 -440 0 0 0.25 0.25 {}
+C {vga_unit.sym} 1600 -200 0 0 {name=xu8a}
+C {lab_pin.sym} 1520 -320 0 0 {name=l200 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 -300 0 0 {name=l201 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 -260 0 0 {name=l202 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 -240 0 0 {name=l203 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 -220 0 0 {name=l204 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 -180 0 0 {name=l205 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 1520 -160 0 0 {name=l206 sig_type=std_logic lab=DB3}
+C {lab_pin.sym} 1520 -120 0 0 {name=l207 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 -100 0 0 {name=l208 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 -320 0 1 {name=l209 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 -300 0 1 {name=l210 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 -360 0 1 {name=l211 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 -40 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 200 0 0 {name=xu4a}
+C {lab_pin.sym} 1520 80 0 0 {name=l213 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 100 0 0 {name=l214 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 140 0 0 {name=l215 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 160 0 0 {name=l216 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 180 0 0 {name=l217 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 220 0 0 {name=l218 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1520 240 0 0 {name=l219 sig_type=std_logic lab=DB2}
+C {lab_pin.sym} 1520 280 0 0 {name=l220 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 300 0 0 {name=l221 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 80 0 1 {name=l222 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 100 0 1 {name=l223 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 40 0 1 {name=l224 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 360 0 1 {name=l225 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 600 0 0 {name=xu8b}
+C {lab_pin.sym} 1520 480 0 0 {name=l226 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 500 0 0 {name=l227 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 540 0 0 {name=l228 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 560 0 0 {name=l229 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 580 0 0 {name=l230 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 620 0 0 {name=l231 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 1520 640 0 0 {name=l232 sig_type=std_logic lab=DB3}
+C {lab_pin.sym} 1520 680 0 0 {name=l233 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 700 0 0 {name=l234 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 480 0 1 {name=l235 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 500 0 1 {name=l236 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 440 0 1 {name=l237 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 760 0 1 {name=l238 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 1000 0 0 {name=xu2a}
+C {lab_pin.sym} 1520 880 0 0 {name=l239 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 900 0 0 {name=l240 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 940 0 0 {name=l241 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 960 0 0 {name=l242 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 980 0 0 {name=l243 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 1020 0 0 {name=l244 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1520 1040 0 0 {name=l245 sig_type=std_logic lab=DB1}
+C {lab_pin.sym} 1520 1080 0 0 {name=l246 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 1100 0 0 {name=l247 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 880 0 1 {name=l248 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 900 0 1 {name=l249 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 840 0 1 {name=l250 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 1160 0 1 {name=l251 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 1400 0 0 {name=xu8c}
+C {lab_pin.sym} 1520 1280 0 0 {name=l252 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 1300 0 0 {name=l253 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 1340 0 0 {name=l254 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 1360 0 0 {name=l255 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 1380 0 0 {name=l256 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 1420 0 0 {name=l257 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 1520 1440 0 0 {name=l258 sig_type=std_logic lab=DB3}
+C {lab_pin.sym} 1520 1480 0 0 {name=l259 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 1500 0 0 {name=l260 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 1280 0 1 {name=l261 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 1300 0 1 {name=l262 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 1240 0 1 {name=l263 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 1560 0 1 {name=l264 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 1800 0 0 {name=xu4b}
+C {lab_pin.sym} 1520 1680 0 0 {name=l265 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 1700 0 0 {name=l266 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 1740 0 0 {name=l267 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 1760 0 0 {name=l268 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 1780 0 0 {name=l269 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 1820 0 0 {name=l270 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1520 1840 0 0 {name=l271 sig_type=std_logic lab=DB2}
+C {lab_pin.sym} 1520 1880 0 0 {name=l272 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 1900 0 0 {name=l273 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 1680 0 1 {name=l274 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 1700 0 1 {name=l275 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 1640 0 1 {name=l276 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 1960 0 1 {name=l277 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 2200 0 0 {name=xu8d}
+C {lab_pin.sym} 1520 2080 0 0 {name=l278 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 2100 0 0 {name=l279 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 2140 0 0 {name=l280 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 2160 0 0 {name=l281 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 2180 0 0 {name=l282 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 2220 0 0 {name=l283 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 1520 2240 0 0 {name=l284 sig_type=std_logic lab=DB3}
+C {lab_pin.sym} 1520 2280 0 0 {name=l285 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 2300 0 0 {name=l286 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 2080 0 1 {name=l287 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 2100 0 1 {name=l288 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 2040 0 1 {name=l289 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 2360 0 1 {name=l290 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 2600 0 0 {name=xu1}
+C {lab_pin.sym} 1520 2480 0 0 {name=l291 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 2500 0 0 {name=l292 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 2540 0 0 {name=l293 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 2560 0 0 {name=l294 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 2580 0 0 {name=l295 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 2620 0 0 {name=l296 sig_type=std_logic lab=D0}
+C {lab_pin.sym} 1520 2640 0 0 {name=l297 sig_type=std_logic lab=DB0}
+C {lab_pin.sym} 1520 2680 0 0 {name=l298 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 2700 0 0 {name=l299 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 2480 0 1 {name=l300 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 2500 0 1 {name=l301 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 2440 0 1 {name=l302 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 2760 0 1 {name=l303 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 3000 0 0 {name=xu8e}
+C {lab_pin.sym} 1520 2880 0 0 {name=l304 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 2900 0 0 {name=l305 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 2940 0 0 {name=l306 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 2960 0 0 {name=l307 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 2980 0 0 {name=l308 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 3020 0 0 {name=l309 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 1520 3040 0 0 {name=l310 sig_type=std_logic lab=DB3}
+C {lab_pin.sym} 1520 3080 0 0 {name=l311 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 3100 0 0 {name=l312 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 2880 0 1 {name=l313 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 2900 0 1 {name=l314 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 2840 0 1 {name=l315 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 3160 0 1 {name=l316 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 3400 0 0 {name=xu4c}
+C {lab_pin.sym} 1520 3280 0 0 {name=l317 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 3300 0 0 {name=l318 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 3340 0 0 {name=l319 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 3360 0 0 {name=l320 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 3380 0 0 {name=l321 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 3420 0 0 {name=l322 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1520 3440 0 0 {name=l323 sig_type=std_logic lab=DB2}
+C {lab_pin.sym} 1520 3480 0 0 {name=l324 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 3500 0 0 {name=l325 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 3280 0 1 {name=l326 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 3300 0 1 {name=l327 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 3240 0 1 {name=l328 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 3560 0 1 {name=l329 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 3800 0 0 {name=xu8f}
+C {lab_pin.sym} 1520 3680 0 0 {name=l330 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 3700 0 0 {name=l331 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 3740 0 0 {name=l332 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 3760 0 0 {name=l333 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 3780 0 0 {name=l334 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 3820 0 0 {name=l335 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 1520 3840 0 0 {name=l336 sig_type=std_logic lab=DB3}
+C {lab_pin.sym} 1520 3880 0 0 {name=l337 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 3900 0 0 {name=l338 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 3680 0 1 {name=l339 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 3700 0 1 {name=l340 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 3640 0 1 {name=l341 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 3960 0 1 {name=l342 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 4200 0 0 {name=xu2b}
+C {lab_pin.sym} 1520 4080 0 0 {name=l343 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 4100 0 0 {name=l344 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 4140 0 0 {name=l345 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 4160 0 0 {name=l346 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 4180 0 0 {name=l347 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 4220 0 0 {name=l348 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1520 4240 0 0 {name=l349 sig_type=std_logic lab=DB1}
+C {lab_pin.sym} 1520 4280 0 0 {name=l350 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 4300 0 0 {name=l351 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 4080 0 1 {name=l352 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 4100 0 1 {name=l353 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 4040 0 1 {name=l354 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 4360 0 1 {name=l355 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 4600 0 0 {name=xu8g}
+C {lab_pin.sym} 1520 4480 0 0 {name=l356 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 4500 0 0 {name=l357 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 4540 0 0 {name=l358 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 4560 0 0 {name=l359 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 4580 0 0 {name=l360 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 4620 0 0 {name=l361 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 1520 4640 0 0 {name=l362 sig_type=std_logic lab=DB3}
+C {lab_pin.sym} 1520 4680 0 0 {name=l363 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 4700 0 0 {name=l364 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 4480 0 1 {name=l365 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 4500 0 1 {name=l366 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 4440 0 1 {name=l367 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 4760 0 1 {name=l368 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 5000 0 0 {name=xu4d}
+C {lab_pin.sym} 1520 4880 0 0 {name=l369 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 4900 0 0 {name=l370 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 4940 0 0 {name=l371 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 4960 0 0 {name=l372 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 4980 0 0 {name=l373 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 5020 0 0 {name=l374 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 1520 5040 0 0 {name=l375 sig_type=std_logic lab=DB2}
+C {lab_pin.sym} 1520 5080 0 0 {name=l376 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 5100 0 0 {name=l377 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 4880 0 1 {name=l378 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 4900 0 1 {name=l379 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 4840 0 1 {name=l380 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 5160 0 1 {name=l381 sig_type=std_logic lab=VSS}
+C {vga_unit.sym} 1600 5400 0 0 {name=xu8h}
+C {lab_pin.sym} 1520 5280 0 0 {name=l382 sig_type=std_logic lab=bp}
+C {lab_pin.sym} 1520 5300 0 0 {name=l383 sig_type=std_logic lab=bn}
+C {lab_pin.sym} 1520 5340 0 0 {name=l384 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1520 5360 0 0 {name=l385 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1520 5380 0 0 {name=l386 sig_type=std_logic lab=QON}
+C {lab_pin.sym} 1520 5420 0 0 {name=l387 sig_type=std_logic lab=D3}
+C {lab_pin.sym} 1520 5440 0 0 {name=l388 sig_type=std_logic lab=DB3}
+C {lab_pin.sym} 1520 5480 0 0 {name=l389 sig_type=std_logic lab=REF}
+C {lab_pin.sym} 1520 5500 0 0 {name=l390 sig_type=std_logic lab=nblf}
+C {lab_pin.sym} 1680 5280 0 1 {name=l391 sig_type=std_logic lab=SP}
+C {lab_pin.sym} 1680 5300 0 1 {name=l392 sig_type=std_logic lab=SN}
+C {lab_pin.sym} 1600 5240 0 1 {name=l393 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 1600 5560 0 1 {name=l394 sig_type=std_logic lab=VSS}
 T {SIGN DRIVER} 2800 -560 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -300 0 0 {name=Mip w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2920 -330 0 1 {name=l76 sig_type=std_logic lab=VDDD}
