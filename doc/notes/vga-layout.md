@@ -42,7 +42,21 @@ its centroid on the middle strip. A strip is one `vga_unit`: ten of the kit's np
 | slow_cold | 0.96 deg | 0.45 deg | -2.12 dB |
 | fast_hot | 1.01 deg | 0.53 deg | +1.39 dB |
 
-The area is 83,976 um². Extracted wiring on the nets that set the gain, with the schematic's
+The area is 83,976 um².
+
+The whole macro with the extracted VGAs and everything else as schematic gives, at tt without
+mismatch (`signoff sim signoff/picvex.toml BENCH --corner tt --samples 0`):
+
+| Bench | Figure | Schematic VGA of the same cut |
+|---|---|---|
+| rotate | 0.51 deg RMS after trim (GT = 7, ST = 4), worst step 1.02 deg, gain -18.4 dB | 0.45 deg, 1.00 deg, -10.8 dB |
+| swing | 76.3 mV peak differential into the mixer quad | 261 mV (first cut) |
+| supply | 29.57 mA | 27.9 mA (first cut) |
+| rotate run time | 261 s | 208 s |
+
+The state errors after trim stay within 1 deg, and those of quadrant 2 lean negative while those
+of quadrants 0 and 1 lean positive, which points at a small difference between the two sign
+settings of the quads. Extracted wiring on the nets that set the gain, with the schematic's
 former estimates:
 
 | Net | Extracted | Estimated before |
