@@ -83,5 +83,7 @@ Most of the loss lies between the lower-pair bases and the summing node: the 70 
 drawn VGAs add to each side of the summing tank move its resonance below 24 GHz. Lowering the
 summing coil from 0.51 nH to 0.36 nH (first strip layout, same bench) raised the gain at state 0 by
 5.5 dB and turned the output phase by 33 deg. The summing coil must be tuned again with the drawn
-load. Of the 67 fF on BP, 29 fF go to ground and 10 fF to GN; the coupling capacitor's bottom plate
-sits on BP and could move to the follower side.
+load. Of the 67 fF on BP, 29 fF go to ground and 10 fF to GN, almost all of it on the array's
+buses and the strap. Turning the coupling capacitors round, so that their bottom plates sit on the
+follower side, moved only 2 fF from BP to EP in a trial extraction, so the layout keeps the
+schematic's orientation.
