@@ -2,10 +2,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := inbuf ppf vga outbuf bias
-DRAWN := ppf
+DRAWN := ppf vga
 LVS_NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIM_NETLISTS := $(filter-out $(DRAWN:%=build/sim/%.spice),$(CELLS:%=build/sim/%.spice))
-LAYOUTS := build/gds/ppf.gds
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
@@ -34,23 +34,20 @@ build/sim/%.spice: build/netlist/%.spice cells/%_wires.spice
 	{ ! grep -q ' coil ' $< || echo '.include spice/coil.spice'; \
 	  sed '/^\.ends/i .include cells/$*_wires.spice' $<; } > $@
 
+# VGA NETLIST
+# The slices are vga_unit instances. The VGA is drawn, so its wire loads come from extraction.
+build/netlist/vga.spice: cells/vga_unit.sch cells/vga_unit.sym
+
 # LAYOUTS
+# Magic leaves the resistors' EXTBlock and nSD marks out; the script adds them to the GDS.
 layouts: $(LAYOUTS)
 
-build/gds/%.gds: layout/%.tcl layout/rhigh_marks.py
+build/gds/%.gds: layout/%.tcl layout/resistor_marks.py
 	mkdir -p build/gds
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
 	test -s $@
-	$(PYTHON_EXE) layout/rhigh_marks.py $@
-
-# VGA NETLISTS
-# The VGA's slices are vga_unit instances, and each subcircuit takes its own wire loads.
-build/netlist/vga.spice: cells/vga_unit.sch cells/vga_unit.sym
-
-build/sim/vga.spice: build/netlist/vga.spice cells/vga_wires.spice cells/vga_unit_wires.spice
-	mkdir -p build/sim
-	awk '/^\.subckt /{cell=$$2} /^\.ends/{print ".include cells/" cell "_wires.spice"} {print}' $< > $@
+	$(PYTHON_EXE) layout/resistor_marks.py $@
 
 # MAIN JOB
 table: setup all
