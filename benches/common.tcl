@@ -2,6 +2,7 @@ package require Tcl 8.6
 set root [pwd]
 source [file join $root tcl ngspice.tcl]
 source [file join $root tcl trim.tcl]
+source [file join $root tcl measure.tcl]
 
 namespace eval bench {
     variable root [pwd]
@@ -31,7 +32,8 @@ proc bench::deck {name {extra {}} {state_file benches/state.sp}} {
     if {$state_file ne ""} {
         lappend lines ".include $root/$state_file"
     }
-    lappend lines {*}$extra ".end"
+    # KLU halves the time of every operating point; no bench here runs .noise, which it breaks
+    lappend lines ".options klu" {*}$extra ".end"
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
@@ -49,8 +51,20 @@ proc bench::corner {} {
     return [dict create temp [env SIGNOFF_TEMP] vdd [env SIGNOFF_VDD] vddd [env SIGNOFF_VDDD]]
 }
 
-proc bench::start {deck} {
-    return [ngspice::start $deck -seed [seed]]
+proc bench::start {deck args} {
+    return [ngspice::start $deck -seed [seed] {*}$args]
+}
+
+# Trims at 27 C and nominal supply, as production does, and leaves the run
+# at trim conditions with the codes applied
+proc bench::trim {handle} {
+    return [trim::run $handle]
+}
+
+proc bench::apply_corner {handle} {
+    set corner [corner]
+    ngspice::set_temperature $handle [dict get $corner temp]
+    ngspice::set_params $handle [dict remove $corner temp]
 }
 
 # The 32 states at every frequency, as a list of phasor lists by frequency
@@ -69,13 +83,7 @@ proc bench::sweep {handle} {
 
 # Worst of the three frequencies for each figure
 proc bench::figures {by_frequency} {
-    set worst [dict create rms_phase 0.0 rms_gain 0.0 step_error 0.0]
-    foreach phasors $by_frequency {
-        dict set worst rms_phase [expr {max([dict get $worst rms_phase], [phasor::rms_phase_error $phasors])}]
-        dict set worst rms_gain [expr {max([dict get $worst rms_gain], [phasor::rms_gain_error $phasors])}]
-        dict set worst step_error [expr {max([dict get $worst step_error], [phasor::step_error $phasors])}]
-    }
-    return $worst
+    return [measure::worst_figures $by_frequency]
 }
 
 proc bench::run {body} {

@@ -1,8 +1,31 @@
 source [file join [pwd] benches common.tcl]
 
+# GT codes of the sweep at state 0, besides the trimmed one
+set sweep_codes {0 8 15}
+
 bench::run {
     set handle [bench::start [bench::deck rotate]]
-    set trimmed [trim::run $handle [bench::corner]]
+    set trimmed [bench::trim $handle]
+    set gt [dict get $trimmed gt]
+    set st [dict get $trimmed st]
+
+    # GT SWEEP AT STATE 0
+    # Still at trim conditions. Q does not move with GT, so it is measured once.
+    set q [lindex [phasor::measure $handle 8 {24.125e9}] 0]
+    set swept [dict create]
+    foreach code [lsort -integer -unique [concat $sweep_codes $gt]] {
+        trim::apply $handle $code $st
+        set i [lindex [phasor::measure $handle 0 {24.125e9}] 0]
+        dict set swept $code [dict create ratio [expr {[phasor::amplitude $i] / [phasor::amplitude $q]}] \
+            phase [phasor::phase_deg $i]]
+        puts [format "gt_sweep: GT %2d  I/Q %.5f  I phase %8.3f deg" $code \
+            [dict get $swept $code ratio] [dict get $swept $code phase]]
+    }
+    trim::apply $handle $gt $st
+    set reach [measure::gt_reach $swept 0 8 15 $gt]
+
+    # ROTATION AT THE CORNER
+    bench::apply_corner $handle
     set by_frequency [bench::sweep $handle]
     ngspice::stop $handle
 
@@ -27,4 +50,7 @@ bench::run {
     puts [format "rms_phase_deg = %.4f" [dict get $worst rms_phase]]
     puts [format "rms_gain_db = %.4f" [dict get $worst rms_gain]]
     puts [format "step_error_deg = %.4f" [dict get $worst step_error]]
+    puts [format "gt_i_phase_deg = %.4f" [dict get $reach i_phase]]
+    puts [format "gt_reach_low_pct = %.3f" [dict get $reach low]]
+    puts [format "gt_reach_high_pct = %.3f" [dict get $reach high]]
 }

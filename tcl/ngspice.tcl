@@ -3,13 +3,15 @@ package require Tcl 8.6
 namespace eval ngspice {
     variable count 0
     variable runs
+    variable ready
 
     # RUN DEFAULTS
+    # A command is bounded by the lines that ngspice prints, never by a clock.
+    # The sign-off's own time limit ends a run that hangs without output.
     variable defaults {
         -seed 1
-        -poll_ms 5
-        -polls 120000
-        -timeout_s 3600
+        -lines 2000000
+        -level vddd
         -executable ngspice
     }
 
@@ -46,10 +48,13 @@ proc ngspice::start {deck args} {
             error "ngspice::start: unknown option $key (known: [dict keys $defaults])"
         }
     }
-    foreach key {-seed -poll_ms -polls -timeout_s} {
+    foreach key {-seed -lines} {
         if {![string is integer -strict [dict get $options $key]] || [dict get $options $key] < 0} {
             error "ngspice::start: $key must be a non-negative integer, got '[dict get $options $key]'"
         }
+    }
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $options -level]]} {
+        error "ngspice::start: bad level parameter '[dict get $options -level]'"
     }
     if {![file readable $deck]} {
         error "ngspice::start: deck '$deck' is not readable"
@@ -71,10 +76,9 @@ proc ngspice::start {deck args} {
     set runs($handle) [dict create \
         chan $chan pid [pid $chan] deck $deck \
         seed [dict get $options -seed] \
-        poll_ms [dict get $options -poll_ms] \
-        polls [dict get $options -polls] \
-        timeout_s [dict get $options -timeout_s] \
-        temperature {} marker 0 pending {}]
+        lines [dict get $options -lines] \
+        level [dict get $options -level] \
+        temperature {} params {} pins {} marker 0 pending {}]
 
     # PRINT FORMAT AND SEEDED SAMPLE
     try {
@@ -104,6 +108,15 @@ proc ngspice::Abandon {handle} {
     unset runs($handle)
 }
 
+# Waits in the event loop until the channel has data or has ended.
+proc ngspice::Wait {chan} {
+    variable ready
+    set ready 0
+    chan event $chan readable [list set [namespace current]::ready 1]
+    vwait [namespace current]::ready
+    chan event $chan readable {}
+}
+
 # Sends a block of commands and returns what ngspice printed up to the end
 # marker, without the echoed command lines.
 proc ngspice::command {handle text} {
@@ -125,12 +138,9 @@ proc ngspice::command {handle text} {
     set lines {}
     set errors {}
     set pending [dict get $run pending]
-    set idle 0
-    set deadline [expr {[clock milliseconds] + 1000 * [dict get $run timeout_s]}]
+    set limit [dict get $run lines]
     set done 0
     while {!$done} {
-        set chunk [read $chan]
-        append pending $chunk
         set parts [split $pending "\n"]
         set pending [lindex $parts end]
         set parts [lrange $parts 0 end-1]
@@ -155,6 +165,11 @@ proc ngspice::command {handle text} {
         if {$done} {
             break
         }
+        if {[llength $lines] > $limit} {
+            set tail [join [lrange $lines end-15 end] "\n"]
+            Abandon $handle
+            error "ngspice ($handle): more than $limit lines of output during '[FirstLine $text]'; process killed; last output:\n$tail"
+        }
 
         # A question waits for an answer that will never come.
         foreach pattern $question_patterns {
@@ -165,19 +180,17 @@ proc ngspice::command {handle text} {
             }
         }
 
-        if {[eof $chan]} {
-            set tail [join [concat [lrange $lines end-15 end] [list $pending]] "\n"]
-            Abandon $handle
-            error "ngspice ($handle): process ended during '[FirstLine $text]'; last output:\n$tail"
-        }
+        set chunk [read $chan]
         if {$chunk eq ""} {
-            if {[incr idle] > [dict get $run polls] || [clock milliseconds] > $deadline} {
+            if {[eof $chan]} {
                 set tail [join [concat [lrange $lines end-15 end] [list $pending]] "\n"]
                 Abandon $handle
-                error "ngspice ($handle): no end marker after $idle polls during '[FirstLine $text]'; process killed; last output:\n$tail"
+                error "ngspice ($handle): process ended during '[FirstLine $text]'; last output:\n$tail"
             }
-            after [dict get $run poll_ms]
+            Wait $chan
+            continue
         }
+        append pending $chunk
     }
 
     # The next prompt is kept for the next command.
@@ -198,8 +211,7 @@ proc ngspice::FirstLine {text} {
     return $first
 }
 
-# Asks ngspice to quit and waits for the end of its output; a process that
-# is still there after the poll count is killed.
+# Asks ngspice to quit and reads its output to the end.
 proc ngspice::stop {handle} {
     variable runs
     set run [Run $handle]
@@ -207,16 +219,8 @@ proc ngspice::stop {handle} {
     unset runs($handle)
 
     catch {puts $chan quit; flush $chan}
-    set idle 0
-    while {![catch {read $chan} chunk] && ![eof $chan]} {
-        if {$chunk eq "" && [incr idle] > [dict get $run polls]} {
-            catch {exec kill [dict get $run pid]}
-            catch {close $chan}
-            error "ngspice ($handle): did not quit after $idle polls; process killed"
-        }
-        after [dict get $run poll_ms]
-    }
     fconfigure $chan -blocking 1
+    catch {read $chan}
     if {[catch {close $chan} message]} {
         error "ngspice ($handle): quit with an error: $message"
     }
@@ -227,8 +231,8 @@ proc ngspice::stop {handle} {
 
 # ngspice draws agauss() again on every reset, so the random generator is
 # reseeded first to keep the same mismatch sample for the whole run.
-# A reset also restores the deck's own options, so the temperature is set
-# again after it.
+# A reset also restores the deck's own options and source values, so the
+# temperature and the logic pins are set again after it.
 proc ngspice::reset {handle} {
     set run [Run $handle]
     set text "setseed [dict get $run seed]\nreset"
@@ -236,6 +240,9 @@ proc ngspice::reset {handle} {
         append text "\noption temp=[dict get $run temperature]"
     }
     command $handle $text
+    if {[dict size [dict get $run pins]]} {
+        ApplyPins $handle [dict get $run pins]
+    }
     return
 }
 
@@ -260,11 +267,14 @@ proc ngspice::temperature {handle} {
 
 # Changes one deck parameter; it takes effect at the next reset.
 proc ngspice::alterparam {handle name value} {
+    variable runs
+    Run $handle
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
         error "ngspice: bad parameter name '$name'"
     }
     CheckNumber "parameter $name" $value
     command $handle "alterparam $name=$value"
+    dict set runs($handle) params $name $value
     return
 }
 
@@ -274,6 +284,52 @@ proc ngspice::set_params {handle params} {
     }
     reset $handle
     return
+}
+
+# Value of a deck parameter as last set through alterparam.
+proc ngspice::param {handle name} {
+    set params [dict get [Run $handle] params]
+    if {![dict exists $params $name]} {
+        error "ngspice ($handle): parameter $name was never set through set_params, so its value is unknown"
+    }
+    return [dict get $params $name]
+}
+
+# LOGIC PINS
+
+# Drives DC sources to 0 or the logic level (the deck parameter named by
+# -level) with alter, which needs no reset. A reset puts the deck's values
+# back, so every pin set here is applied again after it.
+proc ngspice::set_pins {handle pins} {
+    variable runs
+    set run [Run $handle]
+    if {[llength $pins] % 2} {
+        error "ngspice: pins must be a dict of source and bit, got '$pins'"
+    }
+    dict for {source bit} $pins {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_.]*$} $source]} {
+            error "ngspice: bad source name '$source'"
+        }
+        if {$bit ni {0 1}} {
+            error "ngspice: pin $source must be 0 or 1, got '$bit'"
+        }
+    }
+    ApplyPins $handle $pins
+    dict set runs($handle) pins [dict merge [dict get $run pins] $pins]
+    return
+}
+
+proc ngspice::pins {handle} {
+    return [dict get [Run $handle] pins]
+}
+
+proc ngspice::ApplyPins {handle pins} {
+    set level [param $handle [dict get [Run $handle] level]]
+    set text {}
+    dict for {source bit} $pins {
+        lappend text "alter $source dc = [expr {$bit ? $level : 0}]"
+    }
+    command $handle [join $text "\n"]
 }
 
 package provide ngspice 1.0

@@ -10,6 +10,7 @@ namespace eval phasor {
     variable skew_nominal 90.0     ;# Q leads I, degrees
     variable skew_window 45.0      ;# a swapped I and Q reads -90
 
+    variable word_sources {vp0 vp1 vp2 vp3 vp4}    ;# P0 to P4 in the fixture
     variable print_command "print col vr(outp,outn) vi(outp,outn)"
     variable columns {Index frequency vr(outp,outn) vi(outp,outn)}
 
@@ -153,15 +154,26 @@ proc phasor::parse {text freqs} {
     return $result
 }
 
-# Sets the rotator state, runs AC and returns one phasor per frequency.
-proc phasor::measure {handle state freqs} {
+proc phasor::set_word {handle state} {
     variable state_count
-    variable print_command
+    variable word_sources
     if {![string is integer -strict $state] || $state < 0 || $state >= $state_count} {
         error "phasor: state must be 0..[expr {$state_count - 1}], got '$state'"
     }
+    set pins {}
+    set bit 0
+    foreach source $word_sources {
+        dict set pins $source [expr {($state >> $bit) & 1}]
+        incr bit
+    }
+    ngspice::set_pins $handle $pins
+}
+
+# Sets the rotator state, runs AC and returns one phasor per frequency.
+proc phasor::measure {handle state freqs} {
+    variable print_command
     set ac [ac_command $freqs]
-    ngspice::set_params $handle [dict create state $state]
+    set_word $handle $state
     set output [ngspice::command $handle "$ac\n$print_command"]
     if {[catch {parse $output $freqs} result]} {
         error "$result (state $state, command '$ac')"

@@ -7,6 +7,8 @@ namespace eval trim {
     variable gt_nominal 8
     variable st_range {0 7}
     variable st_nominal 4
+    variable gt_sources {vgt0 vgt1 vgt2 vgt3}     ;# GT0 to GT3 in the fixture
+    variable st_sources {vst0 vst1 vst2}
 
     # TRIM CONDITIONS
     variable temperature 27
@@ -61,6 +63,26 @@ proc trim::Before {left right} {
     return 0
 }
 
+proc trim::apply {handle gt st} {
+    variable gt_sources
+    variable st_sources
+    variable gt_range
+    variable st_range
+    set pins {}
+    foreach {sources code range} [list $gt_sources $gt $gt_range $st_sources $st $st_range] {
+        lassign $range low high
+        if {![string is integer -strict $code] || $code < $low || $code > $high} {
+            error "trim: code $code is outside $low..$high"
+        }
+        set bit 0
+        foreach source $sources {
+            dict set pins $source [expr {($code >> $bit) & 1}]
+            incr bit
+        }
+    }
+    ngspice::set_pins $handle $pins
+}
+
 proc trim::Procedure {handle} {
     variable gt_nominal
     variable st_nominal
@@ -71,33 +93,37 @@ proc trim::Procedure {handle} {
 
     # NOMINAL CODES AT TRIM CONDITIONS
     ngspice::set_temperature $handle $temperature
-    ngspice::set_params $handle [dict create vdd $vdd vddd $vddd gt $gt_nominal st $st_nominal]
+    ngspice::set_params $handle [dict create vdd $vdd vddd $vddd]
+    apply $handle $gt_nominal $st_nominal
     set before [phasor::iq $handle]
 
-    # GT FROM RATIO
-    set gt [predict_gt [dict get $before ratio] $gt_nominal]
-    ngspice::alterparam $handle gt $gt
-
-    # ST SWEEP
+    # SKEW AT EVERY ST CODE
+    # The nominal code was measured just above, at the same GT.
     set skews [dict create]
     lassign $st_range low high
     for {set code $low} {$code <= $high} {incr code} {
-        ngspice::alterparam $handle st $code
+        if {$code == $st_nominal} {
+            dict set skews $code [dict get $before skew]
+            continue
+        }
+        apply $handle $gt_nominal $code
         dict set skews $code [dict get [phasor::iq $handle] skew]
     }
     set st [nearest_st $skews]
-    ngspice::alterparam $handle st $st
 
-    # GT AGAIN AT THE CHOSEN ST
+    # GT FROM THE RATIO AT THE KEPT ST
+    apply $handle $gt_nominal $st
     set middle [phasor::iq $handle]
-    set gt [predict_gt [dict get $middle ratio] $gt]
-    ngspice::alterparam $handle gt $gt
+    set gt [predict_gt [dict get $middle ratio] $gt_nominal]
+    apply $handle $gt $st
     set after [phasor::iq $handle]
 
+    set i_shift [phasor::wrap_deg [expr {[phasor::phase_deg [dict get $after i]] - [phasor::phase_deg [dict get $middle i]]}]]
     return [dict create gt $gt st $st \
         ratio_before [dict get $before ratio] skew_before [dict get $before skew] \
+        ratio_middle [dict get $middle ratio] skew_middle [dict get $middle skew] \
         ratio_after [dict get $after ratio] skew_after [dict get $after skew] \
-        st_skews $skews]
+        gt_i_shift $i_shift st_skews $skews]
 }
 
 # Puts the caller's conditions back: a dict with any of temp, vdd, vddd.
@@ -130,9 +156,13 @@ proc trim::report {result} {
     variable channel
     puts $channel "gt_code = [dict get $result gt]"
     puts $channel "st_code = [dict get $result st]"
-    foreach name {ratio_before skew_before ratio_after skew_after} {
+    dict for {code skew} [dict get $result st_skews] {
+        puts $channel [format "skew_st%d = %.6f" $code $skew]
+    }
+    foreach name {ratio_before skew_before ratio_middle skew_middle ratio_after skew_after} {
         puts $channel [format "%s = %.6f" $name [dict get $result $name]]
     }
+    puts $channel [format "gt_i_shift_deg = %.6f" [dict get $result gt_i_shift]]
     foreach line [warnings $result] {
         puts $channel $line
     }

@@ -296,7 +296,7 @@ proc main {} {
             fails "*Error: parameter 'nosuch' not found*" {ngspice::alterparam $handle nosuch 1}
             fails "*meas*failed*" {ngspice::command $handle "op\nmeas dc level find v(a) at=5"}
             fails "*vector outp is not available*" {ngspice::command $handle "op\nprint v(outp)"}
-            fails "*parameter 'state' not found*" {phasor::measure $handle 0 {24.125e9}}
+            fails "*parameter vddd was never set*" {phasor::measure $handle 0 {24.125e9}}
             near "run still usable" [print_value [ngspice::command $handle "op\nprint v(a)"] v(a)] 1.0 1e-9
         } finally {
             ngspice::stop $handle
@@ -307,9 +307,36 @@ proc main {} {
         fails "*process ended during 'quit'*" {ngspice::command $handle quit}
         fails "*no ngspice run*" {ngspice::stop $handle}
     }
-    test "ngspice: a command that never ends times out by poll count" {
-        set handle [ngspice::start [file join $here temperature.cir] -polls 200 -poll_ms 1]
-        fails "*no end marker after 201 polls*process killed*" {ngspice::command $handle "tran 1p 10m"}
+    test "ngspice: a command that prints past its line count is stopped" {
+        set handle [ngspice::start [file join $here temperature.cir] -lines 200]
+        fails "*more than 200 lines of output*process killed*" {ngspice::command $handle "tran 1p 1n\nprint v(a)"}
+        fails "*no ngspice run*" {ngspice::stop $handle}
+    }
+    test "ngspice: pins need the level parameter and a real source" {
+        set handle [ngspice::start [file join $here fake_rotator.cir]]
+        try {
+            fails "*parameter vddd was never set*" {ngspice::set_pins $handle {vp0 1}}
+            fails "*pin vp0 must be 0 or 1*" {ngspice::set_pins $handle {vp0 2}}
+            ngspice::set_params $handle {vddd 1.1}
+            fails "*no such device*" {ngspice::set_pins $handle {vnosuch 1}}
+        } finally {
+            ngspice::stop $handle
+        }
+    }
+    test "ngspice: pins hold over resets and follow the level" {
+        set handle [ngspice::start [file join $here fake_rotator.cir]]
+        try {
+            ngspice::set_params $handle {vddd 1.1 gt 8}
+            ngspice::set_pins $handle {vgt0 1 vgt3 0}
+            near "GT 1 from the pins" [print_value [ngspice::command $handle "op\nprint v(gtcode)"] v(gtcode)] 1.0 1e-9
+            ngspice::reset $handle
+            near "GT 1 after reset" [print_value [ngspice::command $handle "op\nprint v(gtcode)"] v(gtcode)] 1.0 1e-9
+            ngspice::set_params $handle {vddd 1.3}
+            near "pin at the new level" [print_value [ngspice::command $handle "op\nprint v(gt0)"] v(gt0)] 1.3 1e-9
+            same "pins kept" [dict get [ngspice::pins $handle] vgt0] 1
+        } finally {
+            ngspice::stop $handle
+        }
     }
     test "ngspice: a broken deck fails at start" {
         fails "*Run Spice anyway*" {ngspice::start [file join $here broken.cir]}
@@ -320,24 +347,28 @@ proc main {} {
     # The deck runs at 85 C with vdd 2.25 and vddd 1.32, so the expected codes
     # only come out if the trim sets 27 C, 2.5 V and 1.2 V.
     set corner {temp 85 vdd 2.25 vddd 1.32}
-    # ratio0 1.08, skew0 +5, +2.7 deg per ST code:
-    #   GT = round(8 + (1/1.08 - 1)/0.026) = round(5.15) = 5
-    #   skew(ST) = 95 + 2.7 (ST - 4) + 0.312 x 3 = 95.936 + 2.7 (ST - 4), so ST = 2
-    #   ratio = 1.08 x 0.922 / 0.98 = 1.01608, GT = round(8 + (0.922/1.01608 - 1)/0.026) = round(4.44) = 4
-    #   after: ratio 1.08 x 0.896 / 0.98 = 0.987429, skew 90 + 5 - 5.4 + 1.248 = 90.848
+    # ratio0 1.08, skew0 +5, +2.7 deg per ST code, at GT 8:
+    #   skew(ST) = 95 + 2.7 (ST - 4), nearest 90 at ST = 2 (89.6)
+    #   ratio at ST 2 = 1.08 / 0.98 = 1.102041, GT = round(8 + (1/1.102041 - 1)/0.026) = round(4.44) = 4
+    #   after: ratio 1.08 x 0.896 / 0.98 = 0.987429, I turned by 0.312 x (4 - 8) = -1.248, skew 90.848
     # ratio0 0.93, skew0 -6, -2.5 deg per ST code:
-    #   GT = round(8 + (1/0.93 - 1)/0.026) = round(10.89) = 11
-    #   skew(ST) = 84 - 2.5 (ST - 4) - 0.936, so ST = 1 (90.564)
-    #   ratio = 0.93 x 1.078 / 0.97 = 1.03355, GT = round(8 + (1.078/1.03355 - 1)/0.026) = round(9.65) = 10
-    #   after: ratio 0.93 x 1.052 / 0.97 = 1.008619, skew 84 + 7.5 - 0.624 = 90.876
+    #   skew(ST) = 84 - 2.5 (ST - 4), so ST = 2 (89.0)
+    #   ratio at ST 2 = 0.93 / 0.98 = 0.948980, GT = round(8 + 0.053763/0.026) = round(10.07) = 10
+    #   after: ratio 0.93 x 1.052 / 0.98 = 0.998327, I turned by +0.624, skew 88.376
     # ratio0 1.5, skew0 +10, +2.4 deg per ST code: both codes end at 0
-    #   GT = round(8 + (1/1.5 - 1)/0.026) = round(-4.8), clamped to 0
-    #   skew(ST) = 102.496 + 2.4 (ST - 4), nearest at ST = 0 (92.896)
-    #   after: ratio 1.5 x 0.792 / 0.96 = 1.2375
+    #   skew(ST) = 100 + 2.4 (ST - 4), nearest at ST = 0 (90.4)
+    #   ratio at ST 0 = 1.5 / 0.96 = 1.5625, GT = round(-5.85), clamped to 0
+    #   after: ratio 1.5 x 0.792 / 0.96 = 1.2375, I turned by -2.496, skew 92.896
+    # ratio0 1.2, skew0 +1.5, +2.7 deg per ST code, I turned by 1 deg per GT code:
+    #   skew(ST) = 91.5 + 2.7 (ST - 4), nearest at ST = 3 (88.8)
+    #   ratio at ST 3 = 1.2 / 0.99 = 1.212121, GT = round(8 + (0.825 - 1)/0.026) = round(1.27) = 1
+    #   after: ratio 1.2 x 0.818 / 0.99 = 0.991515, I turned by -7, skew 95.8
+    #   GT set before the skew search would turn I by -6 first and keep ST = 1.
     set cases {
-        {ratio0 1.08 skew0 5 stepdeg 2.7}   {gt 4 st 2 ratio_after 0.987428571 skew_after 90.848 warnings 0}
-        {ratio0 0.93 skew0 -6 stepdeg -2.5} {gt 10 st 1 ratio_after 1.008618557 skew_after 90.876 warnings 0}
-        {ratio0 1.5 skew0 10 stepdeg 2.4}   {gt 0 st 0 ratio_after 1.2375 skew_after 92.896 warnings 2}
+        {ratio0 1.08 skew0 5 stepdeg 2.7}   {gt 4 st 2 ratio_after 0.987428571 skew_after 90.848 shift -1.248 warnings 0}
+        {ratio0 0.93 skew0 -6 stepdeg -2.5} {gt 10 st 2 ratio_after 0.998326531 skew_after 88.376 shift 0.624 warnings 0}
+        {ratio0 1.5 skew0 10 stepdeg 2.4}   {gt 0 st 0 ratio_after 1.2375 skew_after 92.896 shift -2.496 warnings 2}
+        {ratio0 1.2 skew0 1.5 stepdeg 2.7 iphase 1.0} {gt 1 st 3 ratio_after 0.991515152 skew_after 95.8 shift -7.0 warnings 0}
     }
     foreach {injected expected} $cases {
         test "trim: fake rotator with $injected" [list apply {{here injected expected corner} {
@@ -353,13 +384,23 @@ proc main {} {
                 near skew_before [dict get $result skew_before] [expr {90 + [dict get $injected skew0]}] 1e-6
                 near ratio_after [dict get $result ratio_after] [dict get $expected ratio_after] 1e-6
                 near skew_after [dict get $result skew_after] [dict get $expected skew_after] 1e-6
+                near "I turned by the final GT step" [dict get $result gt_i_shift] [dict get $expected shift] 1e-6
                 same "warning count" [llength [dict get $result warnings]] [dict get $expected warnings]
                 same "gt_code line" [print_value $printed gt_code] [dict get $expected gt]
                 same "st_code line" [print_value $printed st_code] [dict get $expected st]
                 near "skew_after line" [print_value $printed skew_after] [dict get $expected skew_after] 1e-5
+                near "gt_i_shift_deg line" [print_value $printed gt_i_shift_deg] [dict get $expected shift] 1e-5
                 if {[dict get $expected warnings] && ![regexp -line {^warning: gt_code = 0 is at the end} $printed]} {
                     error "no end-of-range warning printed:\n$printed"
                 }
+
+                # every ST code measured at GT 8, in order
+                set stepdeg [dict get $injected stepdeg]
+                set skew0 [dict get $injected skew0]
+                dict for {code skew} [dict get $result st_skews] {
+                    near "skew at ST $code" $skew [expr {90 + $skew0 + $stepdeg * ($code - 4)}] 1e-6
+                }
+                same "ST codes" [dict keys [dict get $result st_skews]] {0 1 2 3 4 5 6 7}
 
                 # corner back, codes held: the ratio scales by 1.58 x 0.9 / 1.1
                 same temperature [ngspice::temperature $handle] 85
