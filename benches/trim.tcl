@@ -33,7 +33,8 @@ proc injection {case} {
 
 # Gain mismatch (|Q|/|I| - 1, percent) and skew (degrees from 90) at nominal codes
 proc mismatch {handle gain_ua side} {
-    ngspice::set_params $handle [dict create inject_ua $gain_ua inject_side $side gt 8 st 4]
+    ngspice::set_params $handle [dict create inject_ua $gain_ua inject_side $side]
+    trim::apply $handle 8 4
     set iq [phasor::iq $handle]
     return [list [expr {100.0 * (1.0 / [dict get $iq ratio] - 1.0)}] [expr {[dict get $iq skew] - 90.0}]]
 }
@@ -78,14 +79,16 @@ bench::run {
     foreach case $cases {
         set name [dict get $case name]
         set handle [bench::start [bench::deck trim_$name [injection $case]]]
+        bench::apply_corner $handle
 
         # INJECTION, THEN BEFORE TRIM AT NOMINAL CODES
         lassign [calibrate $handle $case] gain_ua side gain_pct skew_deg
-        set before [bench::figures [bench::sweep $handle]]
+        set before_each [measure::each_figure [bench::sweep $handle] rms_phase]
 
         # TRIM AND AFTER
-        set trimmed [trim::run $handle [bench::corner]]
-        set after [bench::figures [bench::sweep $handle]]
+        set trimmed [bench::trim $handle]
+        bench::apply_corner $handle
+        set after_each [measure::each_figure [bench::sweep $handle] rms_phase]
         ngspice::stop $handle
 
         puts [format "%s: injected %+.2f uA at the Q reference, %s-branch cap_cmim %.3f um square" \
@@ -94,11 +97,13 @@ bench::run {
         puts [format "%s_inject_side_um = %.3f" $name $side]
         puts [format "%s_gain_pct = %.3f" $name $gain_pct]
         puts [format "%s_skew_deg = %.3f" $name $skew_deg]
-        puts [format "%s_before_deg = %.4f" $name [dict get $before rms_phase]]
-        puts [format "%s_after_deg = %.4f" $name [dict get $after rms_phase]]
+        puts [format "%s_before_deg = %.4f" $name [measure::smallest $before_each]]
+        puts [format "%s_after_deg = %.4f" $name [measure::largest $after_each]]
+        puts "$name: before [join [lmap value $before_each {format %.4f $value}]], after [join [lmap value $after_each {format %.4f $value}]] deg at 24.0, 24.125 and 24.25 GHz"
         puts [format "%s_gt = %d" $name [dict get $trimmed gt]]
         puts [format "%s_st = %d" $name [dict get $trimmed st]]
         puts [format "%s_final_skew_deg = %.3f" $name [expr {[dict get $trimmed skew_after] - 90.0}]]
+        puts [format "%s_gt_i_shift_deg = %.3f" $name [dict get $trimmed gt_i_shift]]
 
         # CASE WINDOW AND SIGNS
         set want_gain [expr {[dict get $case gain] > 0 ? 1 : -1}]
@@ -109,14 +114,14 @@ bench::run {
         if {abs($skew_deg) < 6.0 || abs($skew_deg) > 6.5 || $skew_deg * $want_skew < 0} {
             error [format "case %s measured %.2f deg of skew, outside 6 to 6.5 deg with sign %+d" $name $skew_deg $want_skew]
         }
-        lappend before_rms [dict get $before rms_phase]
-        lappend after_rms [dict get $after rms_phase]
+        lappend before_rms {*}$before_each
+        lappend after_rms {*}$after_each
         lappend gains [expr {abs($gain_pct)}]
         lappend skews [expr {abs($skew_deg)}]
     }
 
-    puts [format "before_min_deg = %.4f" [tcl::mathfunc::min {*}$before_rms]]
-    puts [format "after_max_deg = %.4f" [tcl::mathfunc::max {*}$after_rms]]
-    puts [format "injected_gain_pct = %.3f" [tcl::mathfunc::min {*}$gains]]
-    puts [format "injected_skew_deg = %.3f" [tcl::mathfunc::min {*}$skews]]
+    puts [format "before_min_deg = %.4f" [measure::smallest $before_rms]]
+    puts [format "after_max_deg = %.4f" [measure::largest $after_rms]]
+    puts [format "injected_gain_pct = %.3f" [measure::smallest $gains]]
+    puts [format "injected_skew_deg = %.3f" [measure::smallest $skews]]
 }

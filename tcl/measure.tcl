@@ -160,7 +160,12 @@ proc measure::CheckWave {times values from to} {
     if {[llength $times] != [llength $values] || [llength $times] < 2} {
         error "measure: [llength $times] times and [llength $values] values"
     }
-    if {![phasor::is_number $from] || ![phasor::is_number $to] || $to <= $from} {
+    foreach edge [list $from $to] {
+        if {![phasor::is_number $edge]} {
+            error "measure: window edge '$edge' is not a number"
+        }
+    }
+    if {$to <= $from} {
         error "measure: window from '$from' to '$to' is empty or reversed"
     }
     if {$from < [lindex $times 0] || $to > [lindex $times end]} {
@@ -264,7 +269,7 @@ proc measure::harmonic {times values freq from periods order} {
     set index 0
     for {set n 0} {$n < $count} {incr n} {
         set time [expr {$from + $n * $step}]
-        while {$index < [llength $times] - 2 && [lindex $times $index + 1] <= $time} {
+        while {$index < [llength $times] - 2 && [lindex $times [expr {$index + 1}]] <= $time} {
             incr index
         }
         set t0 [lindex $times $index]
