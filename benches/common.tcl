@@ -8,6 +8,14 @@ namespace eval bench {
     variable root [pwd]
     variable frequencies {24.0e9 24.125e9 24.25e9}
     variable defaults {gt 8 st 4 iref 50u lo 0.2 flo 24.125e9 state 0 rvcc 0.1 kick 0 kickcm 0 tkick 0}
+
+    # EMITTER FOLLOWERS
+    variable followers {
+        inbuf_p xinbuf.xqf1   inbuf_n xinbuf.xqf2
+        vgai_p xvgai.xqfp     vgai_n xvgai.xqfn
+        vgaq_p xvgaq.xqfp     vgaq_n xvgaq.xqfn
+        outbuf_p xoutbuf.xqo1 outbuf_n xoutbuf.xqo2
+    }
 }
 
 proc bench::env {name} {
@@ -86,9 +94,60 @@ proc bench::figures {by_frequency} {
     return [measure::worst_figures $by_frequency]
 }
 
+# TRANSIENTS
+
+proc bench::follower_vectors {} {
+    variable followers
+    return [lmap {label path} $followers {string cat @q.xdut. $path .qnpn13g2\[ie\]}]
+}
+
+# Runs one transient in an open run and returns its waveforms by
+# measure::read_wrdata. Every reset puts gear back, so the method is set
+# again just before the run.
+proc bench::transient {handle name method step stop vectors} {
+    set data [file join [env SIGNOFF_DIR] $name.txt]
+    file delete -force $data
+    ngspice::command $handle [join [list \
+        "set wr_singlescale" "set wr_vecnames" "set numdgt=10" \
+        "option method=$method" \
+        "save [join $vectors]" \
+        "tran $step $stop 0 $step" \
+        "wrdata $data [join $vectors]" \
+        "destroy all"] "\n"]
+    set columns [lmap vector $vectors {regsub {^v\((.*)\)$} [string tolower $vector] {\1}}]
+    set waves [measure::read_wrdata $data $columns]
+    file delete $data
+    if {abs([lindex [dict get $waves time] end] - $stop) > 1e-3 * $stop} {
+        error "$name: the run ends at [lindex [dict get $waves time] end] s, not at $stop s"
+    }
+    return $waves
+}
+
+# Smallest emitter current of each follower over a window, as a fraction of
+# its mean over the same window
+proc bench::follower_floor {waves from to} {
+    variable followers
+    set times [dict get $waves time]
+    set floor [dict create]
+    foreach {label path} $followers vector [follower_vectors] {
+        set current [dict get $waves [string tolower $vector]]
+        set mean [measure::average $times $current $from $to]
+        if {$mean == 0} {
+            error "follower $label carries no current"
+        }
+        lassign [measure::peaks $times $current $from $to] high low
+        set smallest [expr {$mean > 0 ? $low : -$high}]
+        dict set floor $label [expr {$smallest / abs($mean)}]
+    }
+    return $floor
+}
+
 proc bench::run {body} {
     if {[catch {uplevel #0 $body} message]} {
         puts stderr "bench failed: $message"
         exit 1
+    }
+    if {$phasor::retries} {
+        puts "note: $phasor::retries operating points converged only after a reset"
     }
 }

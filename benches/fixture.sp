@@ -3,8 +3,10 @@
 * kick, kickcm and tkick (differential and common-mode input pulses, V) from the deck.
 
 * SUPPLIES
+* The zero-volt source reads the current at the macro's own VCC pin.
 vcc vccsource 0 {vdd}
 rvcc vccsource vcc {rvcc}
+vccpin vcc vccdut 0
 vddd vddd 0 {vddd}
 iref vcc iref {iref}
 
@@ -33,14 +35,15 @@ rst1 st1s st1 1k
 rst2 st2s st2 1k
 
 * DUT
-xdut vcc vddd 0 lop lon outp outn iref p0 p1 p2 p3 p4 gt0 gt1 gt2 gt3 st0 st1 st2 picvex
+xdut vccdut vddd 0 lop lon outp outn iref p0 p1 p2 p3 p4 gt0 gt1 gt2 gt3 st0 st1 st2 picvex
 
 * MIXER QUAD LOAD
+vmix vmix 0 {vdd}
 xmix1 mixc1 outp mixe1 0 npn13G2 Nx=2
 xmix2 mixc2 outn mixe1 0 npn13G2 Nx=2
 xmix3 mixc2 outp mixe2 0 npn13G2 Nx=2
 xmix4 mixc1 outn mixe2 0 npn13G2 Nx=2
 imix1 mixe1 0 1m
 imix2 mixe2 0 1m
-rmix1 vcc mixc1 100
-rmix2 vcc mixc2 100
+rmix1 vmix mixc1 100
+rmix2 vmix mixc2 100

@@ -1,4 +1,4 @@
-package require Tcl 8.6
+source [file join [pwd] benches common.tcl]
 
 # DEVICE CLASSES
 set hbt_models {npn13g2 npn13g2l npn13g2v}          ;# pins c b e s
@@ -10,13 +10,27 @@ set leaf_models {
 set logic_cells {decoder}
 
 # RUN SETTINGS
-set lo_states {0 4 8 12 16 20 24 28}
+# 28 to 4 to 20 flips both signs with both VGAs on, and 0 to 16 flips the I
+# sign at full current.
+set lo_states {0 4 8 12 16 20 24 28 4 20 0 16}
 set state_time 0.7e-9
 set edge_time 50e-12
 set lo_skip 0.3e-9
 set lo_step 2e-12
 set ramp_step 0.5e-9
 set ramp_stop 2e-6
+set overshoot_margin 0.01    ;# above VDDD, V
+
+# SUPPLY AND REFERENCE SEQUENCES, LO OFF
+# VCC ramps in 1 us (slower than any regulator starts is not needed) or in
+# 20 ns. IREF either ramps with VCC or rises at 1.2 us. VDDD is either
+# present from the start or rises at 1.2 us, after VCC.
+set ramp_cases {
+    slow_iref_after {vcc 1e-6  iref after vddd first}
+    fast_iref_after {vcc 20e-9 iref after vddd first}
+    slow_iref_with  {vcc 1e-6  iref with  vddd first}
+    fast_vddd_after {vcc 20e-9 iref with  vddd after}
+}
 set vce_limit 1.5
 set lv_limit 1.2
 set report_lines 12
@@ -559,24 +573,6 @@ proc measure {data from stop} {
     return [list $hbt_worst $mos_worst $mos_analog]
 }
 
-# Largest entry of a worst list: {value index}.
-proc largest {worst} {
-    set best -1e9
-    set at -1
-    set index 0
-    foreach entry $worst {
-        if {[lindex $entry 0] > $best} {
-            set best [lindex $entry 0]
-            set at $index
-        }
-        incr index
-    }
-    if {$at < 0} {
-        fail "no device was measured"
-    }
-    return [list $best $at]
-}
-
 proc describe {device entry} {
     lassign $entry value time voltages
     set pins [expr {[dict get $device kind] eq "hbt" ? {c b e s} : {d g s b}}]
@@ -605,82 +601,137 @@ proc report_over {label list worst limit} {
     }
 }
 
-# LO RUN, EIGHT STATES
+# TRIM AT 27 C AND NOMINAL SUPPLY
+set handle [bench::start [bench::deck headroom_trim]]
+if {[catch {bench::trim $handle} trimmed]} {
+    fail $trimmed
+}
+ngspice::stop $handle
+set gt [dict get $trimmed gt]
+set st [dict get $trimmed st]
+
+# LO RUN, STATES AND WORD CHANGES
 set lo_stop [expr {[llength $lo_states] * $state_time}]
 lassign [write_deck headroom_lo "headroom: LO on, eight states" $fixture_file \
-    "gt=8 st=4 iref=50u lo=0.2 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
+    "gt=$gt st=$st iref=50u lo=0.2 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
     [pwl_word $lo_states] $lo_stop $lo_step] lo_deck lo_data
 set started [clock seconds]
 run_deck $lo_deck
 lassign [measure $lo_data $lo_skip $lo_stop] lo_hbt lo_mos lo_analog
 puts "note: LO run [expr {[clock seconds] - $started}] s"
 
-# SUPPLY RAMP WITHOUT IREF
-# VCC ramps to vdd in 1 us with IREF at zero, faster than any regulator
-# starts. IREF then rises to 50 uA from 1.2 to 1.21 us, and the run goes on
-# until every filtered bias line has settled. The fixture's supply and reference lines are replaced
-# in a copy, so a changed fixture stops the bench instead of running the
-# wrong case.
+# SUPPLY RAMPS
+# The fixture's supply and reference lines are replaced in a copy, so a
+# changed fixture stops the bench instead of running the wrong case.
 set channel [open $fixture_file r]
 set fixture_text [read $channel]
 close $channel
-set count [regsub -line -nocase {^(vcc\s+\S+\s+0)\s+\{vdd\}\s*$} $fixture_text \
-    {\1 pwl(0 0 1u {vdd} 2u {vdd})} fixture_text]
-if {$count != 1} {
-    fail "$fixture_file: the VCC source line was not found once (found $count)"
-}
-set count [regsub -line -nocase {^(iref\s+\S+\s+\S+)\s+\{iref\}\s*$} $fixture_text \
-    {\1 pwl(0 0 1.2u 0 1.21u {iref} 2u {iref})} fixture_text]
-if {$count != 1} {
-    fail "$fixture_file: the IREF source line was not found once (found $count)"
-}
-set ramp_fixture [file join $work fixture_ramp.sp]
-set channel [open $ramp_fixture w]
-puts -nonewline $channel $fixture_text
-close $channel
 
-lassign [write_deck headroom_ramp "headroom: supply ramp without IREF" $ramp_fixture \
-    "gt=8 st=4 iref=50u lo=0 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
-    [pwl_word {0}] $ramp_stop $ramp_step] ramp_deck ramp_data
-set started [clock seconds]
-run_deck $ramp_deck
-lassign [measure $ramp_data 0 $ramp_stop] ramp_hbt ramp_mos ramp_analog
-puts "note: ramp run [expr {[clock seconds] - $started}] s"
+proc ramp_fixture {name case} {
+    global fixture_text work
+    set rise [dict get $case vcc]
+    set late {1.2u 0 1.21u}
+    set lines [list \
+        {^(vcc\s+\S+\s+0)\s+\{vdd\}\s*$} "pwl(0 0 $rise {vdd} 2u {vdd})" \
+        {^(iref\s+\S+\s+\S+)\s+\{iref\}\s*$} [expr {[dict get $case iref] eq "with" ? \
+            "pwl(0 0 $rise {iref} 2u {iref})" : "pwl(0 0 $late {iref} 2u {iref})"}] \
+        {^(vddd\s+\S+\s+0)\s+\{vddd\}\s*$} [expr {[dict get $case vddd] eq "first" ? \
+            "{vddd}" : "pwl(0 0 $late {vddd} 2u {vddd})"}]]
+    set text $fixture_text
+    foreach {pattern source} $lines {
+        set count [regsub -line -nocase $pattern $text "\\1 $source" text]
+        if {$count != 1} {
+            fail "the fixture line matching $pattern was not found once (found $count)"
+        }
+    }
+    set path [file join $work fixture_$name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set ramp_results [dict create]
+dict for {name case} $ramp_cases {
+    lassign [write_deck headroom_$name "headroom: supply sequence $name" [ramp_fixture $name $case] \
+        "gt=$gt st=$st iref=50u lo=0 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
+        [pwl_word {0}] $ramp_stop $ramp_step] deck data
+    set started [clock seconds]
+    run_deck $deck
+    dict set ramp_results $name [measure $data 0 $ramp_stop]
+    file delete $data
+    puts "note: $name run [expr {[clock seconds] - $started}] s"
+}
 
 # RESULTS
-set both_hbt {}
-foreach a $lo_hbt b $ramp_hbt {
-    lappend both_hbt [expr {[lindex $a 0] >= [lindex $b 0] ? $a : $b}]
-}
-set both_mos {}
-foreach a $lo_mos b $ramp_mos {
-    lappend both_mos [expr {[lindex $a 0] >= [lindex $b 0] ? $a : $b}]
-}
-set both_analog {}
-foreach a $lo_analog b $ramp_analog {
-    lappend both_analog [expr {[lindex $a 0] >= [lindex $b 0] ? $a : $b}]
+set both_hbt $lo_hbt
+set both_mos $lo_mos
+set both_analog $lo_analog
+dict for {name result} $ramp_results {
+    lassign $result hbt mos analog
+    set both_hbt [measure::merge_worst $both_hbt $hbt]
+    set both_mos [measure::merge_worst $both_mos $mos]
+    set both_analog [measure::merge_worst $both_analog $analog]
 }
 
+puts "note: trimmed codes GT $gt, ST $st"
 puts "hbt_count = [llength $hbts]"
 puts "lv_mos_count = [llength $mos]"
-lassign [largest $both_hbt] value index
+lassign [measure::worst_entry $both_hbt] value index
 puts "vce_max_v = [format %.4f $value]"
-puts "vce_max_lo_v = [format %.4f [lindex [largest $lo_hbt] 0]]"
-puts "vce_max_noiref_v = [format %.4f [lindex [largest $ramp_hbt] 0]]"
+puts "vce_max_lo_v = [format %.4f [lindex [measure::worst_entry $lo_hbt] 0]]"
+dict for {name result} $ramp_results {
+    puts "vce_max_${name}_v = [format %.4f [lindex [measure::worst_entry [lindex $result 0]] 0]]"
+}
 puts "worst HBT: [describe [lindex $hbts $index] [lindex $both_hbt $index]]"
 
-lassign [largest $both_mos] value index
+lassign [measure::worst_entry $both_mos] value index
 puts "lv_max_v = [format %.4f $value]"
-puts "lv_max_lo_v = [format %.4f [lindex [largest $lo_mos] 0]]"
-puts "lv_max_noiref_v = [format %.4f [lindex [largest $ramp_mos] 0]]"
+puts "lv_max_lo_v = [format %.4f [lindex [measure::worst_entry $lo_mos] 0]]"
+dict for {name result} $ramp_results {
+    puts "lv_max_${name}_v = [format %.4f [lindex [measure::worst_entry [lindex $result 1]] 0]]"
+}
 puts "worst thin-oxide MOS: [describe [lindex $mos $index] [lindex $both_mos $index]]"
 
 # Pairs with a terminal on a VDDD-driven net are left out of this figure.
-lassign [largest $both_analog] value index
+lassign [measure::worst_entry $both_analog] value index
 puts "lv_analog_max_v = [format %.4f $value]"
 puts "worst thin-oxide MOS without VDDD-driven terminals: [describe [lindex $mos $index] [lindex $both_analog $index]]"
 
+# OVERSHOOT ON THE WORST THIN-OXIDE DEVICE OF THE LO RUN
+# Its largest terminal pair is followed through the run: the peak, the word
+# edge before it, and how long the pair stays above VDDD.
+lassign [measure::worst_entry $lo_mos] value index
+set device [lindex $mos $index]
+set columns [lmap node [dict get $device nodes] {expr {$node eq "0" ? "" : $node}}]
+set waves [measure::read_wrdata $lo_data [lsearch -all -inline -not -exact $columns ""]]
+set times [dict get $waves time]
+set series {}
+set voltages [lmap node [dict get $device nodes] {expr {$node eq "0" ? [lrepeat [llength $times] 0.0] : [dict get $waves $node]}}]
+for {set row 0} {$row < [llength $times]} {incr row} {
+    set pair 0.0
+    foreach {first second} {0 1 0 2 0 3 1 2 1 3 2 3} {
+        set pair [expr {max($pair, abs([lindex $voltages $first $row] - [lindex $voltages $second $row]))}]
+    }
+    lappend series $pair
+}
+set overshoot [measure::overshoot $times $series [expr {$vddd + $overshoot_margin}] $lo_skip $state_time]
+dict with overshoot {
+    puts [format "lv_peak_v = %.4f" $peak]
+    puts [format "lv_peak_after_edge_ps = %.1f" [expr {1e12 * $after_edge}]]
+    puts [format "lv_over_vddd_ps = %.1f" [expr {1e12 * $duration}]]
+    puts [format "thin-oxide peak: %s, %.4f V at %.3f ns, %.0f ps after the word edge at %.2f ns, above %.3f V for %.0f ps in all (%s)" \
+        [dict get $device path] $peak [expr {1e9 * $time}] [expr {1e12 * $after_edge}] [expr {1e9 * $edge}] \
+        [expr {$vddd + $overshoot_margin}] [expr {1e12 * $duration}] \
+        [expr {$duration < 0.25 * $state_time ? "an edge overshoot" : "a static level"}]]
+}
+file delete $lo_data
+
 report_over "HBTs, LO run" $hbts $lo_hbt $vce_limit
-report_over "HBTs, ramp run without IREF" $hbts $ramp_hbt $vce_limit
+dict for {name result} $ramp_results {
+    report_over "HBTs, $name" $hbts [lindex $result 0] $vce_limit
+}
 report_over "thin-oxide MOS without VDDD-driven terminals, LO run" $mos $lo_analog $lv_limit
-report_over "thin-oxide MOS without VDDD-driven terminals, ramp run" $mos $ramp_analog $lv_limit
+dict for {name result} $ramp_results {
+    report_over "thin-oxide MOS without VDDD-driven terminals, $name" $mos [lindex $result 2] $lv_limit
+}

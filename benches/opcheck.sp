@@ -8,7 +8,7 @@ op
 let lower_i = (@q.xdut.xvgai.xqla8.qnpn13g2[ic] + @q.xdut.xvgai.xqlb8.qnpn13g2[ic]) * 1000
 let lower_q = (@q.xdut.xvgaq.xqla8.qnpn13g2[ic] + @q.xdut.xvgaq.xqlb8.qnpn13g2[ic]) * 1000
 let dac_node = v(xdut.xvgai.t8)
-let supply = -i(vcc) * 1000
+let supply = (i(vccpin) - i(vddd)) * 1000
 echo "slice8_i_ma = $&lower_i"
 echo "slice8_q_ma = $&lower_q"
 echo "dac_node_v = $&dac_node"

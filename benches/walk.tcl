@@ -4,6 +4,16 @@ source [file join [pwd] benches common.tcl]
 set word_ns 1.6
 set window_ns 0.3316
 set edge_ps 50
+set method trap
+set step 2p
+
+# A half-step run for the convergence check: tclsh benches/walk.tcl -step 1p
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-step"} {
+    set step [lindex $argv 1]
+} elseif {[llength $argv]} {
+    puts stderr "usage: tclsh benches/walk.tcl ?-step STEP?"
+    exit 2
+}
 
 proc word_sources {word_ns edge_ps} {
     set lines {}
@@ -31,7 +41,8 @@ proc word_sources {word_ns edge_ps} {
 bench::run {
     # TRIM AND AC PHASES
     set handle [bench::start [bench::deck walk_ac]]
-    set trimmed [trim::run $handle [bench::corner]]
+    set trimmed [bench::trim $handle]
+    bench::apply_corner $handle
     set ac {}
     for {set state 0} {$state < 32} {incr state} {
         lappend ac [lindex [phasor::measure $handle $state [list 24.125e9]] 0]
@@ -39,60 +50,52 @@ bench::run {
     ngspice::stop $handle
 
     # TRANSIENT WALK
-    set stop_ns [expr {32 * $word_ns}]
-    set extra [word_sources $word_ns $edge_ps]
-    # The transient runs for well over ten minutes at slow corners, beyond the driver's default count of polls
-    set handle [ngspice::start [bench::deck walk_tran $extra ""] -seed [bench::seed] -polls 720000]
-    ngspice::set_params $handle [dict create gt [dict get $trimmed gt] st [dict get $trimmed st]]
-    set wave [file join [bench::env SIGNOFF_DIR] walk.txt]
-    ngspice::command $handle "save outp outn\ntran 2p ${stop_ns}n 0\nwrdata $wave v(outp)-v(outn)"
+    set stop [expr {32 * $word_ns * 1e-9}]
+    set handle [bench::start [bench::deck walk_tran [word_sources $word_ns $edge_ps] ""]]
+    bench::apply_corner $handle
+    trim::apply $handle [dict get $trimmed gt] [dict get $trimmed st]
+    set waves [bench::transient $handle walk $method $step $stop [concat v(outp) v(outn) [bench::follower_vectors]]]
     ngspice::stop $handle
-
-    set times {}
-    set values {}
-    set channel [open $wave]
-    while {[gets $channel line] >= 0} {
-        if {[llength $line] != 2 || ![phasor::is_number [lindex $line 0]] || ![phasor::is_number [lindex $line 1]]} {
-            error "walk: unparsed line in $wave: '$line'"
-        }
-        lappend times [lindex $line 0]
-        lappend values [lindex $line 1]
-    }
-    close $channel
-    if {[llength $times] < 1000} {
-        error "walk: only [llength $times] transient points in $wave"
+    if {[llength [dict get $waves time]] < 1000} {
+        error "walk: only [llength [dict get $waves time]] transient points"
     }
 
     # PHASE OF EACH WORD FROM ITS LAST WINDOW
     set tran {}
+    set floors [dict create]
     for {set word 0} {$word < 32} {incr word} {
         set stop [expr {($word + 1) * $word_ns * 1e-9}]
         set start [expr {$stop - $window_ns * 1e-9}]
+        set window [measure::slice $waves $start $stop]
         set window_times {}
         set window_values {}
-        foreach time $times value $values {
+        foreach time [dict get $window time] p [dict get $window outp] n [dict get $window outn] {
             if {$time >= $start && $time <= $stop} {
                 lappend window_times $time
-                lappend window_values $value
+                lappend window_values [expr {$p - $n}]
             }
         }
         if {[llength $window_times] < 50} {
             error "walk: word $word has only [llength $window_times] points in its window"
         }
         lappend tran [phasor::fit_sine $window_times $window_values 24.125e9]
+        dict for {label fraction} [bench::follower_floor $window $start $stop] {
+            dict lappend floors $label $fraction
+        }
     }
 
     # TRANSIENT AGAINST AC, MEAN OFFSET REMOVED
     set differences [lmap z $tran a $ac {phasor::wrap_deg [expr {[phasor::phase_deg $z] - [phasor::phase_deg $a]}]}]
     set mean [expr {[tcl::mathop::+ {*}$differences] / 32.0}]
-    set largest 0.0
-    foreach difference $differences {
-        set largest [expr {max($largest, abs([phasor::wrap_deg [expr {$difference - $mean}]]))}]
-    }
+    set deviations [lmap difference $differences {expr {abs([phasor::wrap_deg [expr {$difference - $mean}]])}}]
 
     set amplitudes [lmap z $tran {phasor::amplitude $z}]
+    foreach label [dict keys $floors] {
+        puts [format "follower_%s_min_frac = %.3f" $label [measure::smallest [dict get $floors $label]]]
+    }
+    puts [format "follower_min_frac = %.3f" [measure::smallest [concat {*}[dict values $floors]]]]
     puts [format "rms_phase_deg = %.4f" [phasor::rms_phase_error $tran]]
     puts [format "step_error_deg = %.4f" [phasor::step_error $tran]]
-    puts [format "tran_ac_deg = %.4f" $largest]
-    puts [format "smallest_word_mv = %.2f" [expr {1000 * [tcl::mathfunc::min {*}$amplitudes]}]]
+    puts [format "tran_ac_deg = %.4f" [measure::largest $deviations]]
+    puts [format "smallest_word_mv = %.2f" [expr {1000 * [measure::smallest $amplitudes]}]]
 }

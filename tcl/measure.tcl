@@ -173,6 +173,20 @@ proc measure::CheckWave {times values from to} {
     }
 }
 
+# Every column cut to the points that cover from to to, one point beyond
+# each edge kept for interpolation
+proc measure::slice {waves from to} {
+    set times [dict get $waves time]
+    CheckWave $times $times $from $to
+    set first [expr {max(0, [lsearch -sorted -real -bisect $times $from])}]
+    set last [expr {min([llength $times] - 1, [lsearch -sorted -real -bisect $times $to] + 1)}]
+    set result [dict create]
+    dict for {column values} $waves {
+        dict set result $column [lrange $values $first $last]
+    }
+    return $result
+}
+
 # Value at time t by linear interpolation (times rising)
 proc measure::at {times values time} {
     set low 0
@@ -312,6 +326,57 @@ proc measure::gt_reach {swept lowest nominal highest trimmed} {
     return [dict create i_phase [expr {abs($shift)}] \
         high [expr {100.0 * (1.0 / [dict get $swept $lowest ratio] - 1.0)}] \
         low [expr {100.0 * (1.0 - 1.0 / [dict get $swept $highest ratio])}]]
+}
+
+# OVERSHOOT
+
+# Peak of a series after skip, the word edge before it (edges every period),
+# and how long the series stays above level around the peak, from the last
+# point below level before it to the first one after it.
+proc measure::overshoot {times values level skip period} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "measure: [llength $times] times and [llength $values] values"
+    }
+    foreach {name value} [list level $level skip $skip period $period] {
+        if {![phasor::is_number $value]} {
+            error "measure: $name '$value' is not a number"
+        }
+    }
+    if {$period <= 0} {
+        error "measure: period must be positive, got $period"
+    }
+    set at -1
+    set index 0
+    foreach time $times value $values {
+        if {![phasor::is_number $value]} {
+            error "measure: value $index is not a number: '$value'"
+        }
+        if {$time >= $skip && ($at < 0 || $value > [lindex $values $at])} {
+            set at $index
+        }
+        incr index
+    }
+    if {$at < 0} {
+        error "measure: no point after $skip s"
+    }
+    set peak [lindex $values $at]
+    set time [lindex $times $at]
+    set edge [expr {floor($time / $period) * $period}]
+    set duration 0.0
+    if {$peak > $level} {
+        set first $at
+        while {$first > 0 && [lindex $values $first-1] > $level} {
+            incr first -1
+        }
+        set last $at
+        while {$last < [llength $times] - 1 && [lindex $values $last+1] > $level} {
+            incr last
+        }
+        set start [lindex $times [expr {max(0, $first - 1)}]]
+        set end [lindex $times [expr {min([llength $times] - 1, $last + 1)}]]
+        set duration [expr {$end - $start}]
+    }
+    return [dict create peak $peak time $time edge $edge after_edge [expr {$time - $edge}] duration $duration]
 }
 
 package provide measure 1.0

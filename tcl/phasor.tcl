@@ -15,6 +15,7 @@ namespace eval phasor {
     variable columns {Index frequency vr(outp,outn) vi(outp,outn)}
 
     variable pi [expr {acos(-1.0)}]
+    variable retries 0             ;# operating points found only after a reset
 }
 
 # NUMBERS
@@ -170,11 +171,22 @@ proc phasor::set_word {handle state} {
 }
 
 # Sets the rotator state, runs AC and returns one phasor per frequency.
+# An operating point that fails after alter is tried once more from a reset,
+# because ngspice then starts from the deck's own values again; a second
+# failure stops the measurement.
 proc phasor::measure {handle state freqs} {
     variable print_command
+    variable retries
     set ac [ac_command $freqs]
     set_word $handle $state
-    set output [ngspice::command $handle "$ac\n$print_command"]
+    if {[catch {ngspice::command $handle "$ac\n$print_command"} output options]} {
+        if {![regexp {operating point|Timestep too small} $output]} {
+            return -options $options $output
+        }
+        ngspice::reset $handle
+        set output [ngspice::command $handle "$ac\n$print_command"]
+        incr retries
+    }
     if {[catch {parse $output $freqs} result]} {
         error "$result (state $state, command '$ac')"
     }

@@ -190,6 +190,16 @@ proc main {} {
         fails "*outside the run*" {measure::peaks $times $values $from 2e-9}
         fails "*times and*values*" {measure::peaks [lrange $times 0 end-1] $values $from 1.1e-9}
     }
+    test "slice: a window keeps one point beyond each edge" {
+        set waves [dict create time {0 1 2 3 4 5} a {10 11 12 13 14 15}]
+        set cut [measure::slice $waves 1.5 3.5]
+        same time [dict get $cut time] {1 2 3 4}
+        same a [dict get $cut a] {11 12 13 14}
+        same "on the points" [dict get [measure::slice $waves 1 3] time] {1 2 3 4}
+        near "average of the cut" [measure::average [dict get $cut time] [dict get $cut a] 1.5 3.5] 12.5 1e-12
+        fails "*empty or reversed*" {measure::slice $waves 3 1}
+        fails "*outside the run*" {measure::slice $waves 1 6}
+    }
     test "average: whole periods of a sine leave its offset" {
         near "mean" [measure::average $times $values $from 1.2e-9] 0.3 1e-5
         near "mean of twice the wave" [measure::average $times [lmap v $values {expr {2 * $v}}] $from 1.2e-9] 0.6 2e-5
@@ -230,6 +240,39 @@ proc main {} {
         fails "*periods must be a positive whole number*" {measure::harmonic $times $values $freq $from 2.5 1}
         fails "*bad harmonic order*" {measure::harmonic $times $values $freq $from 10 0}
         fails "*frequency must be positive*" {measure::harmonic $times $values -1 $from 10 1}
+    }
+
+    # OVERSHOOT
+    test "overshoot: a 30 ps spike after a word edge" {
+        set times {}
+        set values {}
+        for {set n 0} {$n <= 1400} {incr n} {
+            set time [expr {$n * 1e-12}]
+            lappend times $time
+            set since [expr {$time - 0.7e-9}]
+            lappend values [expr {$since > 10.5e-12 && $since < 40.5e-12 ? 1.374 : 1.32}]
+        }
+        set result [measure::overshoot $times $values 1.33 0.3e-9 0.7e-9]
+        near peak [dict get $result peak] 1.374 1e-12
+        near "after the edge" [dict get $result after_edge] 11e-12 1e-15
+        near edge [dict get $result edge] 0.7e-9 1e-15
+        near duration [dict get $result duration] 31e-12 1.5e-12
+        set low [measure::overshoot $times $values 1.4 0.3e-9 0.7e-9]
+        near "nothing above a higher level" [dict get $low duration] 0.0 0
+    }
+    test "overshoot: a level held for the whole word is not short" {
+        set times {0 0.2e-9 0.4e-9 0.7e-9 0.8e-9 1.2e-9 1.4e-9}
+        set values {1.3 1.3 1.3 1.3 1.37 1.37 1.37}
+        set result [measure::overshoot $times $values 1.33 0.3e-9 0.7e-9]
+        near peak [dict get $result peak] 1.37 1e-12
+        near duration [dict get $result duration] 0.7e-9 1e-15
+    }
+    test "overshoot: the peak before skip is ignored, bad input fails" {
+        set result [measure::overshoot {0 1 2 3} {5 1 2 1} 1.5 1 10]
+        near "peak after skip" [dict get $result peak] 2 0
+        fails "*no point after*" {measure::overshoot {0 1} {1 1} 0 5 1}
+        fails "*value 1 is not a number*" {measure::overshoot {0 1} {1 x} 0 0 1}
+        fails "*period must be positive*" {measure::overshoot {0 1} {1 1} 0 0 0}
     }
 
     # GT SWEEP
