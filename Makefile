@@ -5,7 +5,7 @@ CELLS := inbuf ppf vga outbuf bias
 LVS_NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIM_NETLISTS := $(CELLS:%=build/sim/%.spice)
 
-.PHONY: all setup netlists table test test-trim signoff check clean
+.PHONY: all setup netlists table test test-trim test-measure signoff check clean
 
 all: netlists build/decoder/decoder.spice
 
@@ -30,14 +30,19 @@ build/sim/%.spice: build/netlist/%.spice cells/%_wires.spice
 	  sed '/^\.ends/i .include cells/$*_wires.spice' $<; } > $@
 
 # MAIN JOB
+# The nominal circuit without mismatch samples; the bench's log holds the table.
 table: setup all
-	signoff sim signoff/picvex.toml rotate --corner tt
+	signoff sim signoff/picvex.toml rotate --corner tt --samples 0 --out build/table
+	sed -n '/^state /,/^gt_reach_high_pct/p' build/table/spec/rotate/tt/command.log
 
 # TESTS
 test-trim:
 	tclsh tests/cases/trim/run.tcl
 
-test: test-decoder test-trim
+test-measure:
+	tclsh tests/cases/measure/run.tcl
+
+test: test-decoder test-trim test-measure
 
 signoff: all
 	signoff run signoff/picvex.toml
