@@ -22,9 +22,8 @@ set ramp_stop 2e-6
 set overshoot_margin 0.01    ;# above VDDD, V
 
 # SUPPLY AND REFERENCE SEQUENCES, LO OFF
-# VCC ramps in 1 us (slower than any regulator starts is not needed) or in
-# 20 ns. IREF either ramps with VCC or rises at 1.2 us. VDDD is either
-# present from the start or rises at 1.2 us, after VCC.
+# VCC ramps in 1 us or in 20 ns. IREF either ramps with VCC or rises at
+# 1.2 us. VDDD is either present from the start or rises at 1.2 us, after VCC.
 set ramp_cases {
     slow_iref_after {vcc 1e-6  iref after vddd first}
     fast_iref_after {vcc 20e-9 iref after vddd first}
@@ -703,8 +702,8 @@ puts "worst thin-oxide MOS without VDDD-driven terminals: [describe [lindex $mos
 # edge before it, and how long the pair stays above VDDD.
 lassign [measure::worst_entry $lo_mos] value index
 set device [lindex $mos $index]
-set columns [lmap node [dict get $device nodes] {expr {$node eq "0" ? "" : $node}}]
-set waves [measure::read_wrdata $lo_data [lsearch -all -inline -not -exact $columns ""]]
+set columns [lsort -unique [lsearch -all -inline -not -exact [dict get $device nodes] 0]]
+set waves [measure::read_wrdata $lo_data $columns]
 set times [dict get $waves time]
 set series {}
 set voltages [lmap node [dict get $device nodes] {expr {$node eq "0" ? [lrepeat [llength $times] 0.0] : [dict get $waves $node]}}]

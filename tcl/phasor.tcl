@@ -171,9 +171,9 @@ proc phasor::set_word {handle state} {
 }
 
 # Sets the rotator state, runs AC and returns one phasor per frequency.
-# An operating point that fails after alter is tried once more from a reset,
-# because ngspice then starts from the deck's own values again; a second
-# failure stops the measurement.
+# KLU misses a few operating points that Sparse finds (the LPB diode in the
+# bias, with the Q reference pulled low). Such a point is tried once more
+# from a reset with Sparse, and the next reset puts the deck's KLU back.
 proc phasor::measure {handle state freqs} {
     variable print_command
     variable retries
@@ -184,7 +184,11 @@ proc phasor::measure {handle state freqs} {
             return -options $options $output
         }
         ngspice::reset $handle
-        set output [ngspice::command $handle "$ac\n$print_command"]
+        set failed [catch {ngspice::command $handle "option sparse\n$ac\n$print_command"} output options]
+        ngspice::reset $handle
+        if {$failed} {
+            return -options $options $output
+        }
         incr retries
     }
     if {[catch {parse $output $freqs} result]} {
