@@ -34,6 +34,15 @@ set vce_limit 1.5
 set lv_limit 1.2
 set report_lines 12
 
+# A half-step run of the LO case for the convergence check:
+# tclsh benches/headroom.tcl -step 1e-12
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-step"} {
+    set lo_step [lindex $argv 1]
+} elseif {[llength $argv]} {
+    puts stderr "usage: tclsh benches/headroom.tcl ?-step SECONDS?"
+    exit 2
+}
+
 proc fail {message} {
     puts stderr "headroom: $message"
     exit 1
@@ -388,7 +397,7 @@ proc pwl_word {states} {
     return $text
 }
 
-proc write_deck {name title fixture params word stop step} {
+proc write_deck {name title fixture params word stop step method} {
     global work header netlist top_file nodes
     set data [file join $work $name.txt]
     set text "* $title\n"
@@ -398,13 +407,14 @@ proc write_deck {name title fixture params word stop step} {
     append text ".include \"$top_file\"\n"
     append text ".include \"$fixture\"\n"
     append text $word
-    append text ".options method=gear reltol=1e-4\n"
+    append text ".options method=gear reltol=1e-4 klu\n"
     foreach node $nodes {
         append text ".save v($node)\n"
     }
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\nset numdgt=7\n"
-    append text "tran $step $stop\n"
+    append text "option method=$method\n"
+    append text "tran $step $stop 0 $step\n"
     append text "wrdata $data all\n"
     append text ".endc\n.end\n"
     set deck [file join $work $name.sp]
@@ -613,7 +623,7 @@ set st [dict get $trimmed st]
 set lo_stop [expr {[llength $lo_states] * $state_time}]
 lassign [write_deck headroom_lo "headroom: LO on, eight states" $fixture_file \
     "gt=$gt st=$st iref=50u lo=0.2 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
-    [pwl_word $lo_states] $lo_stop $lo_step] lo_deck lo_data
+    [pwl_word $lo_states] $lo_stop $lo_step trap] lo_deck lo_data
 set started [clock seconds]
 run_deck $lo_deck
 lassign [measure $lo_data $lo_skip $lo_stop] lo_hbt lo_mos lo_analog
@@ -654,7 +664,7 @@ set ramp_results [dict create]
 dict for {name case} $ramp_cases {
     lassign [write_deck headroom_$name "headroom: supply sequence $name" [ramp_fixture $name $case] \
         "gt=$gt st=$st iref=50u lo=0 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
-        [pwl_word {0}] $ramp_stop $ramp_step] deck data
+        [pwl_word {0}] $ramp_stop $ramp_step gear] deck data
     set started [clock seconds]
     run_deck $deck
     dict set ramp_results $name [measure $data 0 $ramp_stop]
@@ -667,10 +677,10 @@ set both_hbt $lo_hbt
 set both_mos $lo_mos
 set both_analog $lo_analog
 dict for {name result} $ramp_results {
-    lassign $result hbt mos analog
-    set both_hbt [measure::merge_worst $both_hbt $hbt]
-    set both_mos [measure::merge_worst $both_mos $mos]
-    set both_analog [measure::merge_worst $both_analog $analog]
+    lassign $result run_hbt run_mos run_analog
+    set both_hbt [measure::merge_worst $both_hbt $run_hbt]
+    set both_mos [measure::merge_worst $both_mos $run_mos]
+    set both_analog [measure::merge_worst $both_analog $run_analog]
 }
 
 puts "note: trimmed codes GT $gt, ST $st"
