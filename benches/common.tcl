@@ -103,17 +103,30 @@ proc bench::follower_vectors {} {
 
 # Runs one transient in an open run and returns its waveforms by
 # measure::read_wrdata. Every reset puts gear back, so the method is set
-# again just before the run.
+# again just before the run. A run whose operating point KLU misses is made
+# again from a reset with Sparse, as in phasor::measure.
 proc bench::transient {handle name method step stop vectors} {
     set data [file join [env SIGNOFF_DIR] $name.txt]
     file delete -force $data
-    ngspice::command $handle [join [list \
+    set run [join [list \
         "set wr_singlescale" "set wr_vecnames" "set numdgt=10" \
         "option method=$method" \
         "save [join $vectors]" \
         "tran $step $stop 0 $step" \
         "wrdata $data [join $vectors]" \
         "destroy all"] "\n"]
+    if {[catch {ngspice::command $handle $run} output options]} {
+        if {![regexp {operating point|initial timepoint} $output]} {
+            return -options $options $output
+        }
+        ngspice::reset $handle
+        set failed [catch {ngspice::command $handle "option sparse\n$run"} output options]
+        ngspice::reset $handle
+        if {$failed} {
+            return -options $options $output
+        }
+        incr phasor::retries
+    }
     set columns [lmap vector $vectors {regsub {^v\((.*)\)$} [string tolower $vector] {\1}}]
     set waves [measure::read_wrdata $data $columns]
     file delete $data

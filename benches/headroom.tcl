@@ -21,6 +21,9 @@ set ramp_step 0.5e-9
 set ramp_stop 2e-6
 set overshoot_margin 0.01    ;# above VDDD, V
 
+# KLU finds no operating point with the supplies at zero, so the ramp runs
+# keep Sparse.
+
 # SUPPLY AND REFERENCE SEQUENCES, LO OFF
 # VCC ramps in 1 us or in 20 ns. IREF either ramps with VCC or rises at
 # 1.2 us. VDDD is either present from the start or rises at 1.2 us, after VCC.
@@ -397,7 +400,7 @@ proc pwl_word {states} {
     return $text
 }
 
-proc write_deck {name title fixture params word stop step method} {
+proc write_deck {name title fixture params word stop step method solver} {
     global work header netlist top_file nodes
     set data [file join $work $name.txt]
     set text "* $title\n"
@@ -407,7 +410,7 @@ proc write_deck {name title fixture params word stop step method} {
     append text ".include \"$top_file\"\n"
     append text ".include \"$fixture\"\n"
     append text $word
-    append text ".options method=gear reltol=1e-4 klu\n"
+    append text ".options method=gear reltol=1e-4 $solver\n"
     foreach node $nodes {
         append text ".save v($node)\n"
     }
@@ -623,7 +626,7 @@ set st [dict get $trimmed st]
 set lo_stop [expr {[llength $lo_states] * $state_time}]
 lassign [write_deck headroom_lo "headroom: LO on, eight states" $fixture_file \
     "gt=$gt st=$st iref=50u lo=0.2 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
-    [pwl_word $lo_states] $lo_stop $lo_step trap] lo_deck lo_data
+    [pwl_word $lo_states] $lo_stop $lo_step trap klu] lo_deck lo_data
 set started [clock seconds]
 run_deck $lo_deck
 lassign [measure $lo_data $lo_skip $lo_stop] lo_hbt lo_mos lo_analog
@@ -664,7 +667,7 @@ set ramp_results [dict create]
 dict for {name case} $ramp_cases {
     lassign [write_deck headroom_$name "headroom: supply sequence $name" [ramp_fixture $name $case] \
         "gt=$gt st=$st iref=50u lo=0 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
-        [pwl_word {0}] $ramp_stop $ramp_step gear] deck data
+        [pwl_word {0}] $ramp_stop $ramp_step gear sparse] deck data
     set started [clock seconds]
     run_deck $deck
     dict set ramp_results $name [measure $data 0 $ramp_stop]

@@ -1,0 +1,38 @@
+# Trim order and the GT step's I phase
+
+The production trim (`tcl/trim.tcl`) runs at 27 C and 2.5 V in the order that the specification gives:
+
+1. GT = 8 and ST = 4, then the I-only (state 0) and Q-only (state 8) phasors by AC at 24.125 GHz.
+2. The skew at each of the eight ST codes, still at GT = 8. The code nearest 90 degrees is kept.
+3. The I/Q ratio again at the kept ST, and GT from that ratio.
+4. Both codes are held over supply and temperature and printed. A code at the end of its range is
+   reported as a warning line in the log.
+
+The first cut predicted GT from the first measurement and applied it before the skew search. That
+order is gone, and a test case on the fake rotator (1 degree of I phase per GT code) keeps a
+different ST code under each order, so a return to it fails `make test`.
+
+## What the GT step costs
+
+A GT step scales the I slices' current and turns the I phase, so the skew found in step 2 moves when
+GT is set in step 3. Every trim prints this as `gt_i_shift_deg` (the I phase after the final GT
+against the I phase at GT = 8, both measured). The rotate bench adds a GT sweep at state 0 after the
+trim (codes 0, 8, 15 and the trimmed one) and prints the same shift and GT's reach:
+
+| Figure | Row | tt | fast_hot | Run |
+|---|---|---|---|---|
+| I phase moved by the final GT step | at most 1 deg | 0.24 deg (GT 7) | 1.27 deg (GT 3) | rotate, tt; headroom trim, fast_hot 2.625 V 85 C |
+| mismatch with I low that GT = 15 still balances | at least 15 % | 13.7 % | | rotate, tt |
+| mismatch with I high that GT = 0 still balances | at least 15 % | 16.6 % | | rotate, tt |
+
+The reach is taken from the measured ratios: 1/r(0) − 1 for I high and 1 − 1/r(15) for I low, where
+r is |I|/|Q| at state 0 and 8 on the die as it stands. At tt r(0), r(8) and r(15) are 0.857, 1.022
+and 1.159, so GT moves the ratio by −16.1 % and +13.3 % where 2.6 % a code gives −20.8 % and
++18.2 %. The I phase moves from 80.5 to 84.9 degrees over the whole GT range.
+
+In the trim bench the four injected cases need GT steps of 5 to 6 codes and turn I by 1.0 to 1.5
+degrees, which leaves up to 2.5 degrees of skew after trim (plus_minus) and raises the worst RMS
+phase after trim from 1.33 to 1.60 degrees (trim bench, tt, signoff sim).
+
+Both rows that fail stand for the circuit: the GT legs' step above code 8 and the I phase's
+dependence on the slice current belong to the VGA and bias cells.
