@@ -168,7 +168,10 @@ proc measure::CheckWave {times values from to} {
     if {$to <= $from} {
         error "measure: window from '$from' to '$to' is empty or reversed"
     }
-    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+    # The printed times carry ten digits, so an edge within a millionth of the
+    # run's span beyond its end still counts as inside.
+    set slack [expr {1e-6 * ([lindex $times end] - [lindex $times 0])}]
+    if {$from < [lindex $times 0] - $slack || $to > [lindex $times end] + $slack} {
         error "measure: window $from to $to lies outside the run ([lindex $times 0] to [lindex $times end])"
     }
 }
@@ -191,9 +194,11 @@ proc measure::slice {waves from to} {
 proc measure::at {times values time} {
     set low 0
     set high [expr {[llength $times] - 1}]
-    if {$time < [lindex $times 0] || $time > [lindex $times $high]} {
+    set slack [expr {1e-6 * ([lindex $times end] - [lindex $times 0])}]
+    if {$time < [lindex $times 0] - $slack || $time > [lindex $times $high] + $slack} {
         error "measure: time $time lies outside the run"
     }
+    set time [expr {min(max($time, [lindex $times 0]), [lindex $times $high])}]
     while {$high - $low > 1} {
         set middle [expr {($low + $high) / 2}]
         if {[lindex $times $middle] <= $time} {

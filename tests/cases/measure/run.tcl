@@ -188,6 +188,9 @@ proc main {} {
         fails "*empty or reversed*" {measure::peaks $times $values 1.2e-9 $from}
         fails "*empty or reversed*" {measure::peaks $times $values $from $from}
         fails "*outside the run*" {measure::peaks $times $values $from 2e-9}
+        fails "*outside the run*" {measure::peaks $times $values $from 1.2001e-9}
+        lassign [measure::peaks $times $values $from [expr {1.2e-9 * (1 + 1e-9)}]] high low
+        near "edge rounded past the end" $high 0.55 2e-4
         fails "*times and*values*" {measure::peaks [lrange $times 0 end-1] $values $from 1.1e-9}
     }
     test "slice: a window keeps one point beyond each edge" {
