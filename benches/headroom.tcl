@@ -17,7 +17,7 @@ set state_time 0.7e-9
 set edge_time 50e-12
 set lo_skip 0.3e-9
 set lo_step 2e-12
-set ramp_step 0.5e-9
+set ramp_step 5e-9
 set ramp_stop 2e-6
 set overshoot_margin 0.01    ;# above VDDD, V
 
@@ -37,12 +37,12 @@ set vce_limit 1.5
 set lv_limit 1.2
 set report_lines 12
 
-# A half-step run of the LO case for the convergence check:
-# tclsh benches/headroom.tcl -step 1e-12
-if {[llength $argv] == 2 && [lindex $argv 0] eq "-step"} {
-    set lo_step [lindex $argv 1]
+# Half-step runs for the convergence check:
+# tclsh benches/headroom.tcl -step 1e-12 2.5e-9
+if {[llength $argv] == 3 && [lindex $argv 0] eq "-step"} {
+    lassign $argv -> lo_step ramp_step
 } elseif {[llength $argv]} {
-    puts stderr "usage: tclsh benches/headroom.tcl ?-step SECONDS?"
+    puts stderr "usage: tclsh benches/headroom.tcl ?-step LO_SECONDS RAMP_SECONDS?"
     exit 2
 }
 

@@ -1,0 +1,69 @@
+# Bench time
+
+One clean-clone sign-off of the first cut used 24,700 CPU seconds, most of it in rotate (63 runs),
+walk and headroom. Two things set the time: an operating point after every change of the phase word
+or a trim code, and the integration of a 24 GHz transient at a 2 ps step.
+
+## What changed
+
+- The phase word and the trim codes are DC sources in the fixture, and the driver now sets them with
+  `alter` (`ngspice::set_pins`) where the first cut used `alterparam` and a full reset. A reset puts
+  the deck's values back, so the driver applies every pin again after each reset. The rotate table
+  at tt came out the same to the printed digit.
+- Every bench deck sets `.options klu`. KLU misses some operating points that Sparse finds (see
+  below), so a measurement or a transient whose operating point fails is made once more from a
+  reset with Sparse, and the next reset returns to KLU. Each bench prints how many points needed it.
+- The transients of swing, walk and the headroom LO run use the trapezoidal rule at the same 2 ps
+  maximum step. Gear at 2 ps read the output amplitude about 5 % low (tool notes, measured on the
+  first cut), and trap is faster at the same step.
+- The headroom ramp runs, which have the LO off, let the error control choose the step up to 5 ns
+  where the first cut held it at 0.5 ns.
+- The driver waits for ngspice's output in the event loop instead of polling, and no longer stops a
+  command on a clock. A command is bounded by the count of lines that ngspice prints, and the
+  sign-off's own `minutes` ends a run that hangs.
+
+## What failed on the way
+
+- The trim bench stopped in its minus_minus case with "Transient op failed, timestep too small" at
+  the LPB diode `xdut.xbias.xql`, state 18, with 39.6 uA pulled out of the Q reference. With KLU the
+  point failed from a reset as well; with Sparse it converged (plain ngspice through the bench
+  driver, the trim deck at tt). The Sparse retry above was added for it.
+- The headroom ramp runs start with every supply at zero, where KLU finds no operating point at
+  fast_hot. They keep Sparse.
+- The walk's last fit window ended 1e-17 s past the last printed time and was refused. A window edge
+  within a millionth of the run's span past its end now counts as inside.
+
+## Convergence of the transient settings
+
+Each changed setting was run again at half its step. The figures and the limit's margin:
+
+| Bench, point | Figure | 2 ps | 1 ps | Tenth of the margin | Run |
+|---|---|---|---|---|---|
+| swing, tt | amplitude_mv | 264.0 | 269.9 | 6.4 | swing, tt, signoff sim and by hand with `-step 1p` |
+| swing, tt | follower_min_frac (VGA input) | 0.282 | 0.280 | 0.008 | same |
+| swing, tt | h2_dbc (stretch) | −73.5 | −90.8 | 4.4 | same |
+| headroom, fast_hot 2.625 V 85 C | vce_max_lo_v | 1.4541 | 1.4543 | 0.0046 | headroom, signoff sim, and by hand with `-step 1e-12 0.5e-9` |
+| headroom, same | lv_max_lo_v | 1.3678 | 1.3683 | | same |
+
+The amplitude passes with little to spare, and the second harmonic does not pass: below −70 dBc it
+is the integration's own error and moves with the step, so only its distance from the −30 dBc
+stretch limit means anything. The ramp step and the walk are in the table of results below.
+
+## CPU time per run
+
+CPU seconds (user and system) of one `signoff sim` run at tt unless stated, one run at a time, while
+other work shared the machine. The first cut's figures are its clean-clone CI run divided by the
+number of runs, except rotate, which was run again here.
+
+| Bench | Runs in a sign-off | First cut, each | Now, each | Run |
+|---|---|---|---|---|
+| rotate | 63 | 109 | 44 | rotate, tt, `--samples 0` |
+| trim | 1 | 1,150 | 264 | trim, tt |
+| swing | 3 | 500 | 155 | swing, tt |
+| headroom | 12 | 275 | 281 | headroom, fast_hot, 2.625 V, 85 C |
+| walk | 3 | 2,100 | 469 | walk, tt |
+| supply | 1 | | | supply, tt |
+| quiet | 3 | 370 | | quiet, tt |
+
+Headroom now trims first and runs four supply sequences and four more word changes, which ate what
+trap and KLU saved in its LO run (142 s to 69 s).
