@@ -33,7 +33,7 @@ build/sim/%.spice: build/netlist/%.spice cells/%_wires.spice
 # The nominal circuit without mismatch samples; the bench's log holds the table.
 table: setup all
 	signoff sim signoff/picvex.toml rotate --corner tt --samples 0 --out build/table
-	sed -n '/^state /,/^gt_reach_high_pct/p' build/table/spec/rotate/tt/command.log
+	sed -n '/^gt_sweep/p; /^state /,/^gt_reach_high_pct/p' build/table/spec/rotate/tt/command.log
 
 # TESTS
 test-trim:

@@ -75,18 +75,33 @@ whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means every miss is 
 
 | Command | What it does |
 |---|---|
-| `make table` | Sets up, builds the netlists and the decoder, trims at tt and prints the 32-state phase and gain table at 24.125 GHz with the RMS figures over 24.0, 24.125 and 24.25 GHz |
-| `make check` | Sets up, runs the decoder and trim tests, then `signoff run signoff/picvex.toml`; `.ci/run` calls it |
+| `make table` | Sets up, builds the netlists and the decoder, trims the nominal circuit (no mismatch samples) at tt and prints the 32-state phase and gain table at 24.125 GHz with the RMS figures over 24.0, 24.125 and 24.25 GHz and the GT sweep |
+| `make check` | Sets up, runs the decoder, trim and measurement tests, then `signoff run signoff/picvex.toml`; `.ci/run` calls it |
 
 `make setup` installs the Debian packages that the scripts use (tcllib) and checks the tools that
 come with the machine. One bench at one corner runs with
 `signoff sim signoff/picvex.toml BENCH --corner tt`.
 
-Bench run times at tt in the same run, read from each run folder's files while other benches ran
-on the 8 cores: rotate 91 s a run (63 runs), walk 950 s, trim 669 s, swing 253 s, quiet 187 s,
-headroom 174 s (each of its four supply and temperature points), supply 149 s, ppf and opcheck about
-1 s. Earlier `signoff sim` runs at tt took 99 s for rotate without samples and 144 s for headroom with
-its four points side by side. The whole CI run, tests included, took 2468 s.
+Every bench that simulates the macro trims it first at 27 C and 2.5 V, as production does, and then
+runs at its corner with the trimmed codes. The phase word and the trim codes are set with `alter` on
+their fixture sources, every deck uses KLU with a Sparse retry for an operating point that KLU misses,
+and the 24 GHz transients use the trapezoidal rule at a 2 ps maximum step (the design notes give the
+half-step checks).
+
+| Bench | Runs in a sign-off | CPU s a run, first cut | CPU s a run, now | Measured on |
+|---|---|---|---|---|
+| rotate | 63 | 109 | 44 | tt, `signoff sim --samples 0` |
+| trim | 1 | 1,150 | 264 | tt |
+| swing | 3 | 500 | 155 | tt |
+| walk | 3 | 2,100 | 469 | tt |
+| headroom | 12 | 275 | 102 | fast_hot, 2.625 V, 85 C |
+| supply | 1 | | | tt |
+| quiet | 3 | 370 | | tt |
+| ppf, opcheck | 3 each | about 1 | about 1 | |
+
+The first cut's figures come from its clean-clone CI run (24,700 CPU seconds in all) divided by the
+number of runs, except rotate, which was timed again with `signoff sim`. `.ci/run` prints its own CPU
+time (user and system, children included) and its wall time at the end.
 
 ## Layout of the repository
 
@@ -95,10 +110,10 @@ its four points side by side. The whole CI run, tests included, took 2468 s.
 | `cells/` | xschem leaf cells (inbuf, ppf, vga, outbuf, bias), their estimated wire loads, the coil symbol |
 | `spice/` | the top level `picvex` and the lumped coil model |
 | `rtl/`, `flow/`, `mk/` | the decoder, its Yosys synthesis and the SPICE netlist writer |
-| `tcl/` | the ngspice driver, the phasor measurement and the production trim procedure |
+| `tcl/` | the ngspice driver, the phasor measurement, the waveform and list measurements, and the production trim procedure |
 | `benches/` | ngspice decks and Tcl command benches |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/cases/` | the decoder and trim tests |
+| `tests/cases/` | the decoder, trim and measurement tests |
 | `doc/` | the design review table and design notes |
 | `tools/` | set-up, and the script that placed the first cut of each leaf schematic |
 
