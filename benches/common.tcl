@@ -102,12 +102,16 @@ proc bench::follower_vectors {} {
 }
 
 # Runs one transient in an open run and returns its waveforms by
-# measure::read_wrdata. Every reset puts gear back, so the method is set
-# again just before the run. A run whose operating point KLU misses is made
-# again from a reset with Sparse, as in phasor::measure.
+# measure::read_wrdata. A transient that follows another one in the same
+# run starts from a point that is no operating point (the supply bench read
+# 31.4 mA where the circuit draws 25.8), so every transient begins with a
+# reset. The reset puts gear back, so the method is set again just before
+# the run. A run whose operating point KLU misses is made again from a reset
+# with Sparse, as in phasor::measure.
 proc bench::transient {handle name method step stop vectors} {
     set data [file join [env SIGNOFF_DIR] $name.txt]
     file delete -force $data
+    ngspice::reset $handle
     set run [join [list \
         "set wr_singlescale" "set wr_vecnames" "set numdgt=10" \
         "option method=$method" \
