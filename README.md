@@ -95,8 +95,8 @@ half-step checks).
 | swing | 3 | 500 | 155 | tt |
 | walk | 3 | 2,100 | 469 | tt |
 | headroom | 12 | 275 | 102 | fast_hot, 2.625 V, 85 C |
-| supply | 1 | | | tt |
-| quiet | 3 | 370 | | tt |
+| supply | 1 | 149 (wall) | 116 | tt |
+| quiet | 3 | 370 | 134 | tt |
 | ppf, opcheck | 3 each | about 1 | about 1 | |
 
 The first cut's figures come from its clean-clone CI run (24,700 CPU seconds in all) divided by the

@@ -32,6 +32,10 @@ or a trim code, and the integration of a 24 GHz transient at a 2 ps step.
   fast_hot. They keep Sparse.
 - The walk's last fit window ended 1e-17 s past the last printed time and was refused. A window edge
   within a millionth of the run's span past its end now counts as inside.
+- The supply bench read 31.4 mA at state 4 and 22.9 mA at state 8, where the operating point draws
+  25.6 mA in every state. A transient that follows another one in the same ngspice run starts from
+  a point that is no operating point (its first sample read −11.3 mA). Every transient now begins
+  with a reset, and the supply bench reads 25.75 to 25.78 mA in all eight states (supply, tt).
 
 ## Convergence of the transient settings
 
@@ -44,6 +48,15 @@ Each changed setting was run again at half its step. The figures and the limit's
 | swing, tt | h2_dbc (stretch) | −73.5 | −90.8 | 4.4 | same |
 | headroom, fast_hot 2.625 V 85 C | vce_max_lo_v | 1.4541 | 1.4543 | 0.0046 | headroom, signoff sim, and by hand with `-step 1e-12 0.5e-9` |
 | headroom, same | lv_max_lo_v | 1.3678 | 1.3683 | | same |
+
+The ramp runs were checked against the first cut's 0.5 ns step, ten times finer than the new 5 ns:
+
+| Sequence, fast_hot 2.625 V 85 C | vce at 0.5 ns | vce at 5 ns | Tenth of the margin |
+|---|---|---|---|
+| slow_iref_after | 1.4192 | 1.4192 | 0.0081 |
+| fast_iref_after | 1.4348 | 1.4320 | 0.0065 |
+| slow_iref_with | 1.2730 | 1.2730 | 0.0227 |
+| fast_vddd_after | 1.5284 | 1.5288 | (row missed) |
 
 The amplitude passes with little to spare, and the second harmonic does not pass: below −70 dBc it
 is the integration's own error and moves with the step, so only its distance from the −30 dBc
@@ -60,10 +73,15 @@ number of runs, except rotate, which was run again here.
 | rotate | 63 | 109 | 44 | rotate, tt, `--samples 0` |
 | trim | 1 | 1,150 | 264 | trim, tt |
 | swing | 3 | 500 | 155 | swing, tt |
-| headroom | 12 | 275 | 281 | headroom, fast_hot, 2.625 V, 85 C |
+| headroom | 12 | 275 | 102 | headroom, fast_hot, 2.625 V, 85 C |
 | walk | 3 | 2,100 | 469 | walk, tt |
-| supply | 1 | | | supply, tt |
-| quiet | 3 | 370 | | quiet, tt |
+| supply | 1 | 149 (wall) | 116 | supply, tt |
+| quiet | 3 | 370 | 134 | quiet, tt |
 
-Headroom now trims first and runs four supply sequences and four more word changes, which ate what
-trap and KLU saved in its LO run (142 s to 69 s).
+Headroom now trims first and runs four supply sequences and four more word changes. Trap and KLU
+took its LO run from 142 s to 69 s, and the ramp step from about 50 s to 7 s a sequence.
+
+If the slow and fast corners run as long as tt, one sign-off of the present benches takes about
+6,700 CPU seconds (rotate 2,770, walk 1,410, headroom 1,220, quiet 400, swing 470, trim 260,
+supply 120), against 24,700 before and an aim of 6,000. Rotate is now mostly its 59 operating
+points a run (20 in the trim, 5 in the GT sweep, 32 in the table), at about 0.6 s each.
