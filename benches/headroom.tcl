@@ -25,8 +25,9 @@ set overshoot_margin 0.01    ;# above VDDD, V
 # keep Sparse.
 
 # SUPPLY AND REFERENCE SEQUENCES, LO OFF
-# VCC ramps in 1 us or in 20 ns. IREF either ramps with VCC or rises at
-# 1.2 us. VDDD is either present from the start or rises at 1.2 us, after VCC.
+# VCC ramps in 1 us or in 20 ns, and the mixer's own supply with it. IREF
+# either ramps with VCC or rises at 1.2 us. VDDD is either present from the
+# start or rises at 1.2 us, after VCC.
 set ramp_cases {
     slow_iref_after {vcc 1e-6  iref after vddd first}
     fast_iref_after {vcc 20e-9 iref after vddd first}
@@ -645,6 +646,7 @@ proc ramp_fixture {name case} {
     set late {1.2u 0 1.21u}
     set lines [list \
         {^(vcc\s+\S+\s+0)\s+\{vdd\}\s*$} "pwl(0 0 $rise {vdd} 2u {vdd})" \
+        {^(vmix\s+\S+\s+0)\s+\{vdd\}\s*$} "pwl(0 0 $rise {vdd} 2u {vdd})" \
         {^(iref\s+\S+\s+\S+)\s+\{iref\}\s*$} [expr {[dict get $case iref] eq "with" ? \
             "pwl(0 0 $rise {iref} 2u {iref})" : "pwl(0 0 $late {iref} 2u {iref})"}] \
         {^(vddd\s+\S+\s+0)\s+\{vddd\}\s*$} [expr {[dict get $case vddd] eq "first" ? \
