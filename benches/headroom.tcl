@@ -1,4 +1,5 @@
 source [file join [pwd] benches common.tcl]
+source [file join [pwd] tcl devices.tcl]
 
 # DEVICE CLASSES
 set hbt_models {npn13g2 npn13g2l npn13g2v}          ;# pins c b e s
@@ -463,129 +464,6 @@ proc run_deck {deck} {
     }
 }
 
-# Reads a wrdata file and returns, per device, its worst value and the
-# time and node voltages where it occurs.
-proc measure {data from stop} {
-    global nodes hbts mos logic_nets
-    if {![file readable $data]} {
-        fail "no data file $data"
-    }
-    set channel [open $data r]
-    set head [gets $channel]
-    set names {}
-    foreach name [regexp -all -inline {\S+} $head] {
-        regsub {^v\((.*)\)$} [string tolower $name] {\1} name
-        lappend names $name
-    }
-    if {[lindex $names 0] ne "time"} {
-        fail "$data: first column is not time"
-    }
-    set column [dict create 0 [llength $names]]
-    foreach node $nodes {
-        set index [lsearch -exact $names $node]
-        if {$index < 0} {
-            fail "$data: node $node was not saved"
-        }
-        dict set column $node $index
-    }
-
-    # index lists per device; ground reads a zero appended to every row
-    set hbt_index {}
-    foreach device $hbts {
-        set list {}
-        foreach node [dict get $device nodes] {
-            lappend list [dict get $column $node]
-        }
-        lappend hbt_index $list
-    }
-    set pairs {{0 1} {0 2} {0 3} {1 2} {1 3} {2 3}}
-    set mos_index {}
-    set mos_logic {}
-    foreach device $mos {
-        set list {}
-        foreach node [dict get $device nodes] {
-            lappend list [dict get $column $node]
-        }
-        lappend mos_index $list
-        set flags {}
-        foreach pair $pairs {
-            lassign $pair first second
-            set a [lindex [dict get $device nodes] $first]
-            set b [lindex [dict get $device nodes] $second]
-            lappend flags [expr {[dict exists $logic_nets $a] || [dict exists $logic_nets $b]}]
-        }
-        lappend mos_logic $flags
-    }
-
-    set hbt_worst [lrepeat [llength $hbts] {-1e9 0 {}}]
-    set mos_worst [lrepeat [llength $mos] {-1e9 0 {}}]
-    set mos_analog [lrepeat [llength $mos] {-1e9 0 {}}]
-    set rows 0
-    set last -1
-    while {[gets $channel line] >= 0} {
-        set row [regexp -all -inline {\S+} $line]
-        if {![llength $row]} {
-            continue
-        }
-        if {[llength $row] != [llength $names]} {
-            fail "$data: row [expr {$rows + 1}] has [llength $row] columns, expected [llength $names]"
-        }
-        lappend row 0.0
-        set time [lindex $row 0]
-        set last $time
-        incr rows
-        if {$time < $from} {
-            continue
-        }
-        set device 0
-        foreach list $hbt_index {
-            lassign $list c b e s
-            set value [expr {[lindex $row $c] - [lindex $row $e]}]
-            if {$value > [lindex $hbt_worst $device 0]} {
-                set voltages {}
-                foreach index $list {
-                    lappend voltages [lindex $row $index]
-                }
-                lset hbt_worst $device [list $value $time $voltages]
-            }
-            incr device
-        }
-        set device 0
-        foreach list $mos_index flags $mos_logic {
-            set voltages {}
-            foreach index $list {
-                lappend voltages [lindex $row $index]
-            }
-            set worst -1e9
-            set analog -1e9
-            foreach pair $pairs flag $flags {
-                set value [expr {abs([lindex $voltages [lindex $pair 0]] - [lindex $voltages [lindex $pair 1]])}]
-                if {$value > $worst} {
-                    set worst $value
-                }
-                if {!$flag && $value > $analog} {
-                    set analog $value
-                }
-            }
-            if {$worst > [lindex $mos_worst $device 0]} {
-                lset mos_worst $device [list $worst $time $voltages]
-            }
-            if {$analog > [lindex $mos_analog $device 0]} {
-                lset mos_analog $device [list $analog $time $voltages]
-            }
-            incr device
-        }
-    }
-    close $channel
-    if {$rows < 10} {
-        fail "$data: only $rows rows"
-    }
-    if {abs($last - $stop) > 1e-3 * $stop} {
-        fail "$data: the run ends at $last s, not at $stop s"
-    }
-    return [list $hbt_worst $mos_worst $mos_analog]
-}
-
 proc describe {device entry} {
     lassign $entry value time voltages
     set pins [expr {[dict get $device kind] eq "hbt" ? {c b e s} : {d g s b}}]
@@ -630,7 +508,7 @@ lassign [write_deck headroom_lo "headroom: LO on, eight states" $fixture_file \
     [pwl_word $lo_states] $lo_stop $lo_step trap klu] lo_deck lo_data
 set started [clock seconds]
 run_deck $lo_deck
-lassign [measure $lo_data $lo_skip $lo_stop] lo_hbt lo_mos lo_analog
+lassign [devices::extremes $lo_data $lo_skip $lo_stop $nodes $hbts $mos $logic_nets] lo_hbt lo_mos lo_analog
 puts "note: LO run [expr {[clock seconds] - $started}] s"
 
 # SUPPLY RAMPS
@@ -672,7 +550,7 @@ dict for {name case} $ramp_cases {
         [pwl_word {0}] $ramp_stop $ramp_step gear sparse] deck data
     set started [clock seconds]
     run_deck $deck
-    dict set ramp_results $name [measure $data 0 $ramp_stop]
+    dict set ramp_results $name [devices::extremes $data 0 $ramp_stop $nodes $hbts $mos $logic_nets]
     file delete $data
     puts "note: $name run [expr {[clock seconds] - $started}] s"
 }

@@ -3,6 +3,7 @@ package require Tcl 8.6
 set here [file dirname [file normalize [info script]]]
 set root [file normalize [file join $here .. .. ..]]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl devices.tcl]
 
 set passed 0
 set failed 0
@@ -276,6 +277,55 @@ proc main {} {
         fails "*no point after*" {measure::overshoot {0 1} {1 1} 0 5 1}
         fails "*value 1 is not a number*" {measure::overshoot {0 1} {1 x} 0 0 1}
         fails "*period must be positive*" {measure::overshoot {0 1} {1 1} 0 0 0}
+    }
+
+    # DEVICE EXTREMES
+    # One HBT (c b e) and one thin-oxide nMOS (d vg s) whose gate is driven
+    # from VDDD; eleven rows 0.1 ns apart, quiet but for two rows.
+    set nodes {b c d e s vg}
+    set hbts [list [dict create path q1 kind hbt nodes {c b e 0}]]
+    set mos [list [dict create path m1 kind sg13_lv_nmos nodes {d vg s 0}]]
+    set logic {vg 1}
+    set header " time v(c) v(b) v(e) v(vg) v(d) v(s)\n"
+    set quiet "1.0 0.8 0.0 0 0.2 0"
+    set hbt_peak "1.6 0.8 0.1 1.3 0.5 0.1"
+    set mos_peak "1.2 0.8 0 1.2 0.9 0"
+    proc rows {header quiet special} {
+        set text $header
+        for {set n 0} {$n <= 10} {incr n} {
+            set row [expr {[dict exists $special $n] ? [dict get $special $n] : $quiet}]
+            append text " [expr {$n * 1e-10}] $row\n"
+        }
+        return $text
+    }
+    test "devices: largest Vce and thin-oxide voltage with their times" {
+        set path [write_file early.txt [rows $header $quiet [list 3 $hbt_peak 6 $mos_peak]]]
+        lassign [devices::extremes $path 0 1e-9 $nodes $hbts $mos $logic] hbt all analog
+        near "Vce" [lindex $hbt 0 0] 1.5 1e-12
+        near "Vce time" [lindex $hbt 0 1] 3e-10 1e-21
+        near "gate, VDDD-driven" [lindex $all 0 0] 1.3 1e-12
+        near "analog pairs only" [lindex $analog 0 0] 0.9 1e-12
+        near "analog time" [lindex $analog 0 1] 6e-10 1e-21
+        set late [write_file late.txt [rows $header $quiet [list 3 $mos_peak 6 $hbt_peak]]]
+        lassign [devices::extremes $late 0 1e-9 $nodes $hbts $mos $logic] hbt all analog
+        near "Vce, peak late" [lindex $hbt 0 0] 1.5 1e-12
+        near "Vce time, peak late" [lindex $hbt 0 1] 6e-10 1e-21
+        near "analog, peak early" [lindex $analog 0 1] 3e-10 1e-21
+        lassign [devices::extremes $path 4.5e-10 1e-9 $nodes $hbts $mos $logic] hbt
+        near "Vce after the skip" [lindex $hbt 0 0] 1.2 1e-12
+    }
+    test "devices: missing node, short row, early end and garbled value fail" {
+        set path [write_file nonode.txt " time v(c) v(b) v(e) v(vg) v(d)\n 0 1 1 1 1 1\n"]
+        fails "*node s was not saved*" {devices::extremes $path 0 0 $nodes $hbts $mos $logic}
+        set path [write_file shortrow.txt [rows $header $quiet {2 {1.6 0.8 0.1 1.3 0.5}}]]
+        fails "*row 3 has 6 columns*" {devices::extremes $path 0 1e-9 $nodes $hbts $mos $logic}
+        set path [write_file early_end.txt [rows $header $quiet {}]]
+        fails "*ends at*not at*" {devices::extremes $path 0 2e-9 $nodes $hbts $mos $logic}
+        set path [write_file garbled_node.txt [rows $header $quiet {4 {1.#5 0.8 0.1 1.3 0.5 0.1}}]]
+        if {![catch {devices::extremes $path 0 1e-9 $nodes $hbts $mos $logic}]} {
+            error "a garbled value was read"
+        }
+        fails "*no data file*" {devices::extremes /nonexistent.txt 0 1e-9 $nodes $hbts $mos $logic}
     }
 
     # GT SWEEP
