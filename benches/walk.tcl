@@ -5,9 +5,11 @@ set word_ns 1.6
 set window_ns 0.3316
 set edge_ps 50
 set method trap
-set step 2p
+# At 2 ps the RMS phase read 1.86 degrees where 1 ps and 0.5 ps agree on 2.00,
+# and 1 ps costs about the same as 2 ps.
+set step 1p
 
-# A half-step run for the convergence check: tclsh benches/walk.tcl -step 1p
+# A half-step run for the convergence check: tclsh benches/walk.tcl -step 0.5p
 if {[llength $argv] == 2 && [lindex $argv 0] eq "-step"} {
     set step [lindex $argv 1]
 } elseif {[llength $argv]} {
