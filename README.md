@@ -85,15 +85,15 @@ come with the machine. One bench at one corner runs with
 Every bench that simulates the macro trims it first at 27 C and 2.5 V, as production does, and then
 runs at its corner with the trimmed codes. The phase word and the trim codes are set with `alter` on
 their fixture sources, every deck uses KLU with a Sparse retry for an operating point that KLU misses,
-and the 24 GHz transients use the trapezoidal rule at a 2 ps maximum step (the design notes give the
-half-step checks).
+and the 24 GHz transients use the trapezoidal rule at a 2 ps maximum step, 1 ps in the walk (the
+design notes give the half-step checks).
 
 | Bench | Runs in a sign-off | CPU s a run, first cut | CPU s a run, now | Measured on |
 |---|---|---|---|---|
 | rotate | 63 | 109 | 44 | tt, `signoff sim --samples 0` |
 | trim | 1 | 1,150 | 264 | tt |
 | swing | 3 | 500 | 155 | tt |
-| walk | 3 | 2,100 | 469 | tt |
+| walk | 3 | 2,100 | 488 | tt |
 | headroom | 12 | 275 | 102 | fast_hot, 2.625 V, 85 C |
 | supply | 1 | 149 (wall) | 116 | tt |
 | quiet | 3 | 370 | 134 | tt |

@@ -49,6 +49,20 @@ Each changed setting was run again at half its step. The figures and the limit's
 | headroom, fast_hot 2.625 V 85 C | vce_max_lo_v | 1.4541 | 1.4543 | 0.0046 | headroom, signoff sim, and by hand with `-step 1e-12 0.5e-9` |
 | headroom, same | lv_max_lo_v | 1.3678 | 1.3683 | | same |
 
+The walk did not converge at 2 ps. Its figures at three maximum steps (walk, tt, trap, signoff sim
+for 2 ps and by hand with `-step 1p` and `-step 0.5p`):
+
+| Figure | 2 ps | 1 ps | 0.5 ps | CPU s |
+|---|---|---|---|---|
+| rms_phase_deg (function_tt, at most 2.0) | 1.856 | 1.998 | 2.005 | 469, 488, 733 |
+| step_error_deg (function, at most 5.6) | 3.074 | 3.123 | 3.125 | |
+| tran_ac_deg | 2.59 | 3.02 | 3.04 | |
+
+The walk now runs at 1 ps, which costs about what 2 ps did. Between 1 ps and 0.5 ps the RMS phase
+moves by 0.007 degrees, more than a tenth of a margin that is itself only 0.002 degrees: the
+converged figure sits on the limit, and the first cut's 1.64 degrees (gear, 2 ps) was the
+integration's damping.
+
 The ramp runs were checked against the first cut's 0.5 ns step, ten times finer than the new 5 ns:
 
 | Sequence, fast_hot 2.625 V 85 C | vce at 0.5 ns | vce at 5 ns | Tenth of the margin |
@@ -74,7 +88,7 @@ number of runs, except rotate, which was run again here.
 | trim | 1 | 1,150 | 264 | trim, tt |
 | swing | 3 | 500 | 155 | swing, tt |
 | headroom | 12 | 275 | 102 | headroom, fast_hot, 2.625 V, 85 C |
-| walk | 3 | 2,100 | 469 | walk, tt |
+| walk | 3 | 2,100 | 488 | walk, tt, 1 ps |
 | supply | 1 | 149 (wall) | 116 | supply, tt |
 | quiet | 3 | 370 | 134 | quiet, tt |
 
@@ -82,6 +96,6 @@ Headroom now trims first and runs four supply sequences and four more word chang
 took its LO run from 142 s to 69 s, and the ramp step from about 50 s to 7 s a sequence.
 
 If the slow and fast corners run as long as tt, one sign-off of the present benches takes about
-6,700 CPU seconds (rotate 2,770, walk 1,410, headroom 1,220, quiet 400, swing 470, trim 260,
+6,800 CPU seconds (rotate 2,770, walk 1,460, headroom 1,220, quiet 400, swing 470, trim 260,
 supply 120), against 24,700 before and an aim of 6,000. Rotate is now mostly its 59 operating
 points a run (20 in the trim, 5 in the GT sweep, 32 in the table), at about 0.6 s each.
