@@ -440,7 +440,9 @@ set error_patterns {
     {fatal}
 }
 
-proc run_deck {deck} {
+# Runs a batch deck; returns the error lines, which stop the bench unless
+# the caller asks for them.
+proc run_deck {deck {tolerate 0}} {
     global error_patterns
     set log [file rootname $deck].log
     set here [pwd]
@@ -459,9 +461,13 @@ proc run_deck {deck} {
             }
         }
     }
-    if {$status || [llength $errors]} {
+    if {($status || [llength $errors]) && !$tolerate} {
         fail "ngspice failed on $deck (log $log): [join [lrange $errors 0 5] {; }] $message"
     }
+    if {$status && ![llength $errors]} {
+        lappend errors $message
+    }
+    return $errors
 }
 
 proc describe {device entry} {
@@ -544,12 +550,24 @@ proc ramp_fixture {name case} {
 }
 
 set ramp_results [dict create]
+# A sequence whose run stops at a step too small is run again at the first
+# cut's 0.5 ns, which the long steps before a VDDD or IREF edge can need.
 dict for {name case} $ramp_cases {
-    lassign [write_deck headroom_$name "headroom: supply sequence $name" [ramp_fixture $name $case] \
-        "gt=$gt st=$st iref=50u lo=0 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
+    set fixture [ramp_fixture $name $case]
+    set params "gt=$gt st=$st iref=50u lo=0 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0"
+    lassign [write_deck headroom_$name "headroom: supply sequence $name" $fixture $params \
         [pwl_word {0}] $ramp_stop $ramp_step gear sparse] deck data
     set started [clock seconds]
-    run_deck $deck
+    set errors [run_deck $deck 1]
+    if {[llength $errors]} {
+        if {![regexp {Timestep too small} [join $errors]]} {
+            fail "ngspice failed on $deck: [join [lrange $errors 0 5] {; }]"
+        }
+        puts "note: $name stopped at a step too small with steps up to $ramp_step s; run again at 0.5 ns"
+        lassign [write_deck headroom_$name "headroom: supply sequence $name" $fixture $params \
+            [pwl_word {0}] $ramp_stop 0.5e-9 gear sparse] deck data
+        run_deck $deck
+    }
     dict set ramp_results $name [devices::extremes $data 0 $ramp_stop $nodes $hbts $mos $logic_nets]
     file delete $data
     puts "note: $name run [expr {[clock seconds] - $started}] s"
