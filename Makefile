@@ -9,7 +9,7 @@ LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlists layouts table test test-trim signoff check clean
+.PHONY: all setup netlists layouts table test test-trim test-measure signoff check clean
 
 all: netlists layouts build/decoder/decoder.spice
 
@@ -50,14 +50,19 @@ build/gds/%.gds: layout/%.tcl layout/resistor_marks.py
 	$(PYTHON_EXE) layout/resistor_marks.py $@
 
 # MAIN JOB
+# The nominal circuit without mismatch samples; the bench's log holds the table.
 table: setup all
-	signoff sim signoff/picvex.toml rotate --corner tt
+	signoff sim signoff/picvex.toml rotate --corner tt --samples 0 --out build/table
+	sed -n '/^gt_sweep/p; /^state /,/^gt_reach_high_pct/p' build/table/spec/rotate/tt/command.log
 
 # TESTS
 test-trim:
 	tclsh tests/cases/trim/run.tcl
 
-test: test-decoder test-trim
+test-measure:
+	tclsh tests/cases/measure/run.tcl
+
+test: test-decoder test-trim test-measure
 
 signoff: all
 	signoff run signoff/picvex.toml

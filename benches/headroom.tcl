@@ -1,4 +1,5 @@
-package require Tcl 8.6
+source [file join [pwd] benches common.tcl]
+source [file join [pwd] tcl devices.tcl]
 
 # DEVICE CLASSES
 set hbt_models {npn13g2 npn13g2l npn13g2v}          ;# pins c b e s
@@ -10,16 +11,42 @@ set leaf_models {
 set logic_cells {decoder}
 
 # RUN SETTINGS
-set lo_states {0 4 8 12 16 20 24 28}
+# 28 to 4 to 20 flips both signs with both VGAs on, and 0 to 16 flips the I
+# sign at full current.
+set lo_states {0 4 8 12 16 20 24 28 4 20 0 16}
 set state_time 0.7e-9
 set edge_time 50e-12
 set lo_skip 0.3e-9
 set lo_step 2e-12
-set ramp_step 0.5e-9
+set ramp_step 5e-9
 set ramp_stop 2e-6
+set overshoot_margin 0.01    ;# above VDDD, V
+
+# KLU finds no operating point with the supplies at zero, so the ramp runs
+# keep Sparse.
+
+# SUPPLY AND REFERENCE SEQUENCES, LO OFF
+# VCC ramps in 1 us or in 20 ns, and the mixer's own supply with it. IREF
+# either ramps with VCC or rises at 1.2 us. VDDD is either present from the
+# start or rises at 1.2 us, after VCC.
+set ramp_cases {
+    slow_iref_after {vcc 1e-6  iref after vddd first}
+    fast_iref_after {vcc 20e-9 iref after vddd first}
+    slow_iref_with  {vcc 1e-6  iref with  vddd first}
+    fast_vddd_after {vcc 20e-9 iref with  vddd after}
+}
 set vce_limit 1.5
 set lv_limit 1.2
 set report_lines 12
+
+# Half-step runs for the convergence check:
+# tclsh benches/headroom.tcl -step 1e-12 2.5e-9
+if {[llength $argv] == 3 && [lindex $argv 0] eq "-step"} {
+    lassign $argv -> lo_step ramp_step
+} elseif {[llength $argv]} {
+    puts stderr "usage: tclsh benches/headroom.tcl ?-step LO_SECONDS RAMP_SECONDS?"
+    exit 2
+}
 
 proc fail {message} {
     puts stderr "headroom: $message"
@@ -375,7 +402,7 @@ proc pwl_word {states} {
     return $text
 }
 
-proc write_deck {name title fixture params word stop step} {
+proc write_deck {name title fixture params word stop step method solver} {
     global work header netlist top_file nodes
     set data [file join $work $name.txt]
     set text "* $title\n"
@@ -385,13 +412,14 @@ proc write_deck {name title fixture params word stop step} {
     append text ".include \"$top_file\"\n"
     append text ".include \"$fixture\"\n"
     append text $word
-    append text ".options method=gear reltol=1e-4\n"
+    append text ".options method=gear reltol=1e-4 $solver\n"
     foreach node $nodes {
         append text ".save v($node)\n"
     }
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\nset numdgt=7\n"
-    append text "tran $step $stop\n"
+    append text "option method=$method\n"
+    append text "tran $step $stop 0 $step\n"
     append text "wrdata $data all\n"
     append text ".endc\n.end\n"
     set deck [file join $work $name.sp]
@@ -412,7 +440,9 @@ set error_patterns {
     {fatal}
 }
 
-proc run_deck {deck} {
+# Runs a batch deck; returns the error lines, which stop the bench unless
+# the caller asks for them.
+proc run_deck {deck {tolerate 0}} {
     global error_patterns
     set log [file rootname $deck].log
     set here [pwd]
@@ -431,150 +461,13 @@ proc run_deck {deck} {
             }
         }
     }
-    if {$status || [llength $errors]} {
+    if {($status || [llength $errors]) && !$tolerate} {
         fail "ngspice failed on $deck (log $log): [join [lrange $errors 0 5] {; }] $message"
     }
-}
-
-# Reads a wrdata file and returns, per device, its worst value and the
-# time and node voltages where it occurs.
-proc measure {data from stop} {
-    global nodes hbts mos logic_nets
-    if {![file readable $data]} {
-        fail "no data file $data"
+    if {$status && ![llength $errors]} {
+        lappend errors $message
     }
-    set channel [open $data r]
-    set head [gets $channel]
-    set names {}
-    foreach name [regexp -all -inline {\S+} $head] {
-        regsub {^v\((.*)\)$} [string tolower $name] {\1} name
-        lappend names $name
-    }
-    if {[lindex $names 0] ne "time"} {
-        fail "$data: first column is not time"
-    }
-    set column [dict create 0 [llength $names]]
-    foreach node $nodes {
-        set index [lsearch -exact $names $node]
-        if {$index < 0} {
-            fail "$data: node $node was not saved"
-        }
-        dict set column $node $index
-    }
-
-    # index lists per device; ground reads a zero appended to every row
-    set hbt_index {}
-    foreach device $hbts {
-        set list {}
-        foreach node [dict get $device nodes] {
-            lappend list [dict get $column $node]
-        }
-        lappend hbt_index $list
-    }
-    set pairs {{0 1} {0 2} {0 3} {1 2} {1 3} {2 3}}
-    set mos_index {}
-    set mos_logic {}
-    foreach device $mos {
-        set list {}
-        foreach node [dict get $device nodes] {
-            lappend list [dict get $column $node]
-        }
-        lappend mos_index $list
-        set flags {}
-        foreach pair $pairs {
-            lassign $pair first second
-            set a [lindex [dict get $device nodes] $first]
-            set b [lindex [dict get $device nodes] $second]
-            lappend flags [expr {[dict exists $logic_nets $a] || [dict exists $logic_nets $b]}]
-        }
-        lappend mos_logic $flags
-    }
-
-    set hbt_worst [lrepeat [llength $hbts] {-1e9 0 {}}]
-    set mos_worst [lrepeat [llength $mos] {-1e9 0 {}}]
-    set mos_analog [lrepeat [llength $mos] {-1e9 0 {}}]
-    set rows 0
-    set last -1
-    while {[gets $channel line] >= 0} {
-        set row [regexp -all -inline {\S+} $line]
-        if {![llength $row]} {
-            continue
-        }
-        if {[llength $row] != [llength $names]} {
-            fail "$data: row [expr {$rows + 1}] has [llength $row] columns, expected [llength $names]"
-        }
-        lappend row 0.0
-        set time [lindex $row 0]
-        set last $time
-        incr rows
-        if {$time < $from} {
-            continue
-        }
-        set device 0
-        foreach list $hbt_index {
-            lassign $list c b e s
-            set value [expr {[lindex $row $c] - [lindex $row $e]}]
-            if {$value > [lindex $hbt_worst $device 0]} {
-                set voltages {}
-                foreach index $list {
-                    lappend voltages [lindex $row $index]
-                }
-                lset hbt_worst $device [list $value $time $voltages]
-            }
-            incr device
-        }
-        set device 0
-        foreach list $mos_index flags $mos_logic {
-            set voltages {}
-            foreach index $list {
-                lappend voltages [lindex $row $index]
-            }
-            set worst -1e9
-            set analog -1e9
-            foreach pair $pairs flag $flags {
-                set value [expr {abs([lindex $voltages [lindex $pair 0]] - [lindex $voltages [lindex $pair 1]])}]
-                if {$value > $worst} {
-                    set worst $value
-                }
-                if {!$flag && $value > $analog} {
-                    set analog $value
-                }
-            }
-            if {$worst > [lindex $mos_worst $device 0]} {
-                lset mos_worst $device [list $worst $time $voltages]
-            }
-            if {$analog > [lindex $mos_analog $device 0]} {
-                lset mos_analog $device [list $analog $time $voltages]
-            }
-            incr device
-        }
-    }
-    close $channel
-    if {$rows < 10} {
-        fail "$data: only $rows rows"
-    }
-    if {abs($last - $stop) > 1e-3 * $stop} {
-        fail "$data: the run ends at $last s, not at $stop s"
-    }
-    return [list $hbt_worst $mos_worst $mos_analog]
-}
-
-# Largest entry of a worst list: {value index}.
-proc largest {worst} {
-    set best -1e9
-    set at -1
-    set index 0
-    foreach entry $worst {
-        if {[lindex $entry 0] > $best} {
-            set best [lindex $entry 0]
-            set at $index
-        }
-        incr index
-    }
-    if {$at < 0} {
-        fail "no device was measured"
-    }
-    return [list $best $at]
+    return $errors
 }
 
 proc describe {device entry} {
@@ -605,82 +498,150 @@ proc report_over {label list worst limit} {
     }
 }
 
-# LO RUN, EIGHT STATES
+# TRIM AT 27 C AND NOMINAL SUPPLY
+set handle [bench::start [bench::deck headroom_trim]]
+if {[catch {bench::trim $handle} trimmed]} {
+    fail $trimmed
+}
+ngspice::stop $handle
+set gt [dict get $trimmed gt]
+set st [dict get $trimmed st]
+
+# LO RUN, STATES AND WORD CHANGES
 set lo_stop [expr {[llength $lo_states] * $state_time}]
 lassign [write_deck headroom_lo "headroom: LO on, eight states" $fixture_file \
-    "gt=8 st=4 iref=50u lo=0.2 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
-    [pwl_word $lo_states] $lo_stop $lo_step] lo_deck lo_data
+    "gt=$gt st=$st iref=50u lo=0.2 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
+    [pwl_word $lo_states] $lo_stop $lo_step trap klu] lo_deck lo_data
 set started [clock seconds]
 run_deck $lo_deck
-lassign [measure $lo_data $lo_skip $lo_stop] lo_hbt lo_mos lo_analog
+lassign [devices::extremes $lo_data $lo_skip $lo_stop $nodes $hbts $mos $logic_nets] lo_hbt lo_mos lo_analog
 puts "note: LO run [expr {[clock seconds] - $started}] s"
 
-# SUPPLY RAMP WITHOUT IREF
-# VCC ramps to vdd in 1 us with IREF at zero, faster than any regulator
-# starts. IREF then rises to 50 uA from 1.2 to 1.21 us, and the run goes on
-# until every filtered bias line has settled. The fixture's supply and reference lines are replaced
-# in a copy, so a changed fixture stops the bench instead of running the
-# wrong case.
+# SUPPLY RAMPS
+# The fixture's supply and reference lines are replaced in a copy, so a
+# changed fixture stops the bench instead of running the wrong case.
 set channel [open $fixture_file r]
 set fixture_text [read $channel]
 close $channel
-set count [regsub -line -nocase {^(vcc\s+\S+\s+0)\s+\{vdd\}\s*$} $fixture_text \
-    {\1 pwl(0 0 1u {vdd} 2u {vdd})} fixture_text]
-if {$count != 1} {
-    fail "$fixture_file: the VCC source line was not found once (found $count)"
-}
-set count [regsub -line -nocase {^(iref\s+\S+\s+\S+)\s+\{iref\}\s*$} $fixture_text \
-    {\1 pwl(0 0 1.2u 0 1.21u {iref} 2u {iref})} fixture_text]
-if {$count != 1} {
-    fail "$fixture_file: the IREF source line was not found once (found $count)"
-}
-set ramp_fixture [file join $work fixture_ramp.sp]
-set channel [open $ramp_fixture w]
-puts -nonewline $channel $fixture_text
-close $channel
 
-lassign [write_deck headroom_ramp "headroom: supply ramp without IREF" $ramp_fixture \
-    "gt=8 st=4 iref=50u lo=0 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
-    [pwl_word {0}] $ramp_stop $ramp_step] ramp_deck ramp_data
-set started [clock seconds]
-run_deck $ramp_deck
-lassign [measure $ramp_data 0 $ramp_stop] ramp_hbt ramp_mos ramp_analog
-puts "note: ramp run [expr {[clock seconds] - $started}] s"
+proc ramp_fixture {name case} {
+    global fixture_text work
+    set rise [dict get $case vcc]
+    set late {1.2u 0 1.21u}
+    set lines [list \
+        {^(vcc\s+\S+\s+0)\s+\{vdd\}\s*$} "pwl(0 0 $rise {vdd} 2u {vdd})" \
+        {^(vmix\s+\S+\s+0)\s+\{vdd\}\s*$} "pwl(0 0 $rise {vdd} 2u {vdd})" \
+        {^(iref\s+\S+\s+\S+)\s+\{iref\}\s*$} [expr {[dict get $case iref] eq "with" ? \
+            "pwl(0 0 $rise {iref} 2u {iref})" : "pwl(0 0 $late {iref} 2u {iref})"}] \
+        {^(vddd\s+\S+\s+0)\s+\{vddd\}\s*$} [expr {[dict get $case vddd] eq "first" ? \
+            "{vddd}" : "pwl(0 0 $late {vddd} 2u {vddd})"}]]
+    set text $fixture_text
+    foreach {pattern source} $lines {
+        set count [regsub -line -nocase $pattern $text "\\1 $source" text]
+        if {$count != 1} {
+            fail "the fixture line matching $pattern was not found once (found $count)"
+        }
+    }
+    set path [file join $work fixture_$name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+set ramp_results [dict create]
+# A sequence whose run stops at a step too small is run again at the first
+# cut's 0.5 ns, which the long steps before a VDDD or IREF edge can need.
+dict for {name case} $ramp_cases {
+    set fixture [ramp_fixture $name $case]
+    set params "gt=$gt st=$st iref=50u lo=0 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0"
+    lassign [write_deck headroom_$name "headroom: supply sequence $name" $fixture $params \
+        [pwl_word {0}] $ramp_stop $ramp_step gear sparse] deck data
+    set started [clock seconds]
+    set errors [run_deck $deck 1]
+    if {[llength $errors]} {
+        if {![regexp {Timestep too small} [join $errors]]} {
+            fail "ngspice failed on $deck: [join [lrange $errors 0 5] {; }]"
+        }
+        puts "note: $name stopped at a step too small with steps up to $ramp_step s; run again at 0.5 ns"
+        lassign [write_deck headroom_$name "headroom: supply sequence $name" $fixture $params \
+            [pwl_word {0}] $ramp_stop 0.5e-9 gear sparse] deck data
+        run_deck $deck
+    }
+    dict set ramp_results $name [devices::extremes $data 0 $ramp_stop $nodes $hbts $mos $logic_nets]
+    file delete $data
+    puts "note: $name run [expr {[clock seconds] - $started}] s"
+}
 
 # RESULTS
-set both_hbt {}
-foreach a $lo_hbt b $ramp_hbt {
-    lappend both_hbt [expr {[lindex $a 0] >= [lindex $b 0] ? $a : $b}]
-}
-set both_mos {}
-foreach a $lo_mos b $ramp_mos {
-    lappend both_mos [expr {[lindex $a 0] >= [lindex $b 0] ? $a : $b}]
-}
-set both_analog {}
-foreach a $lo_analog b $ramp_analog {
-    lappend both_analog [expr {[lindex $a 0] >= [lindex $b 0] ? $a : $b}]
+set both_hbt $lo_hbt
+set both_mos $lo_mos
+set both_analog $lo_analog
+dict for {name result} $ramp_results {
+    lassign $result run_hbt run_mos run_analog
+    set both_hbt [measure::merge_worst $both_hbt $run_hbt]
+    set both_mos [measure::merge_worst $both_mos $run_mos]
+    set both_analog [measure::merge_worst $both_analog $run_analog]
 }
 
+puts "note: trimmed codes GT $gt, ST $st"
 puts "hbt_count = [llength $hbts]"
 puts "lv_mos_count = [llength $mos]"
-lassign [largest $both_hbt] value index
+lassign [measure::worst_entry $both_hbt] value index
 puts "vce_max_v = [format %.4f $value]"
-puts "vce_max_lo_v = [format %.4f [lindex [largest $lo_hbt] 0]]"
-puts "vce_max_noiref_v = [format %.4f [lindex [largest $ramp_hbt] 0]]"
+puts "vce_max_lo_v = [format %.4f [lindex [measure::worst_entry $lo_hbt] 0]]"
+dict for {name result} $ramp_results {
+    puts "vce_max_${name}_v = [format %.4f [lindex [measure::worst_entry [lindex $result 0]] 0]]"
+}
 puts "worst HBT: [describe [lindex $hbts $index] [lindex $both_hbt $index]]"
 
-lassign [largest $both_mos] value index
+lassign [measure::worst_entry $both_mos] value index
 puts "lv_max_v = [format %.4f $value]"
-puts "lv_max_lo_v = [format %.4f [lindex [largest $lo_mos] 0]]"
-puts "lv_max_noiref_v = [format %.4f [lindex [largest $ramp_mos] 0]]"
+puts "lv_max_lo_v = [format %.4f [lindex [measure::worst_entry $lo_mos] 0]]"
+dict for {name result} $ramp_results {
+    puts "lv_max_${name}_v = [format %.4f [lindex [measure::worst_entry [lindex $result 1]] 0]]"
+}
 puts "worst thin-oxide MOS: [describe [lindex $mos $index] [lindex $both_mos $index]]"
 
 # Pairs with a terminal on a VDDD-driven net are left out of this figure.
-lassign [largest $both_analog] value index
+lassign [measure::worst_entry $both_analog] value index
 puts "lv_analog_max_v = [format %.4f $value]"
 puts "worst thin-oxide MOS without VDDD-driven terminals: [describe [lindex $mos $index] [lindex $both_analog $index]]"
 
+# OVERSHOOT ON THE WORST THIN-OXIDE DEVICE OF THE LO RUN
+# Its largest terminal pair is followed through the run: the peak, the word
+# edge before it, and how long the pair stays above VDDD.
+lassign [measure::worst_entry $lo_mos] value index
+set device [lindex $mos $index]
+set columns [lsort -unique [lsearch -all -inline -not -exact [dict get $device nodes] 0]]
+set waves [measure::read_wrdata $lo_data $columns]
+set times [dict get $waves time]
+set series {}
+set voltages [lmap node [dict get $device nodes] {expr {$node eq "0" ? [lrepeat [llength $times] 0.0] : [dict get $waves $node]}}]
+for {set row 0} {$row < [llength $times]} {incr row} {
+    set pair 0.0
+    foreach {first second} {0 1 0 2 0 3 1 2 1 3 2 3} {
+        set pair [expr {max($pair, abs([lindex $voltages $first $row] - [lindex $voltages $second $row]))}]
+    }
+    lappend series $pair
+}
+set overshoot [measure::overshoot $times $series [expr {$vddd + $overshoot_margin}] $lo_skip $state_time]
+dict with overshoot {
+    puts [format "lv_peak_v = %.4f" $peak]
+    puts [format "lv_peak_after_edge_ps = %.1f" [expr {1e12 * $after_edge}]]
+    puts [format "lv_over_vddd_ps = %.1f" [expr {1e12 * $duration}]]
+    puts [format "thin-oxide peak: %s, %.4f V at %.3f ns, %.0f ps after the word edge at %.2f ns, above %.3f V for %.0f ps in all (%s)" \
+        [dict get $device path] $peak [expr {1e9 * $time}] [expr {1e12 * $after_edge}] [expr {1e9 * $edge}] \
+        [expr {$vddd + $overshoot_margin}] [expr {1e12 * $duration}] \
+        [expr {$duration < 0.25 * $state_time ? "an edge overshoot" : "a static level"}]]
+}
+file delete $lo_data
+
 report_over "HBTs, LO run" $hbts $lo_hbt $vce_limit
-report_over "HBTs, ramp run without IREF" $hbts $ramp_hbt $vce_limit
+dict for {name result} $ramp_results {
+    report_over "HBTs, $name" $hbts [lindex $result 0] $vce_limit
+}
 report_over "thin-oxide MOS without VDDD-driven terminals, LO run" $mos $lo_analog $lv_limit
-report_over "thin-oxide MOS without VDDD-driven terminals, ramp run" $mos $ramp_analog $lv_limit
+dict for {name result} $ramp_results {
+    report_over "thin-oxide MOS without VDDD-driven terminals, $name" $mos [lindex $result 2] $lv_limit
+}

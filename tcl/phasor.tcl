@@ -10,10 +10,12 @@ namespace eval phasor {
     variable skew_nominal 90.0     ;# Q leads I, degrees
     variable skew_window 45.0      ;# a swapped I and Q reads -90
 
+    variable word_sources {vp0 vp1 vp2 vp3 vp4}    ;# P0 to P4 in the fixture
     variable print_command "print col vr(outp,outn) vi(outp,outn)"
     variable columns {Index frequency vr(outp,outn) vi(outp,outn)}
 
     variable pi [expr {acos(-1.0)}]
+    variable retries 0             ;# operating points found only after a reset
 }
 
 # NUMBERS
@@ -153,16 +155,42 @@ proc phasor::parse {text freqs} {
     return $result
 }
 
-# Sets the rotator state, runs AC and returns one phasor per frequency.
-proc phasor::measure {handle state freqs} {
+proc phasor::set_word {handle state} {
     variable state_count
-    variable print_command
+    variable word_sources
     if {![string is integer -strict $state] || $state < 0 || $state >= $state_count} {
         error "phasor: state must be 0..[expr {$state_count - 1}], got '$state'"
     }
+    set pins {}
+    set bit 0
+    foreach source $word_sources {
+        dict set pins $source [expr {($state >> $bit) & 1}]
+        incr bit
+    }
+    ngspice::set_pins $handle $pins
+}
+
+# Sets the rotator state, runs AC and returns one phasor per frequency.
+# KLU misses a few operating points that Sparse finds (the LPB diode in the
+# bias, with the Q reference pulled low). Such a point is tried once more
+# from a reset with Sparse, and the next reset puts the deck's KLU back.
+proc phasor::measure {handle state freqs} {
+    variable print_command
+    variable retries
     set ac [ac_command $freqs]
-    ngspice::set_params $handle [dict create state $state]
-    set output [ngspice::command $handle "$ac\n$print_command"]
+    set_word $handle $state
+    if {[catch {ngspice::command $handle "$ac\n$print_command"} output options]} {
+        if {![regexp {operating point|Timestep too small} $output]} {
+            return -options $options $output
+        }
+        ngspice::reset $handle
+        set failed [catch {ngspice::command $handle "option sparse\n$ac\n$print_command"} output options]
+        ngspice::reset $handle
+        if {$failed} {
+            return -options $options $output
+        }
+        incr retries
+    }
     if {[catch {parse $output $freqs} result]} {
         error "$result (state $state, command '$ac')"
     }

@@ -3,7 +3,7 @@
 ## Floorplan
 
 The filter is drawn by `layout/ppf.tcl`, which places the kit's Magic device generators and draws
-every wire. `make layouts` runs it and then `layout/rhigh_marks.py`, which adds the EXTBlock and nSD
+every wire. `make layouts` runs it and then `layout/resistor_marks.py`, which adds the EXTBlock and nSD
 layers that Magic leaves out of its rhigh cells, and writes `build/gds/ppf.gds`.
 
 - A channel of 20 Metal3 buses runs left to right through the middle. Each signal bus lies beside
@@ -52,7 +52,7 @@ from `signoff run signoff/ppf.toml`.
   the 0.2 um source and drain strips (the vias moved inward and their Metal3 lengthened) and latch-up
   tie distance (substrate ties added to every bank row).
 - Magic writes rhigh without EXTBlock (111/0) and nSD (7/0), so the match reported no rhigh at all.
-  `layout/rhigh_marks.py` copies the pSD shape of each rhigh cell onto both layers.
+  `layout/resistor_marks.py` copies the pSD shape of each rhigh cell onto both layers.
 
 ## Open points
 

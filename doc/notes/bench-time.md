@@ -1,0 +1,101 @@
+# Bench time
+
+One clean-clone sign-off of the first cut used 24,700 CPU seconds, most of it in rotate (63 runs),
+walk and headroom. Two things set the time: an operating point after every change of the phase word
+or a trim code, and the integration of a 24 GHz transient at a 2 ps step.
+
+## What changed
+
+- The phase word and the trim codes are DC sources in the fixture, and the driver now sets them with
+  `alter` (`ngspice::set_pins`) where the first cut used `alterparam` and a full reset. A reset puts
+  the deck's values back, so the driver applies every pin again after each reset. The rotate table
+  at tt came out the same to the printed digit.
+- Every bench deck sets `.options klu`. KLU misses some operating points that Sparse finds (see
+  below), so a measurement or a transient whose operating point fails is made once more from a
+  reset with Sparse, and the next reset returns to KLU. Each bench prints how many points needed it.
+- The transients of swing, walk and the headroom LO run use the trapezoidal rule at the same 2 ps
+  maximum step. Gear at 2 ps read the output amplitude about 5 % low (tool notes, measured on the
+  first cut), and trap is faster at the same step.
+- The headroom ramp runs, which have the LO off, let the error control choose the step up to 5 ns
+  where the first cut held it at 0.5 ns.
+- The driver waits for ngspice's output in the event loop instead of polling, and no longer stops a
+  command on a clock. A command is bounded by the count of lines that ngspice prints, and the
+  sign-off's own `minutes` ends a run that hangs.
+
+## What failed on the way
+
+- The trim bench stopped in its minus_minus case with "Transient op failed, timestep too small" at
+  the LPB diode `xdut.xbias.xql`, state 18, with 39.6 uA pulled out of the Q reference. With KLU the
+  point failed from a reset as well; with Sparse it converged (plain ngspice through the bench
+  driver, the trim deck at tt). The Sparse retry above was added for it.
+- The headroom ramp runs start with every supply at zero, where KLU finds no operating point at
+  fast_hot. They keep Sparse.
+- The walk's last fit window ended 1e-17 s past the last printed time and was refused. A window edge
+  within a millionth of the run's span past its end now counts as inside.
+- The supply bench read 31.4 mA at state 4 and 22.9 mA at state 8, where the operating point draws
+  25.6 mA in every state. A transient that follows another one in the same ngspice run starts from
+  a point that is no operating point (its first sample read −11.3 mA). Every transient now begins
+  with a reset, and the supply bench reads 25.75 to 25.78 mA in all eight states (supply, tt).
+
+## Convergence of the transient settings
+
+Each changed setting was run again at half its step. The figures and the limit's margin:
+
+| Bench, point | Figure | 2 ps | 1 ps | Tenth of the margin | Run |
+|---|---|---|---|---|---|
+| swing, tt | amplitude_mv | 264.0 | 269.9 | 6.4 | swing, tt, signoff sim and by hand with `-step 1p` |
+| swing, tt | follower_min_frac (VGA input) | 0.282 | 0.280 | 0.008 | same |
+| swing, tt | h2_dbc (stretch) | −73.5 | −90.8 | 4.4 | same |
+| headroom, fast_hot 2.625 V 85 C | vce_max_lo_v | 1.4541 | 1.4543 | 0.0046 | headroom, signoff sim, and by hand with `-step 1e-12 0.5e-9` |
+| headroom, same | lv_max_lo_v | 1.3678 | 1.3683 | | same |
+
+The walk did not converge at 2 ps. Its figures at three maximum steps (walk, tt, trap, signoff sim
+for 2 ps and by hand with `-step 1p` and `-step 0.5p`):
+
+| Figure | 2 ps | 1 ps | 0.5 ps | CPU s |
+|---|---|---|---|---|
+| rms_phase_deg (function_tt, at most 2.0) | 1.856 | 1.998 | 2.005 | 469, 488, 733 |
+| step_error_deg (function, at most 5.6) | 3.074 | 3.123 | 3.125 | |
+| tran_ac_deg | 2.59 | 3.02 | 3.04 | |
+
+The walk now runs at 1 ps, which costs about what 2 ps did. Between 1 ps and 0.5 ps the RMS phase
+moves by 0.007 degrees, more than a tenth of a margin that is itself only 0.002 degrees: the
+converged figure sits on the limit, and the first cut's 1.64 degrees (gear, 2 ps) was the
+integration's damping.
+
+The ramp runs were checked against the first cut's 0.5 ns step, ten times finer than the new 5 ns:
+
+| Sequence, fast_hot 2.625 V 85 C | vce at 0.5 ns | vce at 5 ns | Tenth of the margin |
+|---|---|---|---|
+| slow_iref_after | 1.4192 | 1.4192 | 0.0081 |
+| fast_iref_after | 1.4348 | 1.4320 | 0.0065 |
+| slow_iref_with | 1.2730 | 1.2730 | 0.0227 |
+| fast_vddd_after | 1.5284 | 1.5288 | (row missed) |
+
+The amplitude passes with little to spare, and the second harmonic does not pass: below −70 dBc it
+is the integration's own error and moves with the step, so only its distance from the −30 dBc
+stretch limit means anything. The ramp step and the walk are in the table of results below.
+
+## CPU time per run
+
+CPU seconds (user and system) of one `signoff sim` run at tt unless stated, one run at a time, while
+other work shared the machine. The first cut's figures are its clean-clone CI run divided by the
+number of runs, except rotate, which was run again here.
+
+| Bench | Runs in a sign-off | First cut, each | Now, each | Run |
+|---|---|---|---|---|
+| rotate | 63 | 109 | 44 | rotate, tt, `--samples 0` |
+| trim | 1 | 1,150 | 264 | trim, tt |
+| swing | 3 | 500 | 155 | swing, tt |
+| headroom | 12 | 275 | 102 | headroom, fast_hot, 2.625 V, 85 C |
+| walk | 3 | 2,100 | 488 | walk, tt, 1 ps |
+| supply | 1 | 149 (wall) | 116 | supply, tt |
+| quiet | 3 | 370 | 134 | quiet, tt |
+
+Headroom now trims first and runs four supply sequences and four more word changes. Trap and KLU
+took its LO run from 142 s to 69 s, and the ramp step from about 50 s to 7 s a sequence.
+
+If the slow and fast corners run as long as tt, one sign-off of the present benches takes about
+6,800 CPU seconds (rotate 2,770, walk 1,460, headroom 1,220, quiet 400, swing 470, trim 260,
+supply 120), against 24,700 before and an aim of 6,000. Rotate is now mostly its 59 operating
+points a run (20 in the trim, 5 in the GT sweep, 32 in the table), at about 0.6 s each.
