@@ -2,8 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation against the
-specification. A second reading of the plan added cases S1 to S3. Each line gives the failing case,
-how much it matters, what was changed and the run that now covers it.
+specification. A second reading of the plan added cases S1 to S3. The first cut (every block as
+transistors, the decoder as standard-cell transistors, the trim procedure and its benches) was then
+read as a design review reads it, from its netlists, benches, design notes and one clean-clone CI
+run, which added F1 to F12. The revised plan (filter in rsil and cap_cmim with a graded skew bank,
+the trim in the specified order, the CPU budget) was read once more against ideal nodal solves of the
+filter, which added P1 to P4. Each line gives the failing case, how much it matters, what was changed
+and the run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +30,8 @@ how much it matters, what was changed and the run that now covers it.
      - A GT step scales the I slices and moves the I phase, about 1.8 degrees for 15 %, after the
        skew had been set.
      - margin
-     - The procedure applies the GT predicted from the first measurement before it searches ST,
-       then sets GT again.
+     - Withdrawn (see F6). The procedure first applied a predicted GT before its ST search, which is
+       not the specified order. The circuit has to keep the shift small instead.
      - ``trim`` prints the final skew of each case (``*_final_skew_deg``)
    * - R3
      - The trim bench injected gain with a shunt resistor and skew with a shunt cap, so two cases
