@@ -8,6 +8,7 @@ SIM_NETLISTS := $(filter-out $(DRAWN:%=build/sim/%.spice),$(CELLS:%=build/sim/%.
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+CONFIGS := signoff/ppf.toml signoff/vga.toml signoff/picvex.toml
 
 .PHONY: all setup netlists layouts table test test-trim test-measure signoff check clean
 
@@ -64,8 +65,9 @@ test-measure:
 
 test: test-decoder test-trim test-measure
 
+# Every configuration runs, and a failed one fails the target at the end.
 signoff: all
-	signoff run signoff/picvex.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: setup test signoff
 
