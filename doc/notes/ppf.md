@@ -118,3 +118,25 @@ wiring, so the drawn filter costs about 3 dB of LO at the VGA inputs. `signoff s
 signoff/picvex.toml swing --corner slow_cold --samples 0` gives 154.7 mV into the mixer quad with the
 extracted filter, against 181.9 mV with the first cut's schematic filter and the 200 mV that the
 amplitude row asks for.
+
+## Trim with injected errors
+
+`signoff sim signoff/picvex.toml trim --corner tt --samples 0` with the extracted filter:
+
+| Case | Injected cap (um square) | ST | GT | Skew left (deg) | RMS phase after trim (deg) |
+|---|---|---|---|---|---|
+| plus_plus | 3.81 on I | 6 | 13 | -0.08 | 1.18 |
+| plus_minus | 5.90 on Q | 0 | 15 | -4.59 | 2.08 |
+| minus_plus | 5.32 on I | 7 | 1 | 1.02 | 1.19 |
+| minus_minus | 4.03 on Q | 0 | 4 | 0.02 | 1.04 |
+
+The plus_minus case misses the 2.0 degree row. Its extra Q current moves the Q phase as well, so the
+bench needs 53 fF across the Q branch's second-stage capacitors to reach -6.25 degrees at the output,
+twice the cap of the minus_minus case. A testbench on the extracted filter alone (a plain capacitor
+added inside the cell, 24.125 GHz, tt) shows why the bank cannot follow. 34 fF across C2QP and C2QN
+moves the skew at ST = 4 by -6.25 degrees, and ST = 0 brings back only 4.3 of them, because a lossy
+unit behind its switch removes less than an ideal capacitor adds and the Q node is then heavier. With
+the lower units 40 % larger the injected cap for -6.25 degrees grows to 50 fF and ST = 0 still leaves
+1.2 degrees, and the I/Q ratio at ST = 4 rises to 1.11. The earlier design with 0.3 um switches
+behaves the same (41 fF, 1.9 degrees left). The row is open in the pending list.
+
