@@ -133,10 +133,10 @@ amplitude row asks for.
 The plus_minus case misses the 2.0 degree row. Its extra Q current moves the Q phase as well, so the
 bench needs 53 fF across the Q branch's second-stage capacitors to reach -6.25 degrees at the output,
 twice the cap of the minus_minus case. A testbench on the extracted filter alone (a plain capacitor
-added inside the cell, 24.125 GHz, tt) shows why the bank cannot follow. 34 fF across C2QP and C2QN
+added inside the cell, 24.125 GHz, tt) shows why the bank cannot follow. 38 fF across C2QP and C2QN
 moves the skew at ST = 4 by -6.25 degrees, and ST = 0 brings back only 4.3 of them, because a lossy
 unit behind its switch removes less than an ideal capacitor adds and the Q node is then heavier. With
-the lower units 40 % larger the injected cap for -6.25 degrees grows to 50 fF and ST = 0 still leaves
-1.2 degrees, and the I/Q ratio at ST = 4 rises to 1.11. The earlier design with 0.3 um switches
-behaves the same (41 fF, 1.9 degrees left). The row is open in the pending list.
+the lower units 40 % larger (and 6.3 fF fixed) the injected cap for -6.25 degrees grows to 50 fF and
+ST = 0 still leaves 1.2 degrees, and the I/Q ratio at ST = 4 rises to 1.11. The earlier design with
+0.3 um switches behaves the same (41 fF, 1.9 degrees left). The row is open in the pending list.
 
