@@ -5,7 +5,7 @@ CELLS := inbuf ppf vga outbuf bias
 LVS_NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIM_NETLISTS := $(patsubst %,build/sim/%.spice,$(filter-out vga,$(CELLS)))
 
-.PHONY: all setup netlists layouts table test test-trim signoff check clean
+.PHONY: all setup netlists layouts table test test-trim test-vga signoff check clean
 
 all: netlists layouts build/decoder/decoder.spice
 
@@ -52,7 +52,10 @@ table: setup all
 test-trim:
 	tclsh tests/cases/trim/run.tcl
 
-test: test-decoder test-trim
+test-vga:
+	tclsh tests/cases/vga/run.tcl
+
+test: test-decoder test-trim test-vga
 
 signoff: all
 	signoff run signoff/picvex.toml
