@@ -81,7 +81,7 @@ T {STEERING AND BLEEDS} 160 20 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 80 0 0 {name=Ms w=5u l=0.13u ng=1 m=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 440 80 0 0 {name=l25 sig_type=std_logic lab=D}
 C {lab_pin.sym} 480 80 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {2.5 um drops under 60 mV at 0.25 mA} 200 140 0 0 0.25 0.25 {}
+T {5 um: at slow_cold, with 1.08 V on the gate, the unit source's drain stays 0.1 V above its saturation voltage} 200 140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 80 0 0 {name=Md w=5u l=0.13u ng=1 m=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1080 80 0 0 {name=l27 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 1120 80 0 1 {name=l28 sig_type=std_logic lab=VSS}
