@@ -87,3 +87,8 @@ load. Of the 67 fF on BP, 29 fF go to ground and 10 fF to GN, almost all of it o
 buses and the strap. Turning the coupling capacitors round, so that their bottom plates sit on the
 follower side, moved only 2 fF from BP to EP in a trial extraction, so the layout keeps the
 schematic's orientation.
+
+A GT step moves the I phase more on the drawn VGA than on the schematic. At state 0 and tt (vga
+bench deck of `signoff run signoff/vga.toml`, plain ngspice, GT set on its sources), the phase moved
+by -2.96 deg from GT = 8 to GT = 2 (amplitude -12.8 %) and by +2.40 deg to GT = 14 (+12.5 %),
+against -1.98 and +1.54 deg on the schematic and a budget of 1 deg for the final GT step.
