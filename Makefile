@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CONFIGS := signoff/ppf.toml signoff/vga.toml signoff/picvex.toml
 
-.PHONY: all setup netlists layouts table test test-trim test-measure signoff check clean
+.PHONY: all setup netlists layouts table test test-trim test-measure test-vga signoff check clean
 
 all: netlists layouts build/decoder/decoder.spice
 
@@ -63,7 +63,10 @@ test-trim:
 test-measure:
 	tclsh tests/cases/measure/run.tcl
 
-test: test-decoder test-trim test-measure
+test-vga:
+	tclsh tests/cases/vga/run.tcl
+
+test: test-decoder test-trim test-measure test-vga
 
 # Every configuration runs, and a failed one fails the target at the end.
 signoff: all
