@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {SUMMING LOAD} 0 -140 0 0 0.4 0.4 {}
-C {coil.sym} 100 0 0 0 {name=coil l=0.38n q=10}
+C {coil.sym} 100 0 0 0 {name=coil l=0.30n q=10}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 120 -30 0 1 {name=l2 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 100 30 0 0 {name=l3 sig_type=std_logic lab=VCC}
