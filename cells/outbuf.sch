@@ -20,7 +20,7 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l6 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 980 0 0 0 {name=l7 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 1020 30 0 1 {name=l8 sig_type=std_logic lab=oe1}
 C {lab_pin.sym} 1020 0 0 1 {name=l9 sig_type=std_logic lab=VSS}
-T {1.7 mA drives the mixer quad bases at 24 GHz} 1120 -40 0 0 0.25 0.25 {}
+T {1.3 mA drives the mixer quad bases at 24 GHz} 1120 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1000 220 0 0 {name=Qo2 Nx=4 selft=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 1020 190 0 1 {name=l10 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 980 220 0 0 {name=l11 sig_type=std_logic lab=SN}
@@ -43,13 +43,13 @@ C {sg13g2_pr/rsil.sym} 1000 1100 0 0 {name=Rs2 w=2u l=28u model=rsil body=VSS sp
 C {lab_pin.sym} 1000 1070 0 0 {name=l20 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1000 1130 0 0 {name=l21 sig_type=std_logic lab=s2}
 T {as Rs1} 1120 1060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1320 0 0 {name=Ms1 w=40u l=0.45u ng=8 m=1 ad=7.6p as=9.1p pd=43.04u ps=53.64u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1320 0 0 {name=Ms1 w=32.5u l=0.45u ng=6 m=1 ad=6.1p as=7.6p pd=34.6u ps=45.2u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 1290 0 1 {name=l22 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 980 1320 0 0 {name=l23 sig_type=std_logic lab=NBHV}
 C {lab_pin.sym} 1020 1350 0 1 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 1320 0 1 {name=l25 sig_type=std_logic lab=VSS}
-T {1.7 mA sink, 8 bias units: the mixer quad takes under 0.8 mA peak at the largest swing; thick oxide, node follows VCC} 1120 1280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1540 0 0 {name=Ms2 w=40u l=0.45u ng=8 m=1 ad=7.6p as=9.1p pd=43.04u ps=53.64u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {1.3 mA sink, 6.5 bias units: the mixer quad takes under 0.7 mA peak at slow_cold; thick oxide, node follows VCC} 1120 1280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1540 0 0 {name=Ms2 w=32.5u l=0.45u ng=6 m=1 ad=6.1p as=7.6p pd=34.6u ps=45.2u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 1510 0 1 {name=l26 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 980 1540 0 0 {name=l27 sig_type=std_logic lab=NBHV}
 C {lab_pin.sym} 1020 1570 0 1 {name=l28 sig_type=std_logic lab=VSS}
