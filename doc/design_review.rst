@@ -69,6 +69,107 @@ and the run that now covers it.
      - margin
      - Faults aim at short rows, and every bench is timed with ``signoff sim``.
      - CI wall time and bench times in the README
+   * - F1
+     - The input stage's followers (2.6 mA) pulled into a 31 ohm a side filter input and cut off once
+       per LO cycle, and the clipped drive's third harmonic moved the I and Q zero crossings apart.
+     - blocks the transient rows
+     - The filter input is about 47 ohm a side. The input followers sink 4.6 mA behind 150 ohm of rsil,
+       the VGA input followers 1 mA and the output followers 1.3 mA, each sized for its load's peak
+       current.
+     - follower_floor_swing and follower_floor_walk (``swing`` and ``walk`` print every follower's
+       smallest emitter current over the LO cycle as a fraction of its mean, at least 0.2)
+   * - F2
+     - The filter used rhigh in series, so its ratio spread 25 % with process and was first order in
+       RC; GT spent three codes on the filter at fast_hot.
+     - blocks the trim at fast corners
+     - The filter is rsil and cap_cmim only, two stages with staggered poles, drawn and extracted.
+     - gt_reach_low and gt_reach_high (``rotate`` sweeps GT at state 0 about each corner's own ratio),
+       ``ppf`` in ``signoff/ppf.toml`` on the extracted layout
+   * - F3
+     - Nearly all of the Q branch's second-stage capacitance was switched, so the skew steps ran from
+       2.25 to 6.16 degrees.
+     - margin
+     - Seven graded units in thermometer order, decoded from ST[2:0] by the logic.
+     - skew_step_ratio (largest step at most 1.5 times the mean), skew_reach (locked, extracted), the
+       decoder bench's thermometer check
+   * - F4
+     - The supply figure counted the bench's mixer quad, which hung on the macro's VCC.
+     - wrong figure
+     - The mixer has its own source, and the current is read at the macro's VCC and VDDD pins over a
+       whole number of LO periods.
+     - supply_current (``supply``)
+   * - F5
+     - A 20 ns VCC ramp put 1.59 V on the CE pair, and the bench was changed instead of the circuit.
+       Several start-up orders were never run.
+     - false pass of vce
+     - The CE base network recharges the input coupling four times faster (1 kohm and 400 uA). The
+       headroom bench runs 20 ns and 1 us ramps, IREF with and after VCC, VCC before VDDD, a 4 to 20
+       word change and a sign flip under current.
+     - vce (``headroom`` at every corner, supply and temperature end)
+   * - F6
+     - The procedure applied a predicted GT before its skew search, which is not the specified order.
+     - the measured procedure was not the product's
+     - Skew first, then measure again and set GT. R2 is withdrawn. The I phase moved by the final GT
+       step is measured.
+     - the trim tests (``make test-trim``), gt_i_phase (``rotate``)
+   * - F7
+     - The measurements that pick a worst or sum had no tests.
+     - untested figures
+     - Each is a procedure with tests of a known answer, unequal values in both orders, a factor of 2
+       and a missing or garbled input.
+     - ``make test-measure``, ``make test-vga``
+   * - F8
+     - The trim bench's before figure took each case's worst frequency, and swing, supply, headroom
+       and quiet ran at GT = 8 and ST = 4.
+     - false pass or wrong figure
+     - The before figure is the smallest over cases and frequencies, and every bench trims first at
+       27 C and 2.5 V.
+     - trim_before, and the trimmed codes printed by each bench
+   * - F9
+     - The VGA follower sinks were in triode at slow_cold.
+     - margin on amplitude
+     - The sinks have their own gate line, ten times a 10 um diode, near 0.2 V of saturation voltage.
+     - ``opcheck`` prints every follower sink's drain voltage at every corner
+   * - F10
+     - The VGA's input load changed with its code because the off slices' current went into one
+       shared dummy pair.
+     - costs the main figure
+     - Every slice is built from identical unit cells, each with its own dummy pair, tail, cascode
+       and bleeds, drawn in common-centroid order.
+     - rms_phase (``rotate``, all corners and samples), step_error in ``signoff/vga.toml``
+   * - F11
+     - One CI run used 24,700 CPU seconds, beyond what a 2-core machine finishes in 120 minutes.
+     - blocks landing
+     - Codes set by ``alter``, KLU with a Sparse retry, trap at a checked step, and a driver bounded by
+       counts. ``.ci/run`` prints its CPU time.
+     - the CPU and wall time in the README, from ``.ci/run``
+   * - F12
+     - The first cut's leaf schematics were placed by a script, every pin joined by a label.
+     - readability
+     - The writer is removed. The filter and the VGA unit are drawn with wires; the other leaf
+       schematics are still label-joined and are redrawn with the datasheet.
+     - listed in ``signoff/pending`` (schematic-wires)
+   * - P1
+     - Seven equal skew units cannot reach +7 degrees above ST = 4 and step unevenly.
+     - blocks skew_reach
+     - Graded units, switched in thermometer order.
+     - skew_reach (locked, ``signoff/ppf.toml``), skew_step_ratio
+   * - P2
+     - The input followers had no pull-down margin at 2.6 mA.
+     - blocks the transient rows
+     - As F1.
+     - follower_floor_swing, follower_floor_walk
+   * - P3
+     - An rsil and cap_cmim filter cannot meet the project's 1.5 % ratio drift row.
+     - a met row would fail
+     - The row stays and is listed with its measured figure. Its effect is judged by rms_phase at
+       the hot and cold corners after a 27 C trim.
+     - ppf_ratio_drift, listed in ``signoff/pending``; rms_phase
+   * - P4
+     - The budget left out the I phase moved by the final GT step, and assumed ST = 4.
+     - margin
+     - A GT sweep at state 0 after the trim prints the I phase moved by the final step.
+     - gt_i_phase (``rotate``)
    * - S1
      - The rows that the specification requires extracted (RMS phase with its mismatch samples,
        RMS gain, output amplitude) are judged on schematics, so wiring between filter, VGAs and
