@@ -19,16 +19,24 @@ GT is set in step 3. Every trim prints this as `gt_i_shift_deg` (the I phase aft
 against the I phase at GT = 8, both measured). The rotate bench adds a GT sweep at state 0 after the
 trim (codes 0, 8, 15 and the trimmed one) and prints the same shift and GT's reach:
 
-| Figure | Row | tt | fast_hot | Run |
+| Figure | Row | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| I phase moved by the final GT step | at most 1 deg | 0.24 deg (GT 7) | 1.27 deg (GT 3) | rotate, tt; headroom trim, fast_hot 2.625 V 85 C |
-| mismatch with I low that GT = 15 still balances | at least 15 % | 13.7 % | | rotate, tt |
-| mismatch with I high that GT = 0 still balances | at least 15 % | 16.6 % | | rotate, tt |
+| trimmed codes GT, ST | | 7, 4 | 8, 4 | 3, 4 |
+| I phase moved by the final GT step | at most 1 deg | 0.24 deg | 0 | 1.27 deg |
+| mismatch with I low that GT = 15 still balances | at least 15 % | 13.7 % | 10.8 % | 23.2 % |
+| mismatch with I high that GT = 0 still balances | at least 15 % | 16.6 % | 20.4 % | 3.8 % |
+| RMS phase after trim | at most 2.0 deg | 1.12 deg | 1.08 deg | 1.38 deg |
+
+All from rotate without mismatch samples (`signoff sim`, tt alone, then slow_cold and fast_hot).
 
 The reach is taken from the measured ratios: 1/r(0) − 1 for I high and 1 − 1/r(15) for I low, where
 r is |I|/|Q| at state 0 and 8 on the die as it stands. At tt r(0), r(8) and r(15) are 0.857, 1.022
 and 1.159, so GT moves the ratio by −16.1 % and +13.3 % where 2.6 % a code gives −20.8 % and
-+18.2 %. The I phase moves from 80.5 to 84.9 degrees over the whole GT range.
++18.2 %. The I phase moves from 80.5 to 84.9 degrees over the whole GT range. At fast_hot the
+filter leaves I 14.7 % above Q at GT = 8 (r(8) = 1.147), so GT = 0 only reaches 0.964 and a die
+with I a further 3.8 % high can't be balanced. The fast_hot RMS phase rose from 1.22 degrees with
+the first cut's order to 1.38 degrees, because the final GT step (8 to 3) now turns I after the skew
+is set.
 
 In the trim bench the four injected cases need GT steps of 5 to 6 codes and turn I by 1.0 to 1.5
 degrees, which leaves up to 2.5 degrees of skew after trim (plus_minus) and raises the worst RMS
