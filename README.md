@@ -90,11 +90,11 @@ design notes give the half-step checks).
 
 | Bench | Runs in a sign-off | CPU s a run, first cut | CPU s a run, now | Measured on |
 |---|---|---|---|---|
-| rotate | 63 | 109 | 44 | tt, `signoff sim --samples 0` |
+| rotate | 63 | 109 | 27 to 44 | tt, `signoff sim` |
 | trim | 1 | 1,150 | 264 | tt |
 | swing | 3 | 500 | 155 | tt |
 | walk | 3 | 2,100 | 488 | tt |
-| headroom | 12 | 275 | 102 | fast_hot, 2.625 V, 85 C |
+| headroom | 12 | 275 | 95 to 102 | every corner and point |
 | supply | 1 | 149 (wall) | 116 | tt |
 | quiet | 3 | 370 | 134 | tt |
 | ppf, opcheck | 3 each | about 1 | about 1 | |

@@ -84,7 +84,7 @@ number of runs, except rotate, which was run again here.
 
 | Bench | Runs in a sign-off | First cut, each | Now, each | Run |
 |---|---|---|---|---|
-| rotate | 63 | 109 | 44 | rotate, tt, `--samples 0` |
+| rotate | 63 | 109 | 27 to 44 | rotate, tt: 44 s alone with `--samples 0`, 80 s for the nominal run and two samples with `--samples 2`; slow_cold and fast_hot 64 s together |
 | trim | 1 | 1,150 | 264 | trim, tt |
 | swing | 3 | 500 | 155 | swing, tt |
 | headroom | 12 | 275 | 102 | headroom, fast_hot, 2.625 V, 85 C |
@@ -96,6 +96,6 @@ Headroom now trims first and runs four supply sequences and four more word chang
 took its LO run from 142 s to 69 s, and the ramp step from about 50 s to 7 s a sequence.
 
 If the slow and fast corners run as long as tt, one sign-off of the present benches takes about
-6,800 CPU seconds (rotate 2,770, walk 1,460, headroom 1,220, quiet 400, swing 470, trim 260,
-supply 120), against 24,700 before and an aim of 6,000. Rotate is now mostly its 59 operating
-points a run (20 in the trim, 5 in the GT sweep, 32 in the table), at about 0.6 s each.
+5,700 to 6,800 CPU seconds (rotate 1,700 to 2,770, walk 1,460, headroom 1,140, quiet 400, swing 470,
+trim 260, supply 120), against 24,700 before and an aim of 6,000. Rotate is now mostly its 59
+operating points a run (20 in the trim, 5 in the GT sweep, 32 in the table), at 0.4 to 0.6 s each.
