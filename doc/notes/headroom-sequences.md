@@ -40,7 +40,7 @@ current. The exception is fast_hot, 85 C, 2.625 V, where `xvgai.XQla8` reaches 1
 when VDDD arrives after VCC and the DAC switches turn on. These cases stay in the bench and stand for
 the circuit.
 
-Three fast_vddd_after runs (tt and slow_cold at −20 C and 2.625 V, tt at −20 C and 2.375 V) stopped at
+Three fast_vddd_after runs (fast_hot and slow_cold at −20 C and 2.625 V, tt at −20 C and 2.375 V) stopped at
 a step too small at the VDDD edge with steps up to 5 ns, and the bench ran them again at 0.5 ns, as
 its log notes. A point that needs the second run costs about 140 CPU seconds instead of 100.
 
