@@ -155,6 +155,11 @@ proc ngspice::command {handle text} {
                 continue
             }
             lappend lines $line
+            if {[llength $lines] > $limit} {
+                set tail [join [lrange $lines end-15 end] "\n"]
+                Abandon $handle
+                error "ngspice ($handle): more than $limit lines of output during '[FirstLine $text]'; process killed; last output:\n$tail"
+            }
             foreach pattern $error_patterns {
                 if {[regexp $pattern $line]} {
                     lappend errors $line
@@ -164,11 +169,6 @@ proc ngspice::command {handle text} {
         }
         if {$done} {
             break
-        }
-        if {[llength $lines] > $limit} {
-            set tail [join [lrange $lines end-15 end] "\n"]
-            Abandon $handle
-            error "ngspice ($handle): more than $limit lines of output during '[FirstLine $text]'; process killed; last output:\n$tail"
         }
 
         # A question waits for an answer that will never come.
