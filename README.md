@@ -92,16 +92,17 @@ design notes give the half-step checks).
 |---|---|---|---|---|
 | rotate | 63 | 109 | 27 to 44 | tt, `signoff sim` |
 | trim | 1 | 1,150 | 264 | tt |
-| swing | 3 | 500 | 155 | tt |
-| walk | 3 | 2,100 | 488 | tt |
-| headroom | 12 | 275 | 95 to 102 | every corner and point |
+| swing | 3 | 500 | 155 to 170 | every corner |
+| walk | 3 | 2,100 | 488 to 636 | every corner |
+| headroom | 12 | 275 | 95 to 140 | every corner and point |
 | supply | 1 | 149 (wall) | 116 | tt |
-| quiet | 3 | 370 | 134 | tt |
+| quiet | 3 | 370 | 134 to 140 | every corner |
 | ppf, opcheck | 3 each | about 1 | about 1 | |
 
 The first cut's figures come from its clean-clone CI run (24,700 CPU seconds in all) divided by the
-number of runs, except rotate, which was timed again with `signoff sim`. `.ci/run` prints its own CPU
-time (user and system, children included) and its wall time at the end.
+number of runs, except rotate, which was timed again with `signoff sim`. The present benches add up
+to about 6,300 CPU seconds for one sign-off, from `signoff sim` runs of each bench at every corner.
+`.ci/run` prints its own CPU time (user and system, children included) and its wall time at the end.
 
 ## Layout of the repository
 

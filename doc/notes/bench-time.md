@@ -88,14 +88,28 @@ number of runs, except rotate, which was run again here.
 | trim | 1 | 1,150 | 264 | trim, tt |
 | swing | 3 | 500 | 155 | swing, tt |
 | headroom | 12 | 275 | 102 | headroom, fast_hot, 2.625 V, 85 C |
-| walk | 3 | 2,100 | 488 | walk, tt, 1 ps |
+| walk | 3 | 2,100 | 488 (tt), 636 (slow_cold and fast_hot) | walk, 1 ps |
 | supply | 1 | 149 (wall) | 116 | supply, tt |
 | quiet | 3 | 370 | 134 | quiet, tt |
 
 Headroom now trims first and runs four supply sequences and four more word changes. Trap and KLU
 took its LO run from 142 s to 69 s, and the ramp step from about 50 s to 7 s a sequence.
 
-If the slow and fast corners run as long as tt, one sign-off of the present benches takes about
-5,700 to 6,800 CPU seconds (rotate 1,700 to 2,770, walk 1,460, headroom 1,140, quiet 400, swing 470,
-trim 260, supply 120), against 24,700 before and an aim of 6,000. Rotate is now mostly its 59
-operating points a run (20 in the trim, 5 in the GT sweep, 32 in the table), at 0.4 to 0.6 s each.
+Runs at the other corners (`signoff sim`, `--samples 0`, one at a time): rotate took 64 s for
+slow_cold and fast_hot together, the walk 1,272 s for the two, swing and quiet 622 s for the two
+corners of both, and headroom 1,177 s for its twelve points (one of which stopped early and took
+139 s when run again). One sign-off of the present benches then takes about 6,300 CPU seconds:
+
+| Bench | CPU s in a sign-off |
+|---|---|
+| rotate, 63 runs at 27 to 44 s | 1,700 to 2,770 |
+| walk | 1,760 |
+| headroom | 1,320 |
+| swing | 500 |
+| quiet | 410 |
+| trim | 260 |
+| supply | 120 |
+
+That is against 24,700 before and an aim of 6,000. Rotate is now mostly its 59 operating points a
+run (20 in the trim, 5 in the GT sweep, 32 in the table), at 0.4 to 0.6 s each, and the walk is one
+51 ns transient of the whole macro.
