@@ -30,10 +30,12 @@ build/sim/%.spice: build/netlist/%.spice cells/%_wires.spice
 	  sed '/^\.ends/i .include cells/$*_wires.spice' $<; } > $@
 
 # MAIN JOB
-# The nominal circuit without mismatch samples; the bench's log holds the table.
+# The nominal circuit without mismatch samples; the bench's log holds the table, which is
+# printed even when a row is missed, and the target then fails with signoff's status.
 table: setup all
-	signoff sim signoff/picvex.toml rotate --corner tt --samples 0 --out build/table
-	sed -n '/^gt_sweep/p; /^state /,/^gt_reach_high_pct/p' build/table/spec/rotate/tt/command.log
+	signoff sim signoff/picvex.toml rotate --corner tt --samples 0 --out build/table; status=$$?; \
+	sed -n '/^gt_sweep/p; /^state /,/^gt_reach_high_pct/p' build/table/spec/rotate/tt/command.log; \
+	exit $$status
 
 # TESTS
 test-trim:
