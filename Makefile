@@ -51,10 +51,12 @@ build/gds/%.gds: layout/%.tcl layout/resistor_marks.py
 	$(PYTHON_EXE) layout/resistor_marks.py $@
 
 # MAIN JOB
-# The nominal circuit without mismatch samples; the bench's log holds the table.
+# The nominal circuit without mismatch samples; the bench's log holds the table, which is
+# printed even when a row is missed, and the target then fails with signoff's status.
 table: setup all
-	signoff sim signoff/picvex.toml rotate --corner tt --samples 0 --out build/table
-	sed -n '/^gt_sweep/p; /^state /,/^gt_reach_high_pct/p' build/table/spec/rotate/tt/command.log
+	signoff sim signoff/picvex.toml rotate --corner tt --samples 0 --out build/table; status=$$?; \
+	sed -n '/^gt_sweep/p; /^state /,/^gt_reach_high_pct/p' build/table/spec/rotate/tt/command.log; \
+	exit $$status
 
 # TESTS
 test-trim:
