@@ -5,43 +5,8 @@ set root [file normalize [file join $here .. .. ..]]
 source [file join $root tcl measure.tcl]
 source [file join $root tcl devices.tcl]
 
-set passed 0
-set failed 0
+source [file join $here .. harness.tcl]
 set pi [expr {acos(-1.0)}]
-
-# HARNESS
-
-proc test {name body} {
-    global passed failed
-    if {[catch {uplevel 1 $body} message]} {
-        incr failed
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc near {what actual expected tolerance} {
-    if {![phasor::is_number $actual] || abs($actual - $expected) > $tolerance} {
-        error "$what = $actual, expected $expected +- $tolerance"
-    }
-}
-
-proc same {what actual expected} {
-    if {$actual ne $expected} {
-        error "$what = '$actual', expected '$expected'"
-    }
-}
-
-proc fails {pattern body} {
-    if {![catch {uplevel 1 $body} message]} {
-        error "no error raised, expected one matching '$pattern'"
-    }
-    if {![string match -nocase $pattern $message]} {
-        error "error '$message' does not match '$pattern'"
-    }
-}
 
 proc polar {amplitude degrees} {
     set radians [expr {$degrees * acos(-1.0) / 180.0}]

@@ -5,36 +5,7 @@ set root [file normalize [file join $here .. .. ..]]
 cd $root
 source [file join $root benches vga_steps.tcl]
 
-set passed 0
-set failed 0
-
-# HARNESS
-
-proc test {name body} {
-    global passed failed
-    if {[catch {uplevel 1 $body} message]} {
-        incr failed
-        puts "FAIL $name: $message"
-    } else {
-        incr passed
-        puts "ok   $name"
-    }
-}
-
-proc near {what actual expected tolerance} {
-    if {![phasor::is_number $actual] || abs($actual - $expected) > $tolerance} {
-        error "$what = $actual, expected $expected +- $tolerance"
-    }
-}
-
-proc fails {pattern body} {
-    if {![catch {uplevel 1 $body} message]} {
-        error "no error raised, expected one matching '$pattern'"
-    }
-    if {![string match -nocase $pattern $message]} {
-        error "error '$message' does not match '$pattern'"
-    }
-}
+source [file join $here .. harness.tcl]
 
 # Deck output with state k at 11.25 k + offset degrees and the given amplitude,
 # with the phase of one state moved by extra degrees
@@ -120,5 +91,5 @@ test "empty output fails" {
     fails "*no phasor for state 0*" {vga_steps::read_phasors ""}
 }
 
-puts "$passed passed, $failed failed"
+puts "vga: $passed passed, $failed failed"
 exit [expr {$failed > 0}]
