@@ -179,12 +179,15 @@ proc phasor::measure {handle state freqs} {
     variable retries
     set ac [ac_command $freqs]
     set_word $handle $state
-    if {[catch {ngspice::command $handle "$ac\n$print_command"} output options]} {
+    # Only the output is kept, and every plot is dropped once read, because a
+    # run of 60 points of the extracted core otherwise fills ngspice's 4 GB.
+    set ac "save outp outn\n$ac"
+    if {[catch {ngspice::command $handle "$ac\n$print_command\ndestroy all"} output options]} {
         if {![regexp {operating point|Timestep too small} $output]} {
             return -options $options $output
         }
         ngspice::reset $handle
-        set failed [catch {ngspice::command $handle "option sparse\n$ac\n$print_command"} output options]
+        set failed [catch {ngspice::command $handle "option sparse\n$ac\n$print_command\ndestroy all"} output options]
         ngspice::reset $handle
         if {$failed} {
             return -options $options $output
