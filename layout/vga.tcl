@@ -96,9 +96,16 @@ array set lane {cda -0.6 ca -0.6 cb -0.6 cdb -0.6 t 0.0 td 0.6}
 set shared {VCC QON BP BN SP SN GP GN}
 set lane_bottom -72.3
 
-proc bus {y} {
+# The signal buses are drawn at the minimum width to keep their capacitance down
+set signal_nets {BP BN SP SN}
+proc bus_width {net} {
+    global signal_nets
+    expr {[lsearch -exact $signal_nets $net] >= 0 ? 0.2 : 0.4}
+}
+
+proc bus {net y} {
     global half_strip
-    hwire metal4 $y -$half_strip $half_strip 0.4
+    hwire metal4 $y -$half_strip $half_strip [bus_width $net]
 }
 
 set index 0
@@ -111,7 +118,7 @@ foreach {name collector base emitter} $rows {
     if {[lsearch -exact $shared $collector] >= 0} {
         rect metal1 -1.45 [expr {$y + 1.01}] -0.9 [expr {$y + 1.25}]
         up14 -1.3 $cy
-        bus $cy
+        bus $collector $cy
     } else {
         set x $lane($collector)
         square via1 $x $cy 0.3
@@ -124,7 +131,7 @@ foreach {name collector base emitter} $rows {
     set by [expr {$y - 1.14}]
     rect metal1 0.9 [expr {$y - 1.26}] 1.45 [expr {$y - 1.02}]
     up14 1.3 $by
-    bus $by
+    bus $base $by
 
     # Emitter
     square via2 $lane($emitter) $y 0.3
@@ -262,8 +269,10 @@ foreach bit $order {
 set array_left -$half_strip
 set array_right [expr {14 * $pitch + $half_strip}]
 
-# Metal5 straps left of the array join the buses of a net and carry it down
-set straps {VSS VCC SP SN GP GN BP BN QON NBL REF D0 D1 D2 D3 DB0 DB1 DB2 DB3}
+# Metal5 straps left of the array join the buses of a net and carry it down.
+# BN and BP run the full height, so they stand between short straps and empty
+# places (-), apart from each other and from the summing nets.
+set straps {VSS VCC SP SN GP GN QON NBL REF - BN - D0 D1 D2 D3 DB0 DB1 DB2 DB3 - BP}
 proc strap_x {net} {
     global straps
     set index [lsearch -exact $straps $net]
@@ -286,7 +295,7 @@ set metal3_buses [list VSS $vss_y REF $ref_y]
 set strap_bottom -106.5
 foreach {net y} $metal4_buses {
     set x [strap_x $net]
-    hwire metal4 $y [expr {$x - 0.3}] $array_left 0.4
+    hwire metal4 $y [expr {$x - 0.3}] $array_left [expr {max(0.3, [bus_width $net])}]
     square via4 $x $y 0.4
     lappend strap_ys($net) $y
 }
@@ -299,7 +308,7 @@ foreach {net y} $metal3_buses {
     lappend strap_ys($net) $y
 }
 # Straps of nets that leave only through a port span just their buses
-foreach net $straps {
+foreach net [lsearch -all -inline -exact -not $straps -] {
     set top [expr {[tcl::mathfunc::max {*}$strap_ys($net)] + 0.4}]
     set bottom [expr {[tcl::mathfunc::min {*}$strap_ys($net)] - 0.4}]
     if {[lsearch -exact {VSS VCC BP BN GP GN NBL} $net] >= 0} {set bottom $strap_bottom}
@@ -309,7 +318,10 @@ foreach net $straps {
 # PERIPHERY CHANNEL
 # Metal4 tracks under the array; devices sit in one row below and reach
 # their tracks on Metal2 and Metal3 stubs. Each track spans its own taps.
-set tracks {VSS VCC VDDD BP BN GP GN NBL NEG negb LPB NBHV NBLV INP INN ep en cf ng pd gx st}
+# The lower-pair bases and the follower emitters take the tracks nearest the
+# row, so that their stubs stay short; BP and ep lie left of the straps and BN
+# and en right of them, so neither pair of tracks runs side by side.
+set tracks {VSS VCC VDDD GP GN NBL NEG negb LPB NBHV NBLV INP INN cf ng pd gx st BP BN ep en}
 set track_top [expr {$strap_bottom + 0.6}]
 proc track_y {net} {
     global tracks track_top
@@ -317,7 +329,7 @@ proc track_y {net} {
     if {$index < 0} {error "no track for $net"}
     return [expr {$track_top - 1.2 * $index}]
 }
-set row_top [expr {[track_y st] - 2.5}]
+set row_top [expr {[track_y [lindex $tracks end]] - 2.5}]
 
 proc reach {net x} {
     global reach_of
