@@ -34,8 +34,8 @@ N 440 -70 440 60 {lab=en}
 N 440 60 440 170 {lab=en}
 N 440 60 520 60 {lab=en}
 T {COUPLING} 220 0 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 220 90 0 0 {name=Ccp w=25.7u l=25.7u m=1 model=cap_cmim spiceprefix=X}
-T {1 pF against about 100 fF of base load} 230 30 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 220 90 0 0 {name=Ccp w=30u l=30u m=1 model=cap_cmim spiceprefix=X}
+T {1.35 pF, the generator's largest plate, against about 200 fF of bases and wiring on bp} 230 30 0 0 0.25 0.25 {}
 N 220 120 220 150 {lab=bp}
 N 220 150 300 150 {lab=bp}
 N 300 150 300 180 {lab=bp}
@@ -43,7 +43,7 @@ C {lab_pin.sym} 300 150 0 1 {name=l7 sig_type=std_logic lab=bp}
 C {sg13g2_pr/rppd.sym} 300 210 0 0 {name=Rbp w=1u l=19u model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {5 kohm from the base level, 12 mV of base-current drop} 230 260 0 0 0.25 0.25 {}
 C {lab_pin.sym} 300 240 0 1 {name=l8 sig_type=std_logic lab=LPB}
-C {sg13g2_pr/cap_cmim.sym} 520 90 0 0 {name=Ccn w=25.7u l=25.7u m=1 model=cap_cmim spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 90 0 0 {name=Ccn w=30u l=30u m=1 model=cap_cmim spiceprefix=X}
 N 520 120 520 150 {lab=bn}
 N 520 150 600 150 {lab=bn}
 N 600 150 600 180 {lab=bn}

@@ -475,7 +475,7 @@ proc mim {name side top bottom {facing 1}} {
 set direction -1
 set cursor -25.0
 resistor Rbp rppd {w 1 l 19 bar 0 guard 0} 19 BP LPB
-mim Ccp 25.7 ep BP -1
+mim Ccp 30 ep BP -1
 foreach name {Qfp_a Qfp_b} {
     hbt $name [advance 6.7] cf INP ep
 }
@@ -485,7 +485,7 @@ set row_left [expr {$cursor - 1.0}]
 set direction 1
 set cursor 2.0
 resistor Rbn rppd {w 1 l 19 bar 0 guard 0} 19 BN LPB
-mim Ccn 25.7 en BN
+mim Ccn 30 en BN
 foreach name {Qfn_a Qfn_b} {
     hbt $name [advance 6.7] cf INN en
 }

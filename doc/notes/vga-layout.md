@@ -6,15 +6,20 @@ its centroid on the middle strip. A strip is one `vga_unit`: ten of the kit's np
 `sg13g2_pr.gds`) stacked above the unit's DAC devices.
 
 - Shared nets (SP, SN, GP, GN, BP, BN, QON, VCC) cross all strips on Metal4 at the height of their
-  terminals, so every unit sees the same wiring and a slice's wiring scales with its weight.
+  terminals, so every unit sees the same wiring and a slice's wiring scales with its weight. The
+  signal buses (BP, BN, SP, SN) are 0.2 um wide and the others 0.4 um.
 - Nets that stay inside a unit (the quad emitters, the cascode emitters and the two tails) run on
   three Metal3 lanes over the emitters.
 - The D and DB lines cross the strips on Metal4 below the HBTs, and each strip takes its slice's
   pair through one via stack per switch gate.
-- Metal5 straps left of the array join the buses of each net. The bias, follower and sign devices
-  sit in one row below, on Metal4 tracks that span only their own taps. The positive input's base
-  resistor, coupling capacitor, followers and sink are left of the straps and the negative input's
-  right of them.
+- Metal5 straps left of the array join the buses of each net. BN and BP run the full height of
+  the array, so their straps stand between short straps (REF and the D lines) and empty places,
+  with BP outermost and BN nearer the array.
+- The bias, follower and sign devices sit in one row below, on Metal4 tracks that span only their
+  own taps. The positive input's base resistor, coupling capacitor, followers and sink are left of
+  the straps and the negative input's right of them. BP, BN, ep and en take the four tracks nearest
+  the row, and BP and ep lie left of the straps while BN and en lie right of them, so no two of
+  them run side by side.
 - The followers' Nx = 2 and the collector diode's Nx = 4 are drawn as parallel Nx = 1 cells, which
   the LVS merges into the schematic's single devices (XQfp keeps its name in the extracted netlist).
 - `layout/resistor_marks.py` adds the EXTBlock and nSD marks that Magic leaves out of rppd and rhigh.
