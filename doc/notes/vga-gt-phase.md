@@ -48,6 +48,19 @@ current about 20 % above the GT-scaled part and was estimated to bring the 3-cod
 1.0 deg. It costs 1.5 mA for the two VGAs against the 1.5 mA left under the supply limit, and its
 trial deck did not reach an operating point, so it was not pursued.
 
+## Whole macro
+
+With the reordered layout and the 1.35 pF coupling capacitors:
+
+| Run | Final GT step | I phase moved |
+|---|---|---|
+| `signoff sim signoff/picvex.toml rotate --corner tt --samples 0` | 8 to 7 | 0.36 deg (row met) |
+| `signoff sim signoff/picvex.toml swing --corner slow_cold` (its own trim) | 8 to 5 | -1.44 deg |
+| vga bench deck at slow_cold, state 0 | 8 to 5 and 8 to 11 | -1.17 and +1.22 deg |
+
+The rotate run at slow_cold stopped during its AC sweeps when ngspice reached its data size limit
+(3.95 GB of 4.13 GB), after its GT sweep had printed the same -1.44 deg.
+
 ## Open
 
 The row stays open at about 1.3 deg for a 3-code step at tt. What remains is the quad's own

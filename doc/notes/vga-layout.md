@@ -30,6 +30,16 @@ its centroid on the middle strip. A strip is one `vga_unit`: ten of the kit's np
   It passed DRC and LVS, but the extracted SP carried 225 fF of wiring and BP 280 fF. The vga bench
   at tt read a gain of -32.5 dB at state 0 against +12.6 dB on the schematic, and a step error of
   2.84 deg (`signoff run signoff/vga.toml`, first layout).
+- The first strip floorplan put the BP and BN straps side by side and next to GN, and their tracks
+  at the top of the channel, so the base resistor and coupling capacitor reached them on 25 um
+  stubs across the other tracks. BP carried 66.5 fF of wiring, 7.4 fF of it to BN (which counts
+  twice for a differential signal) and 10 fF to GN. The follower sinks' 21 stripes rose 10 um to
+  the ep track beside VSS stripes. The straps and tracks were reordered as described above.
+- Turning the coupling capacitors round, so that their bottom plates sit on the follower side, moved
+  only 2.1 fF from bp to ep and lowered the output at state 0 by 0.4 % (vga bench deck, tt), so the
+  layout keeps the schematic's orientation.
+- The kit's cap_cmim generator draws at most a 30 um plate: a 31.5 um request came out smaller and
+  left the bottom-plate tab unconnected (LVS). The coupling capacitors are 30 um (1.35 pF).
 - The kit's PMOS generator without top gate contacts leaves 0.22 um of pSD beyond the gate, against
   0.3 and 0.4 um (pSD.i, pSD.i1), so every PMOS keeps both gate contacts.
 - The lv NMOS generator at w = 0.5 um puts its gate pad 0.105 um from the source and drain stripes
@@ -39,61 +49,47 @@ its centroid on the middle strip. A strip is one `vga_unit`: ten of the kit's np
 
 ## Results
 
-`signoff run signoff/vga.toml` passes DRC, LVS and the locked row on the extracted VGA:
+`signoff run signoff/vga.toml` passes DRC, LVS and the locked row on the extracted VGA. The area is
+87,609 um² (83,976 um² with the 1 pF coupling capacitors).
 
-| Corner | Step error | RMS phase (no trim) | Gain at state 0 |
+| Corner | Step error |
+|---|---|
+| tt | 1.11 deg |
+| slow_cold | 1.31 deg |
+| fast_hot | 1.01 deg |
+
+Extracted wiring on the nets that set the gain (the schematic's former estimates were 10, 8 and
+5 fF):
+
+| Net | First strip floorplan | Reordered straps and tracks | With 1.35 pF coupling |
 |---|---|---|---|
-| tt | 0.98 deg | 0.49 deg | -0.05 dB |
-| slow_cold | 0.96 deg | 0.45 deg | -2.12 dB |
-| fast_hot | 1.01 deg | 0.53 deg | +1.39 dB |
+| SP, SN | 34.2 and 35.3 fF | 32.8 and 33.9 fF | 32.8 and 33.9 fF |
+| bp, bn (lower-pair bases) | 66.5 and 60.3 fF | 49.3 and 47.6 fF | 52.0 and 50.3 fF |
+| bp to bn | 7.4 fF | none extracted | none extracted |
+| ep, en (follower emitters) | 51.0 and 50.5 fF | 39.3 and 37.0 fF | 40.4 and 38.1 fF |
+| INP, INN | 5 fF | 5 fF | 5 fF |
 
-The area is 83,976 um².
+The vga bench deck at tt (plain ngspice, state 0, GT = 8) gives the following differential
+amplitudes, relative to the same drive:
 
-The whole macro with the extracted VGAs and everything else as schematic gives, at tt without
-mismatch (`signoff sim signoff/picvex.toml BENCH --corner tt --samples 0`):
+| Node | First strip floorplan | Reordered | With 1.35 pF coupling |
+|---|---|---|---|
+| Lower-pair bases | 0.317 | 0.347 | 0.351 |
+| Output | 2.87 | 3.11 | 3.14 |
 
-| Bench | Figure | Schematic VGA of the same cut |
-|---|---|---|
-| rotate | 0.51 deg RMS after trim (GT = 7, ST = 4), worst step 1.02 deg, gain -18.4 dB | 0.45 deg, 1.00 deg, -10.8 dB |
-| swing | 76.3 mV peak differential into the mixer quad | 261 mV (first cut) |
-| supply | 29.57 mA | 27.9 mA (first cut) |
-| rotate run time | 261 s | 208 s |
-
-The state errors after trim stay within 1 deg, and those of quadrant 2 lean negative while those
-of quadrants 0 and 1 lean positive, which points at a small difference between the two sign
-settings of the quads. Extracted wiring on the nets that set the gain, with the schematic's
-former estimates:
-
-| Net | Extracted | Estimated before |
-|---|---|---|
-| SP, SN | 34 and 35 fF | 10 fF |
-| BP, BN (lower-pair bases) | 67 and 60 fF | 8 fF |
-| EP, EN (follower emitters) | 51 fF | 5 fF |
-| INP, INN | 5 fF | none |
+The output gained 0.79 dB in all. The whole macro at slow_cold
+(`signoff sim signoff/picvex.toml swing --corner slow_cold`, extracted filter and VGAs) gave
+184.5 mV peak differential into the mixer quad with the reordered layout and the 1 pF capacitors.
 
 ## Open
 
-The drawn VGA loses about 10 dB of gain against the schematic in the vga bench at tt, because the
-estimates were far too small. With the same bench and extraction (plain ngspice on the run folder's
-deck, state 0, tt):
+The amplitude row is still short of 200 mV at slow_cold. Of the 52 fF on bp, about 28 fF lie in
+the fifteen strips themselves (two Metal4 buses and two via stacks a strip, about 0.9 fF each in an
+extraction of the unit cell alone), and the rest is the strap, the track and the capacitor's tab.
+Less than that needs the buses lifted above Metal4, which means straps on TopMetal1.
 
-| Node | Schematic | Extracted |
-|---|---|---|
-| VGA input | -0.47 dB | -0.94 dB |
-| Follower emitters | -5.32 dB | -8.54 dB |
-| Lower-pair bases | -6.69 dB | -10.61 dB |
-| Summing node | +10.53 dB | -0.25 dB |
+SP and SN must not simply lose capacitance: the summing coil is tuned to the present load. Taking
+10 fF off each of SP and SN in every VGA lowered the output at state 0 from 3.11 to 2.59 and turned
+it by 24 deg (vga bench deck, tt), so any change there has to come with a new coil value.
 
-Most of the loss lies between the lower-pair bases and the summing node: the 70 fF that the two
-drawn VGAs add to each side of the summing tank move its resonance below 24 GHz. Lowering the
-summing coil from 0.51 nH to 0.36 nH (first strip layout, same bench) raised the gain at state 0 by
-5.5 dB and turned the output phase by 33 deg. The summing coil must be tuned again with the drawn
-load. Of the 67 fF on BP, 29 fF go to ground and 10 fF to GN, almost all of it on the array's
-buses and the strap. Turning the coupling capacitors round, so that their bottom plates sit on the
-follower side, moved only 2 fF from BP to EP in a trial extraction, so the layout keeps the
-schematic's orientation.
-
-A GT step moves the I phase more on the drawn VGA than on the schematic. At state 0 and tt (vga
-bench deck of `signoff run signoff/vga.toml`, plain ngspice, GT set on its sources), the phase moved
-by -2.96 deg from GT = 8 to GT = 2 (amplitude -12.8 %) and by +2.40 deg to GT = 14 (+12.5 %),
-against -1.98 and +1.54 deg on the schematic and a budget of 1 deg for the final GT step.
+The I phase moved by a GT step is covered in the note on the GT phase of the drawn VGA.
