@@ -77,9 +77,18 @@ amplitudes, relative to the same drive:
 | Lower-pair bases | 0.317 | 0.347 | 0.351 |
 | Output | 2.87 | 3.11 | 3.14 |
 
-The output gained 0.79 dB in all. The whole macro at slow_cold
-(`signoff sim signoff/picvex.toml swing --corner slow_cold`, extracted filter and VGAs) gave
-184.5 mV peak differential into the mixer quad with the reordered layout and the 1 pF capacitors.
+The output gained 0.79 dB in all. Removing every extracted capacitor on bp and bn from the same
+deck gave 3.66, so the remaining base wiring still costs 1.3 dB.
+
+The whole macro at slow_cold (`signoff sim signoff/picvex.toml swing --corner slow_cold`, extracted
+filter and VGAs) gave the following peak differential amplitude into the mixer quad, the least
+over its states and frequencies:
+
+| Layout | Amplitude |
+|---|---|
+| First strip floorplan, 1 pF coupling | 165.0 mV |
+| Reordered straps and tracks, 1 pF coupling | 184.5 mV |
+| Reordered straps and tracks, 1.35 pF coupling | 186.0 mV |
 
 ## Open
 
