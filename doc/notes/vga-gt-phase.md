@@ -55,7 +55,7 @@ With the reordered layout and the 1.35 pF coupling capacitors:
 | Run | Final GT step | I phase moved |
 |---|---|---|
 | `signoff sim signoff/picvex.toml rotate --corner tt --samples 0` | 8 to 7 | 0.36 deg (row met) |
-| `signoff sim signoff/picvex.toml swing --corner slow_cold` (its own trim) | 8 to 5 | -1.44 deg |
+| `signoff sim signoff/picvex.toml swing --corner slow_cold` (its own trim) | 8 to 5 | -1.44 deg (-1.47 with the first strip floorplan) |
 | vga bench deck at slow_cold, state 0 | 8 to 5 and 8 to 11 | -1.17 and +1.22 deg |
 
 The rotate run at slow_cold stopped during its AC sweeps when ngspice reached its data size limit
