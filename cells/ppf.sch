@@ -51,7 +51,7 @@ pull-down} -60 -1160 0 0 0.2 0.2 {}
 T {95 fF, top plate on the output.
 Pole below the band, sized with
 stage 2 so that I/Q at ST = 4 is
-1.042 to 1.059 over the corners on
+1.041 to 1.058 over the corners on
 the extracted layout, and its drift
 from 27 C is shared by both corners} -60 -80 0 0 0.2 0.2 {}
 N -30 -700 -60 -700 {lab=qcm}
@@ -88,11 +88,11 @@ C {sg13g2_pr/cap_cmim.sym} 400 -300 1 0 {name=C2IN model=cap_cmim w=5.1e-6 l=5.1
 C {sg13g2_pr/rsil.sym} 400 -200 1 0 {name=R2QN w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 400 -100 1 0 {name=C2QN model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 T {100 ohm rsil, same cell as stage 1} 340 -1120 0 0 0.2 0.2 {}
-T {C2IP, C2IN 46.4 fF: equals the Q branch
-at ST = 4 with its always-off bank, so the
-skew is near zero there at tt.
-C2QP, C2QN 12 fF fixed: the skew bank
-adds 43 fF at ST = 4 and 109 fF at ST = 7,
+T {C2IP, C2IN 39.8 fF: sets I/Q at ST = 4
+to 1.044 at tt, with the skew there at
+-1.5 deg, about half a step.
+C2QP, C2QN 6.3 fF fixed: the skew bank
+adds 52 fF at ST = 4 and 118 fF at ST = 7,
 and the drawn bus pair about 4 fF} 340 -80 0 0 0.2 0.2 {}
 N 370 -700 340 -700 {lab=mid_qn}
 N 340 -700 340 -200 {lab=mid_qn}
@@ -384,11 +384,12 @@ C {lab_pin.sym} 2560 -1240 0 1 {name=p156 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2640 -1140 0 1 {name=p157 sig_type=std_logic lab=VSS}
 T {SKEW BANK ACROSS C2QP, ST UP MAKES Q LAG} 200 140 0 0 0.3 0.3 {}
 T {Each unit is two plates of twice its value in series through the switch. Units 0 to 3 give about
-2.1 deg a step and units 4 to 6 about 2.6 at tt on the extracted layout, so that both halves of the
-range reach 7.6 deg at every corner. The upper units are larger because the Q node carries more
-capacitance once the lower ones are on. Switch width is 0.2 um a fF of unit: wider switches add junction load, which shrinks the steps
-and the LO at both outputs, and narrower ones make the unit lossy and move the skew at ST = 4 with
-the corner. 20 kohm rhigh returns hold the switch at 0 V} 200 180 0 0 0.2 0.2 {}
+2.5 deg a step and units 4 to 6 about 2.6 at tt on the extracted layout. The lower four carry 52 fF,
+so that ST = 0 still takes back most of a skew cap added across C2QP, which halves every unit's effect
+on the heavier Q node; the reach is 9.4 deg or more below ST = 4 and 7.7 or more above it. Switch
+widths are those of a 0.2 um a fF sizing of the earlier units (0.17 um a fF on units 0 to 3): wider
+switches add junction load, which shrinks the steps and the LO at both outputs, and narrower ones
+make the unit lossy and move the skew at ST = 4 with the corner. 20 kohm rhigh returns hold the switch at 0 V} 200 180 0 0 0.2 0.2 {}
 N 150 300 2460 300 {lab=mid_ip}
 N 300 600 2700 600 {lab=QP}
 C {sg13g2_pr/cap_cmim.sym} 300 360 0 0 {name=CSP0A model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
@@ -409,7 +410,7 @@ C {lab_pin.sym} 340 450 0 1 {name=p30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 450 0 0 {name=p31 sig_type=std_logic lab=SK0}
 C {lab_pin.sym} 400 460 0 1 {name=p32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 560 0 1 {name=p33 sig_type=std_logic lab=VSS}
-T {8.75 fF unit: 17.5 fF plates, 1.75 um} 240 620 0 0 0.2 0.2 {}
+T {10.6 fF unit: 21.1 fF plates, 1.75 um} 240 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 660 360 0 0 {name=CSP1A model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 450 0 0 {name=MSP1 l=0.13u w=1.99u ng=1 m=1 ad=0.677p as=0.677p pd=4.66u ps=4.66u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -428,7 +429,7 @@ C {lab_pin.sym} 700 450 0 1 {name=p34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 450 0 0 {name=p35 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} 760 460 0 1 {name=p36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 560 0 1 {name=p37 sig_type=std_logic lab=VSS}
-T {9.95 fF unit: 19.9 fF plates, 1.99 um} 600 620 0 0 0.2 0.2 {}
+T {12.0 fF unit: 24.0 fF plates, 1.99 um} 600 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 360 0 0 {name=CSP2A model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=MSP2 l=0.13u w=2.24u ng=1 m=1 ad=0.762p as=0.762p pd=5.16u ps=5.16u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -447,7 +448,7 @@ C {lab_pin.sym} 1060 450 0 1 {name=p38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 450 0 0 {name=p39 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 1120 460 0 1 {name=p40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 560 0 1 {name=p41 sig_type=std_logic lab=VSS}
-T {11.2 fF unit: 22.4 fF plates, 2.24 um} 960 620 0 0 0.2 0.2 {}
+T {13.6 fF unit: 27.1 fF plates, 2.24 um} 960 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1380 360 0 0 {name=CSP3A model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 450 0 0 {name=MSP3 l=0.13u w=2.60u ng=1 m=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -466,7 +467,7 @@ C {lab_pin.sym} 1420 450 0 1 {name=p42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1310 450 0 0 {name=p43 sig_type=std_logic lab=SK3}
 C {lab_pin.sym} 1480 460 0 1 {name=p44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 560 0 1 {name=p45 sig_type=std_logic lab=VSS}
-T {13.0 fF unit: 26.0 fF plates, 2.60 um} 1320 620 0 0 0.2 0.2 {}
+T {15.5 fF unit: 31.1 fF plates, 2.60 um} 1320 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1740 360 0 0 {name=CSP4A model=cap_cmim w=4.91e-6 l=4.91e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 450 0 0 {name=MSP4 l=0.13u w=3.70u ng=1 m=1 ad=1.258p as=1.258p pd=8.08u ps=8.08u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -545,7 +546,7 @@ C {lab_pin.sym} 340 1050 0 1 {name=p60 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 1050 0 0 {name=p61 sig_type=std_logic lab=SK0}
 C {lab_pin.sym} 400 1060 0 1 {name=p62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1160 0 1 {name=p63 sig_type=std_logic lab=VSS}
-T {8.75 fF unit: 17.5 fF plates, 1.75 um} 240 1220 0 0 0.2 0.2 {}
+T {10.6 fF unit: 21.1 fF plates, 1.75 um} 240 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 660 960 0 0 {name=CSN1A model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1050 0 0 {name=MSN1 l=0.13u w=1.99u ng=1 m=1 ad=0.677p as=0.677p pd=4.66u ps=4.66u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -564,7 +565,7 @@ C {lab_pin.sym} 700 1050 0 1 {name=p64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 1050 0 0 {name=p65 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} 760 1060 0 1 {name=p66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 1160 0 1 {name=p67 sig_type=std_logic lab=VSS}
-T {9.95 fF unit: 19.9 fF plates, 1.99 um} 600 1220 0 0 0.2 0.2 {}
+T {12.0 fF unit: 24.0 fF plates, 1.99 um} 600 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 960 0 0 {name=CSN2A model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MSN2 l=0.13u w=2.24u ng=1 m=1 ad=0.762p as=0.762p pd=5.16u ps=5.16u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -583,7 +584,7 @@ C {lab_pin.sym} 1060 1050 0 1 {name=p68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 1050 0 0 {name=p69 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 1120 1060 0 1 {name=p70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 1160 0 1 {name=p71 sig_type=std_logic lab=VSS}
-T {11.2 fF unit: 22.4 fF plates, 2.24 um} 960 1220 0 0 0.2 0.2 {}
+T {13.6 fF unit: 27.1 fF plates, 2.24 um} 960 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1380 960 0 0 {name=CSN3A model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1050 0 0 {name=MSN3 l=0.13u w=2.60u ng=1 m=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -602,7 +603,7 @@ C {lab_pin.sym} 1420 1050 0 1 {name=p72 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1310 1050 0 0 {name=p73 sig_type=std_logic lab=SK3}
 C {lab_pin.sym} 1480 1060 0 1 {name=p74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 1160 0 1 {name=p75 sig_type=std_logic lab=VSS}
-T {13.0 fF unit: 26.0 fF plates, 2.60 um} 1320 1220 0 0 0.2 0.2 {}
+T {15.5 fF unit: 31.1 fF plates, 2.60 um} 1320 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1740 960 0 0 {name=CSN4A model=cap_cmim w=4.91e-6 l=4.91e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1050 0 0 {name=MSN4 l=0.13u w=3.70u ng=1 m=1 ad=1.258p as=1.258p pd=8.08u ps=8.08u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}

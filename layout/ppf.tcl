@@ -155,7 +155,7 @@ set c2q_side 2.0
 # RESISTOR ROW ABOVE THE CHANNEL
 # Stage 2 is mirrored about the centre, so every phase has its centroid
 # there, and a dummy closes each end.
-# Stage 2 arms are shorter and share the bottom edge of the row.
+# Every arm keeps its bottom end on the same line above the channel.
 set x 2.0
 foreach {name length low high} [list \
     RDUM0 $r1_length VSS VSS \
