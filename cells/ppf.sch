@@ -51,7 +51,7 @@ pull-down} -60 -1160 0 0 0.2 0.2 {}
 T {95 fF, top plate on the output.
 Pole below the band, sized with
 stage 2 so that I/Q at ST = 4 is
-1.041 to 1.058 over the corners on
+1.042 to 1.059 over the corners on
 the extracted layout, and its drift
 from 27 C is shared by both corners} -60 -80 0 0 0.2 0.2 {}
 N -30 -700 -60 -700 {lab=qcm}
@@ -80,19 +80,19 @@ C {lab_wire.sym} 250 -400 0 0 {name=p18 sig_type=std_logic lab=mid_in}
 C {lab_wire.sym} 250 -200 0 0 {name=p19 sig_type=std_logic lab=mid_qn}
 T {STAGE 2, POLE 27 GHZ AT ST = 4} 340 -960 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 400 -800 1 0 {name=R2IP w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -700 1 0 {name=C2IP model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -700 1 0 {name=C2IP model=cap_cmim w=5.51e-6 l=5.51e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -600 1 0 {name=R2QP w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -500 1 0 {name=C2QP model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -500 1 0 {name=C2QP model=cap_cmim w=2.78e-6 l=2.78e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -400 1 0 {name=R2IN w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -300 1 0 {name=C2IN model=cap_cmim w=5.1e-6 l=5.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -300 1 0 {name=C2IN model=cap_cmim w=5.51e-6 l=5.51e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -200 1 0 {name=R2QN w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -100 1 0 {name=C2QN model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -100 1 0 {name=C2QN model=cap_cmim w=2.78e-6 l=2.78e-6 m=1 spiceprefix=X}
 T {100 ohm rsil, same cell as stage 1} 340 -1120 0 0 0.2 0.2 {}
-T {C2IP, C2IN 39.8 fF: sets I/Q at ST = 4
-to 1.044 at tt, with the skew there at
--1.5 deg, about half a step.
-C2QP, C2QN 6.3 fF fixed: the skew bank
-adds 52 fF at ST = 4 and 118 fF at ST = 7,
+T {C2IP, C2IN 46.4 fF: equals the Q branch
+at ST = 4 with its always-off bank, so the
+skew is near zero there at tt.
+C2QP, C2QN 12 fF fixed: the skew bank
+adds 43 fF at ST = 4 and 109 fF at ST = 7,
 and the drawn bus pair about 4 fF} 340 -80 0 0 0.2 0.2 {}
 N 370 -700 340 -700 {lab=mid_qn}
 N 340 -700 340 -200 {lab=mid_qn}
@@ -127,10 +127,10 @@ T {Copies of the skew units with their gates held off, so I sees the junction an
 that the Q branch sees. The mid-code difference is set by C2IP and C2IN} 200 -1920 0 0 0.2 0.2 {}
 N 160 -1800 2460 -1800 {lab=mid_qp}
 N 300 -1500 2720 -1500 {lab=IN}
-C {sg13g2_pr/cap_cmim.sym} 300 -1740 0 0 {name=CDN0A model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -1740 0 0 {name=CDN0A model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -1650 0 0 {name=MDN0 l=0.13u w=1.75u ng=1 m=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 300 -1560 2 0 {name=CDN0B model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -1560 2 0 {name=CDN0B model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 -1670 0 0 {name=RDN0A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 480 -1570 0 0 {name=RDN0B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 300 -1800 300 -1770 {lab=mid_qp}
@@ -145,10 +145,10 @@ C {lab_pin.sym} 340 -1650 0 1 {name=p160 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 -1650 0 0 {name=p161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 -1640 0 1 {name=p162 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 -1540 0 1 {name=p163 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 660 -1740 0 0 {name=CDN1A model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 -1740 0 0 {name=CDN1A model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -1650 0 0 {name=MDN1 l=0.13u w=1.99u ng=1 m=1 ad=0.677p as=0.677p pd=4.66u ps=4.66u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 660 -1560 2 0 {name=CDN1B model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 -1560 2 0 {name=CDN1B model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 760 -1670 0 0 {name=RDN1A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 840 -1570 0 0 {name=RDN1B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 660 -1800 660 -1770 {lab=mid_qp}
@@ -163,10 +163,10 @@ C {lab_pin.sym} 700 -1650 0 1 {name=p164 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 -1650 0 0 {name=p165 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -1640 0 1 {name=p166 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 -1540 0 1 {name=p167 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1020 -1740 0 0 {name=CDN2A model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 -1740 0 0 {name=CDN2A model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1650 0 0 {name=MDN2 l=0.13u w=2.24u ng=1 m=1 ad=0.762p as=0.762p pd=5.16u ps=5.16u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1020 -1560 2 0 {name=CDN2B model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 -1560 2 0 {name=CDN2B model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1120 -1670 0 0 {name=RDN2A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1200 -1570 0 0 {name=RDN2B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1020 -1800 1020 -1770 {lab=mid_qp}
@@ -181,10 +181,10 @@ C {lab_pin.sym} 1060 -1650 0 1 {name=p168 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 -1650 0 0 {name=p169 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -1640 0 1 {name=p170 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -1540 0 1 {name=p171 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1380 -1740 0 0 {name=CDN3A model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 -1740 0 0 {name=CDN3A model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -1650 0 0 {name=MDN3 l=0.13u w=2.60u ng=1 m=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1380 -1560 2 0 {name=CDN3B model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 -1560 2 0 {name=CDN3B model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1480 -1670 0 0 {name=RDN3A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1560 -1570 0 0 {name=RDN3B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1380 -1800 1380 -1770 {lab=mid_qp}
@@ -256,10 +256,10 @@ C {lab_pin.sym} 2640 -1540 0 1 {name=p187 sig_type=std_logic lab=VSS}
 T {ACROSS C2IP} 200 -1460 0 0 0.3 0.3 {}
 N 180 -1400 2460 -1400 {lab=mid_qn}
 N 300 -1100 2680 -1100 {lab=IP}
-C {sg13g2_pr/cap_cmim.sym} 300 -1340 0 0 {name=CDP0A model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -1340 0 0 {name=CDP0A model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 -1250 0 0 {name=MDP0 l=0.13u w=1.75u ng=1 m=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 300 -1160 2 0 {name=CDP0B model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -1160 2 0 {name=CDP0B model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 -1270 0 0 {name=RDP0A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 480 -1170 0 0 {name=RDP0B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 300 -1400 300 -1370 {lab=mid_qn}
@@ -274,10 +274,10 @@ C {lab_pin.sym} 340 -1250 0 1 {name=p130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 -1250 0 0 {name=p131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 -1240 0 1 {name=p132 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 -1140 0 1 {name=p133 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 660 -1340 0 0 {name=CDP1A model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 -1340 0 0 {name=CDP1A model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 -1250 0 0 {name=MDP1 l=0.13u w=1.99u ng=1 m=1 ad=0.677p as=0.677p pd=4.66u ps=4.66u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 660 -1160 2 0 {name=CDP1B model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 -1160 2 0 {name=CDP1B model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 760 -1270 0 0 {name=RDP1A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 840 -1170 0 0 {name=RDP1B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 660 -1400 660 -1370 {lab=mid_qn}
@@ -292,10 +292,10 @@ C {lab_pin.sym} 700 -1250 0 1 {name=p134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 -1250 0 0 {name=p135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -1240 0 1 {name=p136 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 -1140 0 1 {name=p137 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1020 -1340 0 0 {name=CDP2A model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 -1340 0 0 {name=CDP2A model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1250 0 0 {name=MDP2 l=0.13u w=2.24u ng=1 m=1 ad=0.762p as=0.762p pd=5.16u ps=5.16u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1020 -1160 2 0 {name=CDP2B model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 -1160 2 0 {name=CDP2B model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1120 -1270 0 0 {name=RDP2A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1200 -1170 0 0 {name=RDP2B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1020 -1400 1020 -1370 {lab=mid_qn}
@@ -310,10 +310,10 @@ C {lab_pin.sym} 1060 -1250 0 1 {name=p138 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 -1250 0 0 {name=p139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -1240 0 1 {name=p140 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -1140 0 1 {name=p141 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1380 -1340 0 0 {name=CDP3A model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 -1340 0 0 {name=CDP3A model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -1250 0 0 {name=MDP3 l=0.13u w=2.60u ng=1 m=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1380 -1160 2 0 {name=CDP3B model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 -1160 2 0 {name=CDP3B model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1480 -1270 0 0 {name=RDP3A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1560 -1170 0 0 {name=RDP3B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1380 -1400 1380 -1370 {lab=mid_qn}
@@ -384,18 +384,17 @@ C {lab_pin.sym} 2560 -1240 0 1 {name=p156 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2640 -1140 0 1 {name=p157 sig_type=std_logic lab=VSS}
 T {SKEW BANK ACROSS C2QP, ST UP MAKES Q LAG} 200 140 0 0 0.3 0.3 {}
 T {Each unit is two plates of twice its value in series through the switch. Units 0 to 3 give about
-2.5 deg a step and units 4 to 6 about 2.6 at tt on the extracted layout. The lower four carry 52 fF,
-so that ST = 0 still takes back most of a skew cap added across C2QP, which halves every unit's effect
-on the heavier Q node; the reach is 9.4 deg or more below ST = 4 and 7.7 or more above it. Switch
-widths are those of a 0.2 um a fF sizing of the earlier units (0.17 um a fF on units 0 to 3): wider
-switches add junction load, which shrinks the steps and the LO at both outputs, and narrower ones
-make the unit lossy and move the skew at ST = 4 with the corner. 20 kohm rhigh returns hold the switch at 0 V} 200 180 0 0 0.2 0.2 {}
+2.1 deg a step and units 4 to 6 about 2.6 at tt on the extracted layout, so that both halves of the
+range reach 7.6 deg at every corner. The upper units are larger because the Q node carries more
+capacitance once the lower ones are on. Switch width is 0.2 um a fF of unit: wider switches add junction load, which shrinks the steps
+and the LO at both outputs, and narrower ones make the unit lossy and move the skew at ST = 4 with
+the corner. 20 kohm rhigh returns hold the switch at 0 V} 200 180 0 0 0.2 0.2 {}
 N 150 300 2460 300 {lab=mid_ip}
 N 300 600 2700 600 {lab=QP}
-C {sg13g2_pr/cap_cmim.sym} 300 360 0 0 {name=CSP0A model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 360 0 0 {name=CSP0A model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 450 0 0 {name=MSP0 l=0.13u w=1.75u ng=1 m=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 300 540 2 0 {name=CSP0B model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 540 2 0 {name=CSP0B model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 430 0 0 {name=RSP0A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 480 530 0 0 {name=RSP0B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 300 300 300 330 {lab=mid_ip}
@@ -410,11 +409,11 @@ C {lab_pin.sym} 340 450 0 1 {name=p30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 450 0 0 {name=p31 sig_type=std_logic lab=SK0}
 C {lab_pin.sym} 400 460 0 1 {name=p32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 560 0 1 {name=p33 sig_type=std_logic lab=VSS}
-T {10.6 fF unit: 21.1 fF plates, 1.75 um} 240 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 660 360 0 0 {name=CSP1A model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+T {8.75 fF unit: 17.5 fF plates, 1.75 um} 240 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 660 360 0 0 {name=CSP1A model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 450 0 0 {name=MSP1 l=0.13u w=1.99u ng=1 m=1 ad=0.677p as=0.677p pd=4.66u ps=4.66u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 660 540 2 0 {name=CSP1B model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 540 2 0 {name=CSP1B model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 760 430 0 0 {name=RSP1A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 840 530 0 0 {name=RSP1B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 660 300 660 330 {lab=mid_ip}
@@ -429,11 +428,11 @@ C {lab_pin.sym} 700 450 0 1 {name=p34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 450 0 0 {name=p35 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} 760 460 0 1 {name=p36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 560 0 1 {name=p37 sig_type=std_logic lab=VSS}
-T {12.0 fF unit: 24.0 fF plates, 1.99 um} 600 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 360 0 0 {name=CSP2A model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+T {9.95 fF unit: 19.9 fF plates, 1.99 um} 600 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1020 360 0 0 {name=CSP2A model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=MSP2 l=0.13u w=2.24u ng=1 m=1 ad=0.762p as=0.762p pd=5.16u ps=5.16u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1020 540 2 0 {name=CSP2B model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 540 2 0 {name=CSP2B model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1120 430 0 0 {name=RSP2A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1200 530 0 0 {name=RSP2B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1020 300 1020 330 {lab=mid_ip}
@@ -448,11 +447,11 @@ C {lab_pin.sym} 1060 450 0 1 {name=p38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 450 0 0 {name=p39 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 1120 460 0 1 {name=p40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 560 0 1 {name=p41 sig_type=std_logic lab=VSS}
-T {13.6 fF unit: 27.1 fF plates, 2.24 um} 960 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1380 360 0 0 {name=CSP3A model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+T {11.2 fF unit: 22.4 fF plates, 2.24 um} 960 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1380 360 0 0 {name=CSP3A model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 450 0 0 {name=MSP3 l=0.13u w=2.60u ng=1 m=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1380 540 2 0 {name=CSP3B model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 540 2 0 {name=CSP3B model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1480 430 0 0 {name=RSP3A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1560 530 0 0 {name=RSP3B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1380 300 1380 330 {lab=mid_ip}
@@ -467,7 +466,7 @@ C {lab_pin.sym} 1420 450 0 1 {name=p42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1310 450 0 0 {name=p43 sig_type=std_logic lab=SK3}
 C {lab_pin.sym} 1480 460 0 1 {name=p44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 560 0 1 {name=p45 sig_type=std_logic lab=VSS}
-T {15.5 fF unit: 31.1 fF plates, 2.60 um} 1320 620 0 0 0.2 0.2 {}
+T {13.0 fF unit: 26.0 fF plates, 2.60 um} 1320 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1740 360 0 0 {name=CSP4A model=cap_cmim w=4.91e-6 l=4.91e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 450 0 0 {name=MSP4 l=0.13u w=3.70u ng=1 m=1 ad=1.258p as=1.258p pd=8.08u ps=8.08u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -528,10 +527,10 @@ T {25.7 fF unit: 51.4 fF plates, 5.14 um} 2400 620 0 0 0.2 0.2 {}
 T {SKEW BANK ACROSS C2QN, SAME UNITS} 200 740 0 0 0.3 0.3 {}
 N 120 900 2460 900 {lab=mid_in}
 N 300 1200 2750 1200 {lab=QN}
-C {sg13g2_pr/cap_cmim.sym} 300 960 0 0 {name=CSN0A model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 960 0 0 {name=CSN0A model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 1050 0 0 {name=MSN0 l=0.13u w=1.75u ng=1 m=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 300 1140 2 0 {name=CSN0B model=cap_cmim w=3.7e-6 l=3.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1140 2 0 {name=CSN0B model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 1030 0 0 {name=RSN0A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 480 1130 0 0 {name=RSN0B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 300 900 300 930 {lab=mid_in}
@@ -546,11 +545,11 @@ C {lab_pin.sym} 340 1050 0 1 {name=p60 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 1050 0 0 {name=p61 sig_type=std_logic lab=SK0}
 C {lab_pin.sym} 400 1060 0 1 {name=p62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1160 0 1 {name=p63 sig_type=std_logic lab=VSS}
-T {10.6 fF unit: 21.1 fF plates, 1.75 um} 240 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 660 960 0 0 {name=CSN1A model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+T {8.75 fF unit: 17.5 fF plates, 1.75 um} 240 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 660 960 0 0 {name=CSN1A model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1050 0 0 {name=MSN1 l=0.13u w=1.99u ng=1 m=1 ad=0.677p as=0.677p pd=4.66u ps=4.66u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 660 1140 2 0 {name=CSN1B model=cap_cmim w=3.95e-6 l=3.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 1140 2 0 {name=CSN1B model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 760 1030 0 0 {name=RSN1A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 840 1130 0 0 {name=RSN1B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 660 900 660 930 {lab=mid_in}
@@ -565,11 +564,11 @@ C {lab_pin.sym} 700 1050 0 1 {name=p64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 1050 0 0 {name=p65 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} 760 1060 0 1 {name=p66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 1160 0 1 {name=p67 sig_type=std_logic lab=VSS}
-T {12.0 fF unit: 24.0 fF plates, 1.99 um} 600 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 960 0 0 {name=CSN2A model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+T {9.95 fF unit: 19.9 fF plates, 1.99 um} 600 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1020 960 0 0 {name=CSN2A model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MSN2 l=0.13u w=2.24u ng=1 m=1 ad=0.762p as=0.762p pd=5.16u ps=5.16u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1020 1140 2 0 {name=CSN2B model=cap_cmim w=4.2e-6 l=4.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 1140 2 0 {name=CSN2B model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1120 1030 0 0 {name=RSN2A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1200 1130 0 0 {name=RSN2B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1020 900 1020 930 {lab=mid_in}
@@ -584,11 +583,11 @@ C {lab_pin.sym} 1060 1050 0 1 {name=p68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 1050 0 0 {name=p69 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 1120 1060 0 1 {name=p70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 1160 0 1 {name=p71 sig_type=std_logic lab=VSS}
-T {13.6 fF unit: 27.1 fF plates, 2.24 um} 960 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1380 960 0 0 {name=CSN3A model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+T {11.2 fF unit: 22.4 fF plates, 2.24 um} 960 1220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1380 960 0 0 {name=CSN3A model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1050 0 0 {name=MSN3 l=0.13u w=2.60u ng=1 m=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1380 1140 2 0 {name=CSN3B model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 1140 2 0 {name=CSN3B model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1480 1030 0 0 {name=RSN3A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1560 1130 0 0 {name=RSN3B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1380 900 1380 930 {lab=mid_in}
@@ -603,7 +602,7 @@ C {lab_pin.sym} 1420 1050 0 1 {name=p72 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1310 1050 0 0 {name=p73 sig_type=std_logic lab=SK3}
 C {lab_pin.sym} 1480 1060 0 1 {name=p74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 1160 0 1 {name=p75 sig_type=std_logic lab=VSS}
-T {15.5 fF unit: 31.1 fF plates, 2.60 um} 1320 1220 0 0 0.2 0.2 {}
+T {13.0 fF unit: 26.0 fF plates, 2.60 um} 1320 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1740 960 0 0 {name=CSN4A model=cap_cmim w=4.91e-6 l=4.91e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1050 0 0 {name=MSN4 l=0.13u w=3.70u ng=1 m=1 ad=1.258p as=1.258p pd=8.08u ps=8.08u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}

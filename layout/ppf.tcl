@@ -143,35 +143,26 @@ proc channel_cap {name plate top bottom x edge side} {
     return [expr {$landing + 0.82}]
 }
 
-# FILTER VALUES
-# Square cap_cmim sides and rsil lengths (um), as in the schematic
-set r1_length 27.42
-set r2i_length 27.42
-set r2q_length 27.42
-set c1_side 7.91
-set c2i_side 5.1
-set c2q_side 2.0
-
 # RESISTOR ROW ABOVE THE CHANNEL
 # Stage 2 is mirrored about the centre, so every phase has its centroid
 # there, and a dummy closes each end.
-# Every arm keeps its bottom end on the same line above the channel.
+set arm {w 2 l 27.42 bar 0 guard 0}
+set centre [expr {$top_row + 1.0 + 14.06}]
+set pad 13.91
 set x 2.0
-foreach {name length low high} [list \
-    RDUM0 $r1_length VSS VSS \
-    R1IP $r1_length FP mid_ip \
-    R1QP $r1_length qcm mid_qp \
-    R1IN $r1_length FN mid_in \
-    R1QN $r1_length qcm mid_qn \
-    R2QN $r2q_length mid_qn QN \
-    R2IN $r2i_length mid_in IN \
-    R2QP $r2q_length mid_qp QP \
-    R2IP $r2i_length mid_ip IP \
-    RDUM1 $r2i_length VSS VSS \
-] {
-    set pad [expr {$length / 2.0 + 0.2}]
-    set centre [expr {$top_row + 1.0 + 0.15 + $pad}]
-    place $name rsil [list w 2 l $length bar 0 guard 0] $x $centre
+foreach {name low high} {
+    RDUM0 VSS VSS
+    R1IP FP mid_ip
+    R1QP qcm mid_qp
+    R1IN FN mid_in
+    R1QN qcm mid_qn
+    R2QN mid_qn QN
+    R2IN mid_in IN
+    R2QP mid_qp QP
+    R2IP mid_ip IP
+    RDUM1 VSS VSS
+} {
+    place $name rsil $arm $x $centre
     tap2 $low $x [expr {$centre - $pad}] 0
     set top [expr {$centre + $pad}]
     hwire metal2 $top $x [expr {$x + 1.8}]
@@ -195,8 +186,8 @@ foreach {name low high x} {RCMP qcm FP -4.0 RCMN qcm FN -6.5} {
 set edge [expr {$top_row + 31.0}]
 set x 5.0
 foreach {name top bottom} {C1DUM0 VSS VSS C1IP mid_ip qcm C1QP mid_qp FP C1IN mid_in qcm C1QN mid_qn FN C1DUM1 VSS VSS} {
-    set right [channel_cap $name $c1_side $top $bottom $x $edge 1]
-    set x [expr {$right + 1.64 + $c1_side / 2.0 - 0.2}]
+    set right [channel_cap $name 7.91 $top $bottom $x $edge 1]
+    set x [expr {$right + 1.64 + 7.91 / 2.0 - 0.2}]
 }
 set top_end $right
 
@@ -204,21 +195,21 @@ set top_end $right
 # Same order as their resistors above, mirrored about the centre. Each is
 # moved right until its Metal4 taps clear those of stage 1.
 set x 4.0
-foreach {name plate top bottom} [list \
-    C2DUM0 $c2i_side VSS VSS \
-    C2QN $c2q_side QN mid_in \
-    C2IN $c2i_side IN mid_qp \
-    C2QP $c2q_side QP mid_ip \
-    C2IP $c2i_side IP mid_qn \
-    C2DUM1 $c2i_side VSS VSS \
-] {
+foreach {name plate top bottom} {
+    C2DUM0 5.51 VSS VSS
+    C2QN 2.78 QN mid_in
+    C2IN 5.51 IN mid_qp
+    C2QP 2.78 QP mid_ip
+    C2IP 5.51 IP mid_qn
+    C2DUM1 5.51 VSS VSS
+} {
     set half_plate [expr {$plate / 2.0 + 0.6}]
     for {set step 0} {$step < 400} {incr step} {
         if {[clear_of metal4 [expr {$x - $half_plate / 2.0}] 1.0] && [clear_of metal4 [expr {$x + $half_plate + 0.8}] 1.0]} break
         set x [expr {$x + 0.1}]
     }
     set right [channel_cap $name $plate $top $bottom $x -2.0 -1]
-    set x [expr {$right + 1.64 + $c2i_side / 2.0}]
+    set x [expr {$right + 1.64 + 5.51 / 2.0}]
 }
 set second_end $right
 
@@ -235,10 +226,10 @@ set second_end $right
 set largest [expr {5.80 / 2.0 + 0.6}]
 set unit_pitch [expr {max(7.2, 2.0 * $largest + 1.0)}]
 set units {
-    0 3.70 1.75
-    1 3.95 1.99
-    2 4.20 2.24
-    3 4.50 2.60
+    0 3.36 1.75
+    1 3.59 1.99
+    2 3.81 2.24
+    3 4.11 2.60
     4 4.91 3.70
     5 5.33 4.34
     6 5.80 5.14
