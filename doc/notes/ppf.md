@@ -121,22 +121,20 @@ amplitude row asks for.
 
 ## Trim with injected errors
 
-`signoff sim signoff/picvex.toml trim --corner tt --samples 0` with the extracted filter:
+`signoff sim signoff/picvex.toml trim --corner tt --samples 0` with the extracted filter and VGAs:
 
 | Case | Injected cap (um square) | ST | GT | Skew left (deg) | RMS phase after trim (deg) |
 |---|---|---|---|---|---|
-| plus_plus | 3.81 on I | 6 | 13 | -0.08 | 1.18 |
-| plus_minus | 5.90 on Q | 0 | 15 | -4.59 | 2.08 |
-| minus_plus | 5.32 on I | 7 | 1 | 1.02 | 1.19 |
-| minus_minus | 4.03 on Q | 0 | 4 | 0.02 | 1.04 |
+| plus_plus | 3.44 on I | 7 | 12 | -2.28 | 1.48 |
+| plus_minus | 6.49 on Q | 0 | 14 | -5.85 | 2.47 |
+| minus_plus | 5.68 on I | 7 | 2 | 2.21 | 1.51 |
+| minus_minus | 3.54 on Q | 0 | 5 | 0.26 | 1.35 |
 
-The plus_minus case misses the 2.0 degree row. Its extra Q current moves the Q phase as well, so the
-bench needs 53 fF across the Q branch's second-stage capacitors to reach -6.25 degrees at the output,
-twice the cap of the minus_minus case. A testbench on the extracted filter alone (a plain capacitor
-added inside the cell, 24.125 GHz, tt) shows why the bank cannot follow. 38 fF across C2QP and C2QN
-moves the skew at ST = 4 by -6.25 degrees, and ST = 0 brings back only 4.3 of them, because a lossy
-unit behind its switch removes less than an ideal capacitor adds and the Q node is then heavier. With
-the lower units 40 % larger (and 6.3 fF fixed) the injected cap for -6.25 degrees grows to 50 fF and
-ST = 0 still leaves 1.2 degrees, and the I/Q ratio at ST = 4 rises to 1.11. The earlier design with
-0.3 um switches behaves the same (41 fF, 1.9 degrees left). The row is open in the pending list.
-
+The plus_minus case misses the 2.0 degree row. Its extra Q current also advances the Q phase, so the
+bench needs 64 fF across C2QP and C2QN, and on that heavier node ST = 0 takes back only 2.78 of the
+6.25 degrees. The GT step then turns I by another 2.37 degrees. The note on injected trim cases gives
+the cause and the attempts on the filter (shorter stage 2 arms, a smaller stage 1 capacitor, larger
+lower units). The one that met the row (1.54 degrees) moved the I/Q ratio drift to 8 to 10 %, those
+that came within 0.1 degree of it moved the drift to 4.7 to 5.4 %, and the one that kept the drift
+(2.18 degrees) cost the GT reach with I low at tt. The filter is unchanged and the row is open in the
+pending list.
