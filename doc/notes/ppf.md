@@ -135,6 +135,6 @@ bench needs 64 fF across C2QP and C2QN, and on that heavier node ST = 0 takes ba
 6.25 degrees. The GT step then turns I by another 2.37 degrees. The note on injected trim cases gives
 the cause and the attempts on the filter (shorter stage 2 arms, a smaller stage 1 capacitor, larger
 lower units). The one that met the row (1.54 degrees) moved the I/Q ratio drift to 8 to 10 %, those
-that came within 0.1 degree of it moved the drift to 4.7 to 5.4 %, and the one that kept the drift
+that came close (2.08 and 2.11 degrees) moved it to 4.7 and 5.4 %, and the one that kept the drift
 (2.18 degrees) cost the GT reach with I low at tt. The filter is unchanged and the row is open in the
 pending list.
