@@ -8,10 +8,10 @@ source [file join [pwd] benches common.tcl]
 # with the circuit's own imbalance, so both sizes are found by a Newton search
 # on the measured ratio and skew before anything is judged.
 set cases {
-    {name plus_plus   gain 12.5  skew 6.25  skew_branch i gain_ua 80.5  side 3.44}
-    {name plus_minus  gain 12.5  skew -6.25 skew_branch q gain_ua 42.8  side 6.49}
-    {name minus_plus  gain -12.5 skew 6.25  skew_branch i gain_ua 9.7   side 5.68}
-    {name minus_minus gain -12.5 skew -6.25 skew_branch q gain_ua -31.0 side 3.54}
+    {name plus_plus   gain 12.5  skew 6.25  skew_branch i gain_ua 65.0  side 2.76}
+    {name plus_minus  gain 12.5  skew -6.25 skew_branch q gain_ua 41.0  side 4.08}
+    {name minus_plus  gain -12.5 skew 6.25  skew_branch i gain_ua -20.6 side 3.85}
+    {name minus_minus gain -12.5 skew -6.25 skew_branch q gain_ua -39.6 side 2.92}
 }
 set gain_tolerance 0.2      ;# percent
 set skew_tolerance 0.1      ;# degrees
