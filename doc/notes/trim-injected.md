@@ -17,12 +17,12 @@ and 6.25 to 6.31 degrees before trim.
 
 ## Why plus_minus fails
 
-- The extra Q current (17 % above nominal, because the filter's own I/Q of 1.046 is added to the
+- The extra Q current (about 17 % above nominal, because the filter's own I/Q of 1.046 is added to the
   12.5 %) also advances the Q phase in the VGA, so the bench needs 64 fF across C2QP and C2QN to reach
   -6.25 degrees at the output. The minus_minus case needs only 19 fF.
 - The skew bank sits on the same two nodes as that cap, and those nodes already carry the VGA
   followers and 15 to 21 fF of wiring. The injected cap moves them far up the arctangent, and every
-  unit then turns Q by less than half as much. On the ppf testbench at tt, ST = 4 to ST = 0 gives 8.2
+  unit then turns Q by less than half as much. On the ppf testbench with the cap added (tt), ST = 4 to ST = 0 gives 8.2
   degrees without injection and 3.35 degrees with 55 fF injected. In the trim bench ST = 0 takes back
   2.78 of the 6.25 degrees.
 - GT then rises from 8 to 14 and turns I by 2.37 degrees in the same direction as the injected skew,
