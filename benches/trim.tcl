@@ -31,11 +31,19 @@ proc injection {case} {
     return $lines
 }
 
+# Every AC run leaves a plot of the whole extracted core in the simulator, and
+# one case makes hundreds of them, so finished plots are dropped to keep the
+# process under ngspice's data limit. Results are read from printed tables.
+proc forget {handle} {
+    ngspice::command $handle "destroy all"
+}
+
 # Gain mismatch (|Q|/|I| - 1, percent) and skew (degrees from 90) at nominal codes
 proc mismatch {handle gain_ua side} {
     ngspice::set_params $handle [dict create inject_ua $gain_ua inject_side $side]
     trim::apply $handle 8 4
     set iq [phasor::iq $handle]
+    forget $handle
     return [list [expr {100.0 * (1.0 / [dict get $iq ratio] - 1.0)}] [expr {[dict get $iq skew] - 90.0}]]
 }
 
@@ -84,9 +92,11 @@ bench::run {
         # INJECTION, THEN BEFORE TRIM AT NOMINAL CODES
         lassign [calibrate $handle $case] gain_ua side gain_pct skew_deg
         set before_each [measure::each_figure [bench::sweep $handle] rms_phase]
+        forget $handle
 
         # TRIM AND AFTER
         set trimmed [bench::trim $handle]
+        forget $handle
         bench::apply_corner $handle
         set after_each [measure::each_figure [bench::sweep $handle] rms_phase]
         ngspice::stop $handle
