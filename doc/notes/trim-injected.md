@@ -62,3 +62,11 @@ capacitor) also moved the filter away from the point where its I/Q ratio is flat
 drift is already an open row. The merged filter is kept, and the trim_after row stays open with 2.47
 degrees. About 2.4 degrees of the residue come from the GT step's I phase in the VGA, and with that
 step flat the plus_minus case would end near 3.5 degrees of skew.
+
+## Bench memory
+
+Two later runs of the unchanged circuit stopped in the plus_plus case with ngspice's warning that it
+was approaching its data limit (4.58 of 4.74 GB). Every AC run keeps a plot of the whole extracted
+core, and one case makes hundreds of them. The bench now destroys the finished plots after each
+measurement, the sweep before trim and the trim itself, and reads all results from the printed tables
+as before. The plus_plus case then gives the same figures to the last digit (1.4773 degrees after trim).
