@@ -170,6 +170,32 @@ and the run that now covers it.
      - margin
      - A GT sweep at state 0 after the trim prints the I phase moved by the final step.
      - gt_i_phase (``rotate``)
+   * - X1
+     - Worst-case passives at 85 C (ff or ss transistors): the filter's skew reach falls to 4.3 to
+       5.4 degrees against 7, because hot rsil puts the poles below 24 GHz.
+     - margin outside the locked corners
+     - Not mended yet. The trim runs at 27 C, where the reach at wcs is 7.6 degrees.
+     - crossed-corner runs of ``ppf`` (design note on crossed corners), listed in
+       ``signoff/pending``
+   * - X2
+     - The same crossings and ss with bcs passives at -20 C: the filter's own ratio rises to 1.12 to
+       1.14, so GT reaches only 11 to 13 % above it against 15 %.
+     - margin outside the locked corners
+     - Not mended yet. Centring the filter's ratio nearer 1.00 was tried with the trim attempts and
+       cost the injected trim case.
+     - crossed-corner runs of ``ppf``, listed in ``signoff/pending``
+   * - X3
+     - ff transistors with wcs passives at -20 C and 2.375 V: the VGA follower sinks sit at 0.25 V,
+       near their saturation voltage.
+     - margin
+     - Not mended yet.
+     - crossed-corner run of ``opcheck``, listed in ``signoff/pending``
+   * - X4
+     - An ngspice note about gmin stepping lands inside one of the VGA bench's phasor lines, and the
+       bench's reader refuses the line (ss, bcs, 85 C, 2.625 V).
+     - a run that gives no figure
+     - Not mended yet. The phasors must be written apart from the simulator's notes.
+     - crossed-corner run of ``vga``, listed in ``signoff/pending``
    * - S1
      - The rows that the specification requires extracted (RMS phase with its mismatch samples,
        RMS gain, output amplitude) are judged on schematics, so wiring between filter, VGAs and
@@ -198,3 +224,11 @@ and the run that now covers it.
 
 The code table and quadrant map, the GT correction's sign, the DAC headroom and the 90 ± 45 degree
 window that catches a swapped I and Q were worked through and found sound.
+
+The lesser points of the first cut's review were mended with the findings beside them. The ngspice
+driver is bounded by a count of simulator output and by the sign-off's own ``minutes``, not by a
+clock. ``quiet`` probes the VGA input followers as well. Every transient figure was run again at
+half its step (design note on bench time). The 1.374 V seen on a thin-oxide steering gate at
+fast_hot is an edge overshoot of the decoder output, about 32 ps above VDDD + 10 mV, which the
+``headroom`` bench reports. The walk is the longest single run, and signoff starts the rotation's
+63 runs first, so the walk's length sets the wall time of CI.
