@@ -34,7 +34,57 @@ everywhere. The coils, the input stage, the output stage and the bias stay schem
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one clean-clone run of `bash .ci/run` (its three `signoff run`s),
+with the filter and both VGAs simulated from their extracted layouts and the input stage, the output
+stage, the bias, the coils and the decoder (as sg13g2 standard-cell transistors) from their
+schematics with estimated wire loads. "tt" is 2.5 V and 27 C; slow_cold is ss with wcs passives and
+HBTs at 2.375 V and -20 C; fast_hot is ff with bcs at 2.625 V and 85 C. Each mismatch row holds at
+20 fixed-seed samples of each corner as well.
+
+| Row | Limit | Figure | Run | State |
+|---|---|---|---|---|
+| RMS phase error after trim | at most 2.0 deg | 1.73 deg (slow_cold sample); 1.19, 1.40 and 0.76 deg nominal at tt, slow_cold and fast_hot | rotate, 3 corners, 20 samples each | met |
+| RMS gain error | at most 0.8 dB | 0.29 dB | rotate, 3 corners | met |
+| Largest step error | at most 5.6 deg | 1.41 deg (slow_cold) | rotate, 3 corners | met |
+| Output amplitude into the mixer quad | at least 200 mV | 210 mV at slow_cold, 272 at tt, 251 at fast_hot | swing, 3 corners | met |
+| Trim: RMS phase before trim | at least 2.5 deg | 3.41 deg | trim, tt | met |
+| Trim: RMS phase after trim | at most 2.0 deg | 2.34 deg (plus_minus case; the others 1.20 to 1.37) | trim, tt | open |
+| Trim: injected gain mismatch | at least 12 % | 12.50 % | trim, tt | met |
+| Trim: injected skew | at least 6 deg | 6.25 deg | trim, tt | met |
+| Supply current at the macro's pins | at most 30 mA | 29.54 mA | supply, tt | met |
+| Largest HBT Vce | at most 1.5 V | 1.503 V (slow_cold, -20 C, 2.625 V, end of a 20 ns VCC ramp with IREF absent); 1.486 V in the LO run | headroom, 3 corners at both supply and temperature ends | open |
+| Ringing 3 to 4 ns after a kick | at most 1 mV | 0.0003 mV | quiet, 3 corners | met |
+| Whole circuit at typical, RMS phase | at most 2.0 deg | WALK_TT | walk, tt | WALK_TT_STATE |
+| Whole circuit, largest step error | at most 5.6 deg | WALK_STEP | walk, 3 corners | WALK_STEP_STATE |
+| Filter skew reach, drawn | at least 7 deg | 7.61 deg (slow_cold) | ppf in `signoff/ppf.toml`, extracted | met |
+| VGA pair step error, drawn | at most 5.6 deg | 1.34 deg (slow_cold) | vga in `signoff/vga.toml`, extracted | met |
+| Model phase against transistors | at most 1.5 deg | not built | | open |
+| Logic bench and flow | | not built | | open |
+| Stretch: RMS phase | at most 1.5 deg | 1.73 deg over the samples, 1.40 nominal | rotate | printed |
+| Stretch: second harmonic | at most -30 dBc | -70.4 dBc | swing | printed |
+
+The project's own rows, from the same run:
+
+| Row | Limit | Figure | Run | State |
+|---|---|---|---|---|
+| Skew reach below and above ST = 4 | at least 7 deg each | 7.61 and 7.69 deg at worst | ppf, 3 corners | met |
+| Largest skew step over the mean step | at most 1.5 | 1.20 | ppf, 3 corners | met |
+| Filter I/Q ratio drift from 27 C | at most 1.5 % | 2.21 % (slow_cold) | ppf, 3 corners | open (no plain rsil and cap_cmim filter meets it) |
+| Filter skew drift from 27 C | at most 1 deg | 0.14 deg | ppf, 3 corners | met |
+| DAC node at the state-4 operating point | at least 0.3 V | 0.45 V | opcheck, 3 corners | met |
+| I phase moved by the final GT step | at most 1 deg | 1.44 deg at slow_cold (0.36 at tt) | rotate, 3 corners | open |
+| GT reach with I low about the corner's own ratio | at least 15 % | 15.5 % (tt) | rotate, 3 corners | met |
+| GT reach with I high about the corner's own ratio | at least 15 % | 12.2 % (slow_cold), 13.9 % (fast_hot) | rotate, 3 corners | open |
+| Smallest follower current over the LO cycle | at least 0.2 of its mean | 0.201 (tt, input stage) | swing, 3 corners | met |
+| The same in the walk | at least 0.2 | WALK_FLOOR | walk, 3 corners | WALK_FLOOR_STATE |
+| Single-ended follower ringing after a kick | at most 1 mV | 0.19 mV | quiet, 3 corners | met |
+
+Rows that are not met, and every part that is not built yet, stand in `signoff/pending`, which CI
+prints first. The crossed corners (transistor and passive corners paired the other way, and both
+temperature ends at both supply ends) were run once outside CI; the design note on crossed corners
+gives the figures and what failed there. Both planted faults are caught in the same run: a
+reference diode drawn at a tenth of its width fails the supply row, and crossed stage-1 taps in the
+filter's layout script fail LVS.
 
 ## Running it
 
@@ -59,7 +109,26 @@ on this circuit, so it only cost time), every deck uses KLU with a Sparse retry 
 point that KLU misses, and the 24 GHz transients use the trapezoidal rule at a 2 ps maximum step,
 1 ps in the walk (the design notes give the half-step checks).
 
-CPU_TABLE
+| Bench | Runs in a sign-off | Seconds a run, first cut | Seconds a run, now |
+|---|---|---|---|
+| rotate | 63 | 109 | 146 |
+| headroom | 12 | 275 | 455 |
+| walk | 3 | 2,100 | WALK_SECONDS |
+| quiet | 3 | 370 | 532 |
+| swing | 3 | 500 | 524 |
+| trim | 1 | 1,150 | 685 |
+| supply | 1 | 149 | 398 |
+| ppf, opcheck | 3 each | about 1 | 2 and 8 |
+| vga (`signoff/vga.toml`) | 3 | | 94 |
+
+"Now" is the wall time of each run folder in the clean-clone run above, read from the folders'
+times, while eight or more runs shared the 8 cores, so it is an upper bound on each run's CPU time.
+The first cut's figures are its own CI run's CPU time divided by the number of runs. That CI run
+reported CI_CPU CPU seconds (user and system, `.ci/run` and its children) and CI_WALL s of wall
+time on 8 cores. This is far above the 10,000 CPU seconds that a 2-core machine finishes within
+CI's 120 minutes: the 15-unit VGAs quadrupled the device count of the core, and their extraction
+adds about a quarter again, so every whole-macro run costs 3 to 5 times what it did. It stands in
+the pending list (ci-cpu-time).
 
 ## Layout of the repository
 
