@@ -113,3 +113,22 @@ corners of both, and headroom 1,177 s for its twelve points (one of which stoppe
 That is against 24,700 before and an aim of 6,000. Rotate is now mostly its 59 operating points a
 run (20 in the trim, 5 in the GT sweep, 32 in the table), at 0.4 to 0.6 s each, and the walk is one
 51 ns transient of the whole macro.
+
+## With the drawn core
+
+The figures above were taken on the first cut's four-slice VGAs. The 15-unit VGAs carry about four
+times the devices, and their extraction adds about a quarter again, so the same benches became 3 to
+5 times slower: the rotate bench took 118 CPU s at tt (`signoff sim`, `--samples 0`, extracted filter
+and VGAs) and the headroom LO run about 340 s a point at fast_hot.
+
+Two more things were found on the way:
+
+- Every operating point ran its 100 plain Newton iterations, failed, and then converged by dynamic
+  gmin stepping (218 iterations in all, plain ngspice on the rotate deck at tt). Plain Newton did
+  not converge in 500 iterations either. `noopiter` in the configuration's options goes straight to
+  gmin stepping (117 iterations), and rotate at tt went from 118 to 90 CPU s with the same figures to
+  the printed digit.
+- With the extracted core, a rotate run's 60 AC analyses and their operating points kept every node
+  vector, and 40 of 63 runs stopped at ngspice's 4 GB data limit ("approaching max data size"). Each
+  AC measurement now saves only the output and drops its plots once read; a rotate run at slow_cold
+  then peaked at 122 MB.
