@@ -129,7 +129,6 @@ Two more things were found on the way:
   gmin stepping (117 iterations), and rotate at tt went from 118 to 90 CPU s with the same figures to
   the printed digit.
 - With the extracted core, a rotate run's 60 AC analyses and their operating points kept every node
-  vector, and several runs of a sign-off stopped at ngspice's 4 GB data limit ("approaching max data
-  size"). Each
-  AC measurement now saves only the output and drops its plots once read; a rotate run at slow_cold
-  then peaked at 122 MB.
+  vector, and several runs of a sign-off stopped at ngspice's 4 GB data limit ("approaching max
+  data size"). Each AC measurement now saves only the output and drops its plots once read; a rotate
+  run at slow_cold then peaked at 122 MB.
