@@ -34,16 +34,17 @@ everywhere. The coils, the input stage, the output stage and the bias stay schem
 
 ## Results
 
-Every figure below comes from one clean-clone run of `bash .ci/run` (its three `signoff run`s),
+Every figure below comes from one clean-clone run of `bash .ci/run` (its three `signoff run`s) on
+this code, before the pending list and these documents were brought to its results,
 with the filter and both VGAs simulated from their extracted layouts and the input stage, the output
 stage, the bias, the coils and the decoder (as sg13g2 standard-cell transistors) from their
 schematics with estimated wire loads. "tt" is 2.5 V and 27 C; slow_cold is ss with wcs passives and
-HBTs at 2.375 V and -20 C; fast_hot is ff with bcs at 2.625 V and 85 C. Each mismatch row holds at
-20 fixed-seed samples of each corner as well.
+HBTs at 2.375 V and -20 C; fast_hot is ff with bcs at 2.625 V and 85 C. The RMS phase row is also
+judged at 20 fixed-seed mismatch samples of each corner.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| RMS phase error after trim | at most 2.0 deg | 1.73 deg (slow_cold sample); 1.19, 1.40 and 0.76 deg nominal at tt, slow_cold and fast_hot | rotate, 3 corners, 20 samples each | met |
+| RMS phase error after trim | at most 2.0 deg | 1.73 deg (slow_cold, sample 3); 1.19, 1.40 and 0.76 deg nominal at tt, slow_cold and fast_hot | rotate, 3 corners, 20 samples each | met |
 | RMS gain error | at most 0.8 dB | 0.29 dB | rotate, 3 corners | met |
 | Largest step error | at most 5.6 deg | 1.41 deg (slow_cold) | rotate, 3 corners | met |
 | Output amplitude into the mixer quad | at least 200 mV | 210 mV at slow_cold, 272 at tt, 251 at fast_hot | swing, 3 corners | met |
@@ -52,10 +53,10 @@ HBTs at 2.375 V and -20 C; fast_hot is ff with bcs at 2.625 V and 85 C. Each mis
 | Trim: injected gain mismatch | at least 12 % | 12.50 % | trim, tt | met |
 | Trim: injected skew | at least 6 deg | 6.25 deg | trim, tt | met |
 | Supply current at the macro's pins | at most 30 mA | 29.54 mA | supply, tt | met |
-| Largest HBT Vce | at most 1.5 V | 1.503 V (slow_cold, -20 C, 2.625 V, end of a 20 ns VCC ramp with IREF absent); 1.486 V in the LO run | headroom, 3 corners at both supply and temperature ends | open |
+| Largest HBT Vce | at most 1.5 V | 1.503 V (slow_cold, -20 C, 2.625 V, end of a 20 ns VCC ramp with IREF absent); 1.486 V in the LO run; no value at tt, 85 C, 2.375 V, whose LO run found no operating point | headroom, 3 corners at both supply and temperature ends | open |
 | Ringing 3 to 4 ns after a kick | at most 1 mV | 0.0003 mV | quiet, 3 corners | met |
-| Whole circuit at typical, RMS phase | at most 2.0 deg | WALK_TT | walk, tt | WALK_TT_STATE |
-| Whole circuit, largest step error | at most 5.6 deg | WALK_STEP | walk, 3 corners | WALK_STEP_STATE |
+| Whole circuit at typical, RMS phase | at most 2.0 deg | 4.73 deg (18.1 deg between transient and AC phase) | walk, tt | open |
+| Whole circuit, largest step error | at most 5.6 deg | 33.8 deg at slow_cold, 21.0 at tt, 1.78 at fast_hot | walk, 3 corners | open |
 | Filter skew reach, drawn | at least 7 deg | 7.61 deg (slow_cold) | ppf in `signoff/ppf.toml`, extracted | met |
 | VGA pair step error, drawn | at most 5.6 deg | 1.34 deg (slow_cold) | vga in `signoff/vga.toml`, extracted | met |
 | Model phase against transistors | at most 1.5 deg | not built | | open |
@@ -76,7 +77,7 @@ The project's own rows, from the same run:
 | GT reach with I low about the corner's own ratio | at least 15 % | 15.5 % (tt) | rotate, 3 corners | met |
 | GT reach with I high about the corner's own ratio | at least 15 % | 12.2 % (slow_cold), 13.9 % (fast_hot) | rotate, 3 corners | open |
 | Smallest follower current over the LO cycle | at least 0.2 of its mean | 0.201 (tt, input stage) | swing, 3 corners | met |
-| The same in the walk | at least 0.2 | WALK_FLOOR | walk, 3 corners | WALK_FLOOR_STATE |
+| The same in the walk | at least 0.2 | 0.202 (tt, input stage) | walk, 3 corners | met |
 | Single-ended follower ringing after a kick | at most 1 mV | 0.19 mV | quiet, 3 corners | met |
 
 Rows that are not met, and every part that is not built yet, stand in `signoff/pending`, which CI
@@ -113,7 +114,7 @@ point that KLU misses, and the 24 GHz transients use the trapezoidal rule at a 2
 |---|---|---|---|
 | rotate | 63 | 109 | 146 |
 | headroom | 12 | 275 | 455 |
-| walk | 3 | 2,100 | WALK_SECONDS |
+| walk | 3 | 2,100 | about 1,900 |
 | quiet | 3 | 370 | 532 |
 | swing | 3 | 500 | 524 |
 | trim | 1 | 1,150 | 685 |
@@ -124,7 +125,7 @@ point that KLU misses, and the 24 GHz transients use the trapezoidal rule at a 2
 "Now" is the wall time of each run folder in the clean-clone run above, read from the folders'
 times, while eight or more runs shared the 8 cores, so it is an upper bound on each run's CPU time.
 The first cut's figures are its own CI run's CPU time divided by the number of runs. That CI run
-reported CI_CPU CPU seconds (user and system, `.ci/run` and its children) and CI_WALL s of wall
+reported 24,348 CPU seconds (user and system, `.ci/run` and its children) and 4,563 s of wall
 time on 8 cores. This is far above the 10,000 CPU seconds that a 2-core machine finishes within
 CI's 120 minutes: the 15-unit VGAs quadrupled the device count of the core, and their extraction
 adds about a quarter again, so every whole-macro run costs 3 to 5 times what it did. It stands in

@@ -20,3 +20,23 @@ transient phase still differs from the AC phase by 2.26 degrees at tt and 3.91 a
 mean offset is removed (walk, signoff run), against a plan budget of 1 degree with no locked row.
 The lower pairs run well into limiting, so AC analysis at each state's bias point is not the whole
 story. Buffering the decoder outputs and steering between tails at one voltage are the next steps.
+
+## With the unit-cell VGAs and the drawn core
+
+In the clean-clone sign-off run with the extracted filter and VGAs (walk at 1 ps, trap, 1.6 ns a
+word), the walk's words lie far from their AC phases at tt and slow_cold and close to them at
+fast_hot:
+
+| Corner | RMS phase (deg) | Largest step error (deg) | Transient against AC (deg) | Smallest follower current |
+|---|---|---|---|---|
+| tt | 4.73 | 20.96 | 18.13 | 0.202 |
+| slow_cold | 9.98 | 33.81 | 28.45 | 0.211 |
+| fast_hot | 1.02 | 1.78 | 0.84 | 0.223 |
+
+The same circuit meets the rotation rows at every corner by AC at each state's bias point (1.73
+degrees at worst over 63 runs), and the smallest word still reaches 249 mV at tt, so the words are
+not yet settled at the end of their 1.6 ns rather than wrong. The error grows towards the slow and
+cold corner, as the first cut's settling did. The cause is not found yet: the candidates are the
+unit tails of newly switched units (their bleeds carry 0.4 uA) and the decoder's drive of 30 steering
+gates. function_tt and function stand in the pending list until the walk's per-word settling is
+measured.
