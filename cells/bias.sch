@@ -189,7 +189,7 @@ C {lab_pin.sym} 2820 850 0 1 {name=l115 sig_type=std_logic lab=QON}
 C {lab_pin.sym} 2780 880 0 0 {name=l116 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 2820 910 0 1 {name=l117 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 880 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {400 uA sink on the unfiltered diode, so the level follows IREF at once} 2920 840 0 0 0.25 0.25 {}
+T {100 uA sink on the unfiltered diode, so the level follows IREF at once} 2920 840 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2800 1100 0 0 {name=Cqo w=25u l=25u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 2800 1070 0 0 {name=l119 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 2800 1130 0 0 {name=l120 sig_type=std_logic lab=QON}
