@@ -513,7 +513,18 @@ lassign [write_deck headroom_lo "headroom: LO on, eight states" $fixture_file \
     "gt=$gt st=$st iref=50u lo=0.2 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
     [pwl_word $lo_states] $lo_stop $lo_step trap klu] lo_deck lo_data
 set started [clock seconds]
-run_deck $lo_deck
+set errors [run_deck $lo_deck 1]
+if {[llength $errors]} {
+    # KLU misses the operating point at some corners where Sparse finds it
+    if {![regexp {Timestep too small|op failed|operating point} [join $errors]]} {
+        fail "ngspice failed on $lo_deck: [join [lrange $errors 0 5] {; }]"
+    }
+    puts "note: the LO run's operating point failed with KLU; run again with Sparse"
+    lassign [write_deck headroom_lo "headroom: LO on, eight states" $fixture_file \
+        "gt=$gt st=$st iref=50u lo=0.2 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
+        [pwl_word $lo_states] $lo_stop $lo_step trap sparse] lo_deck lo_data
+    run_deck $lo_deck
+}
 lassign [devices::extremes $lo_data $lo_skip $lo_stop $nodes $hbts $mos $logic_nets] lo_hbt lo_mos lo_analog
 puts "note: LO run [expr {[clock seconds] - $started}] s"
 

@@ -9,6 +9,10 @@ set runs {
     differential {stop 4.2e-9  kicks {input}             params {kick 0.2 kickcm 0 kicktap 0 kicksupply 0}}
     common       {stop 12.4e-9 kicks {common tap supply} params {kick 0 kickcm 0.2 kicktap 1e-3 kicksupply 0.1}}
 }
+# With the LO off the error control sets the step below this cap wherever
+# something moves. 10 ps read the same ringing as 2 ps (quiet, tt) in a third
+# of the time.
+set step 10p
 set probes {outp outn xdut.fp xdut.fn xdut.xvgai.ep xdut.xvgai.en xdut.xvgaq.ep xdut.xvgaq.en}
 
 set extra {
@@ -31,9 +35,9 @@ bench::run {
 
             # Gear at a 2 ps step damps a 40 GHz ring by six decades in 3 ns, so a
             # slowly growing oscillation would never reach the window. The
-            # trapezoidal rule keeps it at full amplitude.
+            # trapezoidal rule keeps a growing mode growing at any step.
             set stop [dict get $run stop]
-            set waves [bench::transient $handle quiet_s${state}_$name trap 2p $stop [lmap probe $probes {string cat v( $probe )}]]
+            set waves [bench::transient $handle quiet_s${state}_$name trap $step $stop [lmap probe $probes {string cat v( $probe )}]]
             set times [dict get $waves time]
             set output [lmap p [dict get $waves outp] n [dict get $waves outn] {expr {$p - $n}}]
 

@@ -10,12 +10,19 @@ bench::run {
     set st [dict get $trimmed st]
 
     # GT SWEEP AT STATE 0
-    # Still at trim conditions. Q does not move with GT, so it is measured once.
-    set q [lindex [phasor::measure $handle 8 {24.125e9}] 0]
+    # Still at trim conditions. Q does not move with GT, so the trim's last
+    # measurement gives it, and the trim's own phasors give GT = 8 and the
+    # trimmed code.
+    set q [dict get $trimmed after q]
+    set known [dict create 8 [dict get $trimmed middle i] $gt [dict get $trimmed after i]]
     set swept [dict create]
     foreach code [lsort -integer -unique [concat $sweep_codes $gt]] {
-        trim::apply $handle $code $st
-        set i [lindex [phasor::measure $handle 0 {24.125e9}] 0]
+        if {[dict exists $known $code]} {
+            set i [dict get $known $code]
+        } else {
+            trim::apply $handle $code $st
+            set i [lindex [phasor::measure $handle 0 {24.125e9}] 0]
+        }
         dict set swept $code [dict create ratio [expr {[phasor::amplitude $i] / [phasor::amplitude $q]}] \
             phase [phasor::phase_deg $i]]
         puts [format "gt_sweep: GT %2d  I/Q %.5f  I phase %8.3f deg" $code \

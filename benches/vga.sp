@@ -102,6 +102,9 @@ destroy all
 compose magnitude_a values 15 15 14 12 11 8 6 3
 compose magnitude_b values 0 3 6 8 11 12 14 15
 
+* The phasors go to their own file, because the simulator's notes on
+* standard error can land inside a line of the log.
+echo "* vga phasors: state, I code, Q code, re, im" > vga_phasors.txt
 let state = 0
 while state < 32
   let quadrant = floor(state / 8)
@@ -138,7 +141,7 @@ while state < 32
   let output = v(outp) - v(outn)
   let re = real(output)
   let im = imag(output)
-  echo "vga_phasor $&const.state $&const.i_code $&const.q_code $&re $&im"
+  echo "vga_phasor $&const.state $&const.i_code $&const.q_code $&re $&im" >> vga_phasors.txt
   destroy all
   let state = state + 1
 end

@@ -50,7 +50,7 @@ proc vga_steps::report {phasors} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {[catch {
-        set path [file join $::env(SIGNOFF_DIR) run.log]
+        set path [file join $::env(SIGNOFF_DIR) vga_phasors.txt]
         set channel [open $path r]
         set text [read $channel]
         close $channel

@@ -7,8 +7,10 @@ transistors, the decoder as standard-cell transistors, the trim procedure and it
 read as a design review reads it, from its netlists, benches, design notes and one clean-clone CI
 run, which added F1 to F12. The revised plan (filter in rsil and cap_cmim with a graded skew bank,
 the trim in the specified order, the CPU budget) was read once more against ideal nodal solves of the
-filter, which added P1 to P4. Each line gives the failing case, how much it matters, what was changed
-and the run that now covers it.
+filter, which added P1 to P4. The change of the trim's skew search from a sweep of all eight codes
+to a search that steps from ST = 4 towards 90 degrees (for simulation time) was read by a reviewer
+with only the specification and the changed plan, which added T1 to T9. Each line gives the failing
+case, how much it matters, what was changed and the run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -194,8 +196,71 @@ and the run that now covers it.
      - An ngspice note about gmin stepping lands inside one of the VGA bench's phasor lines, and the
        bench's reader refuses the line (ss, bcs, 85 C, 2.625 V).
      - a run that gives no figure
-     - Not mended yet. The phasors must be written apart from the simulator's notes.
-     - crossed-corner run of ``vga``, listed in ``signoff/pending``
+     - The deck writes its phasors to a file of their own, which the reader takes. The x6 run
+       gave 1.01 degrees.
+     - crossed-corner run of ``vga`` (design note on crossed corners), ``vga``
+   * - T1
+     - The +6 degree injected cases cannot be made with a cap across the Q branch, which only
+       lowers the skew.
+     - blocks trim_before
+     - Already built that way: the trim bench puts the positive-skew cap across the I branch's
+       second-stage capacitors and measures 6.25 degrees in all four cases.
+     - trim_skew_injected
+   * - T2
+     - The search assumes that a higher code lowers the skew. With the bank acting the other way
+       it walks to an end code, about 6.5 degrees off.
+     - margin
+     - A first step that moves the skew away from 90 degrees turns the search round, so it keeps
+       the same code as the full sweep. The decoder test compares every thermometer line with its
+       expected value, which covers a reversed order in the logic.
+     - ``make test`` (trim cases with both signs of step, paths 4 5 3 2 and 4 3 2 1), decoder test
+   * - T3
+     - GT has 18.2 % of upward reach, and |Q| moving 1 to 3 % a skew step can use it up in the
+       plus_minus case.
+     - margin
+     - Not changed by the search, which keeps the same codes as the sweep. This is the trim_after
+       miss already listed.
+     - trim_after, listed in ``signoff/pending``
+   * - T4
+     - The plan's ratio-trim budget line adds 1.3 % and 4.3 % linearly to 5.6 % but states
+       0.90 degrees RMS, where 5.6 % gives 1.13.
+     - margin
+     - The budget is an estimate. The measured figure stands: rms_phase at most 1.73 degrees over
+       the 63 runs, above the 1.5 degree stretch row.
+     - rms_phase, rms_phase_stretch
+   * - T5
+     - At the output, the tt skew moves 7.33 degrees up and 6.82 down from ST = 4, and an end code
+       that has not passed 90 degrees is logged like one that has.
+     - margin
+     - The filter's own reach (the locked row) is 7.61 degrees at worst. The trim prints the skew at
+       every code it measures and warns at an end code.
+     - skew_reach (``signoff/ppf.toml``), the trim's log in every bench
+   * - T6
+     - The measurement at the kept code is reused as the second measurement, which holds only if an
+       AC at a fixed operating point repeats exactly.
+     - minor
+     - Run once: the GT sweep's values at GT 7 and 8 came out the same to the printed digit from
+       fresh runs and from the trim's phasors.
+     - rotate, tt, ``signoff sim``
+   * - T7
+     - The 90 ± 45 degree check must act on the first measurement, and a skew of exactly 90 degrees
+       must keep ST = 4.
+     - minor
+     - Both hold: the check runs on every measurement, and the search does not start at exactly
+       90 degrees.
+     - ``make test`` (swapped I and Q, skew 0.05 degrees either side of 90)
+   * - T8
+     - The search is product code with no tests of its own.
+     - minor
+     - Six fake-rotator cases cover both step signs, an end of range, and 0.05 degrees either side
+       of 90, and check the codes measured in order.
+     - ``make test`` (trim)
+   * - T9
+     - The CPU accounting in the plan does not follow the new search.
+     - minor
+     - The search takes 6 operating points on the typical die where the sweep took 20, and the
+       README gives each bench's time.
+     - README, bench time table
    * - S1
      - The rows that the specification requires extracted (RMS phase with its mismatch samples,
        RMS gain, output amplitude) are judged on schematics, so wiring between filter, VGAs and

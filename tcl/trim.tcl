@@ -97,23 +97,46 @@ proc trim::Procedure {handle} {
     apply $handle $gt_nominal $st_nominal
     set before [phasor::iq $handle]
 
-    # SKEW AT EVERY ST CODE
-    # The nominal code was measured just above, at the same GT.
-    set skews [dict create]
+    # SKEW SEARCH
+    # ST steps from the nominal code towards 90 degrees and stops once the
+    # skew has passed it. A higher code lowers the skew in this filter, so
+    # that way is tried first; a first step that moves the skew away from
+    # 90 degrees turns the search round.
+    set target $phasor::skew_nominal
+    set skews [dict create $st_nominal [dict get $before skew]]
+    set measured [dict create $st_nominal $before]
     lassign $st_range low high
-    for {set code $low} {$code <= $high} {incr code} {
-        if {$code == $st_nominal} {
-            dict set skews $code [dict get $before skew]
+    set side [expr {[dict get $before skew] > $target ? 1 : -1}]
+    set direction $side
+    set turned 0
+    set code $st_nominal
+    while {[dict get $before skew] != $target} {
+        set next [expr {$code + $direction}]
+        if {$next < $low || $next > $high} {
+            break
+        }
+        apply $handle $gt_nominal $next
+        set iq [phasor::iq $handle]
+        dict set skews $next [dict get $iq skew]
+        dict set measured $next $iq
+        set offset [expr {[dict get $iq skew] - $target}]
+        if {$offset * $side <= 0} {
+            break
+        }
+        if {!$turned && $code == $st_nominal
+                && abs($offset) >= abs([dict get $before skew] - $target)} {
+            set turned 1
+            set direction [expr {-$direction}]
             continue
         }
-        apply $handle $gt_nominal $code
-        dict set skews $code [dict get [phasor::iq $handle] skew]
+        set code $next
     }
     set st [nearest_st $skews]
 
     # GT FROM THE RATIO AT THE KEPT ST
-    apply $handle $gt_nominal $st
-    set middle [phasor::iq $handle]
+    # The search's own measurement at the kept code, still at GT = 8, is the
+    # second measurement.
+    set middle [dict get $measured $st]
     set gt [predict_gt [dict get $middle ratio] $gt_nominal]
     apply $handle $gt $st
     set after [phasor::iq $handle]
@@ -123,7 +146,7 @@ proc trim::Procedure {handle} {
         ratio_before [dict get $before ratio] skew_before [dict get $before skew] \
         ratio_middle [dict get $middle ratio] skew_middle [dict get $middle skew] \
         ratio_after [dict get $after ratio] skew_after [dict get $after skew] \
-        gt_i_shift $i_shift st_skews $skews]
+        gt_i_shift $i_shift st_skews $skews middle $middle after $after]
 }
 
 # Puts the caller's conditions back: a dict with any of temp, vdd, vddd.

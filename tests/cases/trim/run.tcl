@@ -328,11 +328,20 @@ proc main {} {
     #   ratio at ST 3 = 1.2 / 0.99 = 1.212121, GT = round(8 + (0.825 - 1)/0.026) = round(1.27) = 1
     #   after: ratio 1.2 x 0.818 / 0.99 = 0.991515, I turned by -7, skew 95.8
     #   GT set before the skew search would turn I by -6 first and keep ST = 1.
+    # ratio0 1.0, skew0 +0.05: the first step moves away, the search turns at
+    #   once and passes 90 at ST = 3 (87.35), so ST = 4 is kept with GT = 8
+    # ratio0 1.0, skew0 -0.05, -2.7 deg per code: ST = 3 passes 90 at once
+    #   (92.65), so ST = 4 is kept
+    # The search steps towards 90 degrees and stops once the skew has passed
+    # it; a first step away from 90 turns it round. Paths: 4 5 3 2, 4 3 2 1,
+    # 4 5 3 2 1 0 (end of range), 4 5 3, 4 5 3 and 4 3.
     set cases {
-        {ratio0 1.08 skew0 5 stepdeg 2.7}   {gt 4 st 2 ratio_after 0.987428571 skew_after 90.848 shift -1.248 warnings 0}
-        {ratio0 0.93 skew0 -6 stepdeg -2.5} {gt 10 st 2 ratio_after 0.998326531 skew_after 88.376 shift 0.624 warnings 0}
-        {ratio0 1.5 skew0 10 stepdeg 2.4}   {gt 0 st 0 ratio_after 1.2375 skew_after 92.896 shift -2.496 warnings 2}
-        {ratio0 1.2 skew0 1.5 stepdeg 2.7 iphase 1.0} {gt 1 st 3 ratio_after 0.991515152 skew_after 95.8 shift -7.0 warnings 0}
+        {ratio0 1.08 skew0 5 stepdeg 2.7}   {gt 4 st 2 ratio_after 0.987428571 skew_after 90.848 shift -1.248 warnings 0 path {4 5 3 2}}
+        {ratio0 0.93 skew0 -6 stepdeg -2.5} {gt 10 st 2 ratio_after 0.998326531 skew_after 88.376 shift 0.624 warnings 0 path {4 3 2 1}}
+        {ratio0 1.5 skew0 10 stepdeg 2.4}   {gt 0 st 0 ratio_after 1.2375 skew_after 92.896 shift -2.496 warnings 2 path {4 5 3 2 1 0}}
+        {ratio0 1.2 skew0 1.5 stepdeg 2.7 iphase 1.0} {gt 1 st 3 ratio_after 0.991515152 skew_after 95.8 shift -7.0 warnings 0 path {4 5 3}}
+        {ratio0 1.0 skew0 0.05 stepdeg 2.7} {gt 8 st 4 ratio_after 1.0 skew_after 90.05 shift 0.0 warnings 0 path {4 5 3}}
+        {ratio0 1.0 skew0 -0.05 stepdeg -2.7} {gt 8 st 4 ratio_after 1.0 skew_after 89.95 shift 0.0 warnings 0 path {4 3}}
     }
     foreach {injected expected} $cases {
         test "trim: fake rotator with $injected" [list apply {{here injected expected corner} {
@@ -358,13 +367,15 @@ proc main {} {
                     error "no end-of-range warning printed:\n$printed"
                 }
 
-                # every ST code measured at GT 8, in order
+                # codes measured at GT 8, in the order of the search
                 set stepdeg [dict get $injected stepdeg]
                 set skew0 [dict get $injected skew0]
                 dict for {code skew} [dict get $result st_skews] {
                     near "skew at ST $code" $skew [expr {90 + $skew0 + $stepdeg * ($code - 4)}] 1e-6
                 }
-                same "ST codes" [dict keys [dict get $result st_skews]] {0 1 2 3 4 5 6 7}
+                same "ST codes" [dict keys [dict get $result st_skews]] [dict get $expected path]
+                same "second measurement at the kept ST" [dict get $result skew_middle] \
+                    [dict get $result st_skews [dict get $expected st]]
 
                 # corner back, codes held: the ratio scales by 1.58 x 0.9 / 1.1
                 same temperature [ngspice::temperature $handle] 85

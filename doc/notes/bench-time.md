@@ -132,3 +132,34 @@ Two more things were found on the way:
   vector, and several runs of a sign-off stopped at ngspice's 4 GB data limit ("approaching max
   data size"). Each AC measurement now saves only the output and drops its plots once read; a rotate
   run at slow_cold then peaked at 122 MB.
+
+## Cutting the drawn core's time
+
+A profile of one rotate run at tt on the drawn core (plain ngspice on the bench's deck, 6,702
+equations) found the time in the device models: matrix load took 0.40 s of a 0.54 s operating
+point, and removing the 282 decoder MOS for the trial cut it by 30 %, so the PSP MOS dominate. Each
+operating point takes about 120 to 290 Newton iterations of dynamic gmin stepping from the
+junctions' initial values. None of these shortened it: plain Newton with 400 iterations (it stops at
+a singular PSP noise node, and with a 1e12 ohm shunt on every node it diverges instead), a
+`.nodeset` of the state-0 solution (10 iterations for state 0, but every other state falls back to
+gmin stepping), a gmin factor of 2, 3, 5, 30, 100 or 1000 (3 saved 11 %, the others lost up to
+100 %), fixed gmin steps, and source stepping.
+
+The transients are limited by the error control, not by their step cap: a 1.2 ns run at tt took 828
+points under a 2 ps cap, and the headroom LO run at tt, −20 C and 2.625 V took 319 s at a 4 ps cap
+against 314 s at 2 ps.
+Loosening the error control (`trtol=20`) saved 18 % but moved the output phase by 1.9 degrees, so it
+was not taken.
+
+What was changed:
+
+- The trim's skew search steps from ST = 4 towards 90 degrees instead of measuring all eight codes
+  (design review, T1 to T9), so a trim takes 6 to 12 AC operating points instead of 20. Rotate's GT
+  sweep takes GT = 8, the trimmed GT and Q from the trim's own phasors, 2 operating points instead
+  of 5.
+- The quiet bench, whose LO is off, caps its step at 10 ps instead of 2 ps. At tt the ringing read
+  0.000269 and 0.1527 mV (differential and single-ended) against 0.000268 and 0.1525 mV at 2 ps,
+  and the run took 166 CPU s instead of 531 (quiet, tt, by hand through the bench's own script).
+- The walk gives each word 1.2 ns instead of 1.6 ns, now that the decoder's DAC lines settle within
+  0.5 ns (design note on the slow DAC line).
+- The decoder's 16 output buffers add 64 MOS to every run.

@@ -29,7 +29,7 @@ supplies replaced, run by plain ngspice (the VGA bench's own reader run after it
 | x3 | 0.432 | 0.529 | 1.135 | 5.43 | 11.2 | 5.44 | 1.42 |
 | x4 | 0.413 | 0.347 | 1.136 | 4.30 | 11.2 | 4.87 | 1.40 |
 | x5 | 0.460 | 0.597 | 1.096 | 9.96 | 15.2 | 3.77 | 0.88 |
-| x6 | 0.435 | 0.713 | 1.041 | 7.60 | 21.2 | 1.36 | no figure |
+| x6 | 0.435 | 0.713 | 1.041 | 7.60 | 21.2 | 1.36 | 1.01 |
 | x7 | 0.494 | 0.253 | 1.056 | 7.84 | 19.5 | 2.42 | 1.33 |
 
 Every operating point converged, the DAC node stays above 0.41 V and the VGA keeps its step error
@@ -48,9 +48,10 @@ far inside 5.6 degrees wherever it gave a figure.
   locked corners (the drift row is already listed as unmet).
 - The VGA follower sink at x7 sits at 0.25 V, near the 0.2 V saturation voltage its mirror was
   sized for, so it is close to the triode edge of F9.
-- The VGA bench gave no figure at x6: an ngspice note about gmin stepping was printed into the
-  middle of one of the bench's own phasor lines, and the bench's reader refused the line, as it
-  must. The bench needs its phasors written apart from ngspice's notes.
+- The VGA bench first gave no figure at x6: an ngspice note about gmin stepping was printed into
+  the middle of one of the bench's own phasor lines, and the bench's reader refused the line, as it
+  must. The deck now writes its phasors to a file of their own, and the same x6 deck, run again by
+  plain ngspice with the bench's reader after it, gave 1.01 degrees (entered in the table above).
 
-These cases are listed in the pending list under their own keys, and the filter's reach and ratio
-at wcs and hot are the next filter change.
+The other cases are listed in the pending list under their own keys, and the filter's reach and
+ratio at wcs and hot are the next filter change.

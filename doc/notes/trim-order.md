@@ -3,10 +3,22 @@
 The production trim (`tcl/trim.tcl`) runs at 27 C and 2.5 V in the order that the specification gives:
 
 1. GT = 8 and ST = 4, then the I-only (state 0) and Q-only (state 8) phasors by AC at 24.125 GHz.
-2. The skew at each of the eight ST codes, still at GT = 8. The code nearest 90 degrees is kept.
-3. The I/Q ratio again at the kept ST, and GT from that ratio.
+2. ST steps one code at a time from 4 towards 90 degrees, still at GT = 8, and the skew is measured
+   at each code reached. The search stops once the skew has passed 90 degrees or the code has
+   reached 0 or 7, and the measured code nearest 90 degrees is kept (on a tie, the one nearer 4).
+   A higher code lowers the skew in this filter, so that way is tried first, and a first step that
+   moves the skew away from 90 degrees turns the search round.
+3. The measurement at the kept ST, still at GT = 8, gives the I/Q ratio, and GT is set from it. A
+   last measurement at the kept codes gives the figures that the trim prints.
 4. Both codes are held over supply and temperature and printed. A code at the end of its range is
    reported as a warning line in the log.
+
+Until the drawn core, step 2 measured all eight ST codes, 20 AC operating points a trim. The search
+takes 6 on the typical die (ST = 4, then 3, which passes 90 degrees) and keeps the same code as the
+full sweep whenever every skew unit lowers the skew, which a positive capacitance does whatever its
+mismatch. An AC at a fixed operating point repeats to the last digit, so the search's measurement
+stands in for a second one at the kept code (rotate, tt, signoff sim: the GT sweep read 1.01762 and
+1.03585 for GT 7 and 8 from fresh runs and from the trim's own phasors).
 
 The first cut predicted GT from the first measurement and applied it before the skew search. That
 order is gone, and a test case on the fake rotator (1 degree of I phase per GT code) keeps a
