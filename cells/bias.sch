@@ -54,7 +54,7 @@ C {lab_pin.sym} 980 0 0 0 {name=l30 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 -30 0 1 {name=l31 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1020 0 0 1 {name=l32 sig_type=std_logic lab=VCC}
 T {295.5 uA, 1.182 times five times the master} 1120 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=Mdq w=40u l=1u ng=4 m=1 ad=7.6p as=10.6p pd=41.52u ps=62.12u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=Mdq w=40u l=1u ng=2 m=1 ad=7.6p as=13.6p pd=40.76u ps=81.36u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 190 0 1 {name=l33 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 980 220 0 0 {name=l34 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 1020 250 0 1 {name=l35 sig_type=std_logic lab=VSS}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 980 660 0 0 {name=l38 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 630 0 1 {name=l39 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1020 660 0 1 {name=l40 sig_type=std_logic lab=VCC}
 T {295.5 uA, as Mpq} 1120 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=Mdi w=40u l=1u ng=4 m=1 ad=7.6p as=10.6p pd=41.52u ps=62.12u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=Mdi w=40u l=1u ng=2 m=1 ad=7.6p as=13.6p pd=40.76u ps=81.36u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 850 0 1 {name=l41 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 880 0 0 {name=l42 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 1020 910 0 1 {name=l43 sig_type=std_logic lab=VSS}

@@ -52,11 +52,11 @@ C {sg13g2_pr/rppd.sym} 600 210 0 0 {name=Rbn w=1u l=19u model=rppd body=VSS spic
 T {as Ccp and Rbp} 530 30 0 0 0.25 0.25 {}
 C {lab_pin.sym} 600 240 0 1 {name=l10 sig_type=std_logic lab=LPB}
 T {FOLLOWER SINKS} 40 380 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 120 200 0 0 {name=Mfp w=100u l=0.45u ng=20 m=1 ad=19p as=20.5p pd=107.6u ps=118.2u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {1 mA, ten times Mn1; 20 fingers keep the saturation voltage near 0.2 V, under the 0.3 V emitter at slow_cold; thick oxide, node follows VCC} 40 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 120 200 0 0 {name=Mfp w=100u l=0.45u ng=10 m=1 ad=19p as=22p pd=103.8u ps=124.4u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {1 mA, ten times Mn1; 100 um keeps the saturation voltage near 0.2 V, under the 0.3 V emitter at slow_cold; ten fingers of Mn1's 10 um, because the model's current depends on the finger width; thick oxide, node follows VCC} 40 440 0 0 0.25 0.25 {}
 C {lab_pin.sym} 140 200 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 140 230 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 200 0 0 {name=Mfn w=100u l=0.45u ng=20 m=1 ad=19p as=20.5p pd=107.6u ps=118.2u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 200 0 0 {name=Mfn w=100u l=0.45u ng=10 m=1 ad=19p as=22p pd=103.8u ps=124.4u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {as Mfp} 470 260 0 0 0.25 0.25 {}
 C {lab_pin.sym} 440 200 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 230 0 1 {name=l14 sig_type=std_logic lab=VSS}
@@ -89,8 +89,8 @@ T {one bias unit of the sink line, 0.2 mA} 640 100 0 0 0.25 0.25 {}
 C {lab_pin.sym} 760 200 0 0 {name=l19 sig_type=std_logic lab=NBHV}
 C {lab_pin.sym} 800 200 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 230 0 1 {name=l21 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 200 0 0 {name=Mn1 w=10u l=0.45u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {10 um at 0.1 mA puts the sinks near 0.2 V of saturation voltage at slow_cold, where the sink line itself needs 0.34 V} 1000 220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 200 0 0 {name=Mn1 w=10u l=0.45u ng=1 m=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {10 um at 0.1 mA puts the sinks near 0.2 V of saturation voltage at slow_cold, where the sink line itself needs 0.34 V; one finger, as wide as a sink finger} 1000 220 0 0 0.25 0.25 {}
 C {lab_pin.sym} 980 200 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 230 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {SLICES} 1560 -480 0 0 0.4 0.4 {}
@@ -352,11 +352,11 @@ N 3600 -150 3600 -120 {lab=gn}
 C {lab_pin.sym} 3600 -150 0 1 {name=l84 sig_type=std_logic lab=gn}
 C {sg13g2_pr/cap_cmim.sym} 3600 -90 0 0 {name=Cgn w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 3600 -60 0 0 {name=l85 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3280 0 0 0 {name=Mb w=20u l=0.45u ng=2 m=1 ad=3.8p as=6.8p pd=20.76u ps=41.36u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3280 0 0 0 {name=Mb w=20u l=0.45u ng=1 m=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 T {Mb and Ma thick oxide because the drains sit near VCC; wide so that 1.08 V switches them fully} 3000 160 0 0 0.25 0.25 {}
 C {lab_pin.sym} 3260 0 0 0 {name=l86 sig_type=std_logic lab=NEG}
 C {lab_pin.sym} 3300 0 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3480 0 0 0 {name=Ma w=20u l=0.45u ng=2 m=1 ad=3.8p as=6.8p pd=20.76u ps=41.36u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3480 0 0 0 {name=Ma w=20u l=0.45u ng=1 m=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 3500 0 0 1 {name=l88 sig_type=std_logic lab=VSS}
 N 3300 30 3300 60 {lab=st}
 N 3500 30 3500 60 {lab=st}

@@ -154,19 +154,22 @@ set md_x 1.2
 set switch_y -75.8
 set bleed_x 2.6
 set bleed_y -76.8
-set mu_y -93.5
+set mu_y -98.5
 set tail_y $lane_bottom
 set u_y -76.3
 set nbl_y -76.8
 set vss2_y -81.25
 set line_y {D0 -82.3 D1 -83.0 D2 -83.7 D3 -84.4 DB0 -85.1 DB1 -85.8 DB2 -86.5 DB3 -87.2}
 set gate_bottom -87.5
-set vss_y -93.0
-set ref_y -99.12
+set vss_y -98.0
+set ref_y -109.12
+set bottom_tie_y -111.5
 
 place Ms sg13_lv_nmos {w 5 l 0.13 nf 1 topc 0} $ms_x $switch_y
 place Md sg13_lv_nmos {w 5 l 0.13 nf 1 topc 0} $md_x $switch_y
-place Mu sg13_lv_nmos {w 10 l 1 nf 4 botc 0} 0 $mu_y 180
+# Mu is drawn with the finger of the bias cell's reference diodes, because the model's
+# current follows the finger width as well as the total width.
+place Mu sg13_lv_nmos {w 20 l 1 nf 2 botc 0} 0 $mu_y 180
 place Mbt sg13_lv_nmos {w 0.4 l 8 nf 1} -$bleed_x $bleed_y 90
 place Mbd sg13_lv_nmos {w 0.4 l 8 nf 1} $bleed_x $bleed_y 90
 
@@ -189,11 +192,8 @@ foreach {side x drain} [list -1 -$bleed_x [expr {$ms_x - 0.255}] 1 $bleed_x [exp
 square via2 [expr {$ms_x + 0.255}] $u_y 0.2
 square via2 [expr {$md_x + 0.255}] $u_y 0.2
 hwire metal3 $u_y [expr {$ms_x + 0.1}] [expr {$md_x + 0.4}] 0.3
-set drain_top [expr {$mu_y + 5.065 - 0.2}]
-foreach dx {-2.76 0 2.76} {
-    square via2 $dx $drain_top 0.2
-}
-hwire metal3 $drain_top -2.86 2.86 0.3
+set drain_top [expr {$mu_y + 10.065 - 0.2}]
+square via2 0 $drain_top 0.2
 vwire metal3 0 [expr {$drain_top - 0.15}] [expr {$u_y + 0.15}] 0.3
 
 # Unit source to VSS and REF
@@ -201,8 +201,8 @@ foreach dx {-1.38 1.38} {
     square via2 $dx $vss_y 0.2
 }
 hwire metal3 $vss_y -$half_strip $half_strip 0.4
-foreach dx {-2.07 -0.69 0.69 2.07} {
-    set pad [expr {$mu_y - 5.22}]
+foreach dx {-0.69 0.69} {
+    set pad [expr {$mu_y - 10.22}]
     vwire metal2 $dx $pad [expr {$pad - 0.9}] 0.2
     square via2 $dx $ref_y 0.2
 }
@@ -231,7 +231,7 @@ hwire metal4 $nbl_y -$half_strip $half_strip 0.4
 hwire metal4 $vss2_y -$half_strip $half_strip 0.4
 
 # Substrate ties above the HBTs, between HBTs and MOS, and at the bottom
-foreach y {4.6 -71.5 -101.5} {
+foreach y [list 4.6 -71.5 $bottom_tie_y] {
     rect ptap -$half_strip [expr {$y - 0.3}] $half_strip [expr {$y + 0.3}]
     rect ptapc [expr {0.2 - $half_strip}] [expr {$y - 0.15}] [expr {$half_strip - 0.2}] [expr {$y + 0.15}]
     rect metal1 -$half_strip [expr {$y - 0.3}] $half_strip [expr {$y + 0.3}]
@@ -241,9 +241,9 @@ foreach y {4.6 -71.5} {
     up14 2.0 $y
     hwire metal4 $y -$half_strip $half_strip 0.4
 }
-up14 -2.0 -101.5
-up14 2.0 -101.5
-hwire metal4 -101.5 -$half_strip $half_strip 0.4
+up14 -2.0 $bottom_tie_y
+up14 2.0 $bottom_tie_y
+hwire metal4 $bottom_tie_y -$half_strip $half_strip 0.4
 
 # TOP CELL
 cellname create vga
@@ -288,11 +288,11 @@ foreach {name collector base emitter} $rows {
     lappend metal4_buses $base [expr {$y - 1.14}]
     incr index
 }
-lappend metal4_buses NBL $nbl_y VSS $vss2_y VSS 4.6 VSS -71.5 VSS -101.5
+lappend metal4_buses NBL $nbl_y VSS $vss2_y VSS 4.6 VSS -71.5 VSS $bottom_tie_y
 foreach {net y} $line_y {lappend metal4_buses $net $y}
 set metal3_buses [list VSS $vss_y REF $ref_y]
 
-set strap_bottom -106.5
+set strap_bottom [expr {$bottom_tie_y - 5.0}]
 foreach {net y} $metal4_buses {
     set x [strap_x $net]
     hwire metal4 $y [expr {$x - 0.3}] $array_left [expr {max(0.3, [bus_width $net])}]
@@ -479,7 +479,7 @@ mim Ccp 30 ep BP -1
 foreach name {Qfp_a Qfp_b} {
     hbt $name [advance 6.7] cf INP ep
 }
-mos Mfp sg13_hv_nmos {w 5 l 0.45 nf 20 topc 0} 0.83 20 2.565 -2.625 {ep VSS} ng
+mos Mfp sg13_hv_nmos {w 10 l 0.45 nf 10 topc 0} 0.83 10 5.065 -5.125 {VSS ep} ng
 set row_left [expr {$cursor - 1.0}]
 
 set direction 1
@@ -489,13 +489,14 @@ mim Ccn 30 en BN
 foreach name {Qfn_a Qfn_b} {
     hbt $name [advance 6.7] cf INN en
 }
-mos Mfn sg13_hv_nmos {w 5 l 0.45 nf 20 topc 0} 0.83 20 2.565 -2.625 {en VSS} ng
+mos Mfn sg13_hv_nmos {w 10 l 0.45 nf 10 topc 0} 0.83 10 5.065 -5.125 {VSS en} ng
 foreach name {Qd_a Qd_b Qd_c Qd_d} {
     hbt $name [advance 6.7] VCC VCC cf
 }
 
 # Sink bias
-mos Mn1 sg13_hv_nmos {w 5 l 0.45 nf 2 topc 0} 0.83 2 2.565 -2.625 {ng VSS} ng
+# Mn1 is one finger as wide as a sink finger, so that the sinks mirror it exactly.
+mos Mn1 sg13_hv_nmos {w 10 l 0.45 nf 1 topc 0} 0.83 1 5.065 -5.125 {ng VSS} ng
 mos Mr sg13_hv_nmos {w 5 l 0.45 nf 1 topc 0} 0.83 1 2.565 -2.625 {pd VSS} NBHV
 set cursor [expr {$cursor + 1.0}]
 mos Mp1 sg13_hv_pmos {w 5 l 0.5 nf 2 guard 1} 0.88 2 2.565 -2.72 {pd VCC} pd 1.39
@@ -511,8 +512,8 @@ mos Min sg13_lv_nmos {w 1 l 0.13 nf 1 topc 0} 0.51 1 0.565 -0.625 {negb VSS} NEG
 resistor R0 rppd {w 2 l 3.8 bar 0 guard 0} 3.8 VCC gx
 resistor Rp rppd {w 2 l 7.6 bar 0 guard 0} 7.6 gx GP
 resistor Rn rppd {w 2 l 7.6 bar 0 guard 0} 7.6 gx GN
-mos Mb sg13_hv_nmos {w 10 l 0.45 nf 2 topc 0} 0.83 2 5.065 -5.125 {GP st} NEG
-mos Ma sg13_hv_nmos {w 10 l 0.45 nf 2 topc 0} 0.83 2 5.065 -5.125 {GN st} negb
+mos Mb sg13_hv_nmos {w 20 l 0.45 nf 1 topc 0} 0.83 1 10.065 -10.125 {GP st} NEG
+mos Ma sg13_hv_nmos {w 20 l 0.45 nf 1 topc 0} 0.83 1 10.065 -10.125 {GN st} negb
 mos Mt sg13_lv_nmos {w 12 l 1 nf 4 topc 0} 1.38 4 6.065 -6.125 {st VSS} NBLV
 mim Cgp 18 GP VSS
 mim Cgn 18 GN VSS

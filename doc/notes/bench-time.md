@@ -132,3 +132,26 @@ Two more things were found on the way:
   vector, and several runs of a sign-off stopped at ngspice's 4 GB data limit ("approaching max
   data size"). Each AC measurement now saves only the output and drops its plots once read; a rotate
   run at slow_cold then peaked at 122 MB.
+
+## Fewer MOS fingers in the VGA
+
+Magic extracts every gate finger as a device, and each PSP instance costs the same whatever its
+width. Drawing the VGA's multi-finger MOS with fewer fingers (VGA layout note, Finger counts) took
+the extracted VGA from 176 MOS to 123. User CPU seconds of rotate at tt with `--samples 0`, at most
+two runs at a time on separate cores while other work shared the machine:
+
+| Run | Former fingers | Fewer fingers |
+|---|---|---|
+| `signoff sim`, codes from the trim (GT 7 and ST 3 before, GT 6 and ST 4 now) | 102.6, 111.6, 111.8 | 110.0, 101.2, 103.6, 96.4 |
+| Rotate bench by hand, codes held at GT 7 and ST 3 | 120.5, 112.3 | 102.1, 98.5 |
+| Rotate bench by hand, codes held at GT 6 and ST 4 | 97.9, 95.0 | 78.0, 83.2 |
+
+The by-hand runs were made in pairs, one with each layout, started together on separate cores, and
+at equal codes a run costs 14 to 16 % less. The `signoff sim` runs were not paired. They average
+108.6 s before and 102.8 s after, although GT 6 with ST 4 costs a sixth to a fifth less than GT 7
+with ST 3 in either layout: repeats of the same run spread by 10 to 20 % with the load on the
+machine, so only the paired runs measure the change.
+
+Swing at slow_cold took 433 and 416 CPU s with the former fingers and 503 and 361 s with fewer
+fingers. The 503 s run shared the machine with two other simulations. The 416 and 361 s runs were
+started together on separate cores and put the saving of a transient near 13 %.

@@ -20,7 +20,7 @@ and a threshold of 0.53 V with body effect.
 
 - The follower sinks get their own gate line. One bias unit of NBHV (Mr, 0.2 mA) feeds a thick-oxide
   PMOS mirror of ratio 2 to 1, and the 0.1 mA that comes out sets a 10 um diode (Mn1). The sinks are
-  ten times Mn1 (100 um in 20 fingers), which puts their saturation voltage near 0.2 V at slow_cold.
+  ten times Mn1 (100 um), which puts their saturation voltage near 0.2 V at slow_cold.
 - The follower bias rises to 1 mA, so that the peak current into the coupling capacitor and 30 Nx of
   bases leaves margin at the trough of the LO cycle.
 - The steering switches are 5 um a unit, and the bleeds are 0.4 um by 8 um.

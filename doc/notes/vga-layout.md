@@ -24,6 +24,52 @@ its centroid on the middle strip. A strip is one `vga_unit`: ten of the kit's np
   the LVS merges into the schematic's single devices (XQfp keeps its name in the extracted netlist).
 - `layout/resistor_marks.py` adds the EXTBlock and nSD marks that Magic leaves out of rppd and rhigh.
 
+## Finger counts
+
+Magic extracts every gate finger as a device of its own, and the simulator spends the same time on
+every PSP instance whatever its width. The multi-finger MOS of the VGA are therefore drawn with fewer
+and wider fingers, each at its former total W and L.
+
+| Device | Before | Now | Extracted MOS in one VGA |
+|---|---|---|---|
+| Mu, every unit | 4 fingers of 10 um | 2 fingers of 20 um | 60, now 30 |
+| Mfp, Mfn | 20 fingers of 5 um | 10 fingers of 10 um | 40, now 20 |
+| Mn1 | 2 fingers of 5 um | 1 finger of 10 um | 2, now 1 |
+| Mb, Ma | 2 fingers of 10 um | 1 finger of 20 um | 4, now 2 |
+| Mt, Mp1 | 4 of 12 um, 2 of 5 um | unchanged | 6 |
+
+The extracted VGA holds 123 MOS where it held 176 (the schematic has 86).
+
+In the kit's PSP model the drain current depends on the width of one finger as well as on the total
+width, so a mirror keeps its ratio only when both sides are drawn with the same finger. The finger
+counts follow from that:
+
+- The reference diodes Mdq and Mdi of the bias cell are a whole DAC unit, and they are drawn in two
+  fingers of 20 um like Mu.
+- Mn1 is 10 um wide, so no sink finger can be wider. Mn1 is one 10 um finger and each sink is ten of
+  them.
+- Mt mirrors the 8 um NBLV diode of the bias cell and keeps four fingers. In two fingers its tail
+  rose from 351 to 414 uA (plain ngspice on the two devices, tt, 0.6 V drain).
+- Mp1 keeps the 5 um finger of Mp2. Mb and Ma are switches, where one finger only lowers the
+  on-resistance a little.
+
+Mu is now 20 um tall, so every strip, the straps and the macro grow by 10 um in height. Its drain is
+the middle stripe. The sinks put their drains on the inner stripes and have half the stubs, which
+takes 5 to 6 fF off ep and en. The longer straps add 0.6 fF to bp and bn.
+
+The operating point stays within 1 %:
+
+| Quantity | Before | Now | Run |
+|---|---|---|---|
+| DAC node, state 4 | 0.4788 V | 0.4781 V | opcheck, slow_cold, `signoff sim` |
+| I and Q sink drains | 0.2894 and 0.2775 V | 0.2893 and 0.2774 V | same |
+| Supply at the operating point | 27.188 mA | 27.241 mA | same |
+| One DAC unit at GT = 8 | 273.9 uA | 275.9 uA | bias cell alone, one unit on each reference at 0.48 V, plain ngspice, tt |
+
+The reference diodes now sit 18 mV lower (0.399 V against 0.417 V at GT = 8 in the same deck), and
+the trim legs lose that much headroom. The GT range shrank, and the open row on GT reach with I high
+lost 0.3 to 0.5 points (see Results).
+
 ## What failed
 
 - The first floorplan stacked the fifteen units in one column (477 um) with a bus channel beside it.
@@ -46,28 +92,65 @@ its centroid on the middle strip. A strip is one `vga_unit`: ten of the kit's np
   (M2.b). The sign inverter's NMOS (Min) is 1 um wide in the schematic and the layout for that reason.
 - The npn13G2 cell's bounding box in Magic lies 0.07 um inside its pSD, so the script places it by
   its emitter, not by its box.
+- Drawing Mu in two fingers and the sinks in four fingers of 25 um, at the same total W and L and
+  against unchanged mirror diodes, moved the unit current from 258 to 306 uA and the sink current
+  from 923 to 776 uA (plain ngspice on the devices, tt). The model's current depends on the finger
+  width. The reference diodes now follow Mu and the sinks take Mn1's finger (see Finger counts).
 
 ## Results
 
-`signoff run signoff/vga.toml` passes DRC, LVS and the locked row on the extracted VGA. The area is
-87,609 um² (83,976 um² with the 1 pF coupling capacitors).
+`signoff run signoff/vga.toml` passes DRC, LVS and the locked row on the extracted VGA with the
+finger counts above. The area is 89,238 um² (87,609 um² with the former finger counts and 83,976 um²
+with the 1 pF coupling capacitors).
 
-| Corner | Step error |
-|---|---|
-| tt | 1.11 deg |
-| slow_cold | 1.31 deg |
-| fast_hot | 1.01 deg |
+| Corner | Step error, former fingers | Step error, now |
+|---|---|---|
+| tt | 1.094 deg | 1.091 deg |
+| slow_cold | 1.336 deg | 1.337 deg |
+| fast_hot | 0.990 deg | 0.986 deg |
+
+The rotate bench at every corner (`signoff sim signoff/picvex.toml rotate --samples 0`), with the
+former fingers and now:
+
+| Figure | tt, before | tt, now | slow_cold, before | slow_cold, now | fast_hot, before | fast_hot, now |
+|---|---|---|---|---|---|---|
+| Trim codes GT, ST | 7, 3 | 6, 4 | 5, 4 | 5, 4 | 6, 3 | 6, 3 |
+| rms_phase_deg | 1.1934 | 1.0261 | 1.3956 | 1.3947 | 0.7611 | 0.7362 |
+| rms_gain_db | 0.2897 | 0.2759 | 0.2585 | 0.2590 | 0.2871 | 0.2874 |
+| step_error_deg | 1.3478 | 1.1138 | 1.4119 | 1.4250 | 1.2611 | 1.2433 |
+| gt_i_phase_deg | 0.3641 | 0.7984 | 1.4440 | 1.4126 | 0.7187 | 0.6880 |
+| gt_reach_low_pct | 15.547 | 16.167 | 19.316 | 19.214 | 17.327 | 17.200 |
+| gt_reach_high_pct | 16.737 | 15.325 | 12.160 | 11.832 | 13.939 | 13.439 |
+
+At tt the trim chose other codes. ST 3 and ST 4 lay 0.944 and 0.952 deg from quadrature with the
+former fingers and 0.952 and 0.944 deg now, so the tt trim sits on a tie that a shift of 0.008 deg
+decides, and its figures moved with the codes. With the codes held, by running the rotate bench by
+hand with the trim's choice of ST and GT fixed, the change moved the phase error of every state by
+at most 0.06 deg and its gain error by at most 0.01 dB, and raised the gain of every state by 0.18
+to 0.21 dB:
+
+| Figure at tt | GT 7, ST 3, before | GT 7, ST 3, now | GT 6, ST 4, before | GT 6, ST 4, now |
+|---|---|---|---|---|
+| rms_phase_deg | 1.1934 | 1.1844 | 1.0382 | 1.0261 |
+| rms_gain_db | 0.2897 | 0.2913 | 0.2745 | 0.2759 |
+| step_error_deg | 1.3478 | 1.3536 | 1.1252 | 1.1138 |
+| gt_i_phase_deg | 0.3641 | 0.3465 | 0.8253 | 0.7984 |
+| gt_reach_low_pct | 15.547 | 15.431 | 16.277 | 16.167 |
+| gt_reach_high_pct | 16.737 | 16.339 | 15.725 | 15.325 |
+
+GT reach with I high lost 0.3 to 0.5 points at every corner through the lower reference node. Its
+row was open at slow_cold and fast_hot before the change and stays open.
 
 Extracted wiring on the nets that set the gain (the schematic's former estimates were 10, 8 and
 5 fF):
 
-| Net | First strip floorplan | Reordered straps and tracks | With 1.35 pF coupling |
-|---|---|---|---|
-| SP, SN | 34.2 and 35.3 fF | 32.8 and 33.9 fF | 32.8 and 33.9 fF |
-| bp, bn (lower-pair bases) | 66.5 and 60.3 fF | 49.3 and 47.6 fF | 52.0 and 50.3 fF |
-| bp to bn | 7.4 fF | none extracted | none extracted |
-| ep, en (follower emitters) | 51.0 and 50.5 fF | 39.3 and 37.0 fF | 40.4 and 38.1 fF |
-| INP, INN | 5 fF | 5 fF | 5 fF |
+| Net | First strip floorplan | Reordered straps and tracks | With 1.35 pF coupling | Fewer fingers |
+|---|---|---|---|---|
+| SP, SN | 34.2 and 35.3 fF | 32.8 and 33.9 fF | 32.8 and 33.9 fF | 32.8 and 33.9 fF |
+| bp, bn (lower-pair bases) | 66.5 and 60.3 fF | 49.3 and 47.6 fF | 52.0 and 50.3 fF | 52.6 and 50.9 fF |
+| bp to bn | 7.4 fF | none extracted | none extracted | none extracted |
+| ep, en (follower emitters) | 51.0 and 50.5 fF | 39.3 and 37.0 fF | 40.4 and 38.1 fF | 34.4 and 33.2 fF |
+| INP, INN | 5 fF | 5 fF | 5 fF | 5 fF |
 
 The vga bench deck at tt (plain ngspice, state 0, GT = 8) gives the following differential
 amplitudes, relative to the same drive:
@@ -89,6 +172,12 @@ over its states and frequencies:
 | First strip floorplan, 1 pF coupling | 165.0 mV |
 | Reordered straps and tracks, 1 pF coupling | 184.5 mV |
 | Reordered straps and tracks, 1.35 pF coupling | 186.0 mV |
+| Former finger counts | 210.3 mV |
+| Fewer fingers | 214.7 mV |
+
+The last two rows come from the present macro, whose other cells have changed since the first three.
+The change also moved the second harmonic from -72.9 to -73.7 dBc and the smallest follower current
+from 0.212 to 0.211 of its mean.
 
 ## Open
 
