@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CONFIGS := signoff/ppf.toml signoff/vga.toml signoff/picvex.toml
 
-.PHONY: all setup netlists layouts table test test-trim test-measure test-vga signoff check clean
+.PHONY: all setup netlists layouts pictures table test test-trim test-measure test-vga signoff check clean
 
 all: netlists layouts build/decoder/decoder.spice
 
@@ -49,6 +49,13 @@ build/gds/%.gds: layout/%.tcl layout/resistor_marks.py
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/gds/$*.log 2>&1
 	test -s $@
 	$(PYTHON_EXE) layout/resistor_marks.py $@
+
+# LAYOUT PICTURES
+# The PNGs in doc/ are generated from the layouts and committed with this rule.
+pictures: $(DRAWN:%=doc/%_layout.png)
+
+doc/%_layout.png: build/gds/%.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@
 
 # MAIN JOB
 # The nominal circuit without mismatch samples; the bench's log holds the table, which is

@@ -307,10 +307,10 @@ C {lab_pin.sym} 7280 880 0 0 {name=l190 sig_type=std_logic lab=kgp}
 C {lab_pin.sym} 7320 850 0 1 {name=l191 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 7320 880 0 1 {name=l192 sig_type=std_logic lab=VCC}
 T {keeper switch, on only while IREF is absent} 7420 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 7300 1100 0 0 {name=Rk w=1u l=36.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 7300 1100 0 0 {name=Rk w=1u l=18.3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 7300 1070 0 0 {name=l193 sig_type=std_logic lab=kx}
 C {lab_pin.sym} 7300 1130 0 0 {name=l194 sig_type=std_logic lab=LPB}
-T {9.6 kohm into the 4 kohm and diode of the level holds LPB near 1.2 to 1.3 V over supply and temperature} 7420 1060 0 0 0.25 0.25 {}
+T {4.8 kohm into the 4 kohm and diode of the level, so LPB and the lower-pair bases keep up with a 20 ns VCC ramp while IREF is absent} 7420 1060 0 0 0.25 0.25 {}
 T {SINK LINE FILTER} 8100 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/rhigh.sym} 8200 0 0 0 {name=Rnbh w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 8200 -30 0 0 {name=l195 sig_type=std_logic lab=nbhd}

@@ -32,6 +32,8 @@ everywhere. The coils, the input stage, the output stage and the bias stay schem
 |---|---|
 | ![filter layout](doc/ppf_layout.png) | ![VGA layout](doc/vga_layout.png) |
 
+The pictures are generated from the layouts by `make pictures` (`tools/layout_png.py`).
+
 ## Results
 
 Every figure below comes from one clean-clone run of `bash .ci/run` (its three `signoff run`s) on
@@ -145,4 +147,4 @@ the pending list (ci-cpu-time).
 | `tests/cases/` | the decoder, trim, measurement and VGA-reader tests |
 | `tests/faults/` | the planted faults, as patches |
 | `doc/` | the design review table, the design notes and the layout pictures |
-| `tools/` | set-up |
+| `tools/` | set-up and the layout pictures |

@@ -59,3 +59,17 @@ on the Q VGA's logic-driven devices, and it is an edge overshoot every time:
 At tt and slow_cold the peak stays under 1.27 V and above VDDD + 10 mV for 45 to 98 ps. The word's
 pin edge is the PWL edge at the macro's P pins, so the time includes the decoder's delay. The bench
 prints this as lv_peak_v, lv_peak_after_edge_ps and lv_over_vddd_ps.
+
+## Lower pairs behind the keeper
+
+With the drawn VGAs the last failing case was the Q VGA's lower pairs at the end of the 20 ns VCC
+ramp with IREF still absent: 1.503 V at slow_cold, −20 C and 2.625 V (c 1.858 V, b 1.108 V, e
+0.355 V). While IREF is absent the keeper alone lifts LPB, through a 9.6 kohm resistor into the
+level's 4 kohm and diode, and every lower-pair base hangs from LPB through 5 kohm and its 1.35 pF
+coupling capacitor. The bases were still 0.1 to 0.2 V short when VCC reached the top.
+
+The keeper's resistor is now 4.8 kohm (rppd, 1 um by 18.3 um). In the same sequence the largest
+Vce fell to 1.326 V, and the largest of the whole point to 1.383 V, in the 20 ns ramp with VDDD
+late (headroom, slow_cold, −20 C, 2.625 V, by hand through the bench's own script; a quarter of the
+resistance gave 1.383 V as well). The keeper is off whenever IREF is present, so the resistor
+carries no current in operation.
