@@ -1,7 +1,7 @@
 source [file join [pwd] benches common.tcl]
 
 # One transient walks the 32 words through the decoder's transistors
-set word_ns 1.6
+set word_ns 1.4
 set window_ns 0.3316
 set edge_ps 50
 set method trap

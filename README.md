@@ -106,11 +106,13 @@ come with the machine. One bench at one corner runs with
 `signoff sim signoff/picvex.toml BENCH --corner tt --samples 0`.
 
 Every bench that simulates the macro trims it first at 27 C and 2.5 V, as production does, and then
-runs at its corner with the trimmed codes. The phase word and the trim codes are set with `alter` on
+runs at its corner with the trimmed codes. The trim (`tcl/trim.tcl`) measures the I-only and Q-only
+phasors at GT = 8 and ST = 4, steps ST towards 90 degrees of skew until the skew has passed it and
+keeps the nearest code, then sets GT from the ratio measured at that code. The phase word and the trim codes are set with `alter` on
 their fixture sources, operating points go straight to gmin stepping (plain Newton never converged
 on this circuit, so it only cost time), every deck uses KLU with a Sparse retry for an operating
 point that KLU misses, and the 24 GHz transients use the trapezoidal rule at a 2 ps maximum step,
-1 ps in the walk (the design notes give the half-step checks).
+1 ps in the walk and 10 ps in the quiet bench, whose LO is off (the design notes give the checks).
 
 | Bench | Runs in a sign-off | Seconds a run, first cut | Seconds a run, now |
 |---|---|---|---|

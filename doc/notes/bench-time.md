@@ -160,8 +160,11 @@ What was changed:
 - The quiet bench, whose LO is off, caps its step at 10 ps instead of 2 ps. At tt the ringing read
   0.000269 and 0.1527 mV (differential and single-ended) against 0.000268 and 0.1525 mV at 2 ps,
   and the run took 166 CPU s instead of 531 (quiet, tt, by hand through the bench's own script).
-- The walk gives each word 1.2 ns instead of 1.6 ns, now that the decoder's DAC lines settle within
-  0.5 ns (design note on the slow DAC line).
+- The walk gives each word 1.4 ns instead of 1.6 ns, now that the decoder's DAC lines settle within
+  0.5 ns (design note on the slow DAC line). At 1.2 ns the slow_cold walk's largest step error was
+  5.90 degrees against 5.6 (tt 1.50, fast_hot 1.42); at 1.4 ns it is 1.63 degrees, with every word
+  within 0.89 degrees of its AC phase (walk, `signoff sim` at 1.2 ns, by hand through the bench's
+  own script at 1.4 ns).
 - The decoder's 16 output buffers add 64 MOS to every run.
 
 ## Fewer MOS fingers in the VGA

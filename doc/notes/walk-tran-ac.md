@@ -40,3 +40,20 @@ cold corner, as the first cut's settling did. The cause is not found yet: the ca
 unit tails of newly switched units (their bleeds carry 0.4 uA) and the decoder's drive of 30 steering
 gates. function_tt and function stand in the pending list until the walk's per-word settling is
 measured.
+
+## Cause found
+
+The two words that carried the error were the only ones where the I DAC turns its MSB on, and that
+line was driven by a NOR gate with two PMOS in series (design note on the slow DAC line). With a
+buffer on every DAC line and 1.2 ns a word, the walk read (walk, `signoff sim`, one corner at a
+time):
+
+| Corner | RMS phase (deg) | Largest step error (deg) | Transient against AC (deg) | Smallest follower current |
+|---|---|---|---|---|
+| tt | 1.23 | 1.50 | 0.61 | 0.202 |
+| slow_cold | 1.50 | 5.90 | 4.75 | 0.211 |
+| fast_hot | 0.96 | 1.42 | 0.53 | 0.223 |
+
+At slow_cold 1.2 ns is not enough, and at 1.4 ns the same corner read 1.35 degrees RMS, a largest
+step error of 1.63 degrees and every word within 0.89 degrees of its AC phase (by hand through the
+bench's own script). The walk now gives each word 1.4 ns.
