@@ -143,8 +143,10 @@ case, how much it matters, what was changed and the run that now covers it.
      - One CI run used 24,700 CPU seconds, beyond what a 2-core machine finishes in 120 minutes.
      - blocks landing
      - Codes set by ``alter``, KLU with a Sparse retry, trap at a checked step, and a driver bounded by
-       counts. ``.ci/run`` prints its CPU time.
-     - the CPU and wall time in the README, from ``.ci/run``
+       counts. ``.ci/run`` prints its CPU time. With the drawn core, a stepping skew search, fewer
+       MOS fingers in the VGA and shorter quiet and walk runs. Not met yet: 19,011 CPU seconds.
+     - the CPU and wall time in the README, from ``.ci/run``; listed in ``signoff/pending``
+       (ci-cpu-time)
    * - F12
      - The first cut's leaf schematics were placed by a script, every pin joined by a label.
      - readability

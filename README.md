@@ -37,8 +37,7 @@ The pictures are generated from the layouts by `make pictures` (`tools/layout_pn
 ## Results
 
 Every figure below comes from one clean-clone run of `bash .ci/run` (its three `signoff run`s) on
-this code, before the pending list and these documents were brought to its results,
-with the filter and both VGAs simulated from their extracted layouts and the input stage, the output
+this code, before these documents were brought to its results, with the filter and both VGAs simulated from their extracted layouts and the input stage, the output
 stage, the bias, the coils and the decoder (as sg13g2 standard-cell transistors) from their
 schematics with estimated wire loads. "tt" is 2.5 V and 27 C; slow_cold is ss with wcs passives and
 HBTs at 2.375 V and -20 C; fast_hot is ff with bcs at 2.625 V and 85 C. The RMS phase row is also
@@ -46,25 +45,25 @@ judged at 20 fixed-seed mismatch samples of each corner.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| RMS phase error after trim | at most 2.0 deg | 1.73 deg (slow_cold, sample 3); 1.19, 1.40 and 0.76 deg nominal at tt, slow_cold and fast_hot | rotate, 3 corners, 20 samples each | met |
-| RMS gain error | at most 0.8 dB | 0.29 dB | rotate, 3 corners | met |
-| Largest step error | at most 5.6 deg | 1.41 deg (slow_cold) | rotate, 3 corners | met |
-| Output amplitude into the mixer quad | at least 200 mV | 210 mV at slow_cold, 272 at tt, 251 at fast_hot | swing, 3 corners | met |
-| Trim: RMS phase before trim | at least 2.5 deg | 3.41 deg | trim, tt | met |
-| Trim: RMS phase after trim | at most 2.0 deg | 2.34 deg (plus_minus case; the others 1.20 to 1.37) | trim, tt | open |
+| RMS phase error after trim | at most 2.0 deg | 1.70 deg (slow_cold, sample 16); 1.03, 1.39 and 0.74 deg nominal at tt, slow_cold and fast_hot | rotate, 3 corners, 20 samples each | met |
+| RMS gain error | at most 0.8 dB | 0.30 dB | rotate, 3 corners | met |
+| Largest step error | at most 5.6 deg | 1.90 deg (slow_cold, sample 8) | rotate, 3 corners | met |
+| Output amplitude into the mixer quad | at least 200 mV | 215 mV at slow_cold, 275 at tt, 256 at fast_hot | swing, 3 corners | met |
+| Trim: RMS phase before trim | at least 2.5 deg | 3.40 deg | trim, tt | met |
+| Trim: RMS phase after trim | at most 2.0 deg | 2.32 deg (plus_minus case; the others 1.20 to 1.36) | trim, tt | open |
 | Trim: injected gain mismatch | at least 12 % | 12.50 % | trim, tt | met |
 | Trim: injected skew | at least 6 deg | 6.25 deg | trim, tt | met |
-| Supply current at the macro's pins | at most 30 mA | 29.54 mA | supply, tt | met |
-| Largest HBT Vce | at most 1.5 V | 1.503 V (slow_cold, -20 C, 2.625 V, end of a 20 ns VCC ramp with IREF absent); 1.486 V in the LO run; no value at tt, 85 C, 2.375 V, whose LO run found no operating point | headroom, 3 corners at both supply and temperature ends | open |
+| Supply current at the macro's pins | at most 30 mA | 29.51 mA | supply, tt | met |
+| Largest HBT Vce | at most 1.5 V | 1.5019 V (fast_hot, 85 C, 2.625 V, 4.5 ns into a VDDD edge 1.2 us after VCC); every other point and sequence at most 1.479 V | headroom, 3 corners at both supply and temperature ends | open |
 | Ringing 3 to 4 ns after a kick | at most 1 mV | 0.0003 mV | quiet, 3 corners | met |
-| Whole circuit at typical, RMS phase | at most 2.0 deg | 4.73 deg (18.1 deg between transient and AC phase) | walk, tt | open |
-| Whole circuit, largest step error | at most 5.6 deg | 33.8 deg at slow_cold, 21.0 at tt, 1.78 at fast_hot | walk, 3 corners | open |
+| Whole circuit at typical, RMS phase | at most 2.0 deg | 0.98 deg (0.63 deg between transient and AC phase) | walk, tt | met |
+| Whole circuit, largest step error | at most 5.6 deg | 1.63 deg at slow_cold, 1.26 at tt, 1.37 at fast_hot | walk, 3 corners | met |
 | Filter skew reach, drawn | at least 7 deg | 7.61 deg (slow_cold) | ppf in `signoff/ppf.toml`, extracted | met |
 | VGA pair step error, drawn | at most 5.6 deg | 1.34 deg (slow_cold) | vga in `signoff/vga.toml`, extracted | met |
 | Model phase against transistors | at most 1.5 deg | not built | | open |
 | Logic bench and flow | | not built | | open |
-| Stretch: RMS phase | at most 1.5 deg | 1.73 deg over the samples, 1.40 nominal | rotate | printed |
-| Stretch: second harmonic | at most -30 dBc | -70.4 dBc | swing | printed |
+| Stretch: RMS phase | at most 1.5 deg | 1.70 deg over the samples (11 of 60 samples above 1.5), 1.39 nominal | rotate | printed |
+| Stretch: second harmonic | at most -30 dBc | -70.7 dBc | swing | printed |
 
 The project's own rows, from the same run:
 
@@ -75,9 +74,9 @@ The project's own rows, from the same run:
 | Filter I/Q ratio drift from 27 C | at most 1.5 % | 2.21 % (slow_cold) | ppf, 3 corners | open (no plain rsil and cap_cmim filter meets it) |
 | Filter skew drift from 27 C | at most 1 deg | 0.14 deg | ppf, 3 corners | met |
 | DAC node at the state-4 operating point | at least 0.3 V | 0.45 V | opcheck, 3 corners | met |
-| I phase moved by the final GT step | at most 1 deg | 1.44 deg at slow_cold (0.36 at tt) | rotate, 3 corners | open |
-| GT reach with I low about the corner's own ratio | at least 15 % | 15.5 % (tt) | rotate, 3 corners | met |
-| GT reach with I high about the corner's own ratio | at least 15 % | 12.2 % (slow_cold), 13.9 % (fast_hot) | rotate, 3 corners | open |
+| I phase moved by the final GT step | at most 1 deg | 1.41 deg at slow_cold (0.80 at tt) | rotate, 3 corners | open |
+| GT reach with I low about the corner's own ratio | at least 15 % | 16.2 % (tt) | rotate, 3 corners | met |
+| GT reach with I high about the corner's own ratio | at least 15 % | 11.8 % (slow_cold), 13.4 % (fast_hot) | rotate, 3 corners | open |
 | Smallest follower current over the LO cycle | at least 0.2 of its mean | 0.201 (tt, input stage) | swing, 3 corners | met |
 | The same in the walk | at least 0.2 | 0.202 (tt, input stage) | walk, 3 corners | met |
 | Single-ended follower ringing after a kick | at most 1 mV | 0.19 mV | quiet, 3 corners | met |
@@ -114,26 +113,30 @@ on this circuit, so it only cost time), every deck uses KLU with a Sparse retry 
 point that KLU misses, and the 24 GHz transients use the trapezoidal rule at a 2 ps maximum step,
 1 ps in the walk and 10 ps in the quiet bench, whose LO is off (the design notes give the checks).
 
-| Bench | Runs in a sign-off | Seconds a run, first cut | Seconds a run, now |
-|---|---|---|---|
-| rotate | 63 | 109 | 146 |
-| headroom | 12 | 275 | 455 |
-| walk | 3 | 2,100 | about 1,900 |
-| quiet | 3 | 370 | 532 |
-| swing | 3 | 500 | 524 |
-| trim | 1 | 1,150 | 685 |
-| supply | 1 | 149 | 398 |
-| ppf, opcheck | 3 each | about 1 | 2 and 8 |
-| vga (`signoff/vga.toml`) | 3 | | 94 |
+| Bench | Runs in a sign-off | Seconds a run, first cut | Seconds a run, drawn core before the cuts | Seconds a run, now | Sum now |
+|---|---|---|---|---|---|
+| rotate | 63 | 109 | 146 | 78 to 134, median 104 | 6,600 |
+| headroom | 12 | 275 | 455 | 339 to 631, median 386 | 5,185 |
+| walk | 3 | 2,100 | about 1,900 | 1,314 to 1,398 | 4,058 |
+| swing | 3 | 500 | 524 | 393 to 403 | 1,195 |
+| trim | 1 | 1,150 | 685 | 720 | 720 |
+| quiet | 3 | 370 | 532 | 137 to 148 | 428 |
+| supply | 1 | 149 | 398 | 299 | 299 |
+| ppf, opcheck | 3 each | about 1 | 2 and 8 | 2 and 7 to 9 | 29 |
+| vga (`signoff/vga.toml`) | 3 | | 94 | 36 to 68 | 169 |
 
 "Now" is the wall time of each run folder in the clean-clone run above, read from the folders'
-times, while eight or more runs shared the 8 cores, so it is an upper bound on each run's CPU time.
-The first cut's figures are its own CI run's CPU time divided by the number of runs. That CI run
-reported 24,348 CPU seconds (user and system, `.ci/run` and its children) and 4,563 s of wall
-time on 8 cores. This is far above the 10,000 CPU seconds that a 2-core machine finishes within
-CI's 120 minutes: the 15-unit VGAs quadrupled the device count of the core, and their extraction
-adds about a quarter again, so every whole-macro run costs 3 to 5 times what it did. It stands in
-the pending list (ci-cpu-time).
+times, while eight or more runs shared the 8 cores, so it is an upper bound on each run's CPU time;
+the planted faults took another 291 s. That CI run reported 19,011 CPU seconds (user and system,
+`.ci/run` and its children) and 3,500 s of wall time on 8 cores, against 24,348 s and 4,563 s for
+the drawn core before the cuts (the column before it, from that core's clean-clone run) and 24,700 s
+for the first cut (its CI run's CPU time divided by the number of runs). The cuts were the trim's
+stepping skew search, the GT sweep reusing the trim's phasors, the VGA drawn with fewer MOS
+fingers, a 10 ps step cap in the quiet bench and 1.4 ns walk words, and the decoder's new output
+buffers (64 more MOS) cost some of it back (design note on bench time). This is still far above the 10,000 CPU seconds that a 2-core machine finishes
+within CI's 120 minutes. The PSP MOS models dominate every operating point and time step, and the
+transients are held by the error control, not by their step caps. It stands in the pending list
+(ci-cpu-time).
 
 ## Layout of the repository
 

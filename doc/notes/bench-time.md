@@ -189,3 +189,7 @@ machine, so only the paired runs measure the change.
 Swing at slow_cold took 433 and 416 CPU s with the former fingers and 503 and 361 s with fewer
 fingers. The 503 s run shared the machine with two other simulations. The 416 and 361 s runs were
 started together on separate cores and put the saving of a transient near 13 %.
+
+The clean-clone CI with all of the above took 19,011 CPU s and 3,500 s of wall time on 8 cores,
+against 24,348 s and 4,563 s before: rotate 6,600 s, headroom 5,185 s, walk 4,058 s, swing 1,195 s,
+trim 720 s, quiet 428 s and supply 299 s (run folders' wall times under the full load).

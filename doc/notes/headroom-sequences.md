@@ -73,3 +73,23 @@ Vce fell to 1.326 V, and the largest of the whole point to 1.383 V, in the 20 ns
 late (headroom, slow_cold, −20 C, 2.625 V, by hand through the bench's own script; a quarter of the
 resistance gave 1.383 V as well). The keeper is off whenever IREF is present, so the resistor
 carries no current in operation.
+
+## VDDD arriving late, with buffered DAC lines
+
+Once every DAC line had its own buffer (design note on the slow DAC line), the sequence with VDDD
+arriving 1.2 us after VCC failed at fast_hot, 85 C and 2.625 V: 1.502 V on the I VGA's lower pairs
+4.5 ns into the VDDD edge (c 2.058 V, b 1.206 V, e 0.556 V). Until VDDD is up, the sign drive
+steers no current, so both quad bases sit at VCC and the lower pairs' collectors near 2.06 V. The
+buffers turn the unit currents on early in the VDDD edge, while the sign drive has not yet pulled a
+quad base down. The same point read (headroom, fast_hot, 85 C, 2.625 V, by hand through the bench's
+own script with the decoder netlist swapped):
+
+| DAC line driver | Largest Vce, VDDD late (V) |
+|---|---|
+| cell that ends the logic, no buffer | 1.485 |
+| `sg13g2_buf_2` | 1.503 |
+| `sg13g2_buf_4` | 1.502 |
+
+The buffers stay, because without them the walk misses its rows by far. The case stands in the
+pending list. A standing current in the quad-base resistors, so that the collectors never start
+from VCC, is the next circuit change to try.
