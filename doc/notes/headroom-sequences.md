@@ -89,7 +89,10 @@ own script with the decoder netlist swapped):
 | cell that ends the logic, no buffer | 1.485 |
 | `sg13g2_buf_2` | 1.503 |
 | `sg13g2_buf_4` | 1.502 |
+| `sg13g2_buf_4`, the sign lines buffered as well | 1.508 |
 
-The buffers stay, because without them the walk misses its rows by far. The case stands in the
+Buffering the sign lines too does not help, because the quad bases fall through their own RC
+(about 1 kohm and 0.5 pF) whatever drives the sign switches. The buffers stay, because without them
+the walk misses its rows by far. The case stands in the
 pending list. A standing current in the quad-base resistors, so that the collectors never start
 from VCC, is the next circuit change to try.
