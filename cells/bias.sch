@@ -59,7 +59,7 @@ C {lab_pin.sym} 1020 190 0 1 {name=l33 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 980 220 0 0 {name=l34 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 1020 250 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 220 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {Q reference diode, a whole DAC unit at 250 uA, so the line recovers from switching kicks within a nanosecond} 1120 180 0 0 0.25 0.25 {}
+T {Q reference diode, a whole DAC unit at 250 uA, so the line recovers from switching kicks within a nanosecond; two 20 um fingers like the unit source, because the model's current depends on the finger width} 1120 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=Mpi w=59.1u l=0.5u ng=10 m=1 ad=11.23p as=13p pd=62.9u ps=75.32u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 690 0 1 {name=l37 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 660 0 0 {name=l38 sig_type=std_logic lab=pm}

@@ -353,7 +353,7 @@ C {lab_pin.sym} 3600 -150 0 1 {name=l84 sig_type=std_logic lab=gn}
 C {sg13g2_pr/cap_cmim.sym} 3600 -90 0 0 {name=Cgn w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 3600 -60 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3280 0 0 0 {name=Mb w=20u l=0.45u ng=1 m=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {Mb and Ma thick oxide because the drains sit near VCC; wide so that 1.08 V switches them fully} 3000 160 0 0 0.25 0.25 {}
+T {Mb and Ma thick oxide because the drains sit near VCC; wide so that 1.08 V switches them fully; one finger each, since a switch needs no mirror match and every extracted finger costs simulation time} 3000 160 0 0 0.25 0.25 {}
 C {lab_pin.sym} 3260 0 0 0 {name=l86 sig_type=std_logic lab=NEG}
 C {lab_pin.sym} 3300 0 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3480 0 0 0 {name=Ma w=20u l=0.45u ng=1 m=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}

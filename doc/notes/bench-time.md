@@ -28,6 +28,10 @@ or a trim code, and the integration of a 24 GHz transient at a 2 ps step.
   the LPB diode `xdut.xbias.xql`, state 18, with 39.6 uA pulled out of the Q reference. With KLU the
   point failed from a reset as well; with Sparse it converged (plain ngspice through the bench
   driver, the trim deck at tt). The Sparse retry above was added for it.
+- The headroom LO run at tt, 85 C and 2.375 V found no operating point with KLU ("Transient op
+  failed, timestep too small" at the LPB diode) and gave no figure in the drawn core's first
+  clean-clone run. Its LO deck is now run again with Sparse when that happens, and the point reads
+  1.3195 V (headroom, clean-clone sign-off run).
 - The headroom ramp runs start with every supply at zero, where KLU finds no operating point at
   fast_hot. They keep Sparse.
 - The walk's last fit window ended 1e-17 s past the last printed time and was refused. A window edge
