@@ -107,14 +107,17 @@ proc bench::follower_vectors {} {
 # 31.4 mA where the circuit draws 25.8), so every transient begins with a
 # reset. The reset puts gear back, so the method is set again just before
 # the run. A run whose operating point KLU misses is made again from a reset
-# with Sparse, as in phasor::measure.
-proc bench::transient {handle name method step stop vectors} {
+# with Sparse, as in phasor::measure. A bench may loosen the error control
+# to reltol (the deck's 1e-4 otherwise) where its figures were shown to hold
+# (design note on bench time).
+proc bench::transient {handle name method step stop vectors {reltol {}}} {
     set data [file join [env SIGNOFF_DIR] $name.txt]
     file delete -force $data
     ngspice::reset $handle
     set run [join [list \
         "set wr_singlescale" "set wr_vecnames" "set numdgt=10" \
         "option method=$method" \
+        {*}[expr {$reltol eq "" ? {} : [list "option reltol=$reltol"]}] \
         "save [join $vectors]" \
         "tran $step $stop 0 $step" \
         "wrdata $data [join $vectors]" \

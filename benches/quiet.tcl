@@ -13,6 +13,10 @@ set runs {
 # something moves. 10 ps read the same ringing as 2 ps (quiet, tt) in a third
 # of the time.
 set step 10p
+# The error control's reltol of 1e-3 read the same ringing as 1e-4 within a
+# thousandth of the limit (0.000155 against 0.000269 mV differential, 0.1533
+# against 0.1527 mV single-ended, quiet at tt) in 30 % less time.
+set reltol 1e-3
 set probes {outp outn xdut.fp xdut.fn xdut.xvgai.ep xdut.xvgai.en xdut.xvgaq.ep xdut.xvgaq.en}
 
 set extra {
@@ -37,7 +41,7 @@ bench::run {
             # slowly growing oscillation would never reach the window. The
             # trapezoidal rule keeps a growing mode growing at any step.
             set stop [dict get $run stop]
-            set waves [bench::transient $handle quiet_s${state}_$name trap $step $stop [lmap probe $probes {string cat v( $probe )}]]
+            set waves [bench::transient $handle quiet_s${state}_$name trap $step $stop [lmap probe $probes {string cat v( $probe )}] $reltol]
             set times [dict get $waves time]
             set output [lmap p [dict get $waves outp] n [dict get $waves outn] {expr {$p - $n}}]
 

@@ -3,6 +3,7 @@ source [file join [pwd] benches common.tcl]
 set states {0 4 8 12 16 20 24 28}
 set stop 1e-9
 set periods 9             ;# whole LO periods ending at the last point
+set reltol 1e-3           ;# the mean current holds at a looser error control (design note on bench time)
 
 bench::run {
     set handle [bench::start [bench::deck supply]]
@@ -14,7 +15,7 @@ bench::run {
     set from [expr {$stop - $periods / 24.125e9}]
     foreach state $states {
         phasor::set_word $handle $state
-        set waves [bench::transient $handle supply_s$state gear 2p $stop {vccpin#branch vddd#branch}]
+        set waves [bench::transient $handle supply_s$state gear 2p $stop {vccpin#branch vddd#branch} $reltol]
         set times [dict get $waves time]
         set vcc [measure::average $times [dict get $waves vccpin#branch] $from $stop]
         set vddd [measure::average $times [dict get $waves vddd#branch] $from $stop]

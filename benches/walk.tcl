@@ -8,6 +8,10 @@ set method trap
 # At 2 ps the RMS phase read 1.86 degrees where 1 ps and 0.5 ps agree on 2.00,
 # and 1 ps costs about the same as 2 ps.
 set step 1p
+# At the 1 ps cap the error control's reltol of 1e-3 gave the same figures as
+# 1e-4 to the fourth digit (RMS 0.9818 and 0.9817 degrees, step error 1.2588
+# and 1.2589, floor 0.202 both, walk at tt) in 12 % less time.
+set reltol 1e-3
 
 # A half-step run for the convergence check: tclsh benches/walk.tcl -step 0.5p
 if {[llength $argv] == 2 && [lindex $argv 0] eq "-step"} {
@@ -56,7 +60,7 @@ bench::run {
     set handle [bench::start [bench::deck walk_tran [word_sources $word_ns $edge_ps] ""]]
     bench::apply_corner $handle
     trim::apply $handle [dict get $trimmed gt] [dict get $trimmed st]
-    set waves [bench::transient $handle walk $method $step $stop [concat v(outp) v(outn) [bench::follower_vectors]]]
+    set waves [bench::transient $handle walk $method $step $stop [concat v(outp) v(outn) [bench::follower_vectors]] $reltol]
     ngspice::stop $handle
     if {[llength [dict get $waves time]] < 1000} {
         error "walk: only [llength [dict get $waves time]] transient points"

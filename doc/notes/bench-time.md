@@ -197,3 +197,49 @@ started together on separate cores and put the saving of a transient near 13 %.
 The clean-clone CI with all of the above took 19,011 CPU s and 3,500 s of wall time on 8 cores,
 against 24,348 s and 4,563 s before: rotate 6,600 s, headroom 5,185 s, walk 4,058 s, swing 1,195 s,
 trim 720 s, quiet 428 s and supply 299 s (run folders' wall times under the full load).
+
+## Operating points, line drivers and a looser error control
+
+Every operating point starts from zero. An operating point from the previous state's solution
+would need a few iterations, but ngspice starts its AC analysis from the junctions' initial values:
+with plain Newton first (no `noopiter`), and with spice3 gmin stepping from 1e-10 to 1e-3 S
+(`gminsteps` 2 to 10), every later state failed and fell back to source stepping (plain ngspice on
+the rotate deck at tt, states changed by `alter`). The VBIC transistors restart at their critical
+junction voltages whatever the previous solution was. Source stepping alone found no point, and
+`nodedamping` cost iterations.
+
+The iterations are set by the decoder. At state 0 the whole macro took 235 iterations, the macro
+with the decoder replaced by fixed levels 84, and the decoder alone 218, of which a gmin step that
+met a NaN solution at 1e-5 S cost about 50 and the smaller steps after it about 60 more. Without its
+output buffers the decoder alone took 96 (design note on the slow DAC line). The decoder's DAC lines
+are now driven by one X4 inverter each instead of a two-stage buffer: over the 32 states at tt an
+operating point takes 208 iterations on average instead of 253, and the decoder has 32 fewer MOS.
+The operating point, the walk and the LO run all read within their printed digits or better (the
+walk's step error at slow_cold went from 1.63 to 1.38 degrees; same note).
+
+The transients of three benches now run at reltol = 1e-3 instead of the deck's 1e-4. Each pair was
+run by hand through the bench's own script at the same point, one at a time per core while other
+runs shared the machine:
+
+| Bench, point | Figure | reltol 1e-4 | reltol 1e-3 | Tenth of the margin | CPU s, 1e-4 and 1e-3 |
+|---|---|---|---|---|---|
+| walk, tt, buffered lines | rms_phase_deg | 0.9817 | 0.9818 | 0.10 | 1,312 and 1,156 |
+| | step_error_deg | 1.2589 | 1.2588 | 0.43 | |
+| | tran_ac_deg | 0.6307 | 0.6305 | | |
+| | follower_min_frac | 0.202 | 0.202 | 0.0002 | |
+| supply, tt, inverter drivers | current_ma | 29.5097 | 29.4929 | 0.049 | 319 and 167 |
+| quiet, tt, buffered lines | ring_mv | 0.000269 | 0.000155 | 0.1 | 166 and 115 |
+| | ring_cm_mv | 0.1527 | 0.1533 | 0.08 | |
+
+The walk's step is then held by its 1 ps cap, so the saving is small there. Two benches keep 1e-4:
+
+- Headroom: at fast_hot, 85 C and 2.625 V the sequence with VDDD late read 1.4870 V at 1e-3
+  against 1.5019 V at 1e-4, 15 mV against a row that it misses by 2 mV, and the run took longer
+  (402 against 327 CPU s).
+- Swing: the follower floor moved from 0.201 to 0.202 against a margin of 0.001 (amplitude 277.3
+  against 275.4 mV).
+
+The headroom ramps were also tried with KLU and `uic`, starting from zero instead of from the
+operating point with every supply at zero that only Sparse finds: the sequences took about a
+fifth less time, but the thin-oxide peaks moved by 38 mV at the start of the run, so they keep
+Sparse and their operating point.

@@ -24,3 +24,19 @@ The synthesis script puts a `sg13g2_buf_4` on every DAC line (`iopadmap` on `im`
 word's pin edge, and the output phase is within 0.15 degrees of its final value 0.85 ns after the
 edge. The sign lines drive one small inverter in each VGA and the skew lines change only with the
 trim, so they keep the cells that ABC chose.
+
+## Inverters in place of the buffers
+
+Each buffer is two stages, and with them the operating point of the whole macro became the slowest
+part of every AC measurement. At tt, operating points at the 32 states in turn took 253 Newton
+iterations each on average with `sg13g2_buf_4` on the DAC lines, 165 with the cell that ends the
+logic driving each line, and 208 with one `sg13g2_inv_4` on each line (plain ngspice on the rotate
+bench's deck, gmin stepping as the benches run it). With two stages on a line, gmin stepping met a
+solution of NaN at a gmin of 1e-5 S at most states and went on in smaller steps; the decoder alone
+took 218 iterations with the buffers and 96 without them. No gmin factor helped: 5, 20 and 50 took
+8,353, 8,727 and 10,511 iterations over the 32 states, against 6,663 at the default 10.
+
+Each DAC line is now driven by an X4 inverter from the complement of the line, which ABC computes
+in the logic (`flow/line_driver.v`), so the line has the buffer's output stage without its first
+stage. The decoder test now proves the cell netlist equal to the RTL for every input (a SAT proof
+on a miter of the two), because the complement is made by the synthesis script and not by the RTL.
