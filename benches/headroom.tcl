@@ -18,6 +18,11 @@ set state_time 0.7e-9
 set edge_time 50e-12
 set lo_skip 0.3e-9
 set lo_step 2e-12
+# The LO run's error control: a reltol of 1e-3 read the largest Vce and
+# thin-oxide voltage within 0.5 mV of 1e-4 at three points, in about 30 % less
+# time (design note on bench time). The ramps keep 1e-4.
+set lo_reltol 1e-3
+set ramp_reltol 1e-4
 set ramp_step 5e-9
 set ramp_stop 2e-6
 set overshoot_margin 0.01    ;# above VDDD, V
@@ -402,7 +407,7 @@ proc pwl_word {states} {
     return $text
 }
 
-proc write_deck {name title fixture params word stop step method solver} {
+proc write_deck {name title fixture params word stop step method solver reltol} {
     global work header netlist top_file nodes
     set data [file join $work $name.txt]
     set text "* $title\n"
@@ -412,7 +417,7 @@ proc write_deck {name title fixture params word stop step method solver} {
     append text ".include \"$top_file\"\n"
     append text ".include \"$fixture\"\n"
     append text $word
-    append text ".options method=gear reltol=1e-4 $solver\n"
+    append text ".options method=gear reltol=$reltol $solver\n"
     foreach node $nodes {
         append text ".save v($node)\n"
     }
@@ -511,7 +516,7 @@ set st [dict get $trimmed st]
 set lo_stop [expr {[llength $lo_states] * $state_time}]
 lassign [write_deck headroom_lo "headroom: LO on, eight states" $fixture_file \
     "gt=$gt st=$st iref=50u lo=0.2 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
-    [pwl_word $lo_states] $lo_stop $lo_step trap klu] lo_deck lo_data
+    [pwl_word $lo_states] $lo_stop $lo_step trap klu $lo_reltol] lo_deck lo_data
 set started [clock seconds]
 set errors [run_deck $lo_deck 1]
 if {[llength $errors]} {
@@ -522,7 +527,7 @@ if {[llength $errors]} {
     puts "note: the LO run's operating point failed with KLU; run again with Sparse"
     lassign [write_deck headroom_lo "headroom: LO on, eight states" $fixture_file \
         "gt=$gt st=$st iref=50u lo=0.2 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0" \
-        [pwl_word $lo_states] $lo_stop $lo_step trap sparse] lo_deck lo_data
+        [pwl_word $lo_states] $lo_stop $lo_step trap sparse $lo_reltol] lo_deck lo_data
     run_deck $lo_deck
 }
 lassign [devices::extremes $lo_data $lo_skip $lo_stop $nodes $hbts $mos $logic_nets] lo_hbt lo_mos lo_analog
@@ -561,23 +566,29 @@ proc ramp_fixture {name case} {
 }
 
 set ramp_results [dict create]
-# A sequence whose run stops at a step too small is run again at the first
-# cut's 0.5 ns, which the long steps before a VDDD or IREF edge can need.
+# A sequence whose run stops at a step too small is run again with shorter
+# steps, which the long steps before a VDDD or IREF edge can need: 2 ns, and
+# then the first cut's 0.5 ns.
+set ramp_retry_steps {2e-9 0.5e-9}
 dict for {name case} $ramp_cases {
     set fixture [ramp_fixture $name $case]
     set params "gt=$gt st=$st iref=50u lo=0 flo=24.125e9 rvcc=0.1 kick=0 kickcm=0 tkick=0"
-    lassign [write_deck headroom_$name "headroom: supply sequence $name" $fixture $params \
-        [pwl_word {0}] $ramp_stop $ramp_step gear sparse] deck data
     set started [clock seconds]
-    set errors [run_deck $deck 1]
-    if {[llength $errors]} {
+    set step $ramp_step
+    set retries $ramp_retry_steps
+    while 1 {
+        lassign [write_deck headroom_$name "headroom: supply sequence $name" $fixture $params \
+            [pwl_word {0}] $ramp_stop $step gear sparse $ramp_reltol] deck data
+        set errors [run_deck $deck [llength $retries]]
+        if {![llength $errors]} {
+            break
+        }
         if {![regexp {Timestep too small} [join $errors]]} {
             fail "ngspice failed on $deck: [join [lrange $errors 0 5] {; }]"
         }
-        puts "note: $name stopped at a step too small with steps up to $ramp_step s; run again at 0.5 ns"
-        lassign [write_deck headroom_$name "headroom: supply sequence $name" $fixture $params \
-            [pwl_word {0}] $ramp_stop 0.5e-9 gear sparse] deck data
-        run_deck $deck
+        set retries [lassign $retries next]
+        puts "note: $name stopped at a step too small with steps up to $step s; run again at $next s"
+        set step $next
     }
     dict set ramp_results $name [devices::extremes $data 0 $ramp_stop $nodes $hbts $mos $logic_nets]
     file delete $data

@@ -5,15 +5,15 @@ set word_ns 1.4
 set window_ns 0.3316
 set edge_ps 50
 set method trap
-# At 2 ps the RMS phase read 1.86 degrees where 1 ps and 0.5 ps agree on 2.00,
-# and 1 ps costs about the same as 2 ps.
-set step 1p
-# At the 1 ps cap the error control's reltol of 1e-3 gave the same figures as
-# 1e-4 to the fourth digit (RMS 0.9818 and 0.9817 degrees, step error 1.2588
-# and 1.2589, floor 0.202 both, walk at tt) in 12 % less time.
+# With the error control at reltol 1e-3 the step is held by this cap. 2 ps
+# reads the RMS phase 0.09 degrees above 1 ps at tt (1.056 against 0.962), a
+# tenth of the row's margin, in two thirds of the time (design note on bench
+# time). At reltol 1e-4, before the DAC lines had drivers, 1 ps and 0.5 ps
+# agreed within 0.01 degrees.
+set step 2p
 set reltol 1e-3
 
-# A half-step run for the convergence check: tclsh benches/walk.tcl -step 0.5p
+# A half-step run for the convergence check: tclsh benches/walk.tcl -step 1p
 if {[llength $argv] == 2 && [lindex $argv 0] eq "-step"} {
     set step [lindex $argv 1]
 } elseif {[llength $argv]} {

@@ -227,17 +227,52 @@ runs shared the machine:
 | | step_error_deg | 1.2589 | 1.2588 | 0.43 | |
 | | tran_ac_deg | 0.6307 | 0.6305 | | |
 | | follower_min_frac | 0.202 | 0.202 | 0.0002 | |
+| walk, slow_cold, inverter drivers | rms_phase_deg | 1.3258 | 1.3258 | | 1,412 and 1,332 |
+| | step_error_deg | 1.3763 | 1.3771 | 0.42 | |
+| | tran_ac_deg | 0.9825 | 0.9831 | | |
+| | follower_min_frac | 0.211 | 0.211 | 0.0011 | |
 | supply, tt, inverter drivers | current_ma | 29.5097 | 29.4929 | 0.049 | 319 and 167 |
+| headroom LO run, fast_hot, 85 C, 2.625 V, buffered lines | vce_max_lo_v | 1.4316 | 1.4315 | 0.0068 | LO run 182 and 132 s |
+| | lv_max_lo_v | 1.4827 | 1.4826 | | |
+| headroom LO run, fast_hot, −20 C, 2.625 V, inverter drivers | vce_max_lo_v | 1.3612 | 1.3607 | 0.014 | LO run 230 and 159 s |
+| | lv_max_lo_v | 1.4322 | 1.4322 | | |
+| headroom LO run, slow_cold, 85 C, 2.625 V, inverter drivers | vce_max_lo_v | 1.4445 | 1.4445 | 0.0056 | LO run 197 and 137 s |
+| | lv_max_lo_v | 1.1885 | 1.1886 | | |
 | quiet, tt, buffered lines | ring_mv | 0.000269 | 0.000155 | 0.1 | 166 and 115 |
 | | ring_cm_mv | 0.1527 | 0.1533 | 0.08 | |
 
-The walk's step is then held by its 1 ps cap, so the saving is small there. Two benches keep 1e-4:
+The walk's step is then held by its 1 ps cap, so the saving is small there, and the walk now runs
+at a 2 ps cap with reltol 1e-3. Against 1 ps at 1e-4, with the inverter drivers (walk, by hand
+through the bench's own script):
 
-- Headroom: at fast_hot, 85 C and 2.625 V the sequence with VDDD late read 1.4870 V at 1e-3
-  against 1.5019 V at 1e-4, 15 mV against a row that it misses by 2 mV, and the run took longer
-  (402 against 327 CPU s).
+| Corner | Figure | 1 ps, 1e-4 | 2 ps, 1e-3 | Tenth of the margin |
+|---|---|---|---|---|
+| tt | rms_phase_deg | 0.9615 | 1.0557 | 0.104 |
+| | step_error_deg | 1.0826 | 1.1068 | 0.45 |
+| | tran_ac_deg | 0.6432 | 0.7128 | |
+| | follower_min_frac | 0.202 | 0.202 | 0.0002 |
+| | CPU s | 1,354 | 845 | |
+| slow_cold | rms_phase_deg | 1.3258 | 1.3332 | |
+| | step_error_deg | 1.3763 | 1.3584 | 0.42 |
+| | tran_ac_deg | 0.9825 | 1.0845 | |
+| | follower_min_frac | 0.211 | 0.212 | 0.0011 |
+| | CPU s | 1,412 | 891 | |
+
+The RMS phase at tt moves by 0.094 degrees, just inside a tenth of its margin, and in the
+pessimistic direction. The headroom's LO run
+takes 1e-3 as well, and the rest keeps 1e-4:
+
+- The headroom ramps: at fast_hot, 85 C and 2.625 V the sequence with VDDD late stopped at a step
+  too small at 1e-3 and read 1.4870 V in its 0.5 ns rerun, against 1.5019 V at 1e-4 and 5 ns, 15 mV
+  against a row that it misses by 2 mV, and the point took longer (402 against 327 CPU s).
 - Swing: the follower floor moved from 0.201 to 0.202 against a margin of 0.001 (amplitude 277.3
   against 275.4 mV).
+
+A ramp run that stops at a step too small is now run again at 2 ns before the first cut's 0.5 ns.
+At slow_cold, 85 C and 2.625 V the sequence with VDDD late needs it: at 2 ns it read 1.4270 V in
+96 s, against 1.4269 V in 243 s at 0.5 ns (headroom, by hand through the bench's own script). At
+the point that misses the row (fast_hot, 85 C, 2.625 V) the same sequence read 1.5034 V at 5 ns,
+1.5049 V at 2.5 ns and 1.5050 V at 0.5 ns, all at reltol 1e-4.
 
 The headroom ramps were also tried with KLU and `uic`, starting from zero instead of from the
 operating point with every supply at zero that only Sparse finds: the sequences took about a

@@ -90,9 +90,13 @@ own script with the decoder netlist swapped):
 | `sg13g2_buf_2` | 1.503 |
 | `sg13g2_buf_4` | 1.502 |
 | `sg13g2_buf_4`, the sign lines buffered as well | 1.508 |
+| `sg13g2_inv_4` from the line's complement (now) | 1.503 |
 
-Buffering the sign lines too does not help, because the quad bases fall through their own RC
-(about 1 kohm and 0.5 pF) whatever drives the sign switches. The buffers stay, because without them
+The inverters that now drive the lines (design note on the slow DAC line) read 1.5034 V there
+(1.5050 V with the ramp's steps cut from 5 ns to 0.5 ns), and
+the same point's LO run 1.4123 V against 1.4316 V with the buffers, its thin-oxide peak 1.433 V
+against 1.483 V. Buffering the sign lines too does not help, because the quad bases fall through their own RC
+(about 1 kohm and 0.5 pF) whatever drives the sign switches. The line drivers stay, because without them
 the walk misses its rows by far. The case stands in the
 pending list. A standing current in the quad-base resistors, so that the collectors never start
 from VCC, is the next circuit change to try.
