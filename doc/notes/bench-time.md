@@ -257,6 +257,11 @@ through the bench's own script):
 | | tran_ac_deg | 0.9825 | 1.0845 | |
 | | follower_min_frac | 0.211 | 0.212 | 0.0011 |
 | | CPU s | 1,412 | 891 | |
+| fast_hot | rms_phase_deg | 0.9376 | 0.9746 | |
+| | step_error_deg | 1.2969 | 1.3072 | 0.43 |
+| | tran_ac_deg | 0.5575 | 0.6277 | |
+| | follower_min_frac | 0.223 | 0.221 | 0.0023 |
+| | CPU s | 1,337 | 807 | |
 
 The RMS phase at tt moves by 0.094 degrees, just inside a tenth of its margin, and in the
 pessimistic direction. The headroom's LO run
