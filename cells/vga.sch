@@ -379,6 +379,31 @@ C {lab_pin.sym} 4000 -200 0 1 {name=l93 sig_type=std_logic lab=nblf}
 C {sg13g2_pr/cap_cmim.sym} 3900 -120 0 0 {name=Cbl w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
 T {0.5 pF} 3940 -130 0 0 0.25 0.25 {}
 C {lab_pin.sym} 3900 -90 0 0 {name=l94 sig_type=std_logic lab=VSS}
+T {SIGN HOLD} 4300 -560 0 0 0.4 0.4 {}
+T {Both sign switches are off while VDDD is absent. Mh then takes the tail through R0, so the quad bases wait at the on level instead of VCC when the DAC switches turn on} 4300 -620 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 4340 -400 0 0 {name=Rh1 w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {200 kohm each. Hold sits at half VCC, so st stays under 0.4 V and Mt far under 1.2 V} 4380 -460 0 0 0.25 0.25 {}
+C {lab_pin.sym} 4340 -430 0 0 {name=l400 sig_type=std_logic lab=VCC}
+N 4340 -370 4340 -300 {lab=hold}
+N 4340 -300 4340 -230 {lab=hold}
+C {sg13g2_pr/rhigh.sym} 4340 -200 0 0 {name=Rh2 w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4340 -170 0 0 {name=l401 sig_type=std_logic lab=VSS}
+N 4340 -300 4520 -300 {lab=hold}
+N 4520 -300 4520 -270 {lab=hold}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -240 0 0 {name=Mhd w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {hold crosses VDDD at about 0.7 V, where Ma or Mb takes the tail over without a gap} 4560 -200 0 0 0.25 0.25 {}
+C {lab_pin.sym} 4480 -240 0 0 {name=l402 sig_type=std_logic lab=VDDD}
+C {lab_pin.sym} 4520 -240 0 1 {name=l403 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4520 -210 0 1 {name=l404 sig_type=std_logic lab=VSS}
+N 4520 -300 4640 -300 {lab=hold}
+N 4640 -300 4640 0 {lab=hold}
+N 4640 0 4680 0 {lab=hold}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4700 0 0 0 {name=Mh w=20u l=0.45u ng=1 m=1 ad=6.8p as=6.8p pd=40.68u ps=40.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {as Ma} 4760 40 0 0 0.25 0.25 {}
+C {lab_pin.sym} 4720 -30 0 1 {name=l405 sig_type=std_logic lab=gx}
+C {lab_pin.sym} 4720 0 0 1 {name=l406 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4720 30 0 1 {name=l407 sig_type=std_logic lab=st}
+C {lab_wire.sym} 4340 -300 0 0 {name=l408 sig_type=std_logic lab=hold}
 C {ipin.sym} -700 -460 0 0 {name=p0 lab=INP}
 C {ipin.sym} -700 -430 0 0 {name=p1 lab=INN}
 C {opin.sym} -700 -400 0 0 {name=p2 lab=SP}

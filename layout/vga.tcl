@@ -321,7 +321,7 @@ foreach net [lsearch -all -inline -exact -not $straps -] {
 # The lower-pair bases and the follower emitters take the tracks nearest the
 # row, so that their stubs stay short; BP and ep lie left of the straps and BN
 # and en right of them, so neither pair of tracks runs side by side.
-set tracks {VSS VCC VDDD GP GN NBL NEG negb LPB NBHV NBLV INP INN cf ng pd gx st BP BN ep en}
+set tracks {VSS VCC VDDD GP GN NBL NEG negb LPB NBHV NBLV INP INN cf ng pd gx st hold BP BN ep en}
 set track_top [expr {$strap_bottom + 0.6}]
 proc track_y {net} {
     global tracks track_top
@@ -515,6 +515,11 @@ resistor Rn rppd {w 2 l 7.6 bar 0 guard 0} 7.6 gx GN
 mos Mb sg13_hv_nmos {w 20 l 0.45 nf 1 topc 0} 0.83 1 10.065 -10.125 {GP st} NEG
 mos Ma sg13_hv_nmos {w 20 l 0.45 nf 1 topc 0} 0.83 1 10.065 -10.125 {GN st} negb
 mos Mt sg13_lv_nmos {w 12 l 1 nf 4 topc 0} 1.38 4 6.065 -6.125 {st VSS} NBLV
+
+# Sign hold
+mos Mh sg13_hv_nmos {w 20 l 0.45 nf 1 topc 0} 0.83 1 10.065 -10.125 {gx st} hold
+mos Mhd sg13_hv_nmos {w 2 l 0.45 nf 1 topc 0} 0.83 1 1.065 -1.125 {hold VSS} VDDD
+
 mim Cgp 18 GP VSS
 mim Cgn 18 GN VSS
 
@@ -532,6 +537,30 @@ square via1 0.6 $tie_y 0.3
 square metal2 0.6 $tie_y 0.5
 square via2 0.6 $tie_y 0.3
 stub3 VSS 0.6 $tie_y
+
+# The hold divider stands upright past the end of the row, clear of the row's stubs, so that
+# the row does not grow by its length
+proc drop2 {net x y} {
+    set ty [track_y $net]
+    vwire metal2 $x $y [expr {$ty - 0.15}] 0.3
+    up24 $x $ty
+    reach $net $x
+}
+
+proc upright_resistor {name device params length x a b} {
+    global track_top
+    set end [expr {$length / 2.0 + 0.24}]
+    set bottom [expr {$track_top + 1.5}]
+    set y [expr {$bottom + $end}]
+    place $name $device $params $x $y
+    drop2 $b $x $bottom
+    set top [expr {$y + $end}]
+    set jog [expr {$x + 1.2}]
+    hwire metal2 $top [expr {$x - 0.15}] [expr {$jog + 0.15}] 0.3
+    drop2 $a $jog $top
+}
+upright_resistor Rh1 rhigh {w 0.5 l 73 bar 0 guard 0} 73 [expr {$row_right + 1.5}] VCC hold
+upright_resistor Rh2 rhigh {w 0.5 l 73 bar 0 guard 0} 73 [expr {$row_right + 4.5}] hold VSS
 
 # Tracks, each from its leftmost to its rightmost tap; ports start at the array's left
 foreach net $tracks {

@@ -93,6 +93,10 @@ own script with the decoder netlist swapped):
 
 Buffering the sign lines too does not help, because the quad bases fall through their own RC
 (about 1 kohm and 0.5 pF) whatever drives the sign switches. The buffers stay, because without them
-the walk misses its rows by far. The case stands in the
-pending list. A standing current in the quad-base resistors, so that the collectors never start
-from VCC, is the next circuit change to try.
+the walk misses its rows by far.
+
+A sign hold now takes the sign tail through R0 while VDDD is absent, so the quad bases start from
+the on level rather than VCC. The same point then reads 1.3347 V in this sequence and 1.4123 V at
+worst over the point, from the LO run (headroom, fast_hot, 85 C, 2.625 V, by hand through the
+bench's own script on the drawn and extracted VGAs). The design note on the sign hold gives the
+circuit and the other points.

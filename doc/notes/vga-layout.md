@@ -20,6 +20,8 @@ its centroid on the middle strip. A strip is one `vga_unit`: ten of the kit's np
   the straps and the negative input's right of them. BP, BN, ep and en take the four tracks nearest
   the row, and BP and ep lie left of the straps while BN and en lie right of them, so no two of
   them run side by side.
+- The sign hold's two 73 um rhigh resistors stand upright past the end of the row, above the tracks,
+  because the row would otherwise grow by about 160 um.
 - The followers' Nx = 2 and the collector diode's Nx = 4 are drawn as parallel Nx = 1 cells, which
   the LVS merges into the schematic's single devices (XQfp keeps its name in the extracted netlist).
 - `layout/resistor_marks.py` adds the EXTBlock and nSD marks that Magic leaves out of rppd and rhigh.
@@ -100,8 +102,8 @@ lost 0.3 to 0.5 points (see Results).
 ## Results
 
 `signoff run signoff/vga.toml` passes DRC, LVS and the locked row on the extracted VGA with the
-finger counts above. The area is 89,238 um² (87,609 um² with the former finger counts and 83,976 um²
-with the 1 pF coupling capacitors).
+finger counts above. The area is 92,761 um² with the sign hold (89,238 um² before it, 87,609 um² with
+the former finger counts and 83,976 um² with the 1 pF coupling capacitors).
 
 | Corner | Step error, former fingers | Step error, now |
 |---|---|---|
