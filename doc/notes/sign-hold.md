@@ -57,6 +57,16 @@ brings the supply current at tt to about 29.9 mA against 30 mA. It also lowers t
 same 0.1 V in operation, so the lower pairs at slow_cold and 2.375 V keep about 0.8 V. It was not
 simulated.
 
+## Layout
+
+Mh and Mhd sit in the row after the sign tail, and hold has its own track next to st. The two
+73 um resistors first went into the row as well, which made the row 160 um longer and the cell's
+area 119,997 um² instead of 89,238 um². Standing upright right of the array, they shorted hold to
+VCC (LVS), because their stubs down to the tracks crossed the row's own stubs in the same place.
+Their stubs also stopped short of the track vias, which DRC caught (M2.d, V2.c1), since every stub
+of the row comes from below. They now stand upright past the end of the row, where no stub rises,
+with stubs that reach past their vias. DRC, LVS and extraction pass, and the area is 92,761 um².
+
 ## Results
 
 Headroom bench, by hand through the bench's own script, largest HBT Vce in volts:
@@ -67,6 +77,8 @@ Headroom bench, by hand through the bench's own script, largest HBT Vce in volts
 | before | slow_cold, 85 C, 2.625 V | 1.4445 | 1.4293 | 1.4518 | 1.3239 | 1.4269 |
 | drawn and extracted | fast_hot, 85 C, 2.625 V | 1.4123 | 1.3521 | 1.3564 | 1.2743 | 1.3347 |
 | drawn and extracted | slow_cold, 85 C, 2.625 V | 1.4445 | 1.4297 | 1.4523 | 1.3239 | 1.3144 |
+| drawn and extracted | tt, 85 C, 2.625 V | 1.3991 | 1.3599 | 1.3982 | 1.2695 | 1.2905 |
+| drawn and extracted | fast_hot, −20 C, 2.625 V | 1.3611 | 1.2473 | 1.2736 | 1.1914 | 1.2829 |
 | hold added to the extracted netlist | slow_cold, −20 C, 2.375 V | 1.3394 | 1.2867 | 1.2867 | 1.2900 | 1.3205 |
 
 The hold takes 0.17 V off the failing case and 0.11 V off the same sequence at slow_cold. The
