@@ -79,11 +79,14 @@ Headroom bench, by hand through the bench's own script, largest HBT Vce in volts
 | drawn and extracted | slow_cold, 85 C, 2.625 V | 1.4445 | 1.4297 | 1.4523 | 1.3239 | 1.3144 |
 | drawn and extracted | tt, 85 C, 2.625 V | 1.3991 | 1.3599 | 1.3982 | 1.2695 | 1.2905 |
 | drawn and extracted | fast_hot, −20 C, 2.625 V | 1.3611 | 1.2473 | 1.2736 | 1.1914 | 1.2829 |
+| drawn and extracted | slow_cold, −20 C, 2.625 V | 1.3568 | 1.3112 | 1.3132 | 1.3130 | 1.3780 |
 | hold added to the extracted netlist | slow_cold, −20 C, 2.375 V | 1.3394 | 1.2867 | 1.2867 | 1.2900 | 1.3205 |
 
-The hold takes 0.17 V off the failing case and 0.11 V off the same sequence at slow_cold. The
+The hold takes 0.17 V off the failing case and 0.11 V off the same sequence at slow_cold, 85 C. The
 other sequences move by at most 0.5 mV, and the largest thin-oxide figures do not move. The last
-row is the hold written into the extracted netlist before it was drawn.
+row is the hold written into the extracted netlist before it was drawn. At slow_cold, −20 C and
+2.625 V the largest figure of the VDDD-late sequence is the input stage's CE pair (`xinbuf.XQ1`)
+at the end of the VCC ramp, the case of the keeper in the design note on the supply sequences.
 
 The other benches on the drawn and extracted VGAs (`signoff sim`, no mismatch samples):
 
@@ -94,13 +97,12 @@ The other benches on the drawn and extracted VGAs (`signoff sim`, no mismatch sa
 | swing, slow_cold | amplitude 214.4 mV, follower floor 0.211, second harmonic −72.0 dBc |
 | vga, slow_cold | step error 1.337 deg |
 | supply, tt | 29.604 mA (GT 7, ST 3) |
+| walk, tt | RMS phase 1.201 deg, step error 1.397 deg, transient against AC 0.646 deg, follower floor 0.202 (GT 7, ST 3) |
 
-At slow_cold the trim ends at the same codes as before the change. At tt it now ends at ST 3
-rather than ST 4. The two codes were 0.944 and 0.952 deg from 90 deg before and
-are 0.952 and 0.941 deg now, so the choice is a tie that the redrawn row (one more track) tips
-over. The same bench before the change read RMS phase 1.026 deg, step error 1.114 deg, GT step phase
+At tt the trim now ends at ST 3 rather than ST 4. The two codes were 0.944 and 0.952 deg from 90 deg before and
+are 0.952 and 0.941 deg now, so the choice is a tie that the redrawn row's parasitics tip over. The same bench before the change read RMS phase 1.026 deg, step error 1.114 deg, GT step phase
 0.798 deg and GT reach 16.17 and 15.33 % (GT 6, ST 4). With the hold written into the extracted
-netlist of the previous layout, the bench read exactly those figures again. The supply current
-follows the GT code as well. The hold itself adds 21 uA at tt (operating point above), and the
-supply bench, by hand through its own script, read 29.493 mA before the change (GT 6) and
+netlist of the previous layout, the bench read exactly those figures again. The walk at tt follows
+the same codes. The supply current follows the GT code as well. The hold itself adds 21 uA at tt
+(operating point above), and the supply bench, by hand through its own script, read 29.493 mA before the change (GT 6) and
 29.604 mA after it (GT 7).
