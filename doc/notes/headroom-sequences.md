@@ -93,10 +93,14 @@ own script with the decoder netlist swapped):
 | `sg13g2_inv_4` from the line's complement (now) | 1.503 |
 
 The inverters that now drive the lines (design note on the slow DAC line) read 1.5034 V there
-(1.5050 V with the ramp's steps cut from 5 ns to 0.5 ns), and
-the same point's LO run 1.4123 V against 1.4316 V with the buffers, its thin-oxide peak 1.433 V
-against 1.483 V. Buffering the sign lines too does not help, because the quad bases fall through their own RC
-(about 1 kohm and 0.5 pF) whatever drives the sign switches. The line drivers stay, because without them
-the walk misses its rows by far. The case stands in the
-pending list. A standing current in the quad-base resistors, so that the collectors never start
-from VCC, is the next circuit change to try.
+(1.5050 V with the ramp's steps cut from 5 ns to 0.5 ns), and the same point's LO run 1.4123 V
+against 1.4316 V with the buffers, its thin-oxide peak 1.433 V against 1.483 V. Buffering the sign
+lines too does not help, because the quad bases fall through their own RC (about 1 kohm and
+0.5 pF) whatever drives the sign switches. The line drivers stay, because without them the walk
+misses its rows by far.
+
+A sign hold now takes the sign tail through R0 while VDDD is absent, so the quad bases start from
+the on level rather than VCC. The same point then reads 1.3347 V in this sequence and 1.4123 V at
+worst over the point, from the LO run (headroom, fast_hot, 85 C, 2.625 V, by hand through the
+bench's own script on the drawn and extracted VGAs). The design note on the sign hold gives the
+circuit and the other points.
