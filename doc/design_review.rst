@@ -106,7 +106,9 @@ case, how much it matters, what was changed and the run that now covers it.
      - false pass of vce
      - The CE base network recharges the input coupling four times faster (1 kohm and 400 uA). The
        headroom bench runs 20 ns and 1 us ramps, IREF with and after VCC, VCC before VDDD, a 4 to 20
-       word change and a sign flip under current.
+       word change and a sign flip under current. With VDDD arriving after VCC the VGA's lower pairs
+       reached 1.50 V, and a sign hold in each VGA now keeps the quad bases off VCC while VDDD is
+       absent (design note on the sign hold).
      - vce (``headroom`` at every corner, supply and temperature end)
    * - F6
      - The procedure applied a predicted GT before its skew search, which is not the specified order.

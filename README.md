@@ -9,7 +9,9 @@ Each VGA is built from 15 identical unit cells (weights 1, 2, 4 and 8 are 1, 2, 
 Every unit has its own lower pair, upper quad, dummy pair with cascode and unit current source, and
 an off unit steers its current into its own dummy pair. An on unit therefore always runs at one
 current density, and the VGA's input and the supply see the same load in every state, so the
-rotator's phase does not move with its code. Two trims correct what the filter and the DACs get
+rotator's phase does not move with its code. While VDDD is absent, a sign hold in each VGA steers
+the sign tail through the common quad-base resistor, so the lower pairs never see the quad bases at
+VCC when the logic supply arrives after VCC (design note on the sign hold). Two trims correct what the filter and the DACs get
 wrong: GT (4 bits) sets the I/Q gain ratio on the DAC references and ST (3 bits) the filter skew
 through a graded bank of seven units that the logic switches in thermometer order.
 
@@ -45,25 +47,25 @@ judged at 20 fixed-seed mismatch samples of each corner.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| RMS phase error after trim | at most 2.0 deg | 1.70 deg (slow_cold, sample 16); 1.03, 1.39 and 0.74 deg nominal at tt, slow_cold and fast_hot | rotate, 3 corners, 20 samples each | met |
+| RMS phase error after trim | at most 2.0 deg | 1.67 deg (slow_cold, sample 2); 1.18, 1.39 and 0.73 deg nominal at tt, slow_cold and fast_hot | rotate, 3 corners, 20 samples each | met |
 | RMS gain error | at most 0.8 dB | 0.30 dB | rotate, 3 corners | met |
-| Largest step error | at most 5.6 deg | 1.90 deg (slow_cold, sample 8) | rotate, 3 corners | met |
-| Output amplitude into the mixer quad | at least 200 mV | 215 mV at slow_cold, 275 at tt, 256 at fast_hot | swing, 3 corners | met |
+| Largest step error | at most 5.6 deg | 1.92 deg (slow_cold, sample 5) | rotate, 3 corners | met |
+| Output amplitude into the mixer quad | at least 200 mV | 214 mV at slow_cold, 278 at tt, 256 at fast_hot | swing, 3 corners | met |
 | Trim: RMS phase before trim | at least 2.5 deg | 3.40 deg | trim, tt | met |
-| Trim: RMS phase after trim | at most 2.0 deg | 2.32 deg (plus_minus case; the others 1.20 to 1.36) | trim, tt | open |
+| Trim: RMS phase after trim | at most 2.0 deg | 2.32 deg (plus_minus case; the others 1.20 to 1.37) | trim, tt | open |
 | Trim: injected gain mismatch | at least 12 % | 12.50 % | trim, tt | met |
 | Trim: injected skew | at least 6 deg | 6.25 deg | trim, tt | met |
-| Supply current at the macro's pins | at most 30 mA | 29.51 mA | supply, tt | met |
-| Largest HBT Vce | at most 1.5 V | 1.5019 V (fast_hot, 85 C, 2.625 V, 4.5 ns into a VDDD edge 1.2 us after VCC); every other point and sequence at most 1.479 V | headroom, 3 corners at both supply and temperature ends | open |
+| Supply current at the macro's pins | at most 30 mA | 29.60 mA | supply, tt | met |
+| Largest HBT Vce | at most 1.5 V | 1.4523 V (slow_cold, 85 C, 2.625 V, 20 ns VCC ramp with IREF after it); 1.4112 V at fast_hot, 85 C, 2.625 V | headroom, 3 corners at both supply and temperature ends | met |
 | Ringing 3 to 4 ns after a kick | at most 1 mV | 0.0003 mV | quiet, 3 corners | met |
-| Whole circuit at typical, RMS phase | at most 2.0 deg | 0.98 deg (0.63 deg between transient and AC phase) | walk, tt | met |
-| Whole circuit, largest step error | at most 5.6 deg | 1.63 deg at slow_cold, 1.26 at tt, 1.37 at fast_hot | walk, 3 corners | met |
+| Whole circuit at typical, RMS phase | at most 2.0 deg | 1.28 deg (0.71 deg between transient and AC phase) | walk, tt | met |
+| Whole circuit, largest step error | at most 5.6 deg | 1.42 deg at tt, 1.39 at slow_cold, 1.31 at fast_hot | walk, 3 corners | met |
 | Filter skew reach, drawn | at least 7 deg | 7.61 deg (slow_cold) | ppf in `signoff/ppf.toml`, extracted | met |
 | VGA pair step error, drawn | at most 5.6 deg | 1.34 deg (slow_cold) | vga in `signoff/vga.toml`, extracted | met |
 | Model phase against transistors | at most 1.5 deg | not built | | open |
 | Logic bench and flow | | not built | | open |
-| Stretch: RMS phase | at most 1.5 deg | 1.70 deg over the samples (11 of 60 samples above 1.5), 1.39 nominal | rotate | printed |
-| Stretch: second harmonic | at most -30 dBc | -70.7 dBc | swing | printed |
+| Stretch: RMS phase | at most 1.5 deg | 1.67 deg over the samples (9 of 60 samples above 1.5), 1.39 nominal | rotate | printed |
+| Stretch: second harmonic | at most -30 dBc | -69.9 dBc | swing | printed |
 
 The project's own rows, from the same run:
 
@@ -74,8 +76,8 @@ The project's own rows, from the same run:
 | Filter I/Q ratio drift from 27 C | at most 1.5 % | 2.21 % (slow_cold) | ppf, 3 corners | open (no plain rsil and cap_cmim filter meets it) |
 | Filter skew drift from 27 C | at most 1 deg | 0.14 deg | ppf, 3 corners | met |
 | DAC node at the state-4 operating point | at least 0.3 V | 0.45 V | opcheck, 3 corners | met |
-| I phase moved by the final GT step | at most 1 deg | 1.41 deg at slow_cold (0.80 at tt) | rotate, 3 corners | open |
-| GT reach with I low about the corner's own ratio | at least 15 % | 16.2 % (tt) | rotate, 3 corners | met |
+| I phase moved by the final GT step | at most 1 deg | 1.41 deg at slow_cold (0.35 at tt, 0.69 at fast_hot) | rotate, 3 corners | open |
+| GT reach with I low about the corner's own ratio | at least 15 % | 15.4 % (tt) | rotate, 3 corners | met |
 | GT reach with I high about the corner's own ratio | at least 15 % | 11.8 % (slow_cold), 13.4 % (fast_hot) | rotate, 3 corners | open |
 | Smallest follower current over the LO cycle | at least 0.2 of its mean | 0.201 (tt, input stage) | swing, 3 corners | met |
 | The same in the walk | at least 0.2 | 0.202 (tt, input stage) | walk, 3 corners | met |
@@ -98,7 +100,7 @@ every miss stands on the pending list.
 | Command | What it does |
 |---|---|
 | `make table` | Sets up, builds the netlists, the layouts and the decoder, trims the nominal circuit (no mismatch samples) at tt and prints the 32-state phase and gain table at 24.125 GHz with the RMS figures over 24.0, 24.125 and 24.25 GHz and the GT sweep |
-| `make check` | Sets up, runs the decoder, trim, measurement and VGA-reader tests, then `signoff run` on `signoff/ppf.toml`, `signoff/vga.toml` and `signoff/picvex.toml`; `.ci/run` calls it |
+| `make check` | Sets up, runs the decoder's RTL test and the proof that its cells equal the RTL, the trim, measurement and VGA-reader tests, then `signoff run` on `signoff/ppf.toml`, `signoff/vga.toml` and `signoff/picvex.toml`; `.ci/run` calls it |
 
 `make setup` installs the Debian packages that the scripts use (tcllib) and checks the tools that
 come with the machine. One bench at one corner runs with
@@ -110,33 +112,37 @@ phasors at GT = 8 and ST = 4, steps ST towards 90 degrees of skew until the skew
 keeps the nearest code, then sets GT from the ratio measured at that code. The phase word and the trim codes are set with `alter` on
 their fixture sources, operating points go straight to gmin stepping (plain Newton never converged
 on this circuit, so it only cost time), every deck uses KLU with a Sparse retry for an operating
-point that KLU misses, and the 24 GHz transients use the trapezoidal rule at a 2 ps maximum step,
-1 ps in the walk and 10 ps in the quiet bench, whose LO is off (the design notes give the checks).
+point that KLU misses, and the 24 GHz transients use the trapezoidal rule at a 2 ps maximum step
+(10 ps in the quiet bench, whose LO is off). The walk, the quiet and supply benches and the
+headroom's LO run loosen the error control from reltol 1e-4 to 1e-3, where their figures were shown
+to move by less than a tenth of their margins (the design notes give the checks).
 
 | Bench | Runs in a sign-off | Seconds a run, first cut | Seconds a run, drawn core before the cuts | Seconds a run, now | Sum now |
 |---|---|---|---|---|---|
-| rotate | 63 | 109 | 146 | 78 to 134, median 104 | 6,600 |
-| headroom | 12 | 275 | 455 | 339 to 631, median 386 | 5,185 |
-| walk | 3 | 2,100 | about 1,900 | 1,314 to 1,398 | 4,058 |
-| swing | 3 | 500 | 524 | 393 to 403 | 1,195 |
-| trim | 1 | 1,150 | 685 | 720 | 720 |
-| quiet | 3 | 370 | 532 | 137 to 148 | 428 |
-| supply | 1 | 149 | 398 | 299 | 299 |
-| ppf, opcheck | 3 each | about 1 | 2 and 8 | 2 and 7 to 9 | 29 |
-| vga (`signoff/vga.toml`) | 3 | | 94 | 36 to 68 | 169 |
+| rotate | 63 | 109 | 146 | 66 to 136, median 90 | 5,832 |
+| headroom | 12 | 275 | 455 | 258 to 406, median 304 | 3,804 |
+| walk | 3 | 2,100 | about 1,900 | 848 to 932 | 2,638 |
+| swing | 3 | 500 | 524 | 403 to 439 | 1,250 |
+| trim | 1 | 1,150 | 685 | 588 | 588 |
+| quiet | 3 | 370 | 532 | 107 to 137 | 373 |
+| supply | 1 | 149 | 398 | 186 | 186 |
+| ppf, opcheck | 3 each | about 1 | 2 and 8 | 2 and 5 to 8 | 25 |
+| vga (`signoff/vga.toml`) | 3 | | 94 | 58 to 81 | 216 |
 
 "Now" is the wall time of each run folder in the clean-clone run above, read from the folders'
 times, while eight or more runs shared the 8 cores, so it is an upper bound on each run's CPU time;
-the planted faults took another 291 s. That CI run reported 19,011 CPU seconds (user and system,
-`.ci/run` and its children) and 3,500 s of wall time on 8 cores, against 24,348 s and 4,563 s for
-the drawn core before the cuts (the column before it, from that core's clean-clone run) and 24,700 s
-for the first cut (its CI run's CPU time divided by the number of runs). The cuts were the trim's
-stepping skew search, the GT sweep reusing the trim's phasors, the VGA drawn with fewer MOS
-fingers, a 10 ps step cap in the quiet bench and 1.4 ns walk words, and the decoder's new output
-buffers (64 more MOS) cost some of it back (design note on bench time). This is still far above the 10,000 CPU seconds that a 2-core machine finishes
-within CI's 120 minutes. The PSP MOS models dominate every operating point and time step, and the
-transients are held by the error control, not by their step caps. It stands in the pending list
-(ci-cpu-time).
+the planted faults took another 184 s. That CI run reported 15,126 CPU seconds (user and system,
+`.ci/run` and its children) and 2,685 s of wall time on 8 cores, against 19,011 s and 3,500 s in
+the clean-clone run before this round, 24,348 s and 4,563 s for the drawn core before any cuts (the
+column before it) and 24,700 s for the first cut (its CI run's CPU time divided by the number of
+runs). This round's cuts were one X4 inverter on each DAC line in place of a two-stage buffer, which
+took an operating point from 253 to 208 Newton iterations on average; reltol 1e-3 in the walk, the
+quiet and supply benches and the headroom's LO run; a 2 ps step cap in the walk; and a 2 ns retry
+before the 0.5 ns one for a headroom ramp that stops at a step too small (design note on bench
+time). This is still far above the 10,000 CPU seconds that a 2-core machine finishes within CI's
+120 minutes. The PSP MOS models dominate every operating point and time step, every operating point
+starts from zero because ngspice restarts the junctions for each AC analysis, and the decoder sets
+its iteration count. It stands in the pending list (ci-cpu-time).
 
 ## Layout of the repository
 

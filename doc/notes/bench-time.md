@@ -283,3 +283,9 @@ The headroom ramps were also tried with KLU and `uic`, starting from zero instea
 operating point with every supply at zero that only Sparse finds: the sequences took about a
 fifth less time, but the thin-oxide peaks moved by 38 mV at the start of the run, so they keep
 Sparse and their operating point.
+
+The clean-clone CI with the inverter drivers, the looser error control, the 2 ps walk, the 2 ns ramp
+retry and the VGA's sign hold took 15,126 CPU s and 2,685 s of wall time on 8 cores, against 19,011 s
+and 3,500 s before: rotate 5,832 s, headroom 3,804 s, walk 2,638 s, swing 1,250 s, trim 588 s,
+quiet 373 s and supply 186 s (run folders' wall times under the full load). The walk's three runs
+started only after rotate's 63, about 26 minutes into the sign-off, and set its end.
