@@ -288,4 +288,4 @@ The clean-clone CI with the inverter drivers, the looser error control, the 2 ps
 retry and the VGA's sign hold took 15,126 CPU s and 2,685 s of wall time on 8 cores, against 19,011 s
 and 3,500 s before: rotate 5,832 s, headroom 3,804 s, walk 2,638 s, swing 1,250 s, trim 588 s,
 quiet 373 s and supply 186 s (run folders' wall times under the full load). The walk's three runs
-started only after rotate's 63, about 26 minutes into the sign-off, and set its end.
+started only after rotate's 63, about 26 minutes into the CI run, and set its end.
