@@ -391,7 +391,7 @@ C {lab_pin.sym} 4340 -170 0 0 {name=l401 sig_type=std_logic lab=VSS}
 N 4340 -300 4520 -300 {lab=hold}
 N 4520 -300 4520 -270 {lab=hold}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4500 -240 0 0 {name=Mhd w=2u l=0.45u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-T {hold crosses VDDD at about 0.7 V, where Ma or Mb takes the tail over without a gap} 4560 -200 0 0 0.25 0.25 {}
+T {2 um holds hold at 20 to 35 mV against the 12.5 uA of Rh1 once VDDD is up. hold crosses VDDD at about 0.7 V, where Ma or Mb takes the tail over without a gap} 4560 -200 0 0 0.25 0.25 {}
 C {lab_pin.sym} 4480 -240 0 0 {name=l402 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 4520 -240 0 1 {name=l403 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4520 -210 0 1 {name=l404 sig_type=std_logic lab=VSS}
