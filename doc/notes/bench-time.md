@@ -214,8 +214,10 @@ met a NaN solution at 1e-5 S cost about 50 and the smaller steps after it about 
 output buffers the decoder alone took 96 (design note on the slow DAC line). The decoder's DAC lines
 are now driven by one X4 inverter each instead of a two-stage buffer: over the 32 states at tt an
 operating point takes 208 iterations on average instead of 253, and the decoder has 32 fewer MOS.
-The operating point, the walk and the LO run all read within their printed digits or better (the
-walk's step error at slow_cold went from 1.63 to 1.38 degrees; same note).
+Rotate at tt read the same figures to the printed digit, and the walk and the headroom's LO run
+read lower (the walk's step error at slow_cold went from 1.63 to 1.38 degrees, and the LO run at
+fast_hot, 85 C and 2.625 V from 1.4316 to 1.4123 V; same note and the design note on the supply
+sequences).
 
 The transients of three benches now run at reltol = 1e-3 instead of the deck's 1e-4. Each pair was
 run by hand through the bench's own script at the same point, one at a time per core while other

@@ -33,8 +33,10 @@ iterations each on average with `sg13g2_buf_4` on the DAC lines, 165 with the ce
 logic driving each line, and 208 with one `sg13g2_inv_4` on each line (plain ngspice on the rotate
 bench's deck, gmin stepping as the benches run it). With two stages on a line, gmin stepping met a
 solution of NaN at a gmin of 1e-5 S at most states and went on in smaller steps; the decoder alone
-took 218 iterations with the buffers and 96 without them. No gmin factor helped: 5, 20 and 50 took
-8,353, 8,727 and 10,511 iterations over the 32 states, against 6,663 at the default 10.
+took 218 iterations with the buffers and 96 without them. No gmin factor helps the inverter
+drivers: 3, 5, 7, 15, 20, 40 and 50 took 9,162, 8,353, 7,775, 7,236, 8,727, 10,651 and 10,511
+iterations over the 32 states, against 6,663 at the default 10. X2 and X8 inverters took 6,201
+and 6,433.
 
 Each DAC line is now driven by an X4 inverter from the complement of the line, which ABC computes
 in the logic (`flow/line_driver.v`), so the line has the buffer's output stage without its first
