@@ -142,7 +142,9 @@ before the 0.5 ns one for a headroom ramp that stops at a step too small (design
 time). This is still far above the 10,000 CPU seconds that a 2-core machine finishes within CI's
 120 minutes. The PSP MOS models dominate every operating point and time step, every operating point
 starts from zero because ngspice restarts the junctions for each AC analysis, and the decoder sets
-its iteration count. It stands in the pending list (ci-cpu-time).
+its iteration count. It stands in the pending list (ci-cpu-time). A second clean-clone run, of the
+commit that only added these documents and comments, printed the same figures and took 14,552 CPU s
+and 2,537 s of wall time, so repeats of the same sign-off spread by about 4 %.
 
 ## Layout of the repository
 
