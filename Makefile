@@ -8,7 +8,7 @@ SIM_NETLISTS := $(filter-out $(DRAWN:%=build/sim/%.spice),$(CELLS:%=build/sim/%.
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-CONFIGS := signoff/ppf.toml signoff/vga.toml signoff/picvex.toml
+CONFIGS := signoff/ppf.toml signoff/vga.toml signoff/core.toml signoff/picvex.toml
 
 .PHONY: all setup netlists layouts pictures table test test-trim test-measure test-vga signoff check clean
 
