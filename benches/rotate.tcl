@@ -11,10 +11,11 @@ bench::run {
 
     # GT SWEEP AT STATE 0
     # Still at trim conditions. Q does not move with GT, so the trim's last
-    # measurement gives it, and the trim's own phasors give GT = 8 and the
-    # trimmed code.
+    # measurement gives it, and the trim's own phasors give GT = 8, the code
+    # where it read the GT step and the trimmed code.
     set q [dict get $trimmed after q]
-    set known [dict create 8 [dict get $trimmed middle i] $gt [dict get $trimmed after i]]
+    set known [dict create 8 [dict get $trimmed middle i] [dict get $trimmed gt_probe] [dict get $trimmed probe_i] \
+        $gt [dict get $trimmed after i]]
     set swept [dict create]
     foreach code [lsort -integer -unique [concat $sweep_codes $gt]] {
         if {[dict exists $known $code]} {

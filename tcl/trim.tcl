@@ -2,11 +2,11 @@ package require Tcl 8.6
 source [file join [file dirname [file normalize [info script]]] phasor.tcl]
 
 namespace eval trim {
-    variable gt_step 0.026         ;# I/Q ratio per GT code
     variable gt_range {0 15}
     variable gt_nominal 8
     variable st_range {0 7}
     variable st_nominal 4
+    variable refine_limit 2        ;# extra GT codes tried after the prediction
     variable gt_sources {vgt0 vgt1 vgt2 vgt3}     ;# GT0 to GT3 in the fixture
     variable st_sources {vst0 vst1 vst2}
 
@@ -18,21 +18,45 @@ namespace eval trim {
     variable channel stdout
 }
 
-# GT code that brings |I| to |Q|, given the ratio |I|/|Q| measured at gt_now.
-proc trim::predict_gt {ratio gt_now} {
-    variable gt_step
+# GT code that brings |I| to |Q|, given the ratio |I|/|Q| measured at gt_now
+# and the relative change of |I| per code.
+proc trim::predict_gt {ratio gt_now step} {
     variable gt_range
-    variable gt_nominal
-    if {![phasor::is_number $ratio] || $ratio <= 0} {
-        error "trim: I/Q ratio must be a positive number, got '$ratio'"
+    foreach {name value} [list "I/Q ratio" $ratio "GT step" $step] {
+        if {![phasor::is_number $value] || $value <= 0} {
+            error "trim: $name must be a positive number, got '$value'"
+        }
     }
     if {![string is integer -strict $gt_now]} {
         error "trim: GT code must be an integer, got '$gt_now'"
     }
-    set gain_now [expr {1.0 + $gt_step * ($gt_now - $gt_nominal)}]
-    set code [expr {round($gt_nominal + ($gain_now / $ratio - 1.0) / $gt_step)}]
+    set code [expr {round($gt_now + (1.0 / $ratio - 1.0) / $step)}]
     lassign $gt_range low high
     return [expr {max($low, min($high, $code))}]
+}
+
+# Relative change of |I| per GT code between two codes, from the ratios
+# measured at each. GT must raise I; anything else stops the trim.
+proc trim::gt_step {ratio_from gt_from ratio_to gt_to} {
+    foreach value [list $ratio_from $ratio_to] {
+        if {![phasor::is_number $value] || $value <= 0} {
+            error "trim: I/Q ratio must be a positive number, got '$value'"
+        }
+    }
+    if {$gt_to == $gt_from} {
+        error "trim: the GT step needs two different codes, got $gt_from twice"
+    }
+    set step [expr {($ratio_to / $ratio_from - 1.0) / ($gt_to - $gt_from)}]
+    if {$step <= 0} {
+        error [format "trim: GT %d to %d moved the I/Q ratio from %.4f to %.4f, so GT does not raise I" \
+            $gt_from $gt_to $ratio_from $ratio_to]
+    }
+    return $step
+}
+
+# Ratio left after the trim in units of one GT step at the ratio of gt_from
+proc trim::residual_steps {ratio_after ratio_from step} {
+    return [expr {abs($ratio_after - 1.0) / ($ratio_from * $step)}]
 }
 
 # ST code whose skew is nearest 90 degrees; a tie goes to the code nearer
@@ -86,7 +110,9 @@ proc trim::apply {handle gt st} {
 proc trim::Procedure {handle} {
     variable gt_nominal
     variable st_nominal
+    variable gt_range
     variable st_range
+    variable refine_limit
     variable temperature
     variable vdd
     variable vddd
@@ -135,18 +161,51 @@ proc trim::Procedure {handle} {
 
     # GT FROM THE RATIO AT THE KEPT ST
     # The search's own measurement at the kept code, still at GT = 8, is the
-    # second measurement.
+    # second measurement. The GT step is then measured at the end code on the
+    # side that the correction needs, so the prediction follows the circuit.
     set middle [dict get $measured $st]
-    set gt [predict_gt [dict get $middle ratio] $gt_nominal]
+    set ratio_middle [dict get $middle ratio]
+    lassign $gt_range gt_low gt_high
+    set probe_code [expr {$ratio_middle > 1.0 ? $gt_low : $gt_high}]
+    apply $handle $probe_code $st
+    set probe_i [lindex [phasor::measure $handle $phasor::i_state [list $phasor::center_frequency]] 0]
+    set probe_ratio [expr {[phasor::amplitude $probe_i] / [phasor::amplitude [dict get $middle q]]}]
+    set step [gt_step $ratio_middle $gt_nominal $probe_ratio $probe_code]
+    set gt [predict_gt $ratio_middle $gt_nominal $step]
     apply $handle $gt $st
     set after [phasor::iq $handle]
+
+    # A DAC that is not straight can leave more than half a step; the next
+    # code towards balance is then tried, at most refine_limit times.
+    set tried [dict create $gt $after]
+    for {set count 0} {$count < $refine_limit} {incr count} {
+        set ratio_after [dict get $after ratio]
+        if {[residual_steps $ratio_after $ratio_middle $step] <= 0.5} {
+            break
+        }
+        set next [expr {$gt + ($ratio_after > 1.0 ? -1 : 1)}]
+        if {$next < $gt_low || $next > $gt_high || [dict exists $tried $next]} {
+            break
+        }
+        apply $handle $next $st
+        set candidate [phasor::iq $handle]
+        dict set tried $next $candidate
+        if {abs([dict get $candidate ratio] - 1.0) >= abs($ratio_after - 1.0)} {
+            apply $handle $gt $st
+            break
+        }
+        set gt $next
+        set after $candidate
+    }
 
     set i_shift [phasor::wrap_deg [expr {[phasor::phase_deg [dict get $after i]] - [phasor::phase_deg [dict get $middle i]]}]]
     return [dict create gt $gt st $st \
         ratio_before [dict get $before ratio] skew_before [dict get $before skew] \
-        ratio_middle [dict get $middle ratio] skew_middle [dict get $middle skew] \
+        ratio_middle $ratio_middle skew_middle [dict get $middle skew] \
         ratio_after [dict get $after ratio] skew_after [dict get $after skew] \
-        gt_i_shift $i_shift st_skews $skews middle $middle after $after]
+        gt_probe $probe_code ratio_probe $probe_ratio gt_step $step \
+        residual_steps [residual_steps [dict get $after ratio] $ratio_middle $step] \
+        gt_i_shift $i_shift st_skews $skews middle $middle after $after probe_i $probe_i]
 }
 
 # Puts the caller's conditions back: a dict with any of temp, vdd, vddd.
@@ -182,9 +241,12 @@ proc trim::report {result} {
     dict for {code skew} [dict get $result st_skews] {
         puts $channel [format "skew_st%d = %.6f" $code $skew]
     }
-    foreach name {ratio_before skew_before ratio_middle skew_middle ratio_after skew_after} {
+    foreach name {ratio_before skew_before ratio_middle skew_middle ratio_probe ratio_after skew_after} {
         puts $channel [format "%s = %.6f" $name [dict get $result $name]]
     }
+    puts $channel "gt_probe_code = [dict get $result gt_probe]"
+    puts $channel [format "gt_step_pct = %.4f" [expr {100 * [dict get $result gt_step]}]]
+    puts $channel [format "ratio_residual_steps = %.4f" [dict get $result residual_steps]]
     puts $channel [format "gt_i_shift_deg = %.6f" [dict get $result gt_i_shift]]
     foreach line [warnings $result] {
         puts $channel $line

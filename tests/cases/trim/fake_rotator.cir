@@ -6,6 +6,8 @@
 .param qslope=0.01        $ Q gain per ST code
 .param iphase=0.312       $ I phase per GT code, degrees
 .param tcgain=0.01        $ I gain per kelvin from 27 C
+.param gtstep=0.0205      $ I gain per GT code, as the drawn circuit measured
+.param gtbow=0            $ bow of the GT DAC, per code squared
 
 * CODE PINS AS IN THE MACRO'S FIXTURE
 vp0 p0 0 {vddd*(floor(state/1)%2)}
@@ -34,7 +36,7 @@ vij ij 0 dc 0 ac 1 90
 vq q 0 dc 0 ac 1 {90+skew0}
 vqj qj 0 dc 0 ac 1 {180+skew0}
 .param rad=0.017453292519943295
-bisum isum 0 V='ratio0*(1+0.026*(v(gtcode)-8))*vdd/2.5*(1+tcgain*(temper-27))*cos(v(word)*11.25*rad)
+bisum isum 0 V='ratio0*(1+gtstep*(v(gtcode)-8)+gtbow*(v(gtcode)-8)*(v(gtcode)-8))*vdd/2.5*(1+tcgain*(temper-27))*cos(v(word)*11.25*rad)
 + *(cos(iphase*(v(gtcode)-8)*rad)*v(i) + sin(iphase*(v(gtcode)-8)*rad)*v(ij))'
 bqsum qsum 0 V='(1+qslope*(v(stcode)-4))*vddd/1.2*sin(v(word)*11.25*rad)
 + *(cos(stepdeg*(v(stcode)-4)*rad)*v(q) + sin(stepdeg*(v(stcode)-4)*rad)*v(qj))'

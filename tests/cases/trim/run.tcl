@@ -78,29 +78,48 @@ proc main {} {
         set iq [phasor::iq_from [polar 1.2 10] [polar 1.0 100]]
         near ratio [dict get $iq ratio] 1.2 1e-12
         near skew [dict get $iq skew] 90.0 1e-9
-        same gt [trim::predict_gt [dict get $iq ratio] 8] 2
+        same gt [trim::predict_gt [dict get $iq ratio] 8 0.04] 4
     }
     test "iq: |Q| > |I| gives ratio 0.9 and a higher GT" {
         set iq [phasor::iq_from [polar 0.9 -20] [polar 1.0 75]]
         near ratio [dict get $iq ratio] 0.9 1e-12
         near skew [dict get $iq skew] 95.0 1e-9
-        same gt [trim::predict_gt [dict get $iq ratio] 8] 12
+        same gt [trim::predict_gt [dict get $iq ratio] 8 0.0205] 13
     }
     test "iq: skew wraps through 180 degrees" {
         set iq [phasor::iq_from [polar 1.0 170] [polar 1.0 -100]]
         near skew [dict get $iq skew] 90.0 1e-9
     }
-    test "iq: ratio 1.13 gives GT 4 (a step of 0.052 or 0.013 or a power ratio would not)" {
+    test "iq: ratio 1.13 gives GT 2 at 2.05 % a code, 4 at 2.6 % and 5 at 4.1 %" {
         set iq [phasor::iq_from [polar 1.13 0] [polar 1.0 90]]
         near ratio [dict get $iq ratio] 1.13 1e-12
-        same gt [trim::predict_gt 1.13 8] 4
+        same "2.05 %" [trim::predict_gt 1.13 8 0.0205] 2
+        same "2.6 %" [trim::predict_gt 1.13 8 0.026] 4
+        same "4.1 %" [trim::predict_gt 1.13 8 0.041] 5
     }
     test "iq: GT prediction is relative to the applied code" {
-        same "balanced at 4" [trim::predict_gt 1.0 4] 4
-        same "ratio 1.05 at 4" [trim::predict_gt 1.05 4] 2
-        same "ratio 0.95 at 12" [trim::predict_gt 0.95 12] 14
-        same "clamped high" [trim::predict_gt 0.7 8] 15
-        same "clamped low" [trim::predict_gt 1.5 8] 0
+        same "balanced at 4" [trim::predict_gt 1.0 4 0.0205] 4
+        same "ratio 1.05 at 4" [trim::predict_gt 1.05 4 0.0205] 2
+        same "ratio 0.95 at 12" [trim::predict_gt 0.95 12 0.0205] 15
+        same "clamped high" [trim::predict_gt 0.7 8 0.0205] 15
+        same "clamped low" [trim::predict_gt 1.5 8 0.0205] 0
+    }
+    test "gt step: measured from two codes in either order" {
+        near "8 to 0" [trim::gt_step 1.1 8 [expr {1.1 * 0.836}] 0] 0.0205 1e-12
+        near "0 to 8" [trim::gt_step [expr {1.1 * 0.836}] 0 1.1 8] [expr {(1 / 0.836 - 1) / 8}] 1e-12
+        near "8 to 15" [trim::gt_step 0.95 8 [expr {0.95 * 1.1435}] 15] 0.0205 1e-12
+    }
+    test "gt step: a GT that lowers or holds I stops the trim" {
+        fails "*GT 8 to 0 moved the I/Q ratio from 1.1000 to 1.2000*does not raise I*" {trim::gt_step 1.1 8 1.2 0}
+        fails "*does not raise I*" {trim::gt_step 1.1 8 1.1 15}
+        fails "*two different codes*" {trim::gt_step 1.1 8 1.0 8}
+        fails "*ratio must be a positive number*" {trim::gt_step 1.1 8 garbled 0}
+        fails "*GT step must be a positive number*" {trim::predict_gt 1.1 8 -0.02}
+    }
+    test "gt step: residual in steps" {
+        near "0.483 of a step" [trim::residual_steps 0.98908163 1.1020408 0.0205] 0.483288 1e-5
+        near "below balance reads the same" [trim::residual_steps 1.01091837 1.1020408 0.0205] 0.483288 1e-5
+        near "twice the step halves it" [trim::residual_steps 0.98908163 1.1020408 0.041] 0.241644 1e-5
     }
     test "iq: swapped I and Q are caught" {
         fails "*skew -90.00 deg is outside 90 +- 45*" {
@@ -110,7 +129,7 @@ proc main {} {
     test "iq: bad phasors are refused" {
         fails "*not a complex number*" {phasor::iq_from {1.0} [polar 1 90]}
         fails "*zero I or Q amplitude*" {phasor::iq_from {0 0} [polar 1 90]}
-        fails "*ratio must be a positive number*" {trim::predict_gt nan 8}
+        fails "*ratio must be a positive number*" {trim::predict_gt nan 8 0.0205}
     }
     test "st: nearest 90 degrees, for either sign of the ST step" {
         same rising [trim::nearest_st {0 80.0 1 83.1 2 86.2 3 89.3 4 92.4 5 95.5 6 98.6 7 101.7}] 3
@@ -311,37 +330,48 @@ proc main {} {
     # The deck runs at 85 C with vdd 2.25 and vddd 1.32, so the expected codes
     # only come out if the trim sets 27 C, 2.5 V and 1.2 V.
     set corner {temp 85 vdd 2.25 vddd 1.32}
+    # The fake DAC gives 2.05 % a code (gtstep), as the drawn circuit measured,
+    # and the trim measures that step at GT 0 or 15 before it predicts.
     # ratio0 1.08, skew0 +5, +2.7 deg per ST code, at GT 8:
     #   skew(ST) = 95 + 2.7 (ST - 4), nearest 90 at ST = 2 (89.6)
-    #   ratio at ST 2 = 1.08 / 0.98 = 1.102041, GT = round(8 + (1/1.102041 - 1)/0.026) = round(4.44) = 4
-    #   after: ratio 1.08 x 0.896 / 0.98 = 0.987429, I turned by 0.312 x (4 - 8) = -1.248, skew 90.848
+    #   ratio at ST 2 = 1.08 / 0.98 = 1.102041, I high, so the step is read at GT 0:
+    #   1.102041 x 0.836, step 0.0205, GT = round(8 + (1/1.102041 - 1)/0.0205) = round(3.48) = 3
+    #   after: ratio 1.08 x 0.8975 / 0.98 = 0.989082, 0.483 of a step, I turned by
+    #   0.312 x (3 - 8) = -1.56, skew 91.16
     # ratio0 0.93, skew0 -6, -2.5 deg per ST code:
     #   skew(ST) = 84 - 2.5 (ST - 4), so ST = 2 (89.0)
-    #   ratio at ST 2 = 0.93 / 0.98 = 0.948980, GT = round(8 + 0.053763/0.026) = round(10.07) = 10
-    #   after: ratio 0.93 x 1.052 / 0.98 = 0.998327, I turned by +0.624, skew 88.376
+    #   ratio at ST 2 = 0.948980, I low, step read at GT 15, GT = round(10.62) = 11
+    #   after: ratio 0.93 x 1.0615 / 0.98 = 1.007342, 0.377 of a step, I turned by +0.936
     # ratio0 1.5, skew0 +10, +2.4 deg per ST code: both codes end at 0
     #   skew(ST) = 100 + 2.4 (ST - 4), nearest at ST = 0 (90.4)
-    #   ratio at ST 0 = 1.5 / 0.96 = 1.5625, GT = round(-5.85), clamped to 0
-    #   after: ratio 1.5 x 0.792 / 0.96 = 1.2375, I turned by -2.496, skew 92.896
+    #   ratio at ST 0 = 1.5625, GT = round(-9.56), clamped to 0
+    #   after: ratio 1.5 x 0.836 / 0.96 = 1.30625, I turned by -2.496, skew 92.896
     # ratio0 1.2, skew0 +1.5, +2.7 deg per ST code, I turned by 1 deg per GT code:
     #   skew(ST) = 91.5 + 2.7 (ST - 4), nearest at ST = 3 (88.8)
-    #   ratio at ST 3 = 1.2 / 0.99 = 1.212121, GT = round(8 + (0.825 - 1)/0.026) = round(1.27) = 1
-    #   after: ratio 1.2 x 0.818 / 0.99 = 0.991515, I turned by -7, skew 95.8
-    #   GT set before the skew search would turn I by -6 first and keep ST = 1.
+    #   ratio at ST 3 = 1.212121, GT = round(-0.54) clamped to 0, 0.537 of a step
+    #   left and no code beyond, so GT 0 stays with its warning
+    #   after: ratio 1.2 x 0.836 / 0.99 = 1.013333, I turned by -8, skew 96.8
+    #   GT set before the skew search would turn I by -8 first and keep ST = 0.
     # ratio0 1.0, skew0 +0.05: the first step moves away, the search turns at
     #   once and passes 90 at ST = 3 (87.35), so ST = 4 is kept with GT = 8
     # ratio0 1.0, skew0 -0.05, -2.7 deg per code: ST = 3 passes 90 at once
     #   (92.65), so ST = 4 is kept
+    # ratio0 0.93, skew0 -0.05, a DAC that bows by -0.1 % a code squared:
+    #   GT 15 reads 1 + 7 x 0.0205 - 49 x 0.001, a step of 0.0135, so the
+    #   prediction is round(8 + 0.075269/0.0135) = 14, where the ratio is
+    #   0.93 x 1.087 = 1.01091, 0.869 of the measured step; GT 13 gives
+    #   0.93 x 1.0775 = 1.002075, nearer balance, and is kept
     # The search steps towards 90 degrees and stops once the skew has passed
     # it; a first step away from 90 turns it round. Paths: 4 5 3 2, 4 3 2 1,
-    # 4 5 3 2 1 0 (end of range), 4 5 3, 4 5 3 and 4 3.
+    # 4 5 3 2 1 0 (end of range), 4 5 3, 4 5 3, 4 3 and 4 3.
     set cases {
-        {ratio0 1.08 skew0 5 stepdeg 2.7}   {gt 4 st 2 ratio_after 0.987428571 skew_after 90.848 shift -1.248 warnings 0 path {4 5 3 2}}
-        {ratio0 0.93 skew0 -6 stepdeg -2.5} {gt 10 st 2 ratio_after 0.998326531 skew_after 88.376 shift 0.624 warnings 0 path {4 3 2 1}}
-        {ratio0 1.5 skew0 10 stepdeg 2.4}   {gt 0 st 0 ratio_after 1.2375 skew_after 92.896 shift -2.496 warnings 2 path {4 5 3 2 1 0}}
-        {ratio0 1.2 skew0 1.5 stepdeg 2.7 iphase 1.0} {gt 1 st 3 ratio_after 0.991515152 skew_after 95.8 shift -7.0 warnings 0 path {4 5 3}}
-        {ratio0 1.0 skew0 0.05 stepdeg 2.7} {gt 8 st 4 ratio_after 1.0 skew_after 90.05 shift 0.0 warnings 0 path {4 5 3}}
-        {ratio0 1.0 skew0 -0.05 stepdeg -2.7} {gt 8 st 4 ratio_after 1.0 skew_after 89.95 shift 0.0 warnings 0 path {4 3}}
+        {ratio0 1.08 skew0 5 stepdeg 2.7}   {gt 3 st 2 ratio_after 0.989081633 skew_after 91.16 shift -1.56 residual 0.483288 warnings 0 path {4 5 3 2}}
+        {ratio0 0.93 skew0 -6 stepdeg -2.5} {gt 11 st 2 ratio_after 1.007341837 skew_after 88.064 shift 0.936 residual 0.377393 warnings 0 path {4 3 2 1}}
+        {ratio0 1.5 skew0 10 stepdeg 2.4}   {gt 0 st 0 ratio_after 1.30625 skew_after 92.896 shift -2.496 residual 9.560976 warnings 2 path {4 5 3 2 1 0}}
+        {ratio0 1.2 skew0 1.5 stepdeg 2.7 iphase 1.0} {gt 0 st 3 ratio_after 1.013333333 skew_after 96.8 shift -8.0 residual 0.536585 warnings 1 path {4 5 3}}
+        {ratio0 1.0 skew0 0.05 stepdeg 2.7} {gt 8 st 4 ratio_after 1.0 skew_after 90.05 shift 0.0 residual 0.0 warnings 0 path {4 5 3}}
+        {ratio0 1.0 skew0 -0.05 stepdeg -2.7} {gt 8 st 4 ratio_after 1.0 skew_after 89.95 shift 0.0 residual 0.0 warnings 0 path {4 3}}
+        {ratio0 0.93 skew0 -0.05 stepdeg -2.7 gtbow -0.001} {gt 13 st 4 ratio_after 1.002075 skew_after 88.39 shift 1.56 residual 0.165273 warnings 0 path {4 3}}
     }
     foreach {injected expected} $cases {
         test "trim: fake rotator with $injected" [list apply {{here injected expected corner} {
@@ -358,12 +388,14 @@ proc main {} {
                 near ratio_after [dict get $result ratio_after] [dict get $expected ratio_after] 1e-6
                 near skew_after [dict get $result skew_after] [dict get $expected skew_after] 1e-6
                 near "I turned by the final GT step" [dict get $result gt_i_shift] [dict get $expected shift] 1e-6
+                near "ratio left in GT steps" [dict get $result residual_steps] [dict get $expected residual] 1e-5
+                near "ratio_residual_steps line" [print_value $printed ratio_residual_steps] [dict get $expected residual] 1e-4
                 same "warning count" [llength [dict get $result warnings]] [dict get $expected warnings]
                 same "gt_code line" [print_value $printed gt_code] [dict get $expected gt]
                 same "st_code line" [print_value $printed st_code] [dict get $expected st]
                 near "skew_after line" [print_value $printed skew_after] [dict get $expected skew_after] 1e-5
                 near "gt_i_shift_deg line" [print_value $printed gt_i_shift_deg] [dict get $expected shift] 1e-5
-                if {[dict get $expected warnings] && ![regexp -line {^warning: gt_code = 0 is at the end} $printed]} {
+                if {[dict get $expected warnings] && ![regexp -line {^warning: gt_code = (0|15) is at the end} $printed]} {
                     error "no end-of-range warning printed:\n$printed"
                 }
 
@@ -399,7 +431,7 @@ proc main {} {
     }
     test "trim: script prints the codes" {
         set printed [exec tclsh [file join $root tcl trim.tcl] [file join $here fake_rotator.cir]]
-        same gt_code [print_value $printed gt_code] 4
+        same gt_code [print_value $printed gt_code] 3
         same st_code [print_value $printed st_code] 2
         near ratio_before [print_value $printed ratio_before] 1.08 1e-6
     }
