@@ -319,8 +319,8 @@ foreach net [lsearch -all -inline -exact -not $straps -] {
 # Metal4 tracks under the array; devices sit in one row below and reach
 # their tracks on Metal2 and Metal3 stubs. Each track spans its own taps.
 # The lower-pair bases and the follower emitters take the tracks nearest the
-# row, so that their stubs stay short; BP and ep lie left of the straps and BN
-# and en right of them, so neither pair of tracks runs side by side.
+# row, so that their stubs stay short; BP and ep lie left of the BP strap and
+# BN and en right of the BN strap, so neither pair of tracks runs side by side.
 set tracks {VSS VCC VDDD GP GN NBL NEG negb LPB NBHV NBLV INP INN cf ng pd gx st hold BP BN ep en}
 set track_top [expr {$strap_bottom + 0.6}]
 proc track_y {net} {
@@ -370,25 +370,31 @@ proc advance {width} {
 }
 
 # HBT of the kit with its collector, emitter and base stubs
-proc hbt {name x c b e} {
+# The kit cell is symmetric about its emitter, so side -1 takes the base out on the left and
+# swaps the collector and emitter stubs
+proc hbt {name x c b e {side 1}} {
     global row_top
     set y [expr {$row_top - 4.4}]
     npn $name $x $y
-    square via1 [expr {$x - 0.6}] [expr {$y + 1.13}] 0.3
-    stub2 $c [expr {$x - 0.6}] [expr {$y + 1.13}] 0.3
-    stub2 $e [expr {$x + 0.6}] $y 0.3
-    rect metal1 [expr {$x + 0.9}] [expr {$y - 1.26}] [expr {$x + 1.45}] [expr {$y - 1.02}]
-    square via1 [expr {$x + 1.3}] [expr {$y - 1.14}] 0.3
-    rect metal2 [expr {$x + 1.15}] [expr {$y - 1.49}] [expr {$x + 1.45}] [expr {$y - 0.99}]
-    square via2 [expr {$x + 1.3}] [expr {$y - 1.14}] 0.3
-    stub3 $b [expr {$x + 1.3}] [expr {$y - 1.14}]
+    set xc [expr {$x - $side * 0.6}]
+    set xe [expr {$x + $side * 0.6}]
+    set xb [expr {$x + $side * 1.3}]
+    square via1 $xc [expr {$y + 1.13}] 0.3
+    stub2 $c $xc [expr {$y + 1.13}] 0.3
+    stub2 $e $xe $y 0.3
+    rect metal1 [expr {$x + $side * 0.9}] [expr {$y - 1.26}] [expr {$x + $side * 1.45}] [expr {$y - 1.02}]
+    square via1 $xb [expr {$y - 1.14}] 0.3
+    rect metal2 [expr {$xb - 0.15}] [expr {$y - 1.49}] [expr {$xb + 0.15}] [expr {$y - 0.99}]
+    square via2 $xb [expr {$y - 1.14}] 0.3
+    stub3 $b $xb [expr {$y - 1.14}]
 }
 
 # Generated MOS: stripes rise to their nets, bottom gate pads are strapped on Metal3.
 # A PMOS keeps its top gate contacts, because the kit's generator leaves too little
 # pSD beyond a gate without them, so its stripes rise on Metal3 from their middle,
-# and its guard ring joins its source net.
-proc mos {name device params pitch count top pad nets gate {ring {}}} {
+# and its guard ring joins its source net. The gate strap's stub stands left of the device
+# (gate_side -1) or right of it (1).
+proc mos {name device params pitch count top pad nets gate {ring {}} {gate_side -1}} {
     global row_top
     set width [expr {$count * $pitch + 1.2}]
     set x [advance $width]
@@ -408,7 +414,8 @@ proc mos {name device params pitch count top pad nets gate {ring {}}} {
             stub3 $net $sx $y
         }
     }
-    set left [expr {$x - $count / 2.0 * $pitch - 0.9}]
+    set left [expr {$x + $gate_side * ($count / 2.0 * $pitch + 0.9)}]
+    set inner [expr {$x - $gate_side * (($count / 2.0 - 0.5) * $pitch + 0.15)}]
     set py [expr {$y + $pad}]
     for {set i 0} {$i < $count} {incr i} {
         set gx [expr {$x + ($i + 0.5 - $count / 2.0) * $pitch}]
@@ -418,7 +425,7 @@ proc mos {name device params pitch count top pad nets gate {ring {}}} {
             vwire metal2 $gx [expr {$y - $pad}] [expr {$y - $pad + 0.8}] 0.2
         }
     }
-    hwire metal3 [expr {$py - 0.4}] $left [expr {$x + ($count / 2.0 - 0.5) * $pitch + 0.15}] 0.3
+    hwire metal3 [expr {$py - 0.4}] [expr {min($left, $inner)}] [expr {max($left, $inner)}] 0.3
     stub3 $gate $left [expr {$py - 0.4}]
     if {$ring ne {}} {
         set rx [expr {$x - $ring}]
@@ -469,27 +476,90 @@ proc mim {name side top bottom {facing 1}} {
     stub3 $top $landing $y
 }
 
-# The positive input's devices go left of the straps and the negative input's
-# right of them, each as base resistor, coupling capacitor, followers and sink,
-# so that the base, emitter and input tracks stay short.
+# MIM capacitor whose plates both leave at its inner side (inward +1: towards +x): the bottom
+# plate on a tab near that corner of its upper edge, the top plate on a landing beyond that side
+proc inner_mim {name side top bottom inward} {
+    global row_top
+    set half [expr {$side / 2.0 + 0.6}]
+    set x [advance [expr {2 * $half + 2.5}]]
+    set x [expr {$x - $inward * 1.2}]
+    set y [expr {$row_top - 2.0 - $half}]
+    place $name cap_cmim [list w $side l $side] $x $y
+
+    set tab [expr {$x + $inward * ($half - 1.5)}]
+    set edge [expr {$y + $half}]
+    vwire metal5 $tab [expr {$edge - 0.2}] [expr {$edge + 1.2}] 0.6
+    square via4 $tab [expr {$edge + 0.8}] 0.4
+    square metal4 $tab [expr {$edge + 0.8}] 0.6
+    square via3 $tab [expr {$edge + 0.8}] 0.3
+    stub3 $bottom $tab [expr {$edge + 0.8}]
+
+    set landing [expr {$x + $inward * ($half + 0.8)}]
+    hwire metal6 $y $x [expr {$landing + $inward * 0.82}] 1.64
+    square metal6 $landing $y 1.64
+    square via5 $landing $y 0.8
+    square metal5 $landing $y 1.0
+    square via4 $landing $y 0.4
+    square metal4 $landing $y 0.6
+    square via3 $landing $y 0.3
+    stub3 $top $landing $y
+}
+
+# Input pin on Metal5 over a follower's base, through a via stack from its Metal3 stub, so
+# that a wire on Metal5 from below can land on it
+proc input_pin {x y} {
+    square via3 $x $y 0.3
+    square metal4 $x $y 0.6
+    square via4 $x $y 0.4
+    square metal5 $x $y 0.8
+}
+
+# INPUT STAGE
+# The two inputs sit side by side under the middle of the BP and BN straps, so that the
+# filter's outputs reach them from below on short wires. From there outwards each input has
+# its two followers, its sink and its coupling capacitor, whose plates both leave at its inner
+# side, so that the base and emitter tracks span only the followers, the sink and that side.
+# The negative input's followers take their bases out on the left, so that the two inner bases,
+# the pins, face each other. The base resistors lie flat under the followers; their LPB ends
+# meet in the middle and rise on one stub, their BP and BN ends rise in the gaps beyond.
+set input_centre [expr {([strap_x BP] + [strap_x BN]) / 2.0}]
+set follower_y [expr {$row_top - 4.4}]
 set direction -1
-set cursor -25.0
-resistor Rbp rppd {w 1 l 19 bar 0 guard 0} 19 BP LPB
-mim Ccp 30 ep BP -1
+set cursor [expr {$input_centre - 1.5}]
 foreach name {Qfp_a Qfp_b} {
-    hbt $name [advance 6.7] cf INP ep
+    set x [advance 6.7]
+    hbt $name $x cf INP ep
+    lappend input_bases(INP) [expr {$x + 1.3}]
 }
 mos Mfp sg13_hv_nmos {w 10 l 0.45 nf 10 topc 0} 0.83 10 5.065 -5.125 {VSS ep} ng
+inner_mim Ccp 30 ep BP 1
 set row_left [expr {$cursor - 1.0}]
 
 set direction 1
-set cursor 2.0
-resistor Rbn rppd {w 1 l 19 bar 0 guard 0} 19 BN LPB
-mim Ccn 30 en BN
+set cursor [expr {$input_centre + 1.5}]
 foreach name {Qfn_a Qfn_b} {
-    hbt $name [advance 6.7] cf INN en
+    set x [advance 6.7]
+    hbt $name $x cf INN en -1
+    lappend input_bases(INN) [expr {$x - 1.3}]
 }
-mos Mfn sg13_hv_nmos {w 10 l 0.45 nf 10 topc 0} 0.83 10 5.065 -5.125 {VSS en} ng
+mos Mfn sg13_hv_nmos {w 10 l 0.45 nf 10 topc 0} 0.83 10 5.065 -5.125 {VSS en} ng {} 1
+inner_mim Ccn 30 en BN -1
+
+set base_y [expr {$follower_y - 1.14}]
+set resistor_y [expr {$follower_y - 9.6}]
+set resistor_half [expr {19 / 2.0 + 0.24}]
+foreach {name side far} {Rbp -1 BP Rbn 1 BN} {
+    set x [expr {$input_centre + $side * (1.0 + $resistor_half)}]
+    place $name rppd {w 1 l 19 bar 0 guard 0} $x $resistor_y 90
+    stub2 $far [expr {$x + $side * $resistor_half}] $resistor_y 0.3
+}
+hwire metal2 $resistor_y [expr {$input_centre - 1.15}] [expr {$input_centre + 1.15}] 0.3
+stub2 LPB $input_centre $resistor_y 0.3
+foreach net {INP INN} {
+    set input_pin($net) [list [lindex $input_bases($net) 0] $base_y]
+    input_pin {*}$input_pin($net)
+}
+
 foreach name {Qd_a Qd_b Qd_c Qd_d} {
     hbt $name [advance 6.7] VCC VCC cf
 }
@@ -562,27 +632,36 @@ proc upright_resistor {name device params length x a b} {
 upright_resistor Rh1 rhigh {w 0.5 l 73 bar 0 guard 0} 73 [expr {$row_right + 1.5}] VCC hold
 upright_resistor Rh2 rhigh {w 0.5 l 73 bar 0 guard 0} 73 [expr {$row_right + 4.5}] hold VSS
 
-# Tracks, each from its leftmost to its rightmost tap; ports start at the array's left
+# Tracks, each from its leftmost to its rightmost tap; the ports of the supply and bias nets
+# start at the row's left end, where the core joins the two VGAs' nets
+set port_tracks {NEG LPB NBHV NBLV VCC VDDD VSS}
 foreach net $tracks {
     set xs [lsort -real $reach_of($net)]
     set left [lindex $xs 0]
-    if {[lsearch -exact {NEG LPB NBHV NBLV VCC VDDD VSS} $net] >= 0} {set left [expr {min($left, -26.0)}]}
+    if {[lsearch -exact $port_tracks $net] >= 0} {set left [expr {min($left, $row_left + 0.3)}]}
     hwire metal4 [track_y $net] [expr {$left - 0.3}] [expr {[lindex $xs end] + 0.3}] 0.5
 }
 
 # PORTS
-# Ports on the straps at their top, the rest at the left end of their tracks.
+# Ports on the straps at their top (SP and SN at their lower end), the inputs on their Metal5
+# pins, the rest at the left end of their tracks.
 set number 1
 foreach name {INP INN SP SN D0 D1 D2 D3 DB0 DB1 DB2 DB3 NEG REF LPB QON NBHV NBLV VCC VDDD VSS} {
     if {[lsearch -exact {SP SN D0 D1 D2 D3 DB0 DB1 DB2 DB3 REF QON} $name] >= 0} {
         set x [strap_x $name]
         set top [tcl::mathfunc::max {*}$strap_ys($name)]
+        # the summing nets at the lower end, nearest the core's middle
+        if {$name in {SP SN}} {set top [tcl::mathfunc::min {*}$strap_ys($name)]}
         box [expr {$x - 0.2}]um [expr {$top - 0.2}]um [expr {$x + 0.2}]um [expr {$top + 0.2}]um
+        label $name FreeSans 0.3 0 0 0 c metal5
+    } elseif {$name in {INP INN}} {
+        lassign $input_pin($name) x y
+        box [expr {$x - 0.2}]um [expr {$y - 0.2}]um [expr {$x + 0.2}]um [expr {$y + 0.2}]um
         label $name FreeSans 0.3 0 0 0 c metal5
     } else {
         set y [track_y $name]
         set x [lindex [lsort -real $reach_of($name)] 0]
-        if {[lsearch -exact {NEG LPB NBHV NBLV VCC VDDD VSS} $name] >= 0} {set x -25.6}
+        if {[lsearch -exact $port_tracks $name] >= 0} {set x [expr {$row_left + 0.6}]}
         box [expr {$x - 0.2}]um [expr {$y - 0.2}]um [expr {$x + 0.2}]um [expr {$y + 0.2}]um
         label $name FreeSans 0.3 0 0 0 c metal4
     }

@@ -16,15 +16,44 @@ its centroid on the middle strip. A strip is one `vga_unit`: ten of the kit's np
   the array, so their straps stand between short straps (REF and the D lines) and empty places,
   with BP outermost and BN nearer the array.
 - The bias, follower and sign devices sit in one row below, on Metal4 tracks that span only their
-  own taps. The positive input's base resistor, coupling capacitor, followers and sink are left of
-  the straps and the negative input's right of them. BP, BN, ep and en take the four tracks nearest
-  the row, and BP and ep lie left of the straps while BN and en lie right of them, so no two of
-  them run side by side.
+  own taps. BP, BN, ep and en take the four tracks nearest the row, and BP and ep lie left of the
+  BP strap while BN and en lie right of the BN strap, so no two of them run side by side.
+- The input stage sits under the middle of the BP and BN straps, so that the two inputs lie side by
+  side and the core reaches them from below (see Input stage).
 - The sign hold's two 73 um rhigh resistors stand upright past the end of the row, above the tracks,
   because the row would otherwise grow by about 160 um.
 - The followers' Nx = 2 and the collector diode's Nx = 4 are drawn as parallel Nx = 1 cells, which
   the LVS merges into the schematic's single devices (XQfp keeps its name in the extracted netlist).
 - `layout/resistor_marks.py` adds the EXTBlock and nSD marks that Magic leaves out of rppd and rhigh.
+
+## Input stage
+
+The first layout put the positive input's base resistor, coupling capacitor, followers and sink left
+of the straps and the negative input's right of them, so the two inputs lay 164 um apart, and the
+core's wires from the filter would have differed by that much. The stage is now drawn from the
+middle of the BP and BN straps outwards, mirrored: the two followers of each input, its sink (Mfn's
+gate strap on its outer side), and its coupling capacitor, whose bottom-plate tab and top-plate
+landing both leave at the side nearest the followers. The negative input's followers take their
+bases out on the left (the kit's npn13G2 is symmetric about its emitter), so the two inner bases
+face each other 7.1 um apart. Each carries a via stack to a Metal5 pad, the port INP or INN, on
+which the core's Metal5 wire lands from below. The base resistors lie flat under the followers;
+their LPB ends meet in the middle and rise on one stub, their BP and BN ends rise in the gaps beyond
+the followers. The row's left end moved in by 28 um and its right end by 42 um, and the supply and
+bias ports (VSS, VCC, VDDD, NEG, LPB, NBHV, NBLV) now start at the row's left end, where the core
+joins the two VGAs' tracks. SP and SN are labelled at the lower end of their straps, where the
+core's summing wires leave.
+
+Extracted wiring (`signoff extract signoff/vga.toml vga`, before and after):
+
+| Net | Inputs 164 um apart | Side by side |
+|---|---|---|
+| INP, INN | 5.15 and 5.35 fF | 5.84 and 5.56 fF (with the pin's via stack) |
+| bp, bn | 52.65 and 50.96 fF | 54.49 and 51.90 fF (1 fF more between bp and ep, across Ccp) |
+| ep, en | 34.38 and 33.39 fF | 34.51 and 33.34 fF |
+
+`signoff run signoff/vga.toml` passes DRC, LVS and its row with the stage redrawn and the retuned
+summing tank (0.28 nH, 4.2 kohm rppd, note on the output amplitude) in its bench: step error
+0.906, 0.970 and 0.917 deg at tt, slow_cold and fast_hot. The area is 79,804 um².
 
 ## Finger counts
 
