@@ -5,7 +5,7 @@ CELLS := inbuf ppf vga outbuf bias
 DRAWN := ppf vga
 LVS_NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SIM_NETLISTS := $(filter-out $(DRAWN:%=build/sim/%.spice),$(CELLS:%=build/sim/%.spice))
-LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds) build/gds/core.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CONFIGS := signoff/ppf.toml signoff/vga.toml signoff/core.toml signoff/picvex.toml
@@ -50,9 +50,17 @@ build/gds/%.gds: layout/%.tcl layout/resistor_marks.py
 	test -s $@
 	$(PYTHON_EXE) layout/resistor_marks.py $@
 
+# The core places the filter and the VGA cell twice from their GDS, which keep their resistor
+# marks, and wires them.
+build/gds/core.gds: layout/core.tcl build/gds/ppf.gds build/gds/vga.gds
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/gds/core.log 2>&1
+	test -s $@
+
 # LAYOUT PICTURES
 # The PNGs in doc/ are generated from the layouts and committed with this rule.
-pictures: $(DRAWN:%=doc/%_layout.png)
+pictures: $(DRAWN:%=doc/%_layout.png) doc/core_layout.png
 
 doc/%_layout.png: build/gds/%.gds tools/layout_png.py
 	$(PYTHON_EXE) tools/layout_png.py $< $@
