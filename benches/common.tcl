@@ -12,8 +12,8 @@ namespace eval bench {
     # EMITTER FOLLOWERS
     variable followers {
         inbuf_p xinbuf.xqf1   inbuf_n xinbuf.xqf2
-        vgai_p xvgai.xqfp     vgai_n xvgai.xqfn
-        vgaq_p xvgaq.xqfp     vgaq_n xvgaq.xqfn
+        vgai_p xcore.xvgai_xqfp     vgai_n xcore.xvgai_xqfn
+        vgaq_p xcore.xvgaq_xqfp     vgaq_n xcore.xvgaq_xqfn
         outbuf_p xoutbuf.xqo1 outbuf_n xoutbuf.xqo2
     }
 }

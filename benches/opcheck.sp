@@ -8,13 +8,13 @@ op
 
 * DAC NODE
 * The weight-1 unit is on at state 4 (I = 11) and sits at the centre of the drawn VGA.
-let dac_node = v(xdut.xvgai.xu1_t)
+let dac_node = v(xdut.xcore.xvgai_xu1_t)
 
 * FOLLOWER SINK DRAINS
 let inbuf_sink = v(xdut.xinbuf.s1)
 let inbuf_sink_ma = (v(xdut.fp) - v(xdut.xinbuf.s1)) / 150 * 1000
-let vga_i_sink = v(xdut.xvgai.ep)
-let vga_q_sink = v(xdut.xvgaq.ep)
+let vga_i_sink = v(xdut.xcore.xvgai_ep)
+let vga_q_sink = v(xdut.xcore.xvgaq_ep)
 let out_sink = v(xdut.xoutbuf.s1)
 
 let supply = (i(vccpin) - i(vddd)) * 1000

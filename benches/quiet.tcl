@@ -17,7 +17,7 @@ set step 10p
 # thousandth of the limit (0.000155 against 0.000269 mV differential, 0.1533
 # against 0.1527 mV single-ended, quiet at tt) in 30 % less time.
 set reltol 1e-3
-set probes {outp outn xdut.fp xdut.fn xdut.xvgai.ep xdut.xvgai.en xdut.xvgaq.ep xdut.xvgaq.en}
+set probes {outp outn xdut.fp xdut.fn xdut.xcore.xvgai_ep xdut.xcore.xvgai_en xdut.xcore.xvgaq_ep xdut.xcore.xvgaq_en}
 
 set extra {
     ".param kicktap=0 kicksupply=0"

@@ -19,9 +19,9 @@ set search_steps 6
 
 proc injection {case} {
     if {[dict get $case skew_branch] eq "q"} {
-        set pairs {{xdut.xppf.mid_ip xdut.qp} {xdut.xppf.mid_in xdut.qn}}
+        set pairs {{xdut.xcore.xppf_mid_ip xdut.xcore.qp} {xdut.xcore.xppf_mid_in xdut.xcore.qn}}
     } else {
-        set pairs {{xdut.xppf.mid_qn xdut.ip} {xdut.xppf.mid_qp xdut.in}}
+        set pairs {{xdut.xcore.xppf_mid_qn xdut.xcore.ip} {xdut.xcore.xppf_mid_qp xdut.xcore.in}}
     }
     set lines [list ".param inject_ua=0 inject_side=2" "iinject vcc xdut.refq dc {inject_ua*1e-6}"]
     set index 0

@@ -6,9 +6,8 @@ xbias IREF GT0 GT1 GT2 GT3 nbhv nblv refi refq lpb vbce qon VCC VDDD GND bias
 
 * LO PATH
 xinbuf LOP LON fp fn vbce nbhv VCC GND inbuf
-xppf fp fn ip in qp qn sk0 sk1 sk2 sk3 sk4 sk5 sk6 GND ppf
-xvgai ip in sp sn im0 im1 im2 im3 imb0 imb1 imb2 imb3 ineg refi lpb qon nbhv nblv VCC VDDD GND vga
-xvgaq qp qn sp sn qm0 qm1 qm2 qm3 qmb0 qmb1 qmb2 qmb3 qneg refq lpb qon nbhv nblv VCC VDDD GND vga
+xcore fp fn sp sn sk0 sk1 sk2 sk3 sk4 sk5 sk6 im0 im1 im2 im3 imb0 imb1 imb2 imb3 ineg
++ qm0 qm1 qm2 qm3 qmb0 qmb1 qmb2 qmb3 qneg refi refq lpb qon nbhv nblv VCC VDDD GND core
 xoutbuf sp sn OUTP OUTN nbhv VCC GND outbuf
 
 * LOGIC
