@@ -30,3 +30,41 @@ The input stage's followers stay at 20 % of their bias at the trough of the LO c
 (follower_floor_swing 0.212 at slow_cold), so the stage's gain can't rise without more follower
 current. The remaining capacitance on the VGA bases sits mostly in the unit strips' Metal4 buses
 (28 of 52 fF); moving them up a layer is the next layout step.
+
+## The drawn core
+
+With the filter and both VGAs drawn as one cell (note on the core layout), each VGA's SP and SN
+reach the summing node on 190 to 195 um of TopMetal2, and the node carries 29 to 30 fF more a side.
+The summing tank fell from 24.6 to 23.4 GHz (AC sweep of the core bench, tt) and the swing bench
+read 145.2 mV at slow_cold. The input stage's tank did not move (peak at 23.6 GHz at slow_cold and
+24.0 at tt with the drawn core and with ideal wires alike), because the core's FP and FN carry the
+filter's own wiring only, so its coil stays.
+
+The summing shunt was 300 um of rsil, and the kit's model gives it about 20 fF of substrate
+capacitance at each end, as much as the core's summing wires add. An rppd shunt of the same
+resistance is 7.8 um long and adds under 1 fF, and its resistance barely moves with temperature
+(rsil loses 14 % at -20 C). AC at 24.125 GHz, the core bench's deck at state 0, ST = 4, GT = 8,
+output into the mixer quad for a 200 mV LO EMF:
+
+| Summing coil and shunt | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| 0.29 nH, 2.1 kohm rsil, filter and VGAs joined by ideal wires (before the core) | 275 mV | 336 mV | |
+| 0.29 nH, 2.1 kohm rsil, drawn core | 197 mV | 300 mV | 363 mV |
+| 0.26 nH, 2.1 kohm rsil, drawn core | 247 mV | 288 mV | 261 mV |
+| 0.28 nH, 2.1 kohm rppd (7.8 um), drawn core | 267 mV | 314 mV | 282 mV |
+| 0.28 nH, 3.2 kohm rppd (12 um), drawn core | 281 mV | 332 mV | 295 mV |
+| 0.28 nH, 4.2 kohm rppd (16 um), drawn core | 288 mV | 342 mV | 302 mV |
+
+The node now peaks at 24.0 GHz at slow_cold, 24.6 at tt and 25.2 at fast_hot with 0.28 nH and
+4.2 kohm of rppd, and the coil's own loss sets the Q near 9. The swing bench with the drawn core
+(`signoff sim signoff/picvex.toml swing --corner C --samples 0`):
+
+| Corner | amplitude_mv | follower_min_frac | h2_dbc |
+|---|---|---|---|
+| tt | 275.9 | 0.207 | -70.3 |
+| slow_cold | 232.5 | 0.218 | -73.3 |
+| fast_hot | 243.4 | 0.226 | -67.8 |
+
+slow_cold keeps 16 % over the 200 mV row. The VGA bench in `signoff/vga.toml` loads its two VGAs
+with the same output stage and still passes (note on the VGA layout).
+
