@@ -26,13 +26,16 @@ IREF -----> bias ---- sink lines, DAC references (GT[3:0] on I), levels, keeper
 P[4:0], ST[2:0] --> decoder -- I and Q magnitudes and complements, signs, skew thermometer
 ```
 
-The filter and the VGA are drawn by one Magic script each (`layout/ppf.tcl`, `layout/vga.tcl`),
-pass DRC and LVS in their own configurations, and are simulated from their extracted netlists
-everywhere. The coils, the input stage, the output stage and the bias stay schematic.
+The filter and the VGA are drawn by one Magic script each (`layout/ppf.tcl`, `layout/vga.tcl`)
+and pass DRC and LVS in their own configurations. A third script (`layout/core.tcl`) places the
+filter and the VGA cell twice, mirrored about the filter, as one cell, the core, and wires it; the
+core passes DRC and LVS in `signoff/core.toml`, and every macro bench simulates its extracted
+netlist (design note on the core layout). The coils, the input stage, the output stage and the
+bias stay schematic.
 
-| Filter | VGA |
-|---|---|
-| ![filter layout](doc/ppf_layout.png) | ![VGA layout](doc/vga_layout.png) |
+| Filter | VGA | Core |
+|---|---|---|
+| ![filter layout](doc/ppf_layout.png) | ![VGA layout](doc/vga_layout.png) | ![core layout](doc/core_layout.png) |
 
 The pictures are generated from the layouts by `make pictures` (`tools/layout_png.py`).
 
@@ -100,7 +103,7 @@ every miss stands on the pending list.
 | Command | What it does |
 |---|---|
 | `make table` | Sets up, builds the netlists, the layouts and the decoder, trims the nominal circuit (no mismatch samples) at tt and prints the 32-state phase and gain table at 24.125 GHz with the RMS figures over 24.0, 24.125 and 24.25 GHz and the GT sweep |
-| `make check` | Sets up, runs the decoder's RTL test and the proof that its cells equal the RTL, the trim, measurement and VGA-reader tests, then `signoff run` on `signoff/ppf.toml`, `signoff/vga.toml` and `signoff/picvex.toml`; `.ci/run` calls it |
+| `make check` | Sets up, runs the decoder's RTL test and the proof that its cells equal the RTL, the trim, measurement and VGA-reader tests, then `signoff run` on `signoff/ppf.toml`, `signoff/vga.toml`, `signoff/core.toml` and `signoff/picvex.toml`; `.ci/run` calls it |
 
 `make setup` installs the Debian packages that the scripts use (tcllib) and checks the tools that
 come with the machine. One bench at one corner runs with
@@ -151,7 +154,7 @@ and 2,537 s of wall time, so repeats of the same sign-off spread by about 4 %.
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells (inbuf, ppf, vga, vga_unit, outbuf, bias), the estimated wire loads of the cells that are not drawn, the coil symbol |
-| `layout/` | the Magic scripts of the filter and the VGA, and the script that adds the resistor marks that Magic leaves out of the GDS |
+| `layout/` | the Magic scripts of the filter, the VGA and the core, and the script that adds the resistor marks that Magic leaves out of the GDS |
 | `spice/` | the top level `picvex` and the lumped coil model |
 | `rtl/`, `flow/`, `mk/` | the decoder, its Yosys synthesis and the SPICE netlist writer |
 | `tcl/` | the ngspice driver, the phasor measurement, the waveform and list measurements, and the production trim procedure |
