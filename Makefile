@@ -12,7 +12,7 @@ CONFIGS := signoff/ppf.toml signoff/vga.toml signoff/core.toml signoff/picvex.to
 
 .PHONY: all setup netlists layouts pictures table test test-trim test-measure test-vga signoff check clean
 
-all: netlists layouts build/decoder/decoder.spice
+all: netlists layouts build/decoder/decoder.spice build/decoder/truth.txt
 
 setup:
 	tools/setup.sh

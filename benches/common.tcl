@@ -25,18 +25,26 @@ proc bench::env {name} {
     return $::env($name)
 }
 
-# Deck of the whole macro in its fixture, written into the run folder
-proc bench::deck {name {extra {}} {state_file benches/state.sp}} {
+# Deck of the whole macro in its fixture, written into the run folder. With
+# lines set, the decoder's transistors are replaced by sources on its output
+# lines (bench::lines_netlist).
+proc bench::deck {name {extra {}} {state_file benches/state.sp} {held 0}} {
     variable root
     variable defaults
     set path [file join [env SIGNOFF_DIR] $name.sp]
     set params [join [lmap {key value} $defaults {string cat $key = $value}]]
+    if {$held} {
+        lassign [lines_netlist] top fixture
+    } else {
+        set top $root/spice/picvex.spice
+        set fixture $root/benches/fixture.sp
+    }
     set lines [list "* $name" \
         ".include [env SIGNOFF_HEADER]" \
         ".include [env SIGNOFF_NETLIST]" \
         ".param $params" \
-        ".include $root/spice/picvex.spice" \
-        ".include $root/benches/fixture.sp"]
+        ".include $top" \
+        ".include $fixture"]
     if {$state_file ne ""} {
         lappend lines ".include $root/$state_file"
     }
@@ -46,6 +54,160 @@ proc bench::deck {name {extra {}} {state_file benches/state.sp}} {
     puts $channel [join $lines \n]
     close $channel
     return $path
+}
+
+# DECODER LINES FROM THE TRUTH TABLE
+# Where the phase word is held through an analysis, the decoder's 282 MOS
+# only cost Newton iterations (237 against 84 for an operating point at tt),
+# so its 25 output lines are driven from the RTL's truth table instead. The
+# subcircuit picvex_lines is picvex with the decoder instance replaced by one
+# source and resistor a line, with the same instance and net names, so every
+# probe path stays valid. It is written into the run folder from
+# spice/picvex.spice on every run.
+namespace eval bench {
+    variable truth_table [file join [pwd] build decoder truth.txt]
+
+    # Each line's resistance is the decoder's own output resistance at its
+    # operating point (tt, words 12 and 21): 243 ohm low and 428 ohm high for
+    # the X4 inverters on the DAC lines, 1.0 to 3.4 kohm for the X1 cells on
+    # the sign and skew lines. The lines carry no DC current, so the value
+    # matters only for the LO that the gates couple onto them.
+    variable line_resistance {dac 330 other 1.5k}
+}
+
+# Logical lines of a SPICE file, continuations joined and includes followed
+proc bench::ReadLogical {path {depth 0}} {
+    if {$depth > 8} {
+        error "bench: includes nested deeper than 8 at $path"
+    }
+    if {![file readable $path]} {
+        error "bench: cannot read $path"
+    }
+    set channel [open $path r]
+    set raw [split [read $channel] \n]
+    close $channel
+    set lines {}
+    foreach text $raw {
+        if {[string index $text 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $text 1 end]"
+        } else {
+            lappend lines $text
+        }
+    }
+    set result {}
+    foreach text $lines {
+        if {[regexp -nocase {^\s*\.include\s+(.+)$} $text -> target]} {
+            set target [string trim [string trim $target] {"'}]
+            if {[file pathtype $target] ne "absolute"} {
+                set target [file join [file dirname $path] $target]
+            }
+            lappend result {*}[ReadLogical $target [expr {$depth + 1}]]
+        } else {
+            lappend result $text
+        }
+    }
+    return $result
+}
+
+proc bench::SubcktPorts {lines name} {
+    foreach text $lines {
+        set words [regexp -all -inline {\S+} $text]
+        if {[string tolower [lindex $words 0]] eq ".subckt" && [string tolower [lindex $words 1]] eq $name} {
+            return [lmap word [lrange $words 2 end] {
+                if {[string first = $word] >= 0} continue
+                string tolower $word
+            }]
+        }
+    }
+    error "bench: no subcircuit $name"
+}
+
+proc bench::lines_netlist {} {
+    variable root
+    variable truth_table
+    variable line_resistance
+    set top_path [file join [env SIGNOFF_DIR] picvex_lines.spice]
+    set fixture_path [file join [env SIGNOFF_DIR] fixture_lines.sp]
+    set names [phasor::load_truth $truth_table]
+    set decoder_ports [SubcktPorts [ReadLogical [env SIGNOFF_NETLIST]] decoder]
+    foreach name $names {
+        if {$name ni $decoder_ports} {
+            error "bench: truth table line $name is not a port of the decoder"
+        }
+    }
+
+    # PICVEX WITHOUT ITS DECODER
+    set body {}
+    set inside 0
+    set found {}
+    foreach text [ReadLogical [file join $root spice picvex.spice]] {
+        set words [regexp -all -inline {\S+} $text]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [string tolower [lindex $words 1]] eq "picvex"} {
+            set inside 1
+            lappend body [lreplace $text 1 1 picvex_lines]
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 2
+            break
+        }
+        if {[string index $first 0] eq "x" && [string tolower [lindex $words end]] eq "decoder"} {
+            if {$found ne ""} {
+                error "bench: picvex has more than one decoder instance"
+            }
+            set found [lrange $words 1 end-1]
+            continue
+        }
+        lappend body $text
+    }
+    if {$inside != 2 || $found eq ""} {
+        error "bench: spice/picvex.spice has no complete picvex subcircuit with a decoder instance"
+    }
+    if {[llength $found] != [llength $decoder_ports]} {
+        error "bench: the decoder instance gives [llength $found] nodes for [llength $decoder_ports] ports"
+    }
+    set nets [dict create]
+    foreach port $decoder_ports node $found {
+        dict set nets $port $node
+    }
+    set ground [dict get $nets vss]
+
+    # ONE SOURCE AND RESISTOR A LINE
+    lappend body "* DECODER LINES, driven from [file tail $truth_table]"
+    foreach name $names {
+        set node [dict get $nets $name]
+        set resistance [dict get $line_resistance [expr {[regexp {^(im|imb|qm|qmb)[0-9]$} $name] ? "dac" : "other"}]]
+        lappend body "vline_$name ${node}_line $ground dc 0" "rline_$name ${node}_line $node $resistance"
+    }
+    lappend body ".ends picvex_lines"
+    set channel [open $top_path w]
+    puts $channel "* picvex with the decoder replaced by its truth table, written by benches/common.tcl"
+    puts $channel [join $body \n]
+    close $channel
+
+    # FIXTURE ON PICVEX_LINES
+    set channel [open [file join $root benches fixture.sp] r]
+    set text [read $channel]
+    close $channel
+    if {[regsub -line -nocase {^(xdut\s.*\s)picvex[ \t]*$} $text {\1picvex_lines} text] != 1} {
+        error "bench: benches/fixture.sp has no single xdut picvex line"
+    }
+    set channel [open $fixture_path w]
+    puts -nonewline $channel $text
+    close $channel
+    return [list $top_path $fixture_path]
+}
+
+# A run of a lines deck whose lines follow every change of the word and codes
+proc bench::start_lines {name {extra {}}} {
+    variable truth_table
+    set handle [start [deck $name $extra benches/state.sp 1]]
+    phasor::use_lines $handle $truth_table
+    return $handle
 }
 
 proc bench::seed {} {
@@ -113,6 +275,7 @@ proc bench::follower_vectors {} {
 proc bench::transient {handle name method step stop vectors {reltol {}}} {
     set data [file join [env SIGNOFF_DIR] $name.txt]
     file delete -force $data
+    phasor::check_lines $handle
     ngspice::reset $handle
     set run [join [list \
         "set wr_singlescale" "set wr_vecnames" "set numdgt=10" \

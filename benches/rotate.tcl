@@ -3,8 +3,22 @@ source [file join [pwd] benches common.tcl]
 # GT codes of the sweep at state 0, besides the trimmed one
 set sweep_codes {0 8 15}
 
+# The decoder's output lines come from its truth table. The comparison run
+# keeps its transistors: tclsh benches/rotate.tcl -decoder
+set held 1
+if {$argv eq "-decoder"} {
+    set held 0
+} elseif {[llength $argv]} {
+    puts stderr "usage: tclsh benches/rotate.tcl ?-decoder?"
+    exit 2
+}
+
 bench::run {
-    set handle [bench::start [bench::deck rotate]]
+    if {$held} {
+        set handle [bench::start_lines rotate]
+    } else {
+        set handle [bench::start [bench::deck rotate]]
+    }
     set trimmed [bench::trim $handle]
     set gt [dict get $trimmed gt]
     set st [dict get $trimmed st]
@@ -38,6 +52,13 @@ bench::run {
 
     # STATE TABLE AT 24.125 GHZ
     set phasors [lindex $by_frequency 1]
+    set channel [open [file join [bench::env SIGNOFF_DIR] phasors.txt] w]
+    set state 0
+    foreach z $phasors {
+        puts $channel [format "%d %.9e %.9e" $state {*}$z]
+        incr state
+    }
+    close $channel
     set phases [lmap z $phasors {phasor::phase_deg $z}]
     set offset 0.0
     for {set state 0} {$state < 32} {incr state} {

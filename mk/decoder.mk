@@ -4,6 +4,15 @@ DECODER_BUILD := build/decoder
 
 .PHONY: test-decoder
 
+# TRUTH TABLE
+# The benches that hold the phase word drive the decoder's output lines from this table.
+$(DECODER_BUILD)/truth.txt: rtl/decoder.sv flow/decoder_truth.sv
+	mkdir -p $(DECODER_BUILD)
+	iverilog -g2012 -o $(DECODER_BUILD)/decoder_truth.vvp rtl/decoder.sv flow/decoder_truth.sv
+	vvp -n $(DECODER_BUILD)/decoder_truth.vvp +out=$@.part
+	test $$(grep -c '^[0-9]' $@.part) -eq 256
+	mv $@.part $@
+
 # SYNTHESIS AND SPICE NETLIST
 $(DECODER_BUILD)/decoder.spice: rtl/decoder.sv flow/decoder.ys flow/line_driver.v flow/decoder_spice.tcl
 	mkdir -p $(DECODER_BUILD)

@@ -11,11 +11,17 @@ namespace eval phasor {
     variable skew_window 45.0      ;# a swapped I and Q reads -90
 
     variable word_sources {vp0 vp1 vp2 vp3 vp4}    ;# P0 to P4 in the fixture
+    variable skew_sources {vst0 vst1 vst2}         ;# ST0 to ST2
     variable print_command "print col vr(outp,outn) vi(outp,outn)"
     variable columns {Index frequency vr(outp,outn) vi(outp,outn)}
 
     variable pi [expr {acos(-1.0)}]
     variable retries 0             ;# operating points found only after a reset
+
+    # DECODER LINES
+    variable truth {}              ;# "word st" -> {line bit ...}
+    variable line_prefix v.xdut.vline_
+    variable lines                 ;# handle -> 1 once its lines follow the pins
 }
 
 # NUMBERS
@@ -155,6 +161,121 @@ proc phasor::parse {text freqs} {
     return $result
 }
 
+# DECODER TRUTH TABLE
+# A deck whose picvex has the decoder replaced by sources on its output lines
+# (bench::lines_netlist) takes every line from the table written by the RTL.
+proc phasor::load_truth {path} {
+    variable truth
+    if {![file readable $path]} {
+        error "phasor: cannot read the decoder truth table $path (make build/decoder/truth.txt)"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set header {}
+    set table [dict create]
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {![llength $words] || [string index [lindex $words 0] 0] eq "#"} {
+            continue
+        }
+        if {$header eq ""} {
+            set header $words
+            if {[lrange $header 0 1] ne {p st} || [llength $header] < 3} {
+                error "phasor: $path: header must start with 'p st' and name the lines, got '$line'"
+            }
+            continue
+        }
+        if {[llength $words] != [llength $header]} {
+            error "phasor: $path: row has [llength $words] fields for [llength $header] columns: '$line'"
+        }
+        foreach word $words {
+            if {![string is integer -strict $word]} {
+                error "phasor: $path: not a number in row '$line'"
+            }
+        }
+        lassign $words word st
+        foreach bit [lrange $words 2 end] {
+            if {$bit ni {0 1}} {
+                error "phasor: $path: line level must be 0 or 1 in row '$line'"
+            }
+        }
+        if {[dict exists $table "$word $st"]} {
+            error "phasor: $path: word $word, ST $st listed twice"
+        }
+        set row {}
+        foreach name [lrange $header 2 end] bit [lrange $words 2 end] {
+            lappend row $name $bit
+        }
+        dict set table "$word $st" $row
+    }
+    for {set word 0} {$word < 32} {incr word} {
+        for {set st 0} {$st < 8} {incr st} {
+            if {![dict exists $table "$word $st"]} {
+                error "phasor: $path: no row for word $word, ST $st"
+            }
+        }
+    }
+    set truth $table
+    return [lrange $header 2 end]
+}
+
+proc phasor::use_lines {handle path} {
+    variable lines
+    load_truth $path
+    set lines($handle) 0
+}
+
+proc phasor::lines_mode {handle} {
+    variable lines
+    return [info exists lines($handle)]
+}
+
+proc phasor::Code {pins sources} {
+    set code 0
+    set bit 0
+    foreach source $sources {
+        if {![dict exists $pins $source]} {
+            return {}
+        }
+        incr code [expr {[dict get $pins $source] << $bit}]
+        incr bit
+    }
+    return $code
+}
+
+# Sets every decoder line from the word and ST pins last applied. Until both
+# are known the lines are left alone, and measure refuses to run.
+proc phasor::drive_lines {handle} {
+    variable lines
+    variable truth
+    variable line_prefix
+    variable word_sources
+    variable skew_sources
+    if {![lines_mode $handle]} {
+        return
+    }
+    set pins [ngspice::pins $handle]
+    set word [Code $pins $word_sources]
+    set st [Code $pins $skew_sources]
+    if {$word eq "" || $st eq ""} {
+        return
+    }
+    set drive {}
+    dict for {name bit} [dict get $truth "$word $st"] {
+        dict set drive $line_prefix$name $bit
+    }
+    ngspice::set_pins $handle $drive
+    set lines($handle) 1
+}
+
+proc phasor::check_lines {handle} {
+    variable lines
+    if {[lines_mode $handle] && !$lines($handle)} {
+        error "phasor: the decoder lines of $handle were never driven (word or ST not set)"
+    }
+}
+
 proc phasor::set_word {handle state} {
     variable state_count
     variable word_sources
@@ -168,6 +289,7 @@ proc phasor::set_word {handle state} {
         incr bit
     }
     ngspice::set_pins $handle $pins
+    drive_lines $handle
 }
 
 # Sets the rotator state, runs AC and returns one phasor per frequency.
@@ -179,6 +301,7 @@ proc phasor::measure {handle state freqs} {
     variable retries
     set ac [ac_command $freqs]
     set_word $handle $state
+    check_lines $handle
     # Only the output is kept, and every plot is dropped once read, because a
     # run of 60 points of the extracted core otherwise fills ngspice's 4 GB.
     set ac "save outp outn\n$ac"

@@ -81,6 +81,7 @@ proc trim::apply {handle gt st} {
         }
     }
     ngspice::set_pins $handle $pins
+    phasor::drive_lines $handle
 }
 
 proc trim::Procedure {handle} {
