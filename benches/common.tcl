@@ -217,6 +217,11 @@ proc bench::seed {} {
     return 1
 }
 
+# True for a mismatch sample, false for the nominal die
+proc bench::seed_given {} {
+    return [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
+}
+
 proc bench::corner {} {
     return [dict create temp [env SIGNOFF_TEMP] vdd [env SIGNOFF_VDD] vddd [env SIGNOFF_VDDD]]
 }
@@ -304,6 +309,56 @@ proc bench::transient {handle name method step stop vectors {reltol {}}} {
         error "$name: the run ends at [lindex [dict get $waves time] end] s, not at $stop s"
     }
     return $waves
+}
+
+# SUPPLY CURRENT
+
+# Mean current into the macro's VCC and VDDD pins over the last whole LO
+# periods of a transient at one state, in mA: {total vcc vddd}. The settings
+# are the supply bench's (design note on bench time).
+namespace eval bench {
+    variable supply_stop 1e-9
+    variable supply_periods 9
+    variable supply_reltol 1e-3
+}
+
+proc bench::mean_supply {handle name state} {
+    variable supply_stop
+    variable supply_periods
+    variable supply_reltol
+    phasor::set_word $handle $state
+    set waves [transient $handle $name gear 2p $supply_stop {vccpin#branch vddd#branch} $supply_reltol]
+    set times [dict get $waves time]
+    set from [expr {$supply_stop - $supply_periods / 24.125e9}]
+    set vcc [measure::average $times [dict get $waves vccpin#branch] $from $supply_stop]
+    set vddd [measure::average $times [dict get $waves vddd#branch] $from $supply_stop]
+    return [list [expr {1000 * ($vcc - $vddd)}] [expr {1000 * $vcc}] [expr {-1000 * $vddd}]]
+}
+
+# Current into the macro's VCC and VDDD pins at the operating point of one
+# state, in mA, with the Sparse retry of phasor::measure
+proc bench::op_supply {handle state} {
+    phasor::set_word $handle $state
+    phasor::check_lines $handle
+    set command "save vccpin#branch vddd#branch\nop\nprint vccpin#branch vddd#branch\ndestroy all"
+    if {[catch {ngspice::command $handle $command} output options]} {
+        if {![regexp {operating point|Timestep too small|singular|convergence} $output]} {
+            return -options $options $output
+        }
+        ngspice::reset $handle
+        set failed [catch {ngspice::command $handle "option sparse\n$command"} output options]
+        ngspice::reset $handle
+        if {$failed} {
+            return -options $options $output
+        }
+        incr phasor::retries
+    }
+    set number {([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)}
+    if {![regexp -line "^vccpin#branch\\s*=\\s*$number\\s*$" $output -> vcc]
+            || ![regexp -line "^vddd#branch\\s*=\\s*$number\\s*$" $output -> vddd]} {
+        error "bench: no supply currents in the operating point of state $state:\n$output"
+    }
+    return [expr {1000 * ($vcc - $vddd)}]
 }
 
 # Smallest emitter current of each follower over a window, as a fraction of

@@ -504,7 +504,7 @@ proc report_over {label list worst limit} {
 }
 
 # TRIM AT 27 C AND NOMINAL SUPPLY
-set handle [bench::start [bench::deck headroom_trim]]
+set handle [bench::start_lines headroom_trim]
 if {[catch {bench::trim $handle} trimmed]} {
     fail $trimmed
 }

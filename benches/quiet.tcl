@@ -26,7 +26,7 @@ set extra {
 }
 
 bench::run {
-    set handle [bench::start [bench::deck quiet $extra]]
+    set handle [bench::start_lines quiet $extra]
     set trimmed [bench::trim $handle]
     bench::apply_corner $handle
 

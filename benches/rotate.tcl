@@ -3,6 +3,10 @@ source [file join [pwd] benches common.tcl]
 # GT codes of the sweep at state 0, besides the trimmed one
 set sweep_codes {0 8 15}
 
+# Supply states, as in the supply bench
+set supply_states {0 4 8 12 16 20 24 28}
+set decoder_ma 0.0001     ;# the decoder at a held word, VDDD, supply bench at tt
+
 # The decoder's output lines come from its truth table. The comparison run
 # keeps its transistors: tclsh benches/rotate.tcl -decoder
 set held 1
@@ -48,6 +52,26 @@ bench::run {
     # ROTATION AT THE CORNER
     bench::apply_corner $handle
     set by_frequency [bench::sweep $handle]
+
+    # SUPPLY CURRENT AT TT
+    # The operating point of each supply state at the trimmed codes, plus the
+    # LO's share: the mean current of one transient at state 0 less its
+    # operating point. The decoder's own current at a held word was taken once
+    # from the supply bench's transient with its transistors (0.0001 mA at
+    # VDDD, supply, tt), far below a tenth of the row's margin, and is added
+    # as that constant. The nominal die prints the same at GT = 15.
+    set corner_tt [expr {[bench::env SIGNOFF_CORNER] eq "tt"}]
+    if {$corner_tt} {
+        set at_codes [lmap state $supply_states {bench::op_supply $handle $state}]
+        set at_gt15 {}
+        if {![bench::seed_given]} {
+            trim::apply $handle 15 $st
+            set at_gt15 [lmap state $supply_states {bench::op_supply $handle $state}]
+            trim::apply $handle $gt $st
+        }
+        lassign [bench::mean_supply $handle rotate_supply [lindex $supply_states 0]] transient vcc vddd
+        set share [expr {$transient - [lindex $at_codes 0] + $decoder_ma}]
+    }
     ngspice::stop $handle
 
     # STATE TABLE AT 24.125 GHZ
@@ -81,4 +105,14 @@ bench::run {
     puts [format "gt_i_phase_deg = %.4f" [dict get $reach i_phase]]
     puts [format "gt_reach_low_pct = %.3f" [dict get $reach low]]
     puts [format "gt_reach_high_pct = %.3f" [dict get $reach high]]
+    if {$corner_tt} {
+        puts [format "supply_op_ma = %.4f (states %s: %s)" [measure::largest $at_codes] \
+            [join $supply_states ,] [join [lmap value $at_codes {format %.4f $value}] {, }]]
+        puts [format "supply_share_ma = %.4f (transient at state %d %.4f, VCC %.4f, VDDD %.4f)" \
+            $share [lindex $supply_states 0] $transient $vcc $vddd]
+        puts [format "supply_ma = %.4f" [expr {[measure::largest $at_codes] + $share}]]
+        if {[llength $at_gt15]} {
+            puts [format "supply_gt15_ma = %.4f" [expr {[measure::largest $at_gt15] + $share}]]
+        }
+    }
 }

@@ -15,7 +15,7 @@ if {[llength $argv] == 2 && [lindex $argv 0] eq "-step"} {
 }
 
 bench::run {
-    set handle [bench::start [bench::deck swing]]
+    set handle [bench::start_lines swing]
     set trimmed [bench::trim $handle]
     bench::apply_corner $handle
 

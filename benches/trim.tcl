@@ -86,7 +86,7 @@ bench::run {
     set skews {}
     foreach case $cases {
         set name [dict get $case name]
-        set handle [bench::start [bench::deck trim_$name [injection $case]]]
+        set handle [bench::start_lines trim_$name [injection $case]]
         bench::apply_corner $handle
 
         # INJECTION, THEN BEFORE TRIM AT NOMINAL CODES

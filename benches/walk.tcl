@@ -46,7 +46,7 @@ proc word_sources {word_ns edge_ps} {
 
 bench::run {
     # TRIM AND AC PHASES
-    set handle [bench::start [bench::deck walk_ac]]
+    set handle [bench::start_lines walk_ac]
     set trimmed [bench::trim $handle]
     bench::apply_corner $handle
     set ac {}
