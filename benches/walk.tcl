@@ -13,11 +13,20 @@ set method trap
 set step 2p
 set reltol 1e-3
 
-# A half-step run for the convergence check: tclsh benches/walk.tcl -step 1p
-if {[llength $argv] == 2 && [lindex $argv 0] eq "-step"} {
-    set step [lindex $argv 1]
-} elseif {[llength $argv]} {
-    puts stderr "usage: tclsh benches/walk.tcl ?-step STEP?"
+# Runs for the convergence and settling checks:
+# tclsh benches/walk.tcl -step 1p, tclsh benches/walk.tcl -word 1.2
+foreach {option value} $argv {
+    switch -- $option {
+        -step {set step $value}
+        -word {set word_ns $value}
+        default {
+            puts stderr "usage: tclsh benches/walk.tcl ?-step STEP? ?-word NS?"
+            exit 2
+        }
+    }
+}
+if {[llength $argv] % 2} {
+    puts stderr "usage: tclsh benches/walk.tcl ?-step STEP? ?-word NS?"
     exit 2
 }
 
