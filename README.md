@@ -117,6 +117,14 @@ point that KLU misses, and the 24 GHz transients use the trapezoidal rule at a 2
 headroom's LO run loosen the error control from reltol 1e-4 to 1e-3, where their figures were shown
 to move by less than a tenth of their margins (the design notes give the checks).
 
+Wherever the phase word is held through an analysis (rotate, trim, swing, quiet, and the trim and AC
+table of every other bench), the decoder's 25 output lines are driven from its truth table instead of
+its transistors. `make` writes the table from the RTL with Icarus (`flow/decoder_truth.sv`, output
+`build/decoder/truth.txt`), and each bench writes a copy of `picvex` with the decoder instance
+replaced by one source and resistor a line. The walk's transient, the headroom's LO run and supply
+ramps, and the supply bench keep the decoder's transistors. One rotate run at tt both ways read
+phases within 0.0011 degrees and gains within 0.0004 dB in every state (design note on bench time).
+
 | Bench | Runs in a sign-off | Seconds a run, first cut | Seconds a run, drawn core before the cuts | Seconds a run, now | Sum now |
 |---|---|---|---|---|---|
 | rotate | 63 | 109 | 146 | 66 to 136, median 90 | 5,832 |

@@ -291,3 +291,74 @@ retry and the VGA's sign hold took 15,126 CPU s and 2,685 s of wall time on 8 co
 and 3,500 s before: rotate 5,832 s, headroom 3,804 s, walk 2,638 s, swing 1,250 s, trim 588 s,
 quiet 373 s and supply 186 s (run folders' wall times under the full load). The walk's three runs
 started only after rotate's 63, about 26 minutes into the CI run, and set its end.
+
+## The decoder's lines from its truth table
+
+Where the phase word is held through an analysis, the decoder's 282 MOS only add Newton iterations:
+an operating point with AC at tt took 237 iterations with them and 84 with the 25 output lines held
+by sources (opcheck deck, plain ngspice). Those analyses now drive the lines from the decoder's own
+truth table. `flow/decoder_truth.sv` runs the RTL in Icarus over every word and ST code and `make`
+writes the 256 rows to `build/decoder/truth.txt`. Each bench writes a subcircuit `picvex_lines` into
+its run folder from `spice/picvex.spice`, with the decoder instance replaced by one DC source and
+resistor a line and every other instance and net name kept, so probe paths such as `xdut.xinbuf.*`
+are unchanged. `phasor::set_word` and `trim::apply` set the 25 sources with `alter` whenever the
+word or ST changes.
+
+The resistors are the decoder's own output resistance at its operating point (tt, words 12 and 21,
+10 uA into each line): 243 ohm low and 428 ohm high on the X4 inverters of the DAC lines, and
+1.0 to 3.4 kohm on the X1 cells of the sign and skew lines. We use 330 ohm and 1.5 kohm. The lines
+carry no DC current, so the value only sets how much LO the gates couple onto them.
+
+The truth table is used by rotate, the trim bench, swing and quiet, and by the trim and the AC
+table of the walk, headroom and supply. The walk's transient, the headroom's LO run and supply
+ramps, and the supply bench's transients keep the decoder's transistors.
+
+One rotate run at tt both ways, same trim codes (GT 7, ST 3), rotate bench by hand through its own
+script (`-decoder` keeps the transistors), nominal die:
+
+| Figure | Decoder transistors | Truth-table lines |
+|---|---|---|
+| rms_phase_deg | 1.1827 | 1.1828 |
+| rms_gain_db | 0.2911 | 0.2911 |
+| step_error_deg | 1.3522 | 1.3525 |
+| gt_i_phase_deg | 0.3465 | 0.3465 |
+| gt_reach_low_pct | 15.431 | 15.434 |
+| gt_reach_high_pct | 16.339 | 16.335 |
+| Largest phase difference over the 32 states at 24.125 GHz | | 0.0011 deg (state 29) |
+| Largest gain difference over the 32 states | | 0.0004 dB (state 16) |
+| CPU s | 73 | 23 |
+
+The other benches that moved to the truth table, `signoff sim` at tt with `--samples 0` against the
+same bench with the decoder's transistors:
+
+| Bench | Figure | Decoder | Lines | Tenth of the margin |
+|---|---|---|---|---|
+| swing | amplitude_mv | 277.672 | 277.682 | 7.8 |
+| | follower_min_frac | 0.201 | 0.201 | 0.0001 |
+| | h2_dbc (stretch) | −71.02 | −70.08 | |
+| trim | before_min_deg, after_max_deg | 3.40, 2.32 (clean-clone CI) | 3.4026, 2.3242 | 0.09 |
+| | injected_gain_pct, injected_skew_deg | 12.50, 6.25 (clean-clone CI) | 12.496, 6.250 | 0.05, 0.025 |
+| supply | current_ma | | 29.6044 | 0.04 |
+
+The swing pair was run as `signoff sim` with the lines and by hand through the bench's own script
+with the transistors. The trim bench reached the same codes in every case (GT 12, 14, 2 and 5).
+The follower floor matches to the printed digit, which is all the row's margin allows us to read.
+The second harmonic is the integration's own error (see above).
+
+## Supply current over the tt samples
+
+The supply row is judged on the nominal die only, where the bias mirror's mismatch spreads the
+whole macro's current (design review, F14). A project row, `supply_samples`, judges every tt
+mismatch sample at its own trim codes. Its figure comes from each rotate run at tt:
+
+- the operating point of states 0, 4 to 28 at the trimmed codes with the decoder's lines held,
+- plus the LO's share, the mean current of a 1 ns transient at state 0 with the lines held (the
+  supply bench's window and settings) less that state's operating point,
+- plus the decoder's own current at a held word, 0.0001 mA at VDDD in the supply bench's transient
+  with its transistors, added as a constant.
+
+On the nominal die at tt rotate read 29.6039 mA (operating points 29.5261 to 29.5266 mA, LO share
+0.0773 mA) and the supply bench 29.6044 mA, 0.0005 mA apart against a tenth of the margin of
+0.04 mA. The nominal die prints the same at GT = 15 as `supply_gt15_ma`, 30.3030 mA, from the
+operating points at GT = 15 and the share at the trimmed code. The share adds 20 CPU s to each tt
+rotate run.
