@@ -125,17 +125,17 @@ replaced by one source and resistor a line. The walk's transient, the headroom's
 ramps, and the supply bench keep the decoder's transistors. One rotate run at tt both ways read
 phases within 0.0011 degrees and gains within 0.0004 dB in every state (design note on bench time).
 
-| Bench | Runs in a sign-off | Seconds a run, first cut | Seconds a run, drawn core before the cuts | Seconds a run, now | Sum now |
-|---|---|---|---|---|---|
-| rotate | 63 | 109 | 146 | 66 to 136, median 90 | 5,832 |
-| headroom | 12 | 275 | 455 | 258 to 406, median 304 | 3,804 |
-| walk | 3 | 2,100 | about 1,900 | 848 to 932 | 2,638 |
-| swing | 3 | 500 | 524 | 403 to 439 | 1,250 |
-| trim | 1 | 1,150 | 685 | 588 | 588 |
-| quiet | 3 | 370 | 532 | 107 to 137 | 373 |
-| supply | 1 | 149 | 398 | 186 | 186 |
-| ppf, opcheck | 3 each | about 1 | 2 and 8 | 2 and 5 to 8 | 25 |
-| vga (`signoff/vga.toml`) | 3 | | 94 | 58 to 81 | 216 |
+| Bench | Runs in a sign-off | Seconds a run, first cut | Seconds a run, drawn core before the cuts | Seconds a run, now | Sum now | CPU s a run alone, truth-table lines |
+|---|---|---|---|---|---|---|
+| rotate | 63 | 109 | 146 | 66 to 136, median 90 | 5,832 | 51 at tt with the supply share, 30 at the other corners |
+| headroom | 12 | 275 | 455 | 258 to 406, median 304 | 3,804 | 286 (tt), 295 (fast_hot), both at 2.625 V and 85 C |
+| walk | 3 | 2,100 | about 1,900 | 848 to 932 | 2,638 | 672, 658, 579 |
+| swing | 3 | 500 | 524 | 403 to 439 | 1,250 | 215 (tt), 212 |
+| trim | 1 | 1,150 | 685 | 588 | 588 | 183 |
+| quiet | 3 | 370 | 532 | 107 to 137 | 373 | 79 (tt), 60 |
+| supply | 1 | 149 | 398 | 186 | 186 | 170 |
+| ppf, opcheck | 3 each | about 1 | 2 and 8 | 2 and 5 to 8 | 25 | |
+| vga (`signoff/vga.toml`) | 3 | | 94 | 58 to 81 | 216 | |
 
 "Now" is the wall time of each run folder in the clean-clone run above, read from the folders'
 times, while eight or more runs shared the 8 cores, so it is an upper bound on each run's CPU time;
@@ -153,6 +153,12 @@ starts from zero because ngspice restarts the junctions for each AC analysis, an
 its iteration count. It stands in the pending list (ci-cpu-time). A second clean-clone run, of the
 commit that only added these documents and comments, printed the same figures and took 14,552 CPU s
 and 2,537 s of wall time, so repeats of the same sign-off spread by about 4 %.
+
+The last column is this round's, measured after the decoder's lines moved to the truth table: CPU
+seconds of one `signoff sim` run with `--samples 0` (rotate at tt with `--samples 20`, 1,074 s for
+21 runs), at most two runs at a time, with the same figures as the clean-clone run above. Not
+measured in a clean-clone run yet. The design note on bench time estimates about 12,000 CI seconds
+from it, still above the 9,000 aimed at.
 
 ## Layout of the repository
 

@@ -362,3 +362,66 @@ On the nominal die at tt rotate read 29.6039 mA (operating points 29.5261 to 29.
 0.04 mA. The nominal die prints the same at GT = 15 as `supply_gt15_ma`, 30.3030 mA, from the
 operating points at GT = 15 and the share at the trimmed code. The share adds 20 CPU s to each tt
 rotate run.
+
+## The headroom and the walk
+
+The headroom's trim now runs on the truth table, and its LO run and supply ramps keep the decoder's
+transistors. At tt, 2.625 V and 85 C both trims gave GT 7 and ST 3, and the run printed the same
+figures with either (vce_max_v 1.3992 V, lv_max_v 1.3108 V, lv_analog_max_v 1.2460 V; headroom,
+`signoff sim` with the lines and by hand through the former script with the transistors). The two
+runs took 286 and 240 CPU s while other runs shared the machine, so the trim's saving of about 20 s
+is lost in the spread.
+
+Moving the LO run's eight held states to the truth table saves nothing. Every state of the run is
+entered by a word change, and its 0.7 ns are what that change needs before the next one: at
+fast_hot, 2.625 V and 85 C the largest thin-oxide voltage of the run (1.4333 V, a DAC line gate) came
+271 ps after the word edge at 4.2 ns (headroom, `signoff sim`). A run that keeps all eleven word
+changes on the decoder's transistors is the whole 8.4 ns, and a second run of the held states would
+only add to it. The LO run took 140 to 144 s of a headroom point, the four ramps 130 s, and reading
+the 351 node voltages of every saved point in Tcl about 8 s of the LO run's share (4,283 points,
+timed on a file of the same size).
+
+The walk at tt took 672 CPU s (walk, tt, `signoff sim`). The trim and the 32-state AC table now run
+on the truth table and take about 25 s, so the 44.8 ns transient with the decoder acting is the
+rest, about 14 s a nanosecond. Its length is 32 words of 1.4 ns, the number of words is the row's,
+and the 2 ps step cap is held by the checks above. The fit window (0.33 ns at the end of each word)
+costs nothing of its own. A 1.2 ns word was tried at tt:
+
+| Figure, walk at tt | 1.4 ns | 1.2 ns | Tenth of the margin |
+|---|---|---|---|
+| rms_phase_deg | 1.2760 | 1.2669 | 0.072 |
+| step_error_deg | 1.4196 | 1.3479 | 0.42 |
+| tran_ac_deg | 0.7146 | 0.7909 | |
+| follower_min_frac | 0.202 | 0.202 | 0.0002 |
+| CPU s | 672 | 615 | |
+
+(1.4 ns by `signoff sim`, 1.2 ns by hand through the bench's own script with `-word 1.2`.) It saved
+8 % and moved the transient's distance from the AC phases by 0.08 degrees, and slow_cold, where
+1.2 ns failed with the former line buffers, was not run at 1.2 ns, so the walk keeps 1.4 ns. What
+holds the walk at its share is the decoder's transistors in a 44.8 ns transient at a 2 ps cap.
+
+## CPU time with the truth table
+
+CPU seconds (user and system) of `signoff sim` with `--samples 0` unless stated, at most two runs at
+a time on separate cores while other work shared the machine:
+
+| Bench | Runs in a sign-off | CPU s a run | Run | Sum, runs times CPU |
+|---|---|---|---|---|
+| rotate at tt, with the supply share | 21 | 51 | rotate, tt, `--samples 20 -j 1`: 1,074 s for the nominal die and 20 samples | 1,074 |
+| rotate at slow_cold and fast_hot | 42 | 30 | rotate, both corners, 61 s | 1,273 |
+| headroom | 12 | 286 and 295 | headroom at tt and at fast_hot, both 2.625 V and 85 C | 3,480 |
+| walk | 3 | 672, 658, 579 | walk at tt, slow_cold, fast_hot | 1,909 |
+| swing | 3 | 215, 212 | swing at tt, and slow_cold with fast_hot together | 640 |
+| trim | 1 | 183 | trim, tt | 183 |
+| quiet | 3 | 79, 60 | quiet at tt, and slow_cold with fast_hot together | 199 |
+| supply | 1 | 170 | supply, tt | 170 |
+
+With the ppf, opcheck and vga runs and the planted faults at their last clean-clone times (241 and
+184 s), one sign-off comes to about 9,350 s as the sum of runs taken alone. With the decoder's
+transistors this round measured rotate at 58 s (tt) against 27 s without the supply share, and swing
+at 301 s against 215 s. Scaling each bench's last clean-clone time by what was measured here gives
+about 12,000 CI seconds (rotate 3,700, headroom 3,800, walk 2,400, swing 900, the rest 1,200), and
+the factor of 1.5 to 2 between CI and the sum of runs alone that the first cut showed gives 14,000
+to 18,700. Either way one sign-off stays above 9,000 CPU seconds. The headroom's LO run and supply
+ramps and the walk's transient carry the decoder's transistors and are about half of what is left,
+and the 63 rotate runs most of the rest.
