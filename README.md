@@ -83,6 +83,12 @@ The project's own rows, from the same run:
 | The same in the walk | at least 0.2 | 0.202 (tt, input stage) | walk, 3 corners | met |
 | Single-ended follower ringing after a kick | at most 1 mV | 0.19 mV | quiet, 3 corners | met |
 
+A newer project row, supply_samples, judges the supply current at every tt mismatch sample at its
+own trim codes (operating points with the decoder's lines held, plus the LO's share from a 1 ns
+transient, in each rotate run). It was run after the clean-clone run above: 26.51 to 31.67 mA over
+the 20 tt samples, 10 above the 30 mA limit, and 29.60 mA on the nominal die (30.30 at GT = 15;
+rotate, tt, `signoff sim --samples 20`). It is open.
+
 Rows that are not met, and every part that is not built yet, stand in `signoff/pending`, which CI
 prints first. The crossed corners (transistor and passive corners paired the other way, and both
 temperature ends at both supply ends) were run once outside CI; the design note on crossed corners

@@ -363,6 +363,22 @@ On the nominal die at tt rotate read 29.6039 mA (operating points 29.5261 to 29.
 operating points at GT = 15 and the share at the trimmed code. The share adds 20 CPU s to each tt
 rotate run.
 
+Over the 20 tt samples the figure ran from 26.51 mA (sample 5) to 31.67 mA (sample 13), and 10
+samples were above 30 mA (rotate, tt, `--samples 20`). That is the spread of the bias mirror that
+the design review found (F14), so the row stands on the pending list until the mirror and the
+nominal current are changed. The LO's share ran from 0.065 to 0.082 mA over the nominal die and
+the samples.
+
+Three things failed on the way:
+
+- The first operating point read for the supply printed no branch currents: the `save outp outn`
+  that each AC measurement issues stays in force for later analyses. The operating point now saves
+  the two supply branches itself.
+- Icarus 13 reported the truth table's outputs as unknown through `$isunknown` on a concatenation,
+  the fault that the decoder test already works round. The generator uses a reduction XOR too.
+- The decoder subcircuit sits in a file that the signoff netlist includes, so the line netlist's
+  writer follows `.include` lines to find the decoder's ports.
+
 ## The headroom and the walk
 
 The headroom's trim now runs on the truth table, and its LO run and supply ramps keep the decoder's
