@@ -338,20 +338,20 @@ same bench with the decoder's transistors:
 | | h2_dbc (stretch) | −71.02 | −70.08 | |
 | trim | before_min_deg, after_max_deg | 3.40, 2.32 (clean-clone CI) | 3.4026, 2.3242 | 0.09 |
 | | injected_gain_pct, injected_skew_deg | 12.50, 6.25 (clean-clone CI) | 12.496, 6.250 | 0.05, 0.025 |
-| supply | current_ma | | 29.6044 | 0.04 |
+| supply (trim only) | current_ma | 29.60 (clean-clone CI) | 29.6044 | 0.04 |
 
 The swing pair was run as `signoff sim` with the lines and by hand through the bench's own script
-with the transistors. The trim bench reached the same codes in every case (GT 12, 14, 2 and 5).
-The follower floor matches to the printed digit, which is all the row's margin allows us to read.
+with the transistors. The trim and supply benches are compared with the last clean-clone run, so
+only its printed digits can be compared. The follower floor matches to the printed digit, which is all the row's margin allows us to read.
 The second harmonic is the integration's own error (see above).
 
 ## Supply current over the tt samples
 
-The supply row is judged on the nominal die only, where the bias mirror's mismatch spreads the
-whole macro's current (design review, F14). A project row, `supply_samples`, judges every tt
+The supply row judges the nominal die only, while the bias mirror's mismatch spreads the whole
+macro's current (design review, F14). A project row, `supply_samples`, judges every tt
 mismatch sample at its own trim codes. Its figure comes from each rotate run at tt:
 
-- the operating point of states 0, 4 to 28 at the trimmed codes with the decoder's lines held,
+- the operating point of states 0, 4, 8 and so on to 28 at the trimmed codes with the decoder's lines held,
 - plus the LO's share, the mean current of a 1 ns transient at state 0 with the lines held (the
   supply bench's window and settings) less that state's operating point,
 - plus the decoder's own current at a held word, 0.0001 mA at VDDD in the supply bench's transient
