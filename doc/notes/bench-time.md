@@ -291,3 +291,153 @@ retry and the VGA's sign hold took 15,126 CPU s and 2,685 s of wall time on 8 co
 and 3,500 s before: rotate 5,832 s, headroom 3,804 s, walk 2,638 s, swing 1,250 s, trim 588 s,
 quiet 373 s and supply 186 s (run folders' wall times under the full load). The walk's three runs
 started only after rotate's 63, about 26 minutes into the CI run, and set its end.
+
+## The decoder's lines from its truth table
+
+Where the phase word is held through an analysis, the decoder's 282 MOS only add Newton iterations:
+an operating point with AC at tt took 237 iterations with them and 84 with the 25 output lines held
+by sources (opcheck deck, plain ngspice). Those analyses now drive the lines from the decoder's own
+truth table. `flow/decoder_truth.sv` runs the RTL in Icarus over every word and ST code and `make`
+writes the 256 rows to `build/decoder/truth.txt`. Each bench writes a subcircuit `picvex_lines` into
+its run folder from `spice/picvex.spice`, with the decoder instance replaced by one DC source and
+resistor a line and every other instance and net name kept, so probe paths such as `xdut.xinbuf.*`
+are unchanged. `phasor::set_word` and `trim::apply` set the 25 sources with `alter` whenever the
+word or ST changes.
+
+The resistors are the decoder's own output resistance at its operating point (tt, words 12 and 21,
+10 uA into each line): 243 ohm low and 428 ohm high on the X4 inverters of the DAC lines, and
+1.0 to 3.4 kohm on the X1 cells of the sign and skew lines. We use 330 ohm and 1.5 kohm. The lines
+carry no DC current, so the value only sets how much LO the gates couple onto them.
+
+The truth table is used by rotate, the trim bench, swing and quiet, and by the trim and the AC
+table of the walk, headroom and supply. The walk's transient, the headroom's LO run and supply
+ramps, and the supply bench's transients keep the decoder's transistors.
+
+One rotate run at tt both ways, same trim codes (GT 7, ST 3), rotate bench by hand through its own
+script (`-decoder` keeps the transistors), nominal die:
+
+| Figure | Decoder transistors | Truth-table lines |
+|---|---|---|
+| rms_phase_deg | 1.1827 | 1.1828 |
+| rms_gain_db | 0.2911 | 0.2911 |
+| step_error_deg | 1.3522 | 1.3525 |
+| gt_i_phase_deg | 0.3465 | 0.3465 |
+| gt_reach_low_pct | 15.431 | 15.434 |
+| gt_reach_high_pct | 16.339 | 16.335 |
+| Largest phase difference over the 32 states at 24.125 GHz | | 0.0011 deg (state 29) |
+| Largest gain difference over the 32 states | | 0.0004 dB (state 16) |
+| CPU s | 73 | 23 |
+
+The other benches that moved to the truth table, `signoff sim` at tt with `--samples 0` against the
+same bench with the decoder's transistors:
+
+| Bench | Figure | Decoder | Lines | Tenth of the margin |
+|---|---|---|---|---|
+| swing | amplitude_mv | 277.672 | 277.682 | 7.8 |
+| | follower_min_frac | 0.201 | 0.201 | 0.0001 |
+| | h2_dbc (stretch) | −71.02 | −70.08 | |
+| trim | before_min_deg, after_max_deg | 3.40, 2.32 (clean-clone CI) | 3.4026, 2.3242 | 0.09 |
+| | injected_gain_pct, injected_skew_deg | 12.50, 6.25 (clean-clone CI) | 12.496, 6.250 | 0.05, 0.025 |
+| supply (trim only) | current_ma | 29.60 (clean-clone CI) | 29.6044 | 0.04 |
+
+The swing pair was run as `signoff sim` with the lines and by hand through the bench's own script
+with the transistors. The trim and supply benches are compared with the last clean-clone run, so
+only its printed digits can be compared. The follower floor matches to the printed digit, which is all the row's margin allows us to read.
+The second harmonic is the integration's own error (see above).
+
+## Supply current over the tt samples
+
+The supply row judges the nominal die only, while the bias mirror's mismatch spreads the whole
+macro's current (design review, F14). A project row, `supply_samples`, judges every tt
+mismatch sample at its own trim codes. Its figure comes from each rotate run at tt:
+
+- the operating point of states 0, 4, 8 and so on to 28 at the trimmed codes with the decoder's lines held,
+- plus the LO's share, the mean current of a 1 ns transient at state 0 with the lines held (the
+  supply bench's window and settings) less that state's operating point,
+- plus the decoder's own current at a held word, 0.0001 mA at VDDD in the supply bench's transient
+  with its transistors, added as a constant.
+
+On the nominal die at tt rotate read 29.6039 mA (operating points 29.5261 to 29.5266 mA, LO share
+0.0773 mA) and the supply bench 29.6044 mA, 0.0005 mA apart against a tenth of the margin of
+0.04 mA. The nominal die prints the same at GT = 15 as `supply_gt15_ma`, 30.3030 mA, from the
+operating points at GT = 15 and the share at the trimmed code. The share adds 20 CPU s to each tt
+rotate run.
+
+Over the 20 tt samples the figure ran from 26.51 mA (sample 5) to 31.67 mA (sample 13), and 10
+samples were above 30 mA (rotate, tt, `--samples 20`). That is the spread of the bias mirror that
+the design review found (F14), so the row stands on the pending list until the mirror and the
+nominal current are changed. The LO's share ran from 0.065 to 0.082 mA over the nominal die and
+the samples.
+
+Three things failed on the way:
+
+- The first operating point read for the supply printed no branch currents: the `save outp outn`
+  that each AC measurement issues stays in force for later analyses. The operating point now saves
+  the two supply branches itself.
+- Icarus 13 reported the truth table's outputs as unknown through `$isunknown` on a concatenation,
+  the fault that the decoder test already works round. The generator uses a reduction XOR too.
+- The decoder subcircuit sits in a file that the signoff netlist includes, so the line netlist's
+  writer follows `.include` lines to find the decoder's ports.
+
+## The headroom and the walk
+
+The headroom's trim now runs on the truth table, and its LO run and supply ramps keep the decoder's
+transistors. At tt, 2.625 V and 85 C both trims gave GT 7 and ST 3, and the run printed the same
+figures with either (vce_max_v 1.3992 V, lv_max_v 1.3108 V, lv_analog_max_v 1.2460 V; headroom,
+`signoff sim` with the lines and by hand through the former script with the transistors). The two
+runs took 286 and 240 CPU s while other runs shared the machine, so the trim's saving of about 20 s
+is lost in the spread.
+
+Moving the LO run's eight held states to the truth table saves nothing. Every state of the run is
+entered by a word change, and its 0.7 ns are what that change needs before the next one: at
+fast_hot, 2.625 V and 85 C the largest thin-oxide voltage of the run (1.4333 V, a DAC line gate) came
+271 ps after the word edge at 4.2 ns (headroom, `signoff sim`). A run that keeps all eleven word
+changes on the decoder's transistors is the whole 8.4 ns, and a second run of the held states would
+only add to it. The LO run took 140 to 144 s of a headroom point, the four ramps 130 s, and reading
+the 351 node voltages of every saved point in Tcl about 8 s of the LO run's share (4,283 points,
+timed on a file of the same size).
+
+The walk at tt took 672 CPU s (walk, tt, `signoff sim`). The trim and the 32-state AC table now run
+on the truth table and take about 25 s, so the 44.8 ns transient with the decoder acting is the
+rest, about 14 s a nanosecond. Its length is 32 words of 1.4 ns, the number of words is the row's,
+and the 2 ps step cap is held by the checks above. The fit window (0.33 ns at the end of each word)
+costs nothing of its own. A 1.2 ns word was tried at tt:
+
+| Figure, walk at tt | 1.4 ns | 1.2 ns | Tenth of the margin |
+|---|---|---|---|
+| rms_phase_deg | 1.2760 | 1.2669 | 0.072 |
+| step_error_deg | 1.4196 | 1.3479 | 0.42 |
+| tran_ac_deg | 0.7146 | 0.7909 | |
+| follower_min_frac | 0.202 | 0.202 | 0.0002 |
+| CPU s | 672 | 615 | |
+
+(1.4 ns by `signoff sim`, 1.2 ns by hand through the bench's own script with `-word 1.2`.) It saved
+8 % and moved the transient's distance from the AC phases by 0.08 degrees, and slow_cold, where
+1.2 ns failed with the former line buffers, was not run at 1.2 ns, so the walk keeps 1.4 ns. What
+holds the walk at its share is the decoder's transistors in a 44.8 ns transient at a 2 ps cap.
+
+## CPU time with the truth table
+
+CPU seconds (user and system) of `signoff sim` with `--samples 0` unless stated, at most two runs at
+a time on separate cores while other work shared the machine:
+
+| Bench | Runs in a sign-off | CPU s a run | Run | Sum, runs times CPU |
+|---|---|---|---|---|
+| rotate at tt, with the supply share | 21 | 51 | rotate, tt, `--samples 20 -j 1`: 1,074 s for the nominal die and 20 samples | 1,074 |
+| rotate at slow_cold and fast_hot | 42 | 30 | rotate, both corners, 61 s | 1,273 |
+| headroom | 12 | 286 and 295 | headroom at tt and at fast_hot, both 2.625 V and 85 C | 3,480 |
+| walk | 3 | 672, 658, 579 | walk at tt, slow_cold, fast_hot | 1,909 |
+| swing | 3 | 215, 212 | swing at tt, and slow_cold with fast_hot together | 640 |
+| trim | 1 | 183 | trim, tt | 183 |
+| quiet | 3 | 79, 60 | quiet at tt, and slow_cold with fast_hot together | 199 |
+| supply | 1 | 170 | supply, tt | 170 |
+
+With the ppf, opcheck and vga runs and the planted faults at their last clean-clone times (241 and
+184 s), one sign-off comes to about 9,350 s as the sum of runs taken alone. With the decoder's
+transistors this round measured rotate at 58 s (tt) against 27 s without the supply share, and swing
+at 301 s against 215 s. Scaling each bench's last clean-clone time by what was measured here gives
+about 12,000 CI seconds (rotate 3,700, headroom 3,800, walk 2,400, swing 900, the rest 1,200), and
+the factor of 1.5 to 2 between CI and the sum of runs alone that the first cut showed gives 14,000
+to 18,700. Either way one sign-off stays above 9,000 CPU seconds. The headroom's LO run and supply
+ramps and the walk's transient carry the decoder's transistors and are about half of what is left,
+and the 63 rotate runs most of the rest.

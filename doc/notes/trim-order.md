@@ -8,8 +8,12 @@ The production trim (`tcl/trim.tcl`) runs at 27 C and 2.5 V in the order that th
    reached 0 or 7, and the measured code nearest 90 degrees is kept (on a tie, the one nearer 4).
    A higher code lowers the skew in this filter, so that way is tried first, and a first step that
    moves the skew away from 90 degrees turns the search round.
-3. The measurement at the kept ST, still at GT = 8, gives the I/Q ratio, and GT is set from it. A
-   last measurement at the kept codes gives the figures that the trim prints.
+3. The measurement at the kept ST, still at GT = 8, gives the I/Q ratio. The I-only phasor is then
+   measured once more at the end code on the side that the correction needs (GT = 0 when I is
+   high, 15 when it is low), which gives the circuit's own GT step, and GT is predicted from the
+   ratio and that step. A last measurement at the predicted code gives the figures that the trim
+   prints. Where it leaves more than half a step, the next code towards balance is measured and kept
+   if it is nearer, at most twice.
 4. Both codes are held over supply and temperature and printed. A code at the end of its range is
    reported as a warning line in the log.
 
@@ -23,6 +27,33 @@ stands in for a second one at the kept code (rotate, tt, signoff sim: the GT swe
 The first cut predicted GT from the first measurement and applied it before the skew search. That
 order is gone, and a test case on the fake rotator (1 degree of I phase per GT code) keeps a
 different ST code under each order, so a return to it fails `make test`.
+
+## The GT step from the circuit
+
+Until this change the prediction used a constant of 2.6 % a code, the planned DAC step. The drawn
+circuit gives about 2.1 % (GT 0 / GT 8 = 0.830, 0.826 and 0.834 at tt, slow_cold and fast_hot), so
+every nominal trim stopped one code short and left I 1.7 to 1.8 % high. The trim now reads the step
+at the end code, which costs one more AC operating point. The rotate bench prints the step, the
+code it was read at and the ratio left after the trim in units of that step (`gt_step_pct`,
+`gt_probe_code`, `ratio_residual_steps`), and the project row trim_ratio_residual holds the last to
+half a step at every corner.
+
+| Figure | Constant 2.6 % | Step from the circuit |
+|---|---|---|
+| trimmed GT, ST | 7, 3 | 6, 3 |
+| measured GT step | | 2.127 % a code (read at GT 0) |
+| I/Q ratio after the trim | 1.018 | 0.996 (0.18 of a step) |
+| I phase moved by the final GT step | 0.35 deg | 0.80 deg |
+| RMS phase after trim | 1.18 deg | 1.23 deg |
+
+Both from rotate at tt on the nominal die (`signoff sim`, extracted filter and VGAs); the first
+column is the last clean-clone sign-off run before the change. The GT step's I phase grows with the
+longer step, as the next section explains.
+
+The trim tests run the procedure on a fake rotator whose DAC gives 2.05 % a code, where it ends
+within half a step of balance whenever the code is not at an end of its range, and on one whose DAC
+bows by 0.1 % a code squared, where the prediction from the end code misses by 0.87 of a step and the
+next code is kept.
 
 ## What the GT step costs
 
