@@ -1,34 +1,38 @@
 * ppf testbench: quadrature phase, skew trim, I/Q ratio, loss and temperature drift at 24 GHz
 
 .param code=4
+.include build/sim/bias.spice
+.include build/sim/inbuf.spice
+.include build/netlist/vga.spice
+.include build/sim/outbuf.spice
 
-* LO SOURCE AND INPUT FOLLOWERS
+* SUPPLIES, BIAS AND TRIM
 Vcc vcc 0 {vdd}
-Vlop srcp 0 dc {vdd-0.25} ac 0.5
-Vlon srcn 0 dc {vdd-0.25} ac 0.5 180
-Rsp srcp basep 50
-Rsn srcn basen 50
-Xbufp vcc basep FP 0 npn13G2 Nx=4
-Xbufn vcc basen FN 0 npn13G2 Nx=4
-Ibufp FP 0 2.6m
-Ibufn FN 0 2.6m
+Vddd vddd 0 {vddd}
+Iref vcc iref 50u
+xbias iref gt0 gt1 gt2 gt3 nbhv nblv refi refq lpb vbce qon vcc vddd 0 bias
+Vgt0 gt0 0 0
+Vgt1 gt1 0 0
+Vgt2 gt2 0 0
+Vgt3 gt3 0 {vddd}
+
+* LO SOURCE AND INPUT STAGE
+Vlop srcp 0 dc 0 ac 0.5
+Vlon srcn 0 dc 0 ac 0.5 180
+Rsp srcp lop 50
+Rsn srcn lon 50
+xinbuf lop lon FP FN vbce nbhv vcc 0 inbuf
 
 xppf FP FN IP IN QP QN SK0 SK1 SK2 SK3 SK4 SK5 SK6 0 ppf
 
-* VGA INPUT FOLLOWERS
-Vcol vcol 0 {vdd-0.8}
-Xvgaip vcol IP eip 0 npn13G2 Nx=2
-Xvgain vcol IN ein 0 npn13G2 Nx=2
-Xvgaqp vcol QP eqp 0 npn13G2 Nx=2
-Xvgaqn vcol QN eqn 0 npn13G2 Nx=2
-Iip eip 0 0.8m
-Iin ein 0 0.8m
-Iqp eqp 0 0.8m
-Iqn eqn 0 0.8m
-Cip eip 0 60f
-Cin ein 0 60f
-Cqp eqp 0 60f
-Cqn eqn 0 60f
+* VGAS AND OUTPUT STAGE AT STATE 0
+* Every unit loads its VGA's input alike whether it is on or off, so one
+* state serves every skew code.
+Vhigh high 0 {vddd}
+Vlow low 0 0
+xvgai IP IN sp sn high high high high low low low low low refi lpb qon nbhv nblv vcc vddd 0 vga
+xvgaq QP QN sp sn low low low low high high high high low refq lpb qon nbhv nblv vcc vddd 0 vga
+xoutbuf sp sn outp outn nbhv vcc 0 outbuf
 
 * SKEW CODE, THERMOMETER LINES AS THE DECODER DRIVES THEM
 Vsk0 drive0 0 {vddd*min(max(code-0,0),1)}
@@ -105,16 +109,6 @@ print skew_st4_24000mhz
 print skew_st4_24250mhz
 print loss_db
 print i_out_mv
-
-* GT RANGE ABOUT THIS CORNER'S OWN RATIO
-* GT sets the I weight from gt_low to gt_high of nominal, so a die whose
-* other I/Q error is e trims only while 1/(ratio*(1+e)) stays in that range.
-let gt_low = 0.792
-let gt_high = 1.182
-let gt_reach_low_pct = 100*(1 - 1/(gt_high*ratio_st4_24125mhz))
-let gt_reach_high_pct = 100*(1/(gt_low*ratio_st4_24125mhz) - 1)
-print gt_reach_low_pct
-print gt_reach_high_pct
 
 * TEMPERATURE DRIFT AT ST = 4
 * An option temp set before a reset is lost, so it is set after one. The
