@@ -5,25 +5,25 @@ V {}
 S {}
 E {}
 T {REFERENCE} 0 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=Mir w=1.25u l=0.45u ng=1 m=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=Mir w=10u l=3.6u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {50 uA from the pin; thick oxide because the pin can be pulled high} 220 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 220 0 0 {name=Mn1 w=1.25u l=0.45u ng=1 m=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {50 uA from the pin; thick oxide because the pin can be pulled high. 10 x 3.6 um: 36 um2 gives 1.2 mV of Vt sigma at the kit's 7 mV um, about 0.6 % between Mir and Mn1, so the whole macro's current no longer rides on this pair} 220 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 220 0 0 {name=Mn1 w=10u l=3.6u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 120 190 0 1 {name=l5 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 80 220 0 0 {name=l6 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 120 250 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 220 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {50 uA copy into the PMOS master} 220 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 440 0 0 {name=Mpm w=10u l=0.5u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {50 uA copy into the PMOS master, same 10 x 3.6 um as Mir} 220 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 440 0 0 {name=Mpm w=20u l=1u ng=4 m=1 ad=3.8p as=5.3p pd=21.52u ps=32.12u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 120 470 0 1 {name=l9 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 80 440 0 0 {name=l10 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 120 410 0 1 {name=l11 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 120 440 0 1 {name=l12 sig_type=std_logic lab=VCC}
-T {PMOS master, 10 um per 50 uA} 220 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 660 0 0 {name=Mph w=40u l=0.5u ng=8 m=1 ad=7.6p as=9.1p pd=43.04u ps=53.64u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {PMOS master, 20 x 1 um per 50 uA: 1.0 mV of Vt sigma at the kit's 4.5 mV um, about 0.5 % against each copy. Every copy keeps L = 1 um and the same W per uA} 220 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 660 0 0 {name=Mph w=80u l=1u ng=16 m=1 ad=15.2p as=16.7p pd=86.08u ps=96.68u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 120 690 0 1 {name=l13 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 80 660 0 0 {name=l14 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 120 630 0 1 {name=l15 sig_type=std_logic lab=VCC}
@@ -34,8 +34,8 @@ C {lab_pin.sym} 120 850 0 1 {name=l17 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 80 880 0 0 {name=l18 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 120 910 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 880 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {sink diode, 5 um per 200 uA for every thick-oxide sink} 220 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1100 0 0 {name=Mpl w=10u l=0.5u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {sink diode, 5 um per 200 uA for every thick-oxide sink. It keeps L = 0.45 um like the sinks it sets, the drawn VGA's among them, so its 2.4 % of current sigma is the largest mismatch term left} 220 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1100 0 0 {name=Mpl w=20u l=1u ng=4 m=1 ad=3.8p as=5.3p pd=21.52u ps=32.12u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 120 1130 0 1 {name=l21 sig_type=std_logic lab=NBLV}
 C {lab_pin.sym} 80 1100 0 0 {name=l22 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 120 1070 0 1 {name=l23 sig_type=std_logic lab=VCC}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 120 1350 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 1320 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {thin-oxide diode, 8 um per 50 uA} 220 1280 0 0 0.25 0.25 {}
 T {DAC REFERENCES} 900 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=Mpq w=59.1u l=0.5u ng=10 m=1 ad=11.23p as=13p pd=62.9u ps=75.32u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=Mpq w=118.2u l=1u ng=20 m=1 ad=22.458p as=24.231p pd=125.8u ps=138.22u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 30 0 1 {name=l29 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 980 0 0 0 {name=l30 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 -30 0 1 {name=l31 sig_type=std_logic lab=VCC}
@@ -60,7 +60,7 @@ C {lab_pin.sym} 980 220 0 0 {name=l34 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 1020 250 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 220 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {Q reference diode, a whole DAC unit at 250 uA, so the line recovers from switching kicks within a nanosecond; two 20 um fingers like the unit source, because the model's current depends on the finger width} 1120 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=Mpi w=59.1u l=0.5u ng=10 m=1 ad=11.23p as=13p pd=62.9u ps=75.32u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=Mpi w=118.2u l=1u ng=20 m=1 ad=22.458p as=24.231p pd=125.8u ps=138.22u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 690 0 1 {name=l37 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 660 0 0 {name=l38 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 630 0 1 {name=l39 sig_type=std_logic lab=VCC}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1020 4430 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 4400 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {inverter} 1120 4360 0 0 0.25 0.25 {}
 T {LOWER-PAIR LEVEL} 1800 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 0 0 0 {name=Mpb w=25u l=0.5u ng=5 m=1 ad=5.5p as=5.5p pd=32.2u ps=32.2u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 0 0 0 {name=Mpb w=50u l=1u ng=10 m=1 ad=9.5p as=11p pd=53.8u ps=64.4u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1920 30 0 1 {name=l93 sig_type=std_logic lab=LPB}
 C {lab_pin.sym} 1880 0 0 0 {name=l94 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1920 -30 0 1 {name=l95 sig_type=std_logic lab=VCC}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 4580 880 0 0 {name=l138 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 910 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 880 0 1 {name=l140 sig_type=std_logic lab=VSS}
 T {leg bias diode, four units at 26 uA} 4720 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4600 1100 0 0 {name=Mpt w=5.2u l=0.5u ng=1 m=1 ad=1.768p as=1.768p pd=11.08u ps=11.08u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 1100 0 0 {name=Mpt w=10.4u l=1u ng=2 m=1 ad=1.976p as=3.536p pd=11.16u ps=22.16u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 1130 0 1 {name=l141 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4580 1100 0 0 {name=l142 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 4620 1070 0 1 {name=l143 sig_type=std_logic lab=VCC}
