@@ -48,24 +48,24 @@ C {lab_pin.sym} 120 1350 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 1320 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {thin-oxide diode, 8 um per 50 uA} 220 1280 0 0 0.25 0.25 {}
 T {DAC REFERENCES} 900 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=Mpq w=118.2u l=1u ng=20 m=1 ad=22.458p as=24.231p pd=125.8u ps=138.22u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=Mpq w=126.3u l=1u ng=20 m=1 ad=23.997p as=25.8915p pd=133.9u ps=147.13u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 30 0 1 {name=l29 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 980 0 0 0 {name=l30 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 -30 0 1 {name=l31 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1020 0 0 1 {name=l32 sig_type=std_logic lab=VCC}
-T {295.5 uA, 1.182 times five times the master} 1120 -40 0 0 0.25 0.25 {}
+T {316 uA: 250 uA for the Q diode and 66 uA for its replica of the GT legs at code 8} 1120 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=Mdq w=40u l=1u ng=2 m=1 ad=7.6p as=13.6p pd=40.76u ps=81.36u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 190 0 1 {name=l33 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 980 220 0 0 {name=l34 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 1020 250 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 220 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {Q reference diode, a whole DAC unit at 250 uA, so the line recovers from switching kicks within a nanosecond; two 20 um fingers like the unit source, because the model's current depends on the finger width} 1120 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=Mpi w=118.2u l=1u ng=20 m=1 ad=22.458p as=24.231p pd=125.8u ps=138.22u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=Mpi w=120.2u l=1u ng=20 m=1 ad=22.838p as=24.641p pd=127.8u ps=140.42u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 690 0 1 {name=l37 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 660 0 0 {name=l38 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 630 0 1 {name=l39 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1020 660 0 1 {name=l40 sig_type=std_logic lab=VCC}
-T {295.5 uA, as Mpq} 1120 620 0 0 0.25 0.25 {}
+T {300 uA: 235 uA in the I diode at GT = 8, 6 % under Q, which centres the I/Q ratio at ST = 4 (1.045 tt, 1.08 ss, 1.06 ff at 27 C) on the middle corner} 1120 620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=Mdi w=40u l=1u ng=2 m=1 ad=7.6p as=13.6p pd=40.76u ps=81.36u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 850 0 1 {name=l41 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 880 0 0 {name=l42 sig_type=std_logic lab=REFI}
@@ -195,42 +195,42 @@ C {lab_pin.sym} 2800 1070 0 0 {name=l119 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 2800 1130 0 0 {name=l120 sig_type=std_logic lab=QON}
 T {0.95 pF to VCC} 2920 1060 0 0 0.25 0.25 {}
 T {TRIM LEGS} 4500 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=Ml0 w=1u l=4u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=Ml0 w=1.45u l=4u ng=1 m=1 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 -30 0 1 {name=l121 sig_type=std_logic lab=l0}
 C {lab_pin.sym} 4580 0 0 0 {name=l122 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 30 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 0 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {6.5 uA unit, 2.6 % of the reference a code; one geometry for every leg keeps the steps equal} 4720 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 220 0 0 {name=Ml1 w=1u l=4u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {9.4 uA unit, 4 % of the 235 uA reference a code; the DAC units turn that into about 3 % of output, so GT spans 15 % each way about every corner's ratio with a code to spare. One geometry for every leg keeps the steps equal} 4720 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 220 0 0 {name=Ml1 w=1.45u l=4u ng=1 m=2 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 190 0 1 {name=l125 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 4580 220 0 0 {name=l126 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 250 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 220 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {two units} 4720 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 440 0 0 {name=Ml2 w=1u l=4u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 440 0 0 {name=Ml2 w=1.45u l=4u ng=1 m=4 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 410 0 1 {name=l129 sig_type=std_logic lab=l2}
 C {lab_pin.sym} 4580 440 0 0 {name=l130 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 470 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 440 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {four units} 4720 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 660 0 0 {name=Ml3 w=1u l=4u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 660 0 0 {name=Ml3 w=1.45u l=4u ng=1 m=8 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 630 0 1 {name=l133 sig_type=std_logic lab=l3}
 C {lab_pin.sym} 4580 660 0 0 {name=l134 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 690 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 660 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {eight units} 4720 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 880 0 0 {name=Mnt w=1u l=4u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 880 0 0 {name=Mnt w=1.45u l=4u ng=1 m=4 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 850 0 1 {name=l137 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4580 880 0 0 {name=l138 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 910 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 880 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {leg bias diode, four units at 26 uA} 4720 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4600 1100 0 0 {name=Mpt w=10.4u l=1u ng=2 m=1 ad=1.976p as=3.536p pd=11.16u ps=22.16u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {leg bias diode, four units at 37.5 uA, 1.45 um wide so each unit runs at the density of the first 6.5 uA design} 4720 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 1100 0 0 {name=Mpt w=15u l=1u ng=2 m=1 ad=2.85p as=5.1p pd=15.76u ps=31.36u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 1130 0 1 {name=l141 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4580 1100 0 0 {name=l142 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 4620 1070 0 1 {name=l143 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 4620 1100 0 1 {name=l144 sig_type=std_logic lab=VCC}
-T {26 uA, 0.52 of the master} 4720 1060 0 0 0.25 0.25 {}
+T {37.5 uA, 0.75 of the master} 4720 1060 0 0 0.25 0.25 {}
 T {Q REFERENCE LEGS} 5400 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5500 0 0 0 {name=Mq0 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 -30 0 1 {name=l145 sig_type=std_logic lab=REFQ}
@@ -256,25 +256,25 @@ C {lab_pin.sym} 5480 660 0 0 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5520 690 0 1 {name=l159 sig_type=std_logic lab=lq3}
 C {lab_pin.sym} 5520 660 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {replica switch, off as GT3 = 1} 5620 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 880 0 0 {name=Mlq0 w=1u l=4u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 880 0 0 {name=Mlq0 w=1.45u l=4u ng=1 m=1 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 850 0 1 {name=l161 sig_type=std_logic lab=lq0}
 C {lab_pin.sym} 5480 880 0 0 {name=l162 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 5520 910 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5520 880 0 1 {name=l164 sig_type=std_logic lab=VSS}
 T {replica leg} 5620 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 1100 0 0 {name=Mlq1 w=1u l=4u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 1100 0 0 {name=Mlq1 w=1.45u l=4u ng=1 m=2 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 1070 0 1 {name=l165 sig_type=std_logic lab=lq1}
 C {lab_pin.sym} 5480 1100 0 0 {name=l166 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 5520 1130 0 1 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5520 1100 0 1 {name=l168 sig_type=std_logic lab=VSS}
 T {replica leg} 5620 1060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 1320 0 0 {name=Mlq2 w=1u l=4u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 1320 0 0 {name=Mlq2 w=1.45u l=4u ng=1 m=4 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 1290 0 1 {name=l169 sig_type=std_logic lab=lq2}
 C {lab_pin.sym} 5480 1320 0 0 {name=l170 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 5520 1350 0 1 {name=l171 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5520 1320 0 1 {name=l172 sig_type=std_logic lab=VSS}
 T {replica leg} 5620 1280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 1540 0 0 {name=Mlq3 w=1u l=4u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 1540 0 0 {name=Mlq3 w=1.45u l=4u ng=1 m=8 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 1510 0 1 {name=l173 sig_type=std_logic lab=lq3}
 C {lab_pin.sym} 5480 1540 0 0 {name=l174 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 5520 1570 0 1 {name=l175 sig_type=std_logic lab=VSS}
