@@ -60,12 +60,12 @@ C {lab_pin.sym} 980 220 0 0 {name=l34 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 1020 250 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 220 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {Q reference diode, a whole DAC unit at 250 uA, so the line recovers from switching kicks within a nanosecond; two 20 um fingers like the unit source, because the model's current depends on the finger width} 1120 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=Mpi w=120.2u l=1u ng=20 m=1 ad=22.838p as=24.641p pd=127.8u ps=140.42u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=Mpi w=126.3u l=1u ng=20 m=1 ad=23.997p as=25.8915p pd=133.9u ps=147.13u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 690 0 1 {name=l37 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 660 0 0 {name=l38 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 630 0 1 {name=l39 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1020 660 0 1 {name=l40 sig_type=std_logic lab=VCC}
-T {300 uA: 235 uA in the I diode at GT = 8, 6 % under Q, which centres the I/Q ratio at ST = 4 (1.045 tt, 1.08 ss, 1.06 ff at 27 C) on the middle corner} 1120 620 0 0 0.25 0.25 {}
+T {316 uA as Mpq, so the I diode carries the Q diode's 250 uA at GT = 8: the filter's own I/Q ratio at ST = 4 and 27 C is 1.00 to 1.04 over the corners, and GT reaches further down than up} 1120 620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=Mdi w=40u l=1u ng=2 m=1 ad=7.6p as=13.6p pd=40.76u ps=81.36u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 850 0 1 {name=l41 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 880 0 0 {name=l42 sig_type=std_logic lab=REFI}

@@ -80,13 +80,11 @@ C {lab_wire.sym} 250 -400 0 0 {name=p18 sig_type=std_logic lab=mid_in}
 C {lab_wire.sym} 250 -200 0 0 {name=p19 sig_type=std_logic lab=mid_qn}
 T {STAGE 2, POLE 27 GHZ AT ST = 4} 340 -960 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 400 -800 1 0 {name=R2IP w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -700 1 0 {name=C2IP model=cap_cmim w=5.51e-6 l=5.51e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -700 1 0 {name=C2IP model=cap_cmim w=4.95e-6 l=4.95e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -600 1 0 {name=R2QP w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -500 1 0 {name=C2QP model=cap_cmim w=2.78e-6 l=2.78e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -400 1 0 {name=R2IN w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -300 1 0 {name=C2IN model=cap_cmim w=5.51e-6 l=5.51e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -300 1 0 {name=C2IN model=cap_cmim w=4.95e-6 l=4.95e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -200 1 0 {name=R2QN w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 400 -100 1 0 {name=C2QN model=cap_cmim w=2.78e-6 l=2.78e-6 m=1 spiceprefix=X}
 T {100 ohm rsil, same cell as stage 1} 340 -1120 0 0 0.2 0.2 {}
 T {C2IP, C2IN 46.4 fF: equals the Q branch
 at ST = 4 with its always-off bank, so the
@@ -98,18 +96,10 @@ N 370 -700 340 -700 {lab=mid_qn}
 N 340 -700 340 -200 {lab=mid_qn}
 N 430 -700 500 -700 {lab=IP}
 N 500 -700 500 -800 {lab=IP}
-N 370 -500 300 -500 {lab=mid_ip}
-N 300 -500 300 -800 {lab=mid_ip}
-N 430 -500 500 -500 {lab=QP}
-N 500 -500 500 -600 {lab=QP}
 N 370 -300 260 -300 {lab=mid_qp}
 N 260 -300 260 -600 {lab=mid_qp}
 N 430 -300 500 -300 {lab=IN}
 N 500 -300 500 -400 {lab=IN}
-N 370 -100 220 -100 {lab=mid_in}
-N 220 -100 220 -400 {lab=mid_in}
-N 430 -100 500 -100 {lab=QN}
-N 500 -100 500 -200 {lab=QN}
 N 430 -800 2900 -800 {lab=IP}
 N 430 -600 2900 -600 {lab=QP}
 N 430 -400 2900 -400 {lab=IN}
@@ -127,10 +117,10 @@ T {Copies of the skew units with their gates held off, so I sees the junction an
 that the Q branch sees. The mid-code difference is set by C2IP and C2IN} 200 -1920 0 0 0.2 0.2 {}
 N 160 -1800 2460 -1800 {lab=mid_qp}
 N 300 -1500 2720 -1500 {lab=IN}
-C {sg13g2_pr/cap_cmim.sym} 300 -1740 0 0 {name=CDN0A model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -1650 0 0 {name=MDN0 l=0.13u w=1.75u ng=1 m=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 300 -1740 0 0 {name=CDN0A model=cap_cmim w=3.30e-6 l=3.30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -1650 0 0 {name=MDN0 l=0.13u w=1.69u ng=1 m=1 ad=0.5746p as=0.5746p pd=4.06u ps=4.06u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 300 -1560 2 0 {name=CDN0B model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -1560 2 0 {name=CDN0B model=cap_cmim w=3.30e-6 l=3.30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 -1670 0 0 {name=RDN0A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 480 -1570 0 0 {name=RDN0B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 300 -1800 300 -1770 {lab=mid_qp}
@@ -145,10 +135,10 @@ C {lab_pin.sym} 340 -1650 0 1 {name=p160 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 -1650 0 0 {name=p161 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 -1640 0 1 {name=p162 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 -1540 0 1 {name=p163 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 660 -1740 0 0 {name=CDN1A model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -1650 0 0 {name=MDN1 l=0.13u w=1.99u ng=1 m=1 ad=0.677p as=0.677p pd=4.66u ps=4.66u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 660 -1740 0 0 {name=CDN1A model=cap_cmim w=3.52e-6 l=3.52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -1650 0 0 {name=MDN1 l=0.13u w=1.92u ng=1 m=1 ad=0.6528p as=0.6528p pd=4.52u ps=4.52u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 660 -1560 2 0 {name=CDN1B model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 -1560 2 0 {name=CDN1B model=cap_cmim w=3.52e-6 l=3.52e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 760 -1670 0 0 {name=RDN1A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 840 -1570 0 0 {name=RDN1B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 660 -1800 660 -1770 {lab=mid_qp}
@@ -163,10 +153,10 @@ C {lab_pin.sym} 700 -1650 0 1 {name=p164 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 -1650 0 0 {name=p165 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -1640 0 1 {name=p166 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 -1540 0 1 {name=p167 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1020 -1740 0 0 {name=CDN2A model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1650 0 0 {name=MDN2 l=0.13u w=2.24u ng=1 m=1 ad=0.762p as=0.762p pd=5.16u ps=5.16u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1020 -1740 0 0 {name=CDN2A model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1650 0 0 {name=MDN2 l=0.13u w=2.16u ng=1 m=1 ad=0.7344p as=0.7344p pd=5u ps=5u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1020 -1560 2 0 {name=CDN2B model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 -1560 2 0 {name=CDN2B model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1120 -1670 0 0 {name=RDN2A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1200 -1570 0 0 {name=RDN2B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1020 -1800 1020 -1770 {lab=mid_qp}
@@ -181,10 +171,10 @@ C {lab_pin.sym} 1060 -1650 0 1 {name=p168 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 -1650 0 0 {name=p169 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -1640 0 1 {name=p170 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -1540 0 1 {name=p171 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1380 -1740 0 0 {name=CDN3A model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -1650 0 0 {name=MDN3 l=0.13u w=2.60u ng=1 m=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1380 -1740 0 0 {name=CDN3A model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -1650 0 0 {name=MDN3 l=0.13u w=2.50u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1380 -1560 2 0 {name=CDN3B model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 -1560 2 0 {name=CDN3B model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1480 -1670 0 0 {name=RDN3A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1560 -1570 0 0 {name=RDN3B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1380 -1800 1380 -1770 {lab=mid_qp}
@@ -199,10 +189,10 @@ C {lab_pin.sym} 1420 -1650 0 1 {name=p172 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1310 -1650 0 0 {name=p173 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 -1640 0 1 {name=p174 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 -1540 0 1 {name=p175 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1740 -1740 0 0 {name=CDN4A model=cap_cmim w=4.91e-6 l=4.91e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -1650 0 0 {name=MDN4 l=0.13u w=3.70u ng=1 m=1 ad=1.258p as=1.258p pd=8.08u ps=8.08u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1740 -1740 0 0 {name=CDN4A model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -1650 0 0 {name=MDN4 l=0.13u w=4.22u ng=1 m=1 ad=1.435p as=1.435p pd=9.12u ps=9.12u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1740 -1560 2 0 {name=CDN4B model=cap_cmim w=4.91e-6 l=4.91e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 -1560 2 0 {name=CDN4B model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1840 -1670 0 0 {name=RDN4A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1920 -1570 0 0 {name=RDN4B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1740 -1800 1740 -1770 {lab=mid_qp}
@@ -217,10 +207,10 @@ C {lab_pin.sym} 1780 -1650 0 1 {name=p176 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 -1650 0 0 {name=p177 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 -1640 0 1 {name=p178 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 -1540 0 1 {name=p179 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2100 -1740 0 0 {name=CDN5A model=cap_cmim w=5.33e-6 l=5.33e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -1650 0 0 {name=MDN5 l=0.13u w=4.34u ng=1 m=1 ad=1.476p as=1.476p pd=9.36u ps=9.36u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2100 -1740 0 0 {name=CDN5A model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -1650 0 0 {name=MDN5 l=0.13u w=5.14u ng=1 m=1 ad=1.748p as=1.748p pd=10.96u ps=10.96u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 2100 -1560 2 0 {name=CDN5B model=cap_cmim w=5.33e-6 l=5.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -1560 2 0 {name=CDN5B model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2200 -1670 0 0 {name=RDN5A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2280 -1570 0 0 {name=RDN5B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2100 -1800 2100 -1770 {lab=mid_qp}
@@ -256,10 +246,10 @@ C {lab_pin.sym} 2640 -1540 0 1 {name=p187 sig_type=std_logic lab=VSS}
 T {ACROSS C2IP} 200 -1460 0 0 0.3 0.3 {}
 N 180 -1400 2460 -1400 {lab=mid_qn}
 N 300 -1100 2680 -1100 {lab=IP}
-C {sg13g2_pr/cap_cmim.sym} 300 -1340 0 0 {name=CDP0A model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 -1250 0 0 {name=MDP0 l=0.13u w=1.75u ng=1 m=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 300 -1340 0 0 {name=CDP0A model=cap_cmim w=3.30e-6 l=3.30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 -1250 0 0 {name=MDP0 l=0.13u w=1.69u ng=1 m=1 ad=0.5746p as=0.5746p pd=4.06u ps=4.06u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 300 -1160 2 0 {name=CDP0B model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -1160 2 0 {name=CDP0B model=cap_cmim w=3.30e-6 l=3.30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 -1270 0 0 {name=RDP0A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 480 -1170 0 0 {name=RDP0B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 300 -1400 300 -1370 {lab=mid_qn}
@@ -274,10 +264,10 @@ C {lab_pin.sym} 340 -1250 0 1 {name=p130 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 -1250 0 0 {name=p131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 -1240 0 1 {name=p132 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 -1140 0 1 {name=p133 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 660 -1340 0 0 {name=CDP1A model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -1250 0 0 {name=MDP1 l=0.13u w=1.99u ng=1 m=1 ad=0.677p as=0.677p pd=4.66u ps=4.66u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 660 -1340 0 0 {name=CDP1A model=cap_cmim w=3.52e-6 l=3.52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 -1250 0 0 {name=MDP1 l=0.13u w=1.92u ng=1 m=1 ad=0.6528p as=0.6528p pd=4.52u ps=4.52u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 660 -1160 2 0 {name=CDP1B model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 -1160 2 0 {name=CDP1B model=cap_cmim w=3.52e-6 l=3.52e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 760 -1270 0 0 {name=RDP1A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 840 -1170 0 0 {name=RDP1B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 660 -1400 660 -1370 {lab=mid_qn}
@@ -292,10 +282,10 @@ C {lab_pin.sym} 700 -1250 0 1 {name=p134 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 -1250 0 0 {name=p135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -1240 0 1 {name=p136 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 -1140 0 1 {name=p137 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1020 -1340 0 0 {name=CDP2A model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1250 0 0 {name=MDP2 l=0.13u w=2.24u ng=1 m=1 ad=0.762p as=0.762p pd=5.16u ps=5.16u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1020 -1340 0 0 {name=CDP2A model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -1250 0 0 {name=MDP2 l=0.13u w=2.16u ng=1 m=1 ad=0.7344p as=0.7344p pd=5u ps=5u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1020 -1160 2 0 {name=CDP2B model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 -1160 2 0 {name=CDP2B model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1120 -1270 0 0 {name=RDP2A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1200 -1170 0 0 {name=RDP2B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1020 -1400 1020 -1370 {lab=mid_qn}
@@ -310,10 +300,10 @@ C {lab_pin.sym} 1060 -1250 0 1 {name=p138 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 -1250 0 0 {name=p139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -1240 0 1 {name=p140 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 -1140 0 1 {name=p141 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1380 -1340 0 0 {name=CDP3A model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -1250 0 0 {name=MDP3 l=0.13u w=2.60u ng=1 m=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1380 -1340 0 0 {name=CDP3A model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 -1250 0 0 {name=MDP3 l=0.13u w=2.50u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1380 -1160 2 0 {name=CDP3B model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 -1160 2 0 {name=CDP3B model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1480 -1270 0 0 {name=RDP3A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1560 -1170 0 0 {name=RDP3B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1380 -1400 1380 -1370 {lab=mid_qn}
@@ -328,10 +318,10 @@ C {lab_pin.sym} 1420 -1250 0 1 {name=p142 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1310 -1250 0 0 {name=p143 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1480 -1240 0 1 {name=p144 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 -1140 0 1 {name=p145 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1740 -1340 0 0 {name=CDP4A model=cap_cmim w=4.91e-6 l=4.91e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -1250 0 0 {name=MDP4 l=0.13u w=3.70u ng=1 m=1 ad=1.258p as=1.258p pd=8.08u ps=8.08u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1740 -1340 0 0 {name=CDP4A model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -1250 0 0 {name=MDP4 l=0.13u w=4.22u ng=1 m=1 ad=1.435p as=1.435p pd=9.12u ps=9.12u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1740 -1160 2 0 {name=CDP4B model=cap_cmim w=4.91e-6 l=4.91e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 -1160 2 0 {name=CDP4B model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1840 -1270 0 0 {name=RDP4A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1920 -1170 0 0 {name=RDP4B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1740 -1400 1740 -1370 {lab=mid_qn}
@@ -346,10 +336,10 @@ C {lab_pin.sym} 1780 -1250 0 1 {name=p146 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 -1250 0 0 {name=p147 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 -1240 0 1 {name=p148 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 -1140 0 1 {name=p149 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2100 -1340 0 0 {name=CDP5A model=cap_cmim w=5.33e-6 l=5.33e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -1250 0 0 {name=MDP5 l=0.13u w=4.34u ng=1 m=1 ad=1.476p as=1.476p pd=9.36u ps=9.36u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2100 -1340 0 0 {name=CDP5A model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 -1250 0 0 {name=MDP5 l=0.13u w=5.14u ng=1 m=1 ad=1.748p as=1.748p pd=10.96u ps=10.96u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 2100 -1160 2 0 {name=CDP5B model=cap_cmim w=5.33e-6 l=5.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -1160 2 0 {name=CDP5B model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2200 -1270 0 0 {name=RDP5A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2280 -1170 0 0 {name=RDP5B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2100 -1400 2100 -1370 {lab=mid_qn}
@@ -391,10 +381,10 @@ and the LO at both outputs, and narrower ones make the unit lossy and move the s
 the corner. 20 kohm rhigh returns hold the switch at 0 V} 200 180 0 0 0.2 0.2 {}
 N 150 300 2460 300 {lab=mid_ip}
 N 300 600 2700 600 {lab=QP}
-C {sg13g2_pr/cap_cmim.sym} 300 360 0 0 {name=CSP0A model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 450 0 0 {name=MSP0 l=0.13u w=1.75u ng=1 m=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 300 360 0 0 {name=CSP0A model=cap_cmim w=3.30e-6 l=3.30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 450 0 0 {name=MSP0 l=0.13u w=1.69u ng=1 m=1 ad=0.5746p as=0.5746p pd=4.06u ps=4.06u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 300 540 2 0 {name=CSP0B model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 540 2 0 {name=CSP0B model=cap_cmim w=3.30e-6 l=3.30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 430 0 0 {name=RSP0A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 480 530 0 0 {name=RSP0B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 300 300 300 330 {lab=mid_ip}
@@ -410,10 +400,10 @@ C {lab_pin.sym} 230 450 0 0 {name=p31 sig_type=std_logic lab=SK0}
 C {lab_pin.sym} 400 460 0 1 {name=p32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 560 0 1 {name=p33 sig_type=std_logic lab=VSS}
 T {8.75 fF unit: 17.5 fF plates, 1.75 um} 240 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 660 360 0 0 {name=CSP1A model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 450 0 0 {name=MSP1 l=0.13u w=1.99u ng=1 m=1 ad=0.677p as=0.677p pd=4.66u ps=4.66u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 660 360 0 0 {name=CSP1A model=cap_cmim w=3.52e-6 l=3.52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 450 0 0 {name=MSP1 l=0.13u w=1.92u ng=1 m=1 ad=0.6528p as=0.6528p pd=4.52u ps=4.52u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 660 540 2 0 {name=CSP1B model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 540 2 0 {name=CSP1B model=cap_cmim w=3.52e-6 l=3.52e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 760 430 0 0 {name=RSP1A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 840 530 0 0 {name=RSP1B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 660 300 660 330 {lab=mid_ip}
@@ -429,10 +419,10 @@ C {lab_pin.sym} 590 450 0 0 {name=p35 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} 760 460 0 1 {name=p36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 560 0 1 {name=p37 sig_type=std_logic lab=VSS}
 T {9.95 fF unit: 19.9 fF plates, 1.99 um} 600 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 360 0 0 {name=CSP2A model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=MSP2 l=0.13u w=2.24u ng=1 m=1 ad=0.762p as=0.762p pd=5.16u ps=5.16u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1020 360 0 0 {name=CSP2A model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=MSP2 l=0.13u w=2.16u ng=1 m=1 ad=0.7344p as=0.7344p pd=5u ps=5u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1020 540 2 0 {name=CSP2B model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 540 2 0 {name=CSP2B model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1120 430 0 0 {name=RSP2A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1200 530 0 0 {name=RSP2B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1020 300 1020 330 {lab=mid_ip}
@@ -448,10 +438,10 @@ C {lab_pin.sym} 950 450 0 0 {name=p39 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 1120 460 0 1 {name=p40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 560 0 1 {name=p41 sig_type=std_logic lab=VSS}
 T {11.2 fF unit: 22.4 fF plates, 2.24 um} 960 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1380 360 0 0 {name=CSP3A model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 450 0 0 {name=MSP3 l=0.13u w=2.60u ng=1 m=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1380 360 0 0 {name=CSP3A model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 450 0 0 {name=MSP3 l=0.13u w=2.50u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1380 540 2 0 {name=CSP3B model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 540 2 0 {name=CSP3B model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1480 430 0 0 {name=RSP3A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1560 530 0 0 {name=RSP3B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1380 300 1380 330 {lab=mid_ip}
@@ -467,10 +457,10 @@ C {lab_pin.sym} 1310 450 0 0 {name=p43 sig_type=std_logic lab=SK3}
 C {lab_pin.sym} 1480 460 0 1 {name=p44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 560 0 1 {name=p45 sig_type=std_logic lab=VSS}
 T {13.0 fF unit: 26.0 fF plates, 2.60 um} 1320 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1740 360 0 0 {name=CSP4A model=cap_cmim w=4.91e-6 l=4.91e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 450 0 0 {name=MSP4 l=0.13u w=3.70u ng=1 m=1 ad=1.258p as=1.258p pd=8.08u ps=8.08u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1740 360 0 0 {name=CSP4A model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 450 0 0 {name=MSP4 l=0.13u w=4.22u ng=1 m=1 ad=1.435p as=1.435p pd=9.12u ps=9.12u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1740 540 2 0 {name=CSP4B model=cap_cmim w=4.91e-6 l=4.91e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 540 2 0 {name=CSP4B model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1840 430 0 0 {name=RSP4A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1920 530 0 0 {name=RSP4B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1740 300 1740 330 {lab=mid_ip}
@@ -486,10 +476,10 @@ C {lab_pin.sym} 1670 450 0 0 {name=p47 sig_type=std_logic lab=SK4}
 C {lab_pin.sym} 1840 460 0 1 {name=p48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 560 0 1 {name=p49 sig_type=std_logic lab=VSS}
 T {18.5 fF unit: 37.0 fF plates, 3.70 um} 1680 620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 360 0 0 {name=CSP5A model=cap_cmim w=5.33e-6 l=5.33e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 450 0 0 {name=MSP5 l=0.13u w=4.34u ng=1 m=1 ad=1.476p as=1.476p pd=9.36u ps=9.36u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2100 360 0 0 {name=CSP5A model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 450 0 0 {name=MSP5 l=0.13u w=5.14u ng=1 m=1 ad=1.748p as=1.748p pd=10.96u ps=10.96u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 2100 540 2 0 {name=CSP5B model=cap_cmim w=5.33e-6 l=5.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 540 2 0 {name=CSP5B model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2200 430 0 0 {name=RSP5A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2280 530 0 0 {name=RSP5B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2100 300 2100 330 {lab=mid_ip}
@@ -527,10 +517,10 @@ T {25.7 fF unit: 51.4 fF plates, 5.14 um} 2400 620 0 0 0.2 0.2 {}
 T {SKEW BANK ACROSS C2QN, SAME UNITS} 200 740 0 0 0.3 0.3 {}
 N 120 900 2460 900 {lab=mid_in}
 N 300 1200 2750 1200 {lab=QN}
-C {sg13g2_pr/cap_cmim.sym} 300 960 0 0 {name=CSN0A model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 280 1050 0 0 {name=MSN0 l=0.13u w=1.75u ng=1 m=1 ad=0.595p as=0.595p pd=4.18u ps=4.18u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 300 960 0 0 {name=CSN0A model=cap_cmim w=3.30e-6 l=3.30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 1050 0 0 {name=MSN0 l=0.13u w=1.69u ng=1 m=1 ad=0.5746p as=0.5746p pd=4.06u ps=4.06u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 300 1140 2 0 {name=CSN0B model=cap_cmim w=3.36e-6 l=3.36e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1140 2 0 {name=CSN0B model=cap_cmim w=3.30e-6 l=3.30e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 400 1030 0 0 {name=RSN0A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 480 1130 0 0 {name=RSN0B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 300 900 300 930 {lab=mid_in}
@@ -546,10 +536,10 @@ C {lab_pin.sym} 230 1050 0 0 {name=p61 sig_type=std_logic lab=SK0}
 C {lab_pin.sym} 400 1060 0 1 {name=p62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1160 0 1 {name=p63 sig_type=std_logic lab=VSS}
 T {8.75 fF unit: 17.5 fF plates, 1.75 um} 240 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 660 960 0 0 {name=CSN1A model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1050 0 0 {name=MSN1 l=0.13u w=1.99u ng=1 m=1 ad=0.677p as=0.677p pd=4.66u ps=4.66u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 660 960 0 0 {name=CSN1A model=cap_cmim w=3.52e-6 l=3.52e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1050 0 0 {name=MSN1 l=0.13u w=1.92u ng=1 m=1 ad=0.6528p as=0.6528p pd=4.52u ps=4.52u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 660 1140 2 0 {name=CSN1B model=cap_cmim w=3.59e-6 l=3.59e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 660 1140 2 0 {name=CSN1B model=cap_cmim w=3.52e-6 l=3.52e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 760 1030 0 0 {name=RSN1A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 840 1130 0 0 {name=RSN1B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 660 900 660 930 {lab=mid_in}
@@ -565,10 +555,10 @@ C {lab_pin.sym} 590 1050 0 0 {name=p65 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} 760 1060 0 1 {name=p66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 1160 0 1 {name=p67 sig_type=std_logic lab=VSS}
 T {9.95 fF unit: 19.9 fF plates, 1.99 um} 600 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1020 960 0 0 {name=CSN2A model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MSN2 l=0.13u w=2.24u ng=1 m=1 ad=0.762p as=0.762p pd=5.16u ps=5.16u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1020 960 0 0 {name=CSN2A model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MSN2 l=0.13u w=2.16u ng=1 m=1 ad=0.7344p as=0.7344p pd=5u ps=5u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1020 1140 2 0 {name=CSN2B model=cap_cmim w=3.81e-6 l=3.81e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1020 1140 2 0 {name=CSN2B model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1120 1030 0 0 {name=RSN2A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1200 1130 0 0 {name=RSN2B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1020 900 1020 930 {lab=mid_in}
@@ -584,10 +574,10 @@ C {lab_pin.sym} 950 1050 0 0 {name=p69 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 1120 1060 0 1 {name=p70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 1160 0 1 {name=p71 sig_type=std_logic lab=VSS}
 T {11.2 fF unit: 22.4 fF plates, 2.24 um} 960 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1380 960 0 0 {name=CSN3A model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1050 0 0 {name=MSN3 l=0.13u w=2.60u ng=1 m=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1380 960 0 0 {name=CSN3A model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1050 0 0 {name=MSN3 l=0.13u w=2.50u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1380 1140 2 0 {name=CSN3B model=cap_cmim w=4.11e-6 l=4.11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1380 1140 2 0 {name=CSN3B model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1480 1030 0 0 {name=RSN3A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1560 1130 0 0 {name=RSN3B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1380 900 1380 930 {lab=mid_in}
@@ -603,10 +593,10 @@ C {lab_pin.sym} 1310 1050 0 0 {name=p73 sig_type=std_logic lab=SK3}
 C {lab_pin.sym} 1480 1060 0 1 {name=p74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 1160 0 1 {name=p75 sig_type=std_logic lab=VSS}
 T {13.0 fF unit: 26.0 fF plates, 2.60 um} 1320 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1740 960 0 0 {name=CSN4A model=cap_cmim w=4.91e-6 l=4.91e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1050 0 0 {name=MSN4 l=0.13u w=3.70u ng=1 m=1 ad=1.258p as=1.258p pd=8.08u ps=8.08u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 1740 960 0 0 {name=CSN4A model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1050 0 0 {name=MSN4 l=0.13u w=4.22u ng=1 m=1 ad=1.435p as=1.435p pd=9.12u ps=9.12u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 1740 1140 2 0 {name=CSN4B model=cap_cmim w=4.91e-6 l=4.91e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1740 1140 2 0 {name=CSN4B model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1840 1030 0 0 {name=RSN4A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 1920 1130 0 0 {name=RSN4B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 1740 900 1740 930 {lab=mid_in}
@@ -622,10 +612,10 @@ C {lab_pin.sym} 1670 1050 0 0 {name=p77 sig_type=std_logic lab=SK4}
 C {lab_pin.sym} 1840 1060 0 1 {name=p78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 1160 0 1 {name=p79 sig_type=std_logic lab=VSS}
 T {18.5 fF unit: 37.0 fF plates, 3.70 um} 1680 1220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 960 0 0 {name=CSN5A model=cap_cmim w=5.33e-6 l=5.33e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1050 0 0 {name=MSN5 l=0.13u w=4.34u ng=1 m=1 ad=1.476p as=1.476p pd=9.36u ps=9.36u model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/cap_cmim.sym} 2100 960 0 0 {name=CSN5A model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1050 0 0 {name=MSN5 l=0.13u w=5.14u ng=1 m=1 ad=1.748p as=1.748p pd=10.96u ps=10.96u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {sg13g2_pr/cap_cmim.sym} 2100 1140 2 0 {name=CSN5B model=cap_cmim w=5.33e-6 l=5.33e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 1140 2 0 {name=CSN5B model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 2200 1030 0 0 {name=RSN5A w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rhigh.sym} 2280 1130 0 0 {name=RSN5B w=0.5e-6 l=7e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 2100 900 2100 930 {lab=mid_in}

@@ -7,8 +7,9 @@ snap internal
 
 # CHANNEL
 # Metal3 buses. Every bus next to another signal bus lies beside the net
-# that a filter capacitor already joins it to, so the coupling only adds to
-# that capacitor, and each of the eight capacitors gets one such pair.
+# that a filter capacitor or a skew bank already joins it to, so the coupling
+# only adds to that capacitance, and each of the six capacitors and the two
+# Q banks gets one such pair.
 # Nets of the banks below the channel lie below those of the banks above.
 # Empty tracks keep the three groups apart, and each signal bus spans only
 # its own taps and, for a port, the label at the left end.
@@ -196,12 +197,10 @@ set top_end $right
 # moved right until its Metal4 taps clear those of stage 1.
 set x 4.0
 foreach {name plate top bottom} {
-    C2DUM0 5.51 VSS VSS
-    C2QN 2.78 QN mid_in
-    C2IN 5.51 IN mid_qp
-    C2QP 2.78 QP mid_ip
-    C2IP 5.51 IP mid_qn
-    C2DUM1 5.51 VSS VSS
+    C2DUM0 4.95 VSS VSS
+    C2IN 4.95 IN mid_qp
+    C2IP 4.95 IP mid_qn
+    C2DUM1 4.95 VSS VSS
 } {
     set half_plate [expr {$plate / 2.0 + 0.6}]
     for {set step 0} {$step < 400} {incr step} {
@@ -209,13 +208,13 @@ foreach {name plate top bottom} {
         set x [expr {$x + 0.1}]
     }
     set right [channel_cap $name $plate $top $bottom $x -2.0 -1]
-    set x [expr {$right + 1.64 + 5.51 / 2.0}]
+    set x [expr {$right + 1.64 + 4.95 / 2.0}]
 }
 set second_end $right
 
 # BANKS
-# Four rows of seven units, each across one second-stage capacitor: the
-# skew units across C2QP (P) and C2QN (N) next to the channel, the
+# Four rows of seven units: the
+# skew units from mid_ip to QP (P) and mid_in to QN (N) next to the channel, the
 # always-off copies across C2IP (DP) and C2IN (DN) beyond them. Every unit is
 # a column: Ca (mid node to node a), the switch, Cb (output to node b), and
 # the returns RA and RB. The top plates of a row's Ca and of its Cb are
@@ -226,12 +225,12 @@ set second_end $right
 set largest [expr {5.80 / 2.0 + 0.6}]
 set unit_pitch [expr {max(7.2, 2.0 * $largest + 1.0)}]
 set units {
-    0 3.36 1.75
-    1 3.59 1.99
-    2 3.81 2.24
-    3 4.11 2.60
-    4 4.91 3.70
-    5 5.33 4.34
+    0 3.30 1.69
+    1 3.52 1.92
+    2 3.74 2.16
+    3 4.03 2.50
+    4 5.25 4.22
+    5 5.80 5.14
     6 5.80 5.14
 }
 
