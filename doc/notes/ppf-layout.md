@@ -8,8 +8,9 @@ layers that Magic leaves out of its rhigh cells, and writes `build/gds/ppf.gds`.
 
 - A channel of 20 Metal3 buses runs left to right through the middle. Each signal bus lies beside
   the net that a filter capacitor already joins it to (QP beside mid_ip, IP beside mid_qn, FP beside
-  mid_qp and so on), so the bus coupling only adds to that capacitor, and each of the eight
-  capacitors gets one such pair (2 to 5 fF). Empty tracks separate the three groups of signal buses,
+  mid_qp and so on), so the bus coupling only adds to that capacitor or bank, and each of the six
+  capacitors and the two Q banks gets one such pair (2 to 5 fF). Since the bank was resized the Q
+  branch has no fixed second-stage capacitor, and its bus pair is the only fixed coupling there. Empty tracks separate the three groups of signal buses,
   and every signal bus spans only its own taps, or reaches the port label at the left end.
 - Above the channel sits the resistor row: the eight 100 ohm rsil arms with a dummy at each end,
   stage 2 mirrored about the centre (R1IP R1QP R1IN R1QN R2QN R2IN R2QP R2IP), so every phase has its
@@ -17,8 +18,8 @@ layers that Magic leaves out of its rhigh cells, and writes `build/gds/ppf.gds`.
   resistors, the stage 2 capacitors below the channel in the same mirrored order, each row between two
   dummy capacitors with both plates on VSS. They reach the buses on Metal4, with their top plates
   brought out on TopMetal1.
-- Right of the channel are four bank rows of seven units: the skew units across C2QP (P) and C2QN
-  (N) next to the channel, the always-off units across C2IP (DP) and C2IN (DN) beyond them. P and DP
+- Right of the channel are four bank rows of seven units: the skew units from mid_ip to QP (P) and
+  from mid_in to QN (N) next to the channel, the always-off units across C2IP (DP) and C2IN (DN) beyond them. P and DP
   lie above the channel, N and DN below it, mirrored. The top plates of each row's Ca and Cb are joined
   by a TopMetal1 line that drops to its bus left of the banks. The nets of the rows below the channel
   use only buses below those of the rows above, so the four drop tracks are shared. The rows are
@@ -27,8 +28,8 @@ layers that Magic leaves out of its rhigh cells, and writes `build/gds/ppf.gds`.
   Cb row (within 12 um of every switch), and one VSS strap right of all rows joins them to the
   channel. The always-off units hold their gates on their own row's VSS line.
 
-The cell is 23,626 um² (ppf.area_um2) and Magic extracts 582 fF of wiring in all (ppf.wiring_fF),
-from `signoff run signoff/ppf.toml`.
+The cell is 23,626 um² (ppf.area_um2) and Magic extracts 576 fF of wiring in all (ppf.wiring_fF,
+582 fF before the bank was resized), from `signoff run signoff/ppf.toml`.
 
 ## What failed
 

@@ -5,33 +5,49 @@
 The filter is two RC polyphase stages in rsil and cap_cmim only. The LO drives the I inputs (FP, FN)
 and the Q inputs sit on qcm, which two 6 kohm rhigh parts hold at the LO common mode and which carries
 no AC by symmetry. Every arm is a 100 ohm rsil, 2 um wide. Stage 1 has 95 fF (pole at 16.8 GHz).
-Stage 2 has 46.4 fF on the I branch, and 12 fF plus the switched units on the Q branch (55 fF at
-ST = 4, pole near 27 GHz with the wiring). The drawn wiring adds 2 to 5 fF beside every filter
-capacitor (the bus pairs in the layout note) and 15 to 21 fF from every stage output to ground, to the
-SK lines or to inner nodes of the banks. The stage values were chosen on the extracted layout, so that
-the I/Q ratio at ST = 4 lies where GT can correct 15 % either way at every corner and its drift from
-27 C is shared by the hot and the cold corner.
+Stage 2 has 37.6 fF on the I branch. The Q branch has no fixed capacitor: the switched units (41 fF
+at ST = 4) and the bus pair of the channel (about 4 fF) set its pole. The drawn wiring adds 2 to 5 fF
+beside every filter capacitor (the bus pairs in the layout note) and 15 to 21 fF from every stage
+output to ground, to the SK lines or to inner nodes of the banks.
 
-The skew bank has seven units across C2QP and seven across C2QN, switched in thermometer order by
-SK0 to SK6. Each unit is two plates of twice its value in series through an sg13_lv_nmos, and both
-inner nodes return to ground through 20 kohm of rhigh. The I branch carries the same fourteen units
-with their gates held off, across C2IP and C2IN, so that both branches see the same junction and plate
-load.
+The skew bank has seven units from mid_ip to QP and seven from mid_in to QN, switched in thermometer
+order by SK0 to SK6. Each unit is two plates of twice its value in series through an sg13_lv_nmos,
+and both inner nodes return to ground through 20 kohm of rhigh. The I branch carries the same
+fourteen units with their gates held off, across C2IP and C2IN, so that both branches see the same
+junction and plate load.
 
-| Unit | SK line | Value on (fF) | Plates (fF, each) | Switch W (um) |
+| Unit | SK line | Value on (fF) | Plate side (um) | Switch W (um) |
 |---|---|---|---|---|
-| 0 | SK0 | 8.75 | 17.5 | 1.75 |
-| 1 | SK1 | 9.95 | 19.9 | 1.99 |
-| 2 | SK2 | 11.2 | 22.4 | 2.24 |
-| 3 | SK3 | 13.0 | 26.0 | 2.60 |
-| 4 | SK4 | 18.5 | 37.0 | 3.70 |
-| 5 | SK5 | 21.7 | 43.4 | 4.34 |
-| 6 | SK6 | 25.7 | 51.4 | 5.14 |
+| 0 | SK0 | 8.44 | 3.30 | 1.69 |
+| 1 | SK1 | 9.59 | 3.52 | 1.92 |
+| 2 | SK2 | 10.80 | 3.74 | 2.16 |
+| 3 | SK3 | 12.51 | 4.03 | 2.50 |
+| 4 | SK4 | 21.09 | 5.25 | 4.22 |
+| 5 | SK5 | 25.69 | 5.80 | 5.14 |
+| 6 | SK6 | 25.69 | 5.80 | 5.14 |
 
-Units 0 to 3 give about 2.1 degrees a step and units 4 to 6 about 2.6, so that both halves of the
-range reach 7.6 degrees at every corner. The total range of the bank is what the wiring limits, and
-we split it about ST = 4 rather than make every step equal. The switch is 0.2 um wide for every fF of
-its unit.
+Units 0 to 3 give about 2.3 degrees a step at tt and units 4 to 6 about 2.4 to 3.4. The upper units
+are at the largest plate that the bank rows hold inside the filter's outline, and the lower units
+are sized so that both halves of the range are equal at ss with wcs passives and 27 C, the corner
+where the reach is shortest. The switch is 0.2 um wide for every fF of its unit.
+
+## Testbench
+
+The testbench drives the filter through the input stage and loads it with both VGAs, from the
+cells' own netlists (the input stage and the bias as schematics, the VGA as drawn), at GT = 8 and
+state 0. Every unit loads its VGA's input alike whether it is on or off, so one state serves every
+ST code. Only the filter is listed in `signoff/ppf.toml` together with the VGA, whose DRC and LVS
+therefore run there too. The input stage, the output stage and the bias are not listed, and signoff
+keeps the deck's own `.include` of their netlists, which was checked by running the deck through
+`signoff sim`: the unlisted cells and their nested includes appear in the run's deck.
+
+The first testbench drove the filter from ideal 2.6 mA sinks and loaded it with 0.8 mA followers into
+60 fF and a fixed collector, where the macro has 4.6 mA sinks behind 150 ohm and 1 mA followers into
+1.35 pF and 15 units of bases. With the first drawn bank it gave 8.28 / 7.70 degrees of reach at tt,
+while the macro's output gave +7.32 / -6.81. On the new testbench the same bank reads 7.33 / 6.81
+degrees at tt, which the macro reproduces, and 6.84 / 6.89 at slow_cold and 7.35 / 6.81 at fast_hot
+(`signoff run signoff/ppf.toml`, extracted filter and VGA), so the locked row failed. The GT range
+that the testbench used to print from a constant step was removed, because rotate measures it.
 
 ## What failed on the way
 
@@ -66,60 +82,94 @@ The schematic trials ran as plain ngspice AC at 24.125 GHz on a netlist of the s
 the kit's corner libraries and the testbench's followers. The layout rounds ran `signoff extract` and
 `signoff sim signoff/ppf.toml ppf --corner tt`.
 
+### Resizing on the real loads
+
+On the real loads the first drawn bank reached 6.01 / 5.83 degrees at ss with wcs passives at the
+trim's 27 C and 2.5 V, 17 % short. The attempts below ran the testbench deck that `signoff sim
+signoff/ppf.toml ppf` writes, in plain ngspice, with the extracted filter's plates and switch widths
+edited in place, at that corner:
+
+| Attempt | Change | Reach down / up (deg) | Largest step over mean |
+|---|---|---|---|
+| 1 | Units 4 to 6 all at the largest plate (5.80 um) | 5.89 / 6.49 | 1.54 |
+| 2 | As 1, lower plates 7 % larger, fixed Q capacitors 2.0 um (the generator's smallest) | 7.46 / 6.51 | 1.38 |
+| 3 | Switches at 0.3 and 0.14 um a fF, first bank | 6.20 / 5.48 and 5.17 / 5.91 | 1.14 and 1.25 |
+| 4 | First lower units with 0.3 um a fF, upper plates 5.50, 5.80 and 5.80 um, fixed Q 2.0 um, C2I 5.2 um | 7.18 / 6.28 | 1.27 |
+| 5 | First lower units, fixed Q 2.0 um, C2I 5.2 um | 6.67 / 7.03 | 1.53 |
+| 6 | Fixed Q capacitors removed, lower plates 7 % larger | 8.77 / 6.84 | 1.20 |
+| 7 | Fixed Q capacitors removed, lower plates 2 % smaller than the first bank, C2I 4.95 um (drawn) | 7.57 / 7.59 | 1.31 |
+
+Every fF on the Q nodes at ST = 4, switched or fixed, lowers every unit's effect, and the wider
+switches add junction load where the narrower ones add loss. The fixed capacitor only loaded the
+node, so the lower units took over its share and the upper units went to the largest plate that the
+rows hold. Attempt 7 was drawn. Its layout keeps the filter's outline and port positions, passes DRC
+and LVS in `signoff run signoff/ppf.toml`, and its extraction reads 8.05 / 7.88 degrees at that
+corner on the macro, more than the edited netlist because the fixed capacitors' wiring went too.
+
 ## I/Q ratio drift from 27 C
 
-The ratio at ST = 4 moves by 2.21 % from 27 C to -20 C at slow_cold and by 1.35 % from 27 C to 85 C at
-fast_hot on the extracted filter, against the project's limit of 1.5 %. The rsil arms carry
-+3100 ppm/K, so RC moves by about 18 % from 27 to 85 C, and the I/Q ratio of a two-stage filter is
-flat in RC only near the middle of its stagger. The corners already sit at 0.77 and 1.25 of nominal
-RC at 27 C, so the temperature step lands on the slope of the response. An ideal solve of the plain
-filter over every pole pair from 15 to 45 GHz with equal arms found no drift under 2.55 %. Along the
-way the stage values traded the two corners against each other: 0.36 % at slow_cold came with 3.27 %
-at fast_hot, and 1.4 % at fast_hot with 2.3 % at slow_cold. The first cut met the row with rhigh in
-series in every arm, but that filter spread by 25 % with process and is not the specified rsil and
-cap_cmim filter. The row stays open in the pending list, and its cost is judged by rms_phase at the hot
-and cold corners after a 27 C trim.
+With the resized bank, the ratio at ST = 4 moves by 0.55 % from 27 C to -20 C at slow_cold and by
+3.15 % from 27 C to 85 C at fast_hot on the extracted filter, against the project's limit of 1.5 %
+(before the resize 2.47 % and 1.27 % on the same testbench). The rsil arms carry +3100 ppm/K, so RC
+moves by about 18 % from 27 to 85 C, and the I/Q ratio of a two-stage filter is flat in RC only near
+the middle of its stagger. Without the fixed Q capacitor the Q pole sits higher and the hot corner
+lands further down the slope. A larger C2I moved it back only a little: 5.45 um against 4.95 um took
+the drift at the hot end from 3.7 to 2.9 % and moved the skew at ST = 4 by 1.5 degrees (trial decks
+as above, ff with bcs at 27 C and 85 C). The corners already sit at 0.77 and 1.25 of nominal RC at
+27 C. An ideal solve of the plain filter over every pole pair from 15 to 45 GHz with equal arms found
+no drift under 2.55 %. The first cut met the row with rhigh in series in every arm, but that filter
+spread by 25 % with process and is not the specified rsil and cap_cmim filter. The row stays open in
+the pending list, and its cost is judged by rms_phase at the hot and cold corners after a 27 C trim.
 
 ## Results
 
-`signoff run signoff/ppf.toml` (extracted layout, 24.125 GHz, ST = 4 unless stated). The same figures
-come from `signoff sim signoff/picvex.toml ppf`, which now simulates the extracted filter too.
+`signoff sim signoff/picvex.toml ppf --corner tt,slow_cold,fast_hot --samples 0` (extracted filter
+and VGAs, 24.125 GHz, ST = 4 unless stated). `signoff run signoff/ppf.toml` gives the same skew figures.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Reach from ST = 4 down to ST = 0 (deg) | 8.28 | 7.61 | 8.32 |
-| Reach from ST = 4 up to ST = 7 (deg) | 7.70 | 7.73 | 7.69 |
-| Step, smallest and largest (deg) | 1.99 / 2.66 | 1.75 / 2.63 | 2.01 / 2.66 |
-| Largest step over mean step | 1.17 | 1.20 | 1.16 |
-| Skew at ST = 4 (deg) | -0.19 | 1.03 | -0.73 |
-| I/Q ratio at ST = 4 | 1.046 | 1.059 | 1.042 |
-| GT reach below and above that ratio (%) | 19.1 / 20.8 | 20.1 / 19.2 | 18.8 / 21.2 |
-| Largest Q amplitude change a step (%) | 1.92 | 2.40 | 1.51 |
-| I output (mV, 1 V source EMF) | 239 | 243 | 232 |
-| Loss from the filter input to I (dB) | 10.6 | 10.3 | 10.9 |
-| Ratio drift from 27 C (%) | 0 | 2.21 | 1.35 |
-| Skew drift from 27 C (deg) | 0 | 0.01 | 0.14 |
+| Reach from ST = 4 down to ST = 0 (deg) | 9.35 | 8.95 | 9.20 |
+| Reach from ST = 4 up to ST = 7 (deg) | 8.95 | 9.21 | 8.85 |
+| Step, smallest and largest (deg) | 2.32 / 3.36 | 2.14 / 3.42 | 2.29 / 3.31 |
+| Largest step over mean step | 1.29 | 1.32 | 1.28 |
+| Skew at ST = 4 (deg) | 0.83 | 2.02 | 0.30 |
+| I/Q ratio at ST = 4 | 1.003 | 1.013 | 1.008 |
+| Largest Q amplitude change a step (%) | 1.55 | 2.09 | 1.09 |
+| Loss from the filter input to I (dB) | 11.5 | 11.2 | 11.7 |
+| Ratio drift from 27 C (%) | 0 | 0.55 | 3.15 |
+| Skew drift from 27 C (deg) | 0 | 0.08 | 0.02 |
 
-GT covers I weights from 0.792 to 1.182 of nominal, so a die whose other I/Q error is e can be trimmed
-while 1/(ratio (1 + e)) stays in that range. The testbench prints that room on both sides as
-gt_reach_low_pct and gt_reach_high_pct.
+At the macro's output, `signoff sim signoff/picvex.toml reach --corner CORNER --samples 0` measures
+the Q-only state against the I-only state at every ST code, GT = 8, 27 C and 2.5 V with each
+corner's process and passives:
 
-With the extracted filter in the whole macro, `signoff sim signoff/picvex.toml rotate --corner CORNER
---samples 0` gives the following after a 27 C trim.
+| Corner's process | Reach down (deg) | Reach up (deg) | Largest step over mean | I/Q at ST = 4 |
+|---|---|---|---|---|
+| tt | 9.35 | 8.94 | 1.29 | 1.008 |
+| ss, wcs passives | 8.05 | 7.88 | 1.30 | 1.019 |
+| ff, bcs passives | 10.46 | 10.16 | 1.29 | 1.051 |
+
+The first drawn bank gave +7.32 / -6.81 degrees there at tt and +6.01 / -5.83 for ss with wcs
+passives.
+
+`signoff sim signoff/picvex.toml rotate --corner CORNER --samples 0` after a 27 C trim, with the GT
+reference of this round (design note on the GT reference):
 
 | Corner | RMS phase (deg) | RMS gain (dB) | Largest step error (deg) | GT | ST |
 |---|---|---|---|---|---|
-| tt | 1.09 | 0.33 | 1.87 | 6 | 4 |
-| slow_cold | 1.04 | 0.33 | 2.07 | 4 | 5 |
-| fast_hot | 1.18 | 0.33 | 2.00 | 5 | 4 |
+| tt | 1.08 | 0.28 | 1.22 | 8 | 4 |
+| slow_cold | 1.53 | 0.28 | 1.60 | 7 | 4 |
+| fast_hot | 1.14 | 0.31 | 1.47 | 6 | 4 |
 
-The I output is 239 mV at tt here against 345 mV on the schematic with 3 to 4 fF of estimated
-wiring, so the drawn filter costs about 3 dB of LO at the VGA inputs. `signoff sim
-signoff/picvex.toml swing --corner slow_cold --samples 0` gives 154.7 mV into the mixer quad with the
-extracted filter, against 181.9 mV with the first cut's schematic filter and the 200 mV that the
-amplitude row asks for.
+Against the first bank (1.20, 1.40 and 0.71 degrees with the same reference mirror) the larger steps
+leave a larger skew residual after the search (up to half of 3.4 degrees), and fast_hot carries the
+larger ratio drift. The rows hold with 0.47 degrees to spare at slow_cold, but the stretch row of
+1.5 degrees is missed there on the nominal die.
 
 ## Trim with injected errors
+
+These figures are from the first drawn bank and the old GT reference. The trim bench was not run
+again with the resized bank.
 
 `signoff sim signoff/picvex.toml trim --corner tt --samples 0` with the extracted filter and VGAs:
 

@@ -61,9 +61,20 @@ With the reordered layout and the 1.35 pF coupling capacitors:
 The rotate run at slow_cold stopped during its AC sweeps when ngspice reached its data size limit
 (3.95 GB of 4.13 GB), after its GT sweep had printed the same -1.44 deg.
 
-## Open
+## With the GT reference centred
 
-The row stays open at about 1.3 deg for a 3-code step at tt. What remains is the quad's own
-junction capacitance at 0.125 mA a device, which only more current in the quads would move. A final
-GT step of at most 2 codes keeps the shift within 1 deg at tt, and that would have to come from
-the trim.
+The GT reference and step changed (design note on the GT reference): the I reference now sits on
+the filter's own ratio and a code is about 3 % of output. The nominal trims then move GT by at most
+two codes, and `signoff sim signoff/picvex.toml rotate --corner CORNER --samples 0` gives:
+
+| Corner | Final GT step | I phase moved |
+|---|---|---|
+| tt | none (GT 8) | 0 deg |
+| slow_cold | 8 to 7 | 0.43 deg |
+| fast_hot | 8 to 6 | 0.999 deg |
+
+The row is met on the nominal die at all three corners, at fast_hot with no margin. The shift per
+code grew with the step, to about 0.45 to 0.5 deg, so a die whose trim moves three codes or more
+(a mismatch sample, or the injected trim cases) still turns I by more than 1 deg. What remains is
+still the quad's own junction capacitance at 0.125 mA a device, and only a circuit that holds the
+quad current when GT moves will remove it.
