@@ -11,6 +11,7 @@ Vcc vcc 0 {vdd}
 Vddd vddd 0 {vddd}
 Iref vcc iref 50u
 xbias iref gt0 gt1 gt2 gt3 nbhv nblv refi refq lpb vbce qon vcc vddd 0 bias
+* GT = 8
 Vgt0 gt0 0 0
 Vgt1 gt1 0 0
 Vgt2 gt2 0 0

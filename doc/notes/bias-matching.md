@@ -55,5 +55,11 @@ drain at 1.48 V against Mir's 1.11 V), and the short PMOS copies ran above their
 210.7 uA, 4.04 times Mn1). Now Mn1 carries 50.15 uA and Mph 201.2 uA (4.01 times). The input-stage
 sink reads 4.35 mA against 4.52 mA before.
 
+With every change of this round, `signoff sim signoff/picvex.toml supply --corner tt --samples 0`
+reads 28.47 mA (29.60 mA in the last CI run), and `signoff sim signoff/picvex.toml swing --corner
+slow_cold --samples 0` gives 211.0 mV into the mixer quad (214 mV in that run) with the smallest
+follower current at 0.207 of its mean. The headroom bench was not run again.
+
 The planted fault (the I reference diode at a tenth of its width) still raises the operating-point
-supply current, to 39.0 mA against 28.2 mA (opcheck, tt, nominal die).
+supply current, to 39.0 mA against 28.2 mA (opcheck, tt, nominal die, with the I reference copy at
+300 uA as first centred).

@@ -55,3 +55,12 @@ far inside 5.6 degrees wherever it gave a figure.
 
 The other cases are listed in the pending list under their own keys, and the filter's reach and
 ratio at wcs and hot are the next filter change.
+
+## Filter reach with the resized bank
+
+The filter testbench now drives the filter through the input stage and loads it with both VGAs, and
+the skew bank was resized on it (design note on the filter). Its deck, as `signoff sim
+signoff/ppf.toml ppf` writes it, was run in plain ngspice with the crossing's models on the new
+extraction. The reach from ST = 4 down and up is 6.80 / 6.62 degrees at x3 and 5.75 / 6.57 at x4,
+against 5.43 and 4.30 with the first bank on the first testbench. Both stay under 7 degrees at 85 C
+with wcs passives, and the rest of the table was not run again.
