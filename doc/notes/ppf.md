@@ -36,10 +36,11 @@ where the reach is shortest. The switch is 0.2 um wide for every fF of its unit.
 The testbench drives the filter through the input stage and loads it with both VGAs, from the
 cells' own netlists (the input stage and the bias as schematics, the VGA as drawn), at GT = 8 and
 state 0. Every unit loads its VGA's input alike whether it is on or off, so one state serves every
-ST code. Only the filter is listed in `signoff/ppf.toml` together with the VGA, whose DRC and LVS
-therefore run there too. The input stage, the output stage and the bias are not listed, and signoff
-keeps the deck's own `.include` of their netlists, which was checked by running the deck through
-`signoff sim`: the unlisted cells and their nested includes appear in the run's deck.
+ST code. The filter and the VGA are the cells listed in `signoff/ppf.toml`, so the VGA's DRC and
+LVS run there too and the testbench gets its extracted netlist. The input stage, the output stage
+and the bias are not listed, and signoff keeps the deck's own `.include` of their netlists. This was
+checked by running the deck through `signoff sim`: the unlisted cells and their nested includes
+appear in the run's deck.
 
 The first testbench drove the filter from ideal 2.6 mA sinks and loaded it with 0.8 mA followers into
 60 fF and a fixed collector, where the macro has 4.6 mA sinks behind 150 ohm and 1 mA followers into
