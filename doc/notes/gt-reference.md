@@ -45,4 +45,7 @@ I-low reach is the narrow side. GT = 14 was not swept. From the shape of the swe
 
 The trim still predicts its GT code with 2.6 % a code, so a move of n codes falls short by about
 n × 0.4 %. The nominal dies move at most two codes and end at I/Q 1.008, 1.000 and 0.997 at tt,
-slow_cold and fast_hot.
+slow_cold and fast_hot. Over the 20 slow_cold seeds (`rotate --corner slow_cold --samples 20`) the
+trim moved GT by up to four codes, and seeds 6 and 7 (GT 5 and 4) ended 2.0 and 2.3 % under Q, so
+the trim must take the step from the circuit. The same seeds turned I by 2.01 and 2.75 degrees, and
+gt_i_phase reads 0 to 2.75 degrees over the seeds (the row itself is judged on the nominal die).

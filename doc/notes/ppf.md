@@ -164,8 +164,12 @@ reference of this round (design note on the GT reference):
 
 Against the first bank (1.20, 1.40 and 0.71 degrees with the same reference mirror) the larger steps
 leave a larger skew residual after the search (up to half of 3.4 degrees), and fast_hot carries the
-larger ratio drift. The rows hold with 0.47 degrees to spare at slow_cold, but the stretch row of
-1.5 degrees is missed there on the nominal die.
+larger ratio drift. Over the 20 fixed seeds at slow_cold (`rotate --corner slow_cold --samples 20`)
+the RMS phase reads 1.29 to 1.91 degrees, against 1.67 at worst in the last CI run. The worst seed
+(7) starts with I 11.9 % above Q, keeps ST = 3 and steps GT from 8 to 4, which turns I by 2.75
+degrees (design note on the GT phase) and, because the trim still predicts with 2.6 % a code, ends
+with I 2.3 % below Q. The row holds with 0.09 degrees to spare, and the stretch row of 1.5 degrees
+is missed on 12 of the 20 seeds and on the nominal die.
 
 ## Trim with injected errors
 
