@@ -169,7 +169,9 @@ the RMS phase reads 1.29 to 1.91 degrees, against 1.67 at worst in the last CI r
 (7) starts with I 11.9 % above Q, keeps ST = 3 and steps GT from 8 to 4, which turns I by 2.75
 degrees (design note on the GT phase) and, because the trim still predicts with 2.6 % a code, ends
 with I 2.3 % below Q. The row holds with 0.09 degrees to spare, and the stretch row of 1.5 degrees
-is missed on 12 of the 20 seeds and on the nominal die.
+is missed on 12 of the 20 seeds and on the nominal die. At fast_hot (`rotate --corner fast_hot
+--samples 20`) the seeds read 0.78 to 1.85 degrees, the worst again seed 7 (I 14.4 % above Q, ST = 3,
+GT 8 to 3, I turned by 2.94 degrees).
 
 ## Trim with injected errors
 
