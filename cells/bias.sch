@@ -5,25 +5,25 @@ V {}
 S {}
 E {}
 T {REFERENCE} 0 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=Mir w=1.25u l=0.45u ng=1 m=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 0 0 0 {name=Mir w=10u l=3.6u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 120 -30 0 1 {name=l1 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 80 0 0 0 {name=l2 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 120 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {50 uA from the pin; thick oxide because the pin can be pulled high} 220 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 220 0 0 {name=Mn1 w=1.25u l=0.45u ng=1 m=1 ad=0.425p as=0.425p pd=3.18u ps=3.18u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {50 uA from the pin; thick oxide because the pin can be pulled high. 10 x 3.6 um: 36 um2 gives 1.2 mV of Vt sigma at the kit's 7 mV um, about 0.6 % between Mir and Mn1, so the whole macro's current no longer rides on this pair} 220 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 220 0 0 {name=Mn1 w=10u l=3.6u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 120 190 0 1 {name=l5 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 80 220 0 0 {name=l6 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 120 250 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 220 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {50 uA copy into the PMOS master} 220 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 440 0 0 {name=Mpm w=10u l=0.5u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {50 uA copy into the PMOS master, same 10 x 3.6 um as Mir} 220 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 440 0 0 {name=Mpm w=20u l=1u ng=4 m=1 ad=3.8p as=5.3p pd=21.52u ps=32.12u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 120 470 0 1 {name=l9 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 80 440 0 0 {name=l10 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 120 410 0 1 {name=l11 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 120 440 0 1 {name=l12 sig_type=std_logic lab=VCC}
-T {PMOS master, 10 um per 50 uA} 220 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 660 0 0 {name=Mph w=40u l=0.5u ng=8 m=1 ad=7.6p as=9.1p pd=43.04u ps=53.64u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {PMOS master, 20 x 1 um per 50 uA: 1.0 mV of Vt sigma at the kit's 4.5 mV um, about 0.5 % against each copy. Every copy keeps L = 1 um and the same W per uA} 220 400 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 660 0 0 {name=Mph w=80u l=1u ng=16 m=1 ad=15.2p as=16.7p pd=86.08u ps=96.68u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 120 690 0 1 {name=l13 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 80 660 0 0 {name=l14 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 120 630 0 1 {name=l15 sig_type=std_logic lab=VCC}
@@ -34,8 +34,8 @@ C {lab_pin.sym} 120 850 0 1 {name=l17 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 80 880 0 0 {name=l18 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 120 910 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 880 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {sink diode, 5 um per 200 uA for every thick-oxide sink} 220 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1100 0 0 {name=Mpl w=10u l=0.5u ng=2 m=1 ad=1.9p as=3.4p pd=10.76u ps=21.36u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {sink diode, 5 um per 200 uA for every thick-oxide sink. It keeps L = 0.45 um like the sinks it sets, the drawn VGA's among them, so its 2.4 % of current sigma is the largest mismatch term left} 220 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1100 0 0 {name=Mpl w=20u l=1u ng=4 m=1 ad=3.8p as=5.3p pd=21.52u ps=32.12u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 120 1130 0 1 {name=l21 sig_type=std_logic lab=NBLV}
 C {lab_pin.sym} 80 1100 0 0 {name=l22 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 120 1070 0 1 {name=l23 sig_type=std_logic lab=VCC}
@@ -48,24 +48,24 @@ C {lab_pin.sym} 120 1350 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 1320 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {thin-oxide diode, 8 um per 50 uA} 220 1280 0 0 0.25 0.25 {}
 T {DAC REFERENCES} 900 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=Mpq w=59.1u l=0.5u ng=10 m=1 ad=11.23p as=13p pd=62.9u ps=75.32u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=Mpq w=126.3u l=1u ng=20 m=1 ad=23.997p as=25.8915p pd=133.9u ps=147.13u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 30 0 1 {name=l29 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 980 0 0 0 {name=l30 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 -30 0 1 {name=l31 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1020 0 0 1 {name=l32 sig_type=std_logic lab=VCC}
-T {295.5 uA, 1.182 times five times the master} 1120 -40 0 0 0.25 0.25 {}
+T {316 uA: 250 uA for the Q diode and 66 uA for its replica of the GT legs at code 8} 1120 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=Mdq w=40u l=1u ng=2 m=1 ad=7.6p as=13.6p pd=40.76u ps=81.36u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 190 0 1 {name=l33 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 980 220 0 0 {name=l34 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 1020 250 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 220 0 1 {name=l36 sig_type=std_logic lab=VSS}
 T {Q reference diode, a whole DAC unit at 250 uA, so the line recovers from switching kicks within a nanosecond; two 20 um fingers like the unit source, because the model's current depends on the finger width} 1120 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=Mpi w=59.1u l=0.5u ng=10 m=1 ad=11.23p as=13p pd=62.9u ps=75.32u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=Mpi w=126.3u l=1u ng=20 m=1 ad=23.997p as=25.8915p pd=133.9u ps=147.13u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 690 0 1 {name=l37 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 660 0 0 {name=l38 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 630 0 1 {name=l39 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1020 660 0 1 {name=l40 sig_type=std_logic lab=VCC}
-T {295.5 uA, as Mpq} 1120 620 0 0 0.25 0.25 {}
+T {316 uA as Mpq, so the I diode carries the Q diode's 250 uA at GT = 8: the filter's own I/Q ratio at ST = 4 and 27 C is 1.00 to 1.04 over the corners, and GT reaches further down than up} 1120 620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=Mdi w=40u l=1u ng=2 m=1 ad=7.6p as=13.6p pd=40.76u ps=81.36u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 850 0 1 {name=l41 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 880 0 0 {name=l42 sig_type=std_logic lab=REFI}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 1020 4430 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 4400 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {inverter} 1120 4360 0 0 0.25 0.25 {}
 T {LOWER-PAIR LEVEL} 1800 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 0 0 0 {name=Mpb w=25u l=0.5u ng=5 m=1 ad=5.5p as=5.5p pd=32.2u ps=32.2u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 0 0 0 {name=Mpb w=50u l=1u ng=10 m=1 ad=9.5p as=11p pd=53.8u ps=64.4u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1920 30 0 1 {name=l93 sig_type=std_logic lab=LPB}
 C {lab_pin.sym} 1880 0 0 0 {name=l94 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1920 -30 0 1 {name=l95 sig_type=std_logic lab=VCC}
@@ -195,42 +195,42 @@ C {lab_pin.sym} 2800 1070 0 0 {name=l119 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 2800 1130 0 0 {name=l120 sig_type=std_logic lab=QON}
 T {0.95 pF to VCC} 2920 1060 0 0 0.25 0.25 {}
 T {TRIM LEGS} 4500 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=Ml0 w=1u l=4u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=Ml0 w=1.45u l=4u ng=1 m=1 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 -30 0 1 {name=l121 sig_type=std_logic lab=l0}
 C {lab_pin.sym} 4580 0 0 0 {name=l122 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 30 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 0 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {6.5 uA unit, 2.6 % of the reference a code; one geometry for every leg keeps the steps equal} 4720 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 220 0 0 {name=Ml1 w=1u l=4u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {9.4 uA unit, 4 % of the 235 uA reference a code; the DAC units turn that into about 3 % of output, so GT spans 15 % each way about every corner's ratio with a code to spare. One geometry for every leg keeps the steps equal} 4720 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 220 0 0 {name=Ml1 w=1.45u l=4u ng=1 m=2 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 190 0 1 {name=l125 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 4580 220 0 0 {name=l126 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 250 0 1 {name=l127 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 220 0 1 {name=l128 sig_type=std_logic lab=VSS}
 T {two units} 4720 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 440 0 0 {name=Ml2 w=1u l=4u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 440 0 0 {name=Ml2 w=1.45u l=4u ng=1 m=4 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 410 0 1 {name=l129 sig_type=std_logic lab=l2}
 C {lab_pin.sym} 4580 440 0 0 {name=l130 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 470 0 1 {name=l131 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 440 0 1 {name=l132 sig_type=std_logic lab=VSS}
 T {four units} 4720 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 660 0 0 {name=Ml3 w=1u l=4u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 660 0 0 {name=Ml3 w=1.45u l=4u ng=1 m=8 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 630 0 1 {name=l133 sig_type=std_logic lab=l3}
 C {lab_pin.sym} 4580 660 0 0 {name=l134 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 690 0 1 {name=l135 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 660 0 1 {name=l136 sig_type=std_logic lab=VSS}
 T {eight units} 4720 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 880 0 0 {name=Mnt w=1u l=4u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 880 0 0 {name=Mnt w=1.45u l=4u ng=1 m=4 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 850 0 1 {name=l137 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4580 880 0 0 {name=l138 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 910 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 880 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {leg bias diode, four units at 26 uA} 4720 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4600 1100 0 0 {name=Mpt w=5.2u l=0.5u ng=1 m=1 ad=1.768p as=1.768p pd=11.08u ps=11.08u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {leg bias diode, four units at 37.5 uA, 1.45 um wide so each unit runs at the density of the first 6.5 uA design} 4720 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 1100 0 0 {name=Mpt w=15u l=1u ng=2 m=1 ad=2.85p as=5.1p pd=15.76u ps=31.36u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 1130 0 1 {name=l141 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4580 1100 0 0 {name=l142 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 4620 1070 0 1 {name=l143 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 4620 1100 0 1 {name=l144 sig_type=std_logic lab=VCC}
-T {26 uA, 0.52 of the master} 4720 1060 0 0 0.25 0.25 {}
+T {37.5 uA, 0.75 of the master} 4720 1060 0 0 0.25 0.25 {}
 T {Q REFERENCE LEGS} 5400 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5500 0 0 0 {name=Mq0 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 -30 0 1 {name=l145 sig_type=std_logic lab=REFQ}
@@ -256,25 +256,25 @@ C {lab_pin.sym} 5480 660 0 0 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5520 690 0 1 {name=l159 sig_type=std_logic lab=lq3}
 C {lab_pin.sym} 5520 660 0 1 {name=l160 sig_type=std_logic lab=VSS}
 T {replica switch, off as GT3 = 1} 5620 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 880 0 0 {name=Mlq0 w=1u l=4u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 880 0 0 {name=Mlq0 w=1.45u l=4u ng=1 m=1 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 850 0 1 {name=l161 sig_type=std_logic lab=lq0}
 C {lab_pin.sym} 5480 880 0 0 {name=l162 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 5520 910 0 1 {name=l163 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5520 880 0 1 {name=l164 sig_type=std_logic lab=VSS}
 T {replica leg} 5620 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 1100 0 0 {name=Mlq1 w=1u l=4u ng=1 m=2 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 1100 0 0 {name=Mlq1 w=1.45u l=4u ng=1 m=2 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 1070 0 1 {name=l165 sig_type=std_logic lab=lq1}
 C {lab_pin.sym} 5480 1100 0 0 {name=l166 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 5520 1130 0 1 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5520 1100 0 1 {name=l168 sig_type=std_logic lab=VSS}
 T {replica leg} 5620 1060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 1320 0 0 {name=Mlq2 w=1u l=4u ng=1 m=4 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 1320 0 0 {name=Mlq2 w=1.45u l=4u ng=1 m=4 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 1290 0 1 {name=l169 sig_type=std_logic lab=lq2}
 C {lab_pin.sym} 5480 1320 0 0 {name=l170 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 5520 1350 0 1 {name=l171 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5520 1320 0 1 {name=l172 sig_type=std_logic lab=VSS}
 T {replica leg} 5620 1280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 1540 0 0 {name=Mlq3 w=1u l=4u ng=1 m=8 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 1540 0 0 {name=Mlq3 w=1.45u l=4u ng=1 m=8 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 1510 0 1 {name=l173 sig_type=std_logic lab=lq3}
 C {lab_pin.sym} 5480 1540 0 0 {name=l174 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 5520 1570 0 1 {name=l175 sig_type=std_logic lab=VSS}
