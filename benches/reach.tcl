@@ -1,7 +1,7 @@
 source [file join [pwd] benches common.tcl]
 
 bench::run {
-    set handle [bench::start [bench::deck reach]]
+    set handle [bench::start_lines reach]
 
     # TRIM CONDITIONS
     # The corner keeps its process and passives, and runs at the trim's
