@@ -10,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CONFIGS := signoff/ppf.toml signoff/vga.toml signoff/core.toml signoff/picvex.toml
 
-.PHONY: all setup netlists layouts pictures table test test-trim test-measure test-vga signoff check clean
+.PHONY: all setup netlists layouts pictures table crossed test test-trim test-measure test-vga signoff check clean
 
 all: netlists layouts build/decoder/decoder.spice build/decoder/truth.txt
 
@@ -72,6 +72,13 @@ table: setup all
 	signoff sim signoff/picvex.toml rotate --corner tt --samples 0 --out build/table; status=$$?; \
 	sed -n '/^gt_sweep/p; /^state /,/^gt_reach_high_pct/p' build/table/spec/rotate/tt/command.log; \
 	exit $$status
+
+# CROSSED CORNERS
+# Each block's shortest bench at the crossings of MOS, passive and HBT corners, temperature and
+# supply that the locked corners leave out, one ngspice at a time. Any run without its figures
+# fails the target after the table (build/crossed/table.md) is written.
+crossed: setup all
+	python3 tools/crossed.py
 
 # TESTS
 test-trim:
