@@ -180,22 +180,25 @@ case, how much it matters, what was changed and the run that now covers it.
      - Worst-case passives at 85 C (ff or ss transistors): the filter's skew reach falls to 4.3 to
        5.4 degrees against 7, because hot rsil puts the poles below 24 GHz.
      - margin outside the locked corners
-     - Not mended yet. The trim runs at 27 C, where the reach at wcs is 7.6 degrees.
-     - crossed-corner runs of ``ppf`` (design note on crossed corners), listed in
+     - Not mended yet. With the resized skew bank it is 5.7 to 6.8 degrees on the filter bench and
+       5.4 to 6.3 on the drawn core. The trim runs at 27 C, where the reach is not affected.
+     - ``make crossed`` (``ppf``, ``core``; design note on crossed corners), listed in
        ``signoff/pending``
    * - X2
      - The same crossings and ss with bcs passives at -20 C: the filter's own ratio rises to 1.12 to
        1.14, so GT reaches only 11 to 13 % above it against 15 %.
      - margin outside the locked corners
-     - Not mended yet. Centring the filter's ratio nearer 1.00 was tried with the trim attempts and
-       cost the injected trim case.
-     - crossed-corner runs of ``ppf``, listed in ``signoff/pending``
+     - The GT reference is centred on the filter's own ratio with a larger step, and the GT sweep
+       runs at trim conditions. GT now reaches 18 to 22 % below and 25 to 30 % above each
+       crossing's own ratio.
+     - ``make crossed`` (``rotate``)
    * - X3
      - ff transistors with wcs passives at -20 C and 2.375 V: the VGA follower sinks sit at 0.25 V,
        near their saturation voltage.
      - margin
-     - Not mended yet.
-     - crossed-corner run of ``opcheck``, listed in ``signoff/pending``
+     - They now sit at 0.285 and 0.272 V against 0.208 V of saturation voltage, 10 mV below
+       slow_cold. The follower floor under the LO swing is not run there yet.
+     - ``make crossed`` (``opcheck``), listed in ``signoff/pending``
    * - X4
      - An ngspice note about gmin stepping lands inside one of the VGA bench's phasor lines, and the
        bench's reader refuses the line (ss, bcs, 85 C, 2.625 V).
@@ -203,6 +206,13 @@ case, how much it matters, what was changed and the run that now covers it.
      - The deck writes its phasors to a file of their own, which the reader takes. The x6 run
        gave 1.01 degrees.
      - crossed-corner run of ``vga`` (design note on crossed corners), ``vga``
+   * - X5
+     - ss or ff transistors with bcs passives: the filter's ratio at 27 C is 1.05, the trim steps GT
+       down two codes, and the I phase moves by 1.027 degrees (ss) and 0.997 degrees (ff) against
+       the 1 degree of gt_i_phase.
+     - margin outside the locked corners
+     - Not mended yet.
+     - ``make crossed`` (``rotate``), listed in ``signoff/pending``
    * - T1
      - The +6 degree injected cases cannot be made with a cap across the Q branch, which only
        lowers the skew.

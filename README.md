@@ -94,8 +94,8 @@ rotate, tt, `signoff sim --samples 20`). It is open.
 
 Rows that are not met, and every part that is not built yet, stand in `signoff/pending`, which CI
 prints first. The crossed corners (transistor and passive corners paired the other way, and both
-temperature ends at both supply ends) were run once outside CI; the design note on crossed corners
-gives the figures and what failed there. Both planted faults are caught in the same run: a
+temperature ends at both supply ends) are run outside CI by `make crossed`, which writes
+`build/crossed/table.md`; the design note on crossed corners gives the figures and what failed there. Both planted faults are caught in the same run: a
 reference diode drawn at a tenth of its width fails the supply row, and crossed stage-1 taps in the
 filter's layout script fail LVS.
 

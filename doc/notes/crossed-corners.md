@@ -2,10 +2,8 @@
 
 The locked corners pair slow transistors with cold, worst-case passives and low supply, and fast
 transistors with hot, best-case passives and high supply. The specification's ranges allow every
-other pairing as well, so each block's shortest bench was run once outside the sign-off at seven
-crossings. The operating-point bench (`opcheck`, the whole macro at state 4) stands for the bias,
-the input and output stages, the filter bench (`ppf`, drawn filter, extracted) for the filter, and
-the VGA bench (`vga` of `signoff/vga.toml`, both drawn VGAs, extracted) for the VGA.
+other pairing as well, so each block's shortest bench is run at seven crossings outside the
+sign-off by `make crossed`:
 
 | Crossing | MOS | rsil, cap, HBT | Temperature | VCC, VDDD |
 |---|---|---|---|---|
@@ -17,50 +15,92 @@ the VGA bench (`vga` of `signoff/vga.toml`, both drawn VGAs, extracted) for the 
 | x6 | ss | bcs | 85 C | 2.625 V, 1.32 V |
 | x7 | ff | wcs | -20 C | 2.375 V, 1.08 V |
 
-Each run is the deck that `signoff sim` writes for tt, with its model sections, temperature and
-supplies replaced, run by plain ngspice (the VGA bench's own reader run after it).
+## How it runs
+
+For each bench the target first runs `signoff sim CONFIG BENCH --corner tt --samples 0`. It then
+takes the deck (or, for a command bench, the header) that this run leaves, replaces the sections of
+cornerMOSlv, cornerMOShv, cornerRES, cornerCAP, cornerHBT and cornerDIO, the temperature, vdd and
+vddd, and runs it with plain ngspice, one run at a time. A command bench gets the SIGNOFF_ variables
+of the crossing and a header of its own. The tt row is run the same way, and its figures must equal
+what signoff printed for tt, otherwise the target fails. Any run that ends in an ngspice error or
+leaves a figure unread also fails it, after the table (`build/crossed/table.md`) is written.
+
+| Bench | Configuration | Block | Netlists |
+|---|---|---|---|
+| opcheck | picvex | bias, input and output stages (whole macro at state 4) | core extracted |
+| ppf | ppf | filter, driven through the input stage and loaded by both VGAs | filter and VGA extracted |
+| vga | vga | both VGAs and the output stage, step error over 32 states | VGA extracted |
+| core | core | skew reach at the summing output of the drawn core | core extracted |
+| rotate | picvex | trim at 27 C and 2.5 V, GT sweep about the crossing's own ratio, rotation at the crossing | core extracted, decoder lines held |
+
+The bias, input and output stages are schematic netlists with their estimated wire loads in every
+bench. The substitution was checked once against signoff's own slow_cold run of opcheck: the same
+header given the slow_cold sections reproduced every printed figure to six digits.
 
 ## Results
 
-| Crossing | DAC node (V) | VGA follower sink drain (V) | Filter I/Q at ST = 4 | Skew reach (deg) | GT reach with I high (%) | Ratio drift from 27 C (%) | VGA step error (deg) |
-|---|---|---|---|---|---|---|---|
-| x1 | 0.430 | 0.387 | 1.121 | 9.92 | 12.6 | 4.34 | 0.93 |
-| x2 | 0.432 | 0.463 | 1.051 | 7.65 | 20.1 | 1.66 | 1.01 |
-| x3 | 0.432 | 0.529 | 1.135 | 5.43 | 11.2 | 5.44 | 1.42 |
-| x4 | 0.413 | 0.347 | 1.136 | 4.30 | 11.2 | 4.87 | 1.40 |
-| x5 | 0.460 | 0.597 | 1.096 | 9.96 | 15.2 | 3.77 | 0.88 |
-| x6 | 0.435 | 0.713 | 1.041 | 7.60 | 21.2 | 1.36 | 1.01 |
-| x7 | 0.494 | 0.253 | 1.056 | 7.84 | 19.5 | 2.42 | 1.33 |
+Nominal die, `make crossed`. The tt row is the same rerun at the typical corner.
 
-Every operating point converged, the DAC node stays above 0.41 V and the VGA keeps its step error
-far inside 5.6 degrees wherever it gave a figure.
+| Crossing | DAC node (V) | VGA sink drains I / Q (V) | Filter reach down / up (deg) | Filter I/Q at ST = 4 | Ratio drift from 27 C (%) | Core reach down / up (deg) | VGA step error (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.441 | 0.495 / 0.487 | 9.29 / 8.89 | 1.003 | 0 | 8.72 / 8.36 | 0.92 |
+| x1 | 0.424 | 0.394 / 0.391 | 11.08 / 11.38 | 1.128 | 6.16 | 10.53 / 10.80 | 0.91 |
+| x2 | 0.412 | 0.485 / 0.480 | 8.72 / 8.85 | 1.020 | 3.43 | 8.22 / 8.32 | 0.92 |
+| x3 | 0.403 | 0.587 / 0.562 | 6.75 / 6.57 | 1.045 | 3.81 | 6.30 / 6.12 | 1.04 |
+| x4 | 0.407 | 0.372 / 0.351 | 5.71 / 6.52 | 1.052 | 3.26 | 5.39 / 6.10 | 1.06 |
+| x5 | 0.425 | 0.624 / 0.621 | 11.78 / 11.31 | 1.099 | 5.59 | 11.12 / 10.71 | 0.93 |
+| x6 | 0.420 | 0.730 / 0.726 | 9.00 / 8.71 | 1.008 | 3.15 | 8.45 / 8.18 | 0.92 |
+| x7 | 0.470 | 0.285 / 0.272 | 9.42 / 9.20 | 1.008 | 0.75 | 8.87 / 8.67 | 0.96 |
+
+The rotate bench trims at 27 C and 2.5 V with the crossing's process and passives, so x1 and x6,
+x2 and x5, and x3 and x7 share their trim and GT figures. The ratio is the I/Q ratio at GT = 8 and
+the kept ST, and the GT step is the one that the trim measured on the circuit.
+
+| Crossing | GT, ST | GT step (%) | I/Q at GT = 8 | GT reach low / high (%) | I phase of the GT step (deg) | Residual (steps) | RMS phase (deg) | RMS gain (dB) | Step error (deg) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 8, 4 | 3.068 | 1.008 | 17.6 / 31.4 | 0.00 | 0.27 | 0.98 | 0.28 | 1.11 |
+| x1 | 6, 4 | 3.139 | 1.053 | 21.6 / 26.9 | 1.027 | 0.05 | 1.75 | 0.38 | 1.69 |
+| x2 | 6, 4 | 3.000 | 1.050 | 20.9 / 25.4 | 0.997 | 0.14 | 0.75 | 0.29 | 1.25 |
+| x3 | 7, 4 | 2.951 | 1.020 | 18.0 / 28.3 | 0.452 | 0.00 | 1.54 | 0.27 | 1.78 |
+| x4 | 7, 4 | 3.113 | 1.021 | 18.7 / 30.4 | 0.433 | 0.06 | 1.95 | 0.33 | 2.16 |
+| x5 | 6, 4 | 3.000 | 1.050 | 20.9 / 25.4 | 0.997 | 0.14 | 0.85 | 0.31 | 1.16 |
+| x6 | 6, 4 | 3.139 | 1.053 | 21.6 / 26.9 | 1.027 | 0.05 | 1.18 | 0.31 | 1.43 |
+| x7 | 7, 4 | 2.951 | 1.020 | 18.0 / 28.3 | 0.452 | 0.00 | 1.51 | 0.28 | 1.43 |
+
+Every run gave its figures and the tt rerun matched signoff's tt figures. Every operating point
+converged, two of them in rotate at x7 only on the bench's retry with Sparse after a reset. The VGA
+bench writes its phasors to a file of their own, because in the first crossed runs an ngspice note
+landed inside a phasor line at x6 and the reader refused it. It gave its figures at every crossing. The DAC node stays above 0.40 V, the VGA step error below 1.1 degrees, and the
+specification's rotation rows hold at every crossing after a 27 C trim (RMS phase at most 1.95
+against 2.0 degrees at x4, RMS gain at most 0.38 dB).
 
 ## What failed
 
-- The filter's skew reach falls to 5.4 and 4.3 degrees where worst-case passives meet 85 C (x3, x4),
-  against the 7 degrees of the locked row. rsil rises about 18 % from 27 to 85 C on top of the wcs
-  corner, so the poles sit below 24 GHz and each unit turns Q less. The trim itself runs at 27 C,
-  where the wcs reach is 7.6 degrees (slow_cold figure), but the row is judged at the corner's
-  temperature.
-- GT reaches only 11 to 13 % above the filter's own ratio where the passives and the temperature
-  pull the ratio up to 1.12 to 1.14 (x1, x3, x4), against the 15 % of the project's row.
-- The filter's ratio drift from 27 C reaches 4.3 to 5.4 % at x1, x3 and x4, above the 2.2 % of the
-  locked corners (the drift row is already listed as unmet).
-- The VGA follower sink at x7 sits at 0.25 V, near the 0.2 V saturation voltage its mirror was
-  sized for, so it is close to the triode edge of F9.
-- The VGA bench first gave no figure at x6: an ngspice note about gmin stepping was printed into
-  the middle of one of the bench's own phasor lines, and the bench's reader refused the line, as it
-  must. The deck now writes its phasors to a file of their own, and the same x6 deck, run again by
-  plain ngspice with the bench's reader after it, gave 1.01 degrees (entered in the table above).
+- The filter's skew reach at 85 C with wcs passives stays under the specification's 7 degrees: 6.75 / 6.57 at x3 and
+  5.71 / 6.52 at x4 on the filter bench, 6.30 / 6.12 and 5.39 / 6.10 on the drawn core. rsil rises
+  about 18 % from 27 to 85 C on top of the wcs corner, so the poles sit below 24 GHz and each unit
+  turns Q less. The trim runs at 27 C, where the reach is not affected, but the rows are judged at
+  the corner's temperature.
+- The I phase moved by the final GT step is 1.027 degrees at x1 and x6 (ss, bcs), against the 1
+  degree of the project's row, and 0.997 at x2 and x5 (ff, bcs). With bcs passives the filter's
+  ratio at 27 C is 1.05, so the trim steps GT down two codes (8 to 6), and each code moves the I
+  phase by about half a degree (design note on the I phase moved by a GT step).
+- The filter's ratio drift from 27 C reaches 3.1 to 6.2 % at every crossing but x7, against 1.5 %.
+  The row is already listed as unmet at fast_hot. Its cost shows in the RMS phase after a 27 C
+  trim, which stays within the specification's 2 degrees at every crossing. RMS phase exceeds the
+  1.5 degree stretch row at x1, x3, x4 and x7.
 
-The other cases are listed in the pending list under their own keys, and the filter's reach and
-ratio at wcs and hot are the next filter change.
+The VGA follower sinks at x7 sit at 0.285 / 0.272 V, 10 mV below slow_cold (0.294 / 0.282 V), and
+no row fails there. In the opcheck deck at x7 with the sink devices' operating point printed, their
+saturation voltage is 0.208 V, so 64 mV remain on the Q side (74 mV in the same deck at slow_cold). GT now reaches
+18 to 22 % below and 25 to 30 % above each crossing's own ratio, so the shortfall of the first GT
+reference is gone.
 
-## Filter reach with the resized bank
+## Rows and listed items
 
-The filter testbench now drives the filter through the input stage and loads it with both VGAs, and
-the skew bank was resized on it (design note on the filter). Its deck, as `signoff sim
-signoff/ppf.toml ppf` writes it, was run in plain ngspice with the crossing's models on the new
-extraction. The reach from ST = 4 down and up is 6.80 / 6.62 degrees at x3 and 5.75 / 6.57 at x4,
-against 5.43 and 4.30 with the first bank on the first testbench. Both stay under 7 degrees at 85 C
-with wcs passives, and the rest of the table was not run again.
+The crossings are not corners of the sign-off, because each added corner would run every macro
+bench again and the sign-off's CPU time is already over its budget. Their failures are listed in
+the pending list under the project's own keys: crossed-ppf-reach and crossed-core-reach for the
+reach, crossed-gt-phase for the I phase of the GT step, and crossed-vga-sink until the swing bench
+has judged the follower floor at x7. The ratio drift stays under its own row, ppf_ratio_drift. The
+swing, walk, headroom, quiet and reach benches were not run at the crossings.
