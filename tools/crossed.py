@@ -1,9 +1,3 @@
-"""Runs each block's shortest bench at the crossed corners and writes build/crossed/table.md (make crossed).
-
-The deck or header that `signoff sim ... --corner tt` writes is rerun by plain ngspice with the
-crossing's model sections, temperature and supplies. Any run that leaves a figure unread fails the
-script once every run is done.
-"""
 import csv
 import os
 import re
@@ -234,7 +228,8 @@ def main():
     chosen = sys.argv[1:] or [bench["name"] for bench in BENCHES]
     unknown = set(chosen) - {bench["name"] for bench in BENCHES}
     if unknown:
-        sys.exit(f"usage: crossed.py [{' '.join(bench['name'] for bench in BENCHES)}]; unknown {' '.join(sorted(unknown))}")
+        names = " ".join(bench["name"] for bench in BENCHES)
+        sys.exit(f"usage: crossed.py [{names}]; unknown: {' '.join(sorted(unknown))}")
     benches = [bench for bench in BENCHES if bench["name"] in chosen]
     OUT.mkdir(parents=True, exist_ok=True)
     failures = []
@@ -268,9 +263,12 @@ def main():
 
         # The tt rerun must give what signoff printed for tt.
         tt = results[name].get("tt", {})
-        for row in rows[name]:
+        compared = [row for row in rows[name] if row["name"] in reference["values"]]
+        if not compared:
+            failures.append(f"{name}: signoff printed no row at tt to compare the plain rerun with")
+        for row in compared:
             figure = row["figure"].split(".", 1)[1]
-            if row["name"] in reference["values"] and figure in tt:
+            if figure in tt:
                 expected = reference["values"][row["name"]]
                 if abs(tt[figure] - expected) > 1e-3 * abs(expected) + 1e-4:
                     failures.append(f"{name}: the plain tt rerun gives {figure} = {tt[figure]:.6g}, "
