@@ -91,13 +91,13 @@ C {sg13g2_pr/rsil.sym} 2800 1100 0 0 {name=Rs2 w=2u l=42u model=rsil body=VSS sp
 C {lab_pin.sym} 2800 1070 0 0 {name=l46 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 2800 1130 0 0 {name=l47 sig_type=std_logic lab=s2}
 T {as Rs1} 2920 1060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1320 0 0 {name=Ms1 w=115u l=0.45u ng=23 m=1 ad=23.2p as=23.2p pd=133.2u ps=133.2u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1320 0 0 {name=Ms1 w=118u l=0.45u ng=23 m=1 ad=23.8p as=23.8p pd=136.7u ps=136.7u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2820 1290 0 1 {name=l48 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 2780 1320 0 0 {name=l49 sig_type=std_logic lab=NBHV}
 C {lab_pin.sym} 2820 1350 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 1320 0 1 {name=l51 sig_type=std_logic lab=VSS}
-T {4.6 mA sink, 23 bias units: the drawn filter's input takes up to 3.7 mA peak, so the follower keeps at least 20 % of its bias; thick oxide, node follows VCC} 2920 1280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1540 0 0 {name=Ms2 w=115u l=0.45u ng=23 m=1 ad=23.2p as=23.2p pd=133.2u ps=133.2u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {4.46 mA sink, 23 fingers of 5.13 um (23.6 bias units of 200 uA): the filter's input takes up to 3.5 mA peak at tt, so the follower keeps at least 20 % of its bias; thick oxide, node follows VCC} 2920 1280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1540 0 0 {name=Ms2 w=118u l=0.45u ng=23 m=1 ad=23.8p as=23.8p pd=136.7u ps=136.7u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 2820 1510 0 1 {name=l52 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 2780 1540 0 0 {name=l53 sig_type=std_logic lab=NBHV}
 C {lab_pin.sym} 2820 1570 0 1 {name=l54 sig_type=std_logic lab=VSS}

@@ -5,11 +5,11 @@ V {}
 S {}
 E {}
 T {SUMMING LOAD} 0 -140 0 0 0.4 0.4 {}
-C {coil.sym} 100 0 0 0 {name=coil l=0.28n q=10}
+C {coil.sym} 100 0 0 0 {name=coil l=0.285n q=10}
 C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 120 -30 0 1 {name=l2 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 100 30 0 0 {name=l3 sig_type=std_logic lab=VCC}
-T {0.28 nH resonates near 24.6 GHz at tt with the drawn core's quad collectors, its summing wires and the followers, 24 at slow_cold and 25.2 at fast_hot} 220 -40 0 0 0.25 0.25 {}
+T {0.285 nH resonates near 24.5 GHz at tt with the drawn core's quad collectors, its summing wires and the followers, 23.85 at slow_cold and 25.15 at fast_hot, which leaves both extreme corners about the same amplitude margin over the band} 220 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 100 220 0 0 {name=Rq w=1u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 190 0 0 {name=l4 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 100 250 0 0 {name=l5 sig_type=std_logic lab=SN}

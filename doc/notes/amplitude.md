@@ -68,3 +68,28 @@ The node now peaks at 24.0 GHz at slow_cold, 24.6 at tt and 25.2 at fast_hot wit
 slow_cold keeps 16 % over the 200 mV row. The VGA bench in `signoff/vga.toml` loads its two VGAs
 with the same output stage and still passes (note on the VGA layout).
 
+
+## Bias currents at their design values
+
+The bias mirror resized for matching (note on the bias matching) brought every copy back to its
+design current, about 4 % under what the short mirror gave. The clean-clone sign-off of the drawn
+core with that bias then read 205.6 mV at fast_hot (24.0 GHz, state 0), 227.0 at slow_cold and 254.0
+at tt, and the input stage's follower floor fell to 0.197 at tt and in the walk, under the project's
+0.2. An AC sweep of the macro at state 0 (GT 8, ST 4, rotate's deck with the decoder's lines held)
+put the summing node's peak at 24.75 GHz at tt, 25.35 at fast_hot and 24.0 at slow_cold, so fast_hot
+lost most at the bottom of the band.
+
+- The input stage's follower sinks are 23 fingers of 5.13 um (118 um, 2.6 % more), which gives
+  4.46 mA and puts the floor back at 0.208 at tt (swing, tt, `signoff sim`).
+- The summing coil is 0.285 nH, which puts the peak near 24.5 GHz at tt, 23.85 at slow_cold and
+  25.15 at fast_hot (the same AC sweep). 0.29 nH gave 208.5 mV at slow_cold and 244.6 at fast_hot,
+  under the 5 % margin at slow_cold, so the middle value was taken.
+
+| Summing coil | slow_cold | fast_hot |
+|---|---|---|
+| 0.28 nH (clean-clone sign-off) | 227.0 mV | 205.6 mV |
+| 0.29 nH | 208.5 mV | 244.6 mV |
+| 0.285 nH | 219.9 mV | 225.5 mV |
+
+The last two rows are `signoff sim signoff/picvex.toml swing --corner C --samples 0` with the wider
+follower sinks. The follower floor read 0.223 and 0.224 at slow_cold and fast_hot with 0.285 nH.
