@@ -9,8 +9,12 @@ run, which added F1 to F12. The revised plan (filter in rsil and cap_cmim with a
 the trim in the specified order, the CPU budget) was read once more against ideal nodal solves of the
 filter, which added P1 to P4. The change of the trim's skew search from a sweep of all eight codes
 to a search that steps from ST = 4 towards 90 degrees (for simulation time) was read by a reviewer
-with only the specification and the changed plan, which added T1 to T9. Each line gives the failing
-case, how much it matters, what was changed and the run that now covers it.
+with only the specification and the changed plan, which added T1 to T9. The drawn core (filter and
+VGA drawn and extracted, the trim in the specified order, the sign hold) was read from its netlists,
+benches, notes and one clean-clone CI run, with plain ngspice runs on that run's decks, which added
+F13 to F18, and the plan revised for them was read once more by hand sums, which added P5 to P9. The
+crossed corners added X1 to X5. Each line gives the failing case, how much it matters, what was
+changed and the run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -176,6 +180,89 @@ case, how much it matters, what was changed and the run that now covers it.
      - margin
      - A GT sweep at state 0 after the trim prints the I phase moved by the final step.
      - gt_i_phase (``rotate``)
+   * - F13
+     - The decoder's 282 MOS tripled the cost of every operating point, also where the word does not
+       change, and one sign-off took 14,552 to 15,126 CPU seconds.
+     - blocks landing
+     - Where the word is held through an analysis (rotate with its GT sweep, trim, swing, quiet, the
+       reach bench, and the trims of the walk, headroom and supply), the 25 decoder lines are driven
+       from the truth table that the RTL gives in Icarus at build time, through the decoder's own
+       output resistance. The walk's transient, the headroom's LO run and ramps and the supply
+       bench keep the transistors. One rotate run at tt both ways agreed to 0.0011 degrees and
+       0.0004 dB over the 32 states. Not met yet: 10,156 CPU seconds in the first clean-clone run
+       with it.
+     - rotate both ways (design note on bench time); the CPU line of ``.ci/run``; listed in
+       ``signoff/pending`` (ci-cpu-time)
+   * - F14
+     - The bias mirror of 0.56 um² devices spread the supply over the tt samples from 26.4 to 31.6 mA.
+     - blocks supply on typical parts
+     - Mir and Mn1 at 10 × 3.6 um, the PMOS master and its copies at L = 1 um (about 0.6 % for the
+       pair, design note on the bias matching). The opcheck samples now run from 27.30 to 29.50 mA.
+       A project row judges every tt sample at its own trim codes.
+     - supply_samples (rotate at tt, 20 samples)
+   * - F15
+     - The filter's bench drove it from ideal sinks and loaded it with first-cut followers, so its
+       skew reach read 7.6 degrees where the macro reached 5.8 to 6.8.
+     - false pass of skew_reach
+     - The ppf bench drives the filter through the input stage and loads it with both VGAs from
+       their own netlists. The bank was resized on it (fixed Q capacitors removed, upper units
+       enlarged). A reach bench measures all eight ST codes at the macro's output at the trim's
+       27 C and 2.5 V with each corner's process and passives.
+     - skew_reach (locked, ``signoff/ppf.toml``), skew_reach_macro_low and skew_reach_macro_high
+       (``reach``), core skew_reach (locked, ``signoff/core.toml``)
+   * - F16
+     - The filter, both VGAs and the summing node were joined by ideal wires, so no extracted figure
+       held the core's own wiring.
+     - blocks release
+     - The core is drawn by ``layout/core.tcl`` and extracted as one cell, with 4.4 to 5.2 fF on each
+       filter output (design note on the core layout). Every macro bench simulates it. The summing
+       tank was retuned for its load.
+     - drc, lvs and skew_reach of ``signoff/core.toml``; amplitude and every other macro row
+   * - F17
+     - The trim predicted GT with 2.6 % a code where the circuit gives 2.1 %, and GT reached only
+       11.8 to 13.4 % with I high.
+     - wrong trim code, blocks gt_reach_high
+     - The trim reads the GT step at the end code on the side the correction needs and tries the
+       next code where more than half a step is left. The I reference equals Q at GT = 8 on the
+       resized filter's ratio, and the legs give about 3 % a code.
+     - ``make test`` (fake rotator at 2.05 % a code and with a bowed DAC), trim_ratio_residual,
+       gt_reach_low and gt_reach_high (``rotate``)
+   * - F18
+     - The VGA's phase follows its unit current, about 0.2 degrees per % of I current, so the final
+       GT step turns I after the skew is set.
+     - costs the main figure
+     - Open. The plan holds the quads' current over GT with a complement current, paid for by a
+       leaner input stage, and comes with the model.
+     - trim_after and gt_i_phase; trim_after listed in ``signoff/pending``
+   * - P5
+     - No GT step holds the final step's I phase to 1 degree in the injected trim cases.
+     - blocks trim_after
+     - Open with F18. The budget adds the skew residual and the GT step's I phase linearly.
+     - trim_after, gt_i_phase
+   * - P6
+     - The supply table undercounted the drawn circuit, and its judged case was over 30 mA.
+     - blocks supply on typical parts
+     - The table is as drawn, and the supply is judged at every tt sample at its own codes with the
+       GT = 15 figure printed beside it.
+     - supply_samples, ``supply_gt15_ma`` printed by ``rotate``
+   * - P7
+     - The CPU budget multiplied one tt run by the number of runs.
+     - blocks landing
+     - Each bench is budgeted from the clean-clone run's own run folders, over all its corners and
+       samples (design note on bench time).
+     - the CPU line of ``.ci/run``; listed in ``signoff/pending`` (ci-cpu-time)
+   * - P8
+     - With the VGAs on either side of the filter, the core's wiring alone could take the amplitude's
+       margin.
+     - amplitude
+     - All four filter outputs leave one end of the filter and run on Metal5 to VGA inputs drawn side
+       by side, so no leg crosses the filter. I and Q differ by under 1 fF an output.
+     - amplitude at slow_cold on the extracted core, core skew_reach
+   * - P9
+     - Two lines of the phase budget were understated, so the total passed the stretch row.
+     - margin
+     - The budget shows 1.55 degrees as drawn and 1.41 with F17 and F18.
+     - rms_phase and rms_phase_stretch over the 60 samples
    * - X1
      - Worst-case passives at 85 C (ff or ss transistors): the filter's skew reach falls to 4.3 to
        5.4 degrees against 7, because hot rsil puts the poles below 24 GHz.
