@@ -75,38 +75,66 @@ namespace eval bench {
     variable line_resistance {dac 330 other 1.5k}
 }
 
-# Logical lines of a SPICE file, continuations joined and includes followed
-proc bench::ReadLogical {path {depth 0}} {
+# Logical lines of a SPICE file as {text where} pairs, comments dropped,
+# continuations joined and .include lines followed, relative to the including
+# file and then to the project's root
+proc bench::read_spice {path {depth 0}} {
+    variable root
     if {$depth > 8} {
-        error "bench: includes nested deeper than 8 at $path"
+        error "$path: includes nested deeper than 8"
     }
     if {![file readable $path]} {
-        error "bench: cannot read $path"
+        error "cannot read $path"
     }
     set channel [open $path r]
     set raw [split [read $channel] \n]
     close $channel
+
     set lines {}
+    set number 0
     foreach text $raw {
-        if {[string index $text 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $text 1 end]"
-        } else {
-            lappend lines $text
+        incr number
+        set text [string trim $text]
+        if {$text eq "" || [string index $text 0] eq "*"} {
+            continue
         }
-    }
-    set result {}
-    foreach text $lines {
-        if {[regexp -nocase {^\s*\.include\s+(.+)$} $text -> target]} {
-            set target [string trim [string trim $target] {"'}]
-            if {[file pathtype $target] ne "absolute"} {
-                set target [file join [file dirname $path] $target]
+        regsub {\s*;.*$} $text {} text
+        if {[string index $text 0] eq "+"} {
+            if {![llength $lines]} {
+                error "$path:$number: continuation line with no line before it"
             }
-            lappend result {*}[ReadLogical $target [expr {$depth + 1}]]
+            lset lines end 0 "[lindex $lines end 0] [string range $text 1 end]"
+            continue
+        }
+        lappend lines [list $text "$path:$number"]
+    }
+
+    set result {}
+    foreach entry $lines {
+        lassign $entry text where
+        if {[regexp -nocase {^\.include\s+(.+)$} $text -> target]} {
+            set target [string trim [string trim $target] {"'}]
+            if {[file pathtype $target] eq "absolute"} {
+                set candidates [list $target]
+            } else {
+                set candidates [list [file join [file dirname $path] $target] [file join $root $target]]
+            }
+            set found [lsearch -inline -glob [lmap candidate $candidates {
+                expr {[file readable $candidate] ? [file normalize $candidate] : ""}
+            }] ?*]
+            if {$found eq ""} {
+                error "$where: cannot find included file $target"
+            }
+            lappend result {*}[read_spice $found [expr {$depth + 1}]]
         } else {
-            lappend result $text
+            lappend result $entry
         }
     }
     return $result
+}
+
+proc bench::ReadLogical {path} {
+    return [lmap entry [read_spice $path] {lindex $entry 0}]
 }
 
 proc bench::SubcktPorts {lines name} {

@@ -67,63 +67,11 @@ proc environment {name} {
 
 # NETLIST READING
 
-proc resolve_path {target from} {
-    if {[file pathtype $target] eq "absolute"} {
-        set candidates [list $target]
-    } else {
-        set candidates [list [file join [file dirname $from] $target] [file join $::root $target]]
+proc read_spice {path} {
+    if {[catch {bench::read_spice $path} lines]} {
+        fail $lines
     }
-    foreach candidate $candidates {
-        if {[file readable $candidate]} {
-            return [file normalize $candidate]
-        }
-    }
-    fail "$from: cannot find included file $target"
-}
-
-# Logical lines of a SPICE file as {text where} pairs, continuations joined
-# and .include lines followed.
-proc read_spice {path {depth 0}} {
-    if {$depth > 8} {
-        fail "$path: includes nested deeper than 8"
-    }
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path r]
-    set raw [split [read $channel] \n]
-    close $channel
-
-    set lines {}
-    set number 0
-    foreach text $raw {
-        incr number
-        set text [string trim $text]
-        if {$text eq "" || [string index $text 0] eq "*"} {
-            continue
-        }
-        regsub {\s*;.*$} $text {} text
-        if {[string index $text 0] eq "+"} {
-            if {![llength $lines]} {
-                fail "$path:$number: continuation line with no line before it"
-            }
-            lset lines end 0 "[lindex $lines end 0] [string range $text 1 end]"
-            continue
-        }
-        lappend lines [list $text "$path:$number"]
-    }
-
-    set result {}
-    foreach entry $lines {
-        lassign $entry text where
-        if {[regexp -nocase {^\.include\s+(.+)$} $text -> target]} {
-            set target [string trim [string trim $target] {"'}]
-            lappend result {*}[read_spice [resolve_path $target $path] [expr {$depth + 1}]]
-        } else {
-            lappend result $entry
-        }
-    }
-    return $result
+    return $lines
 }
 
 # Splits an instance line into name, nodes, model and parameters; a line

@@ -443,13 +443,14 @@ proc resistor {name device params length a b} {
     set y [expr {$row_top - 2.5}]
     place $name $device $params $x $y 90
     set end [expr {$length / 2.0 + 0.24}]
-    if {$device eq "rhigh"} {set end [expr {$length / 2.0 + 0.24}]}
     stub2 $a [expr {$x - $end}] $y 0.3
     stub2 $b [expr {$x + $end}] $y 0.3
 }
 
-# MIM capacitor: top plate lands right of the plate, bottom plate leaves on a tab
-proc mim {name side top bottom {facing 1}} {
+# MIM capacitor: the top plate lands beyond the plate on the side that facing points to, and the
+# bottom plate leaves on a tab of its upper edge, a quarter of the plate back from the centre
+# (outer) or near the corner on the facing side (inner)
+proc mim {name side top bottom {facing 1} {tab outer}} {
     global row_top
     set half [expr {$side / 2.0 + 0.6}]
     set x [advance [expr {2 * $half + 2.5}]]
@@ -457,45 +458,20 @@ proc mim {name side top bottom {facing 1}} {
     set y [expr {$row_top - 2.0 - $half}]
     place $name cap_cmim [list w $side l $side] $x $y
 
-    set tab [expr {$x - $facing * $half / 2.0}]
+    if {$tab eq "inner"} {
+        set tab_x [expr {$x + $facing * ($half - 1.5)}]
+    } else {
+        set tab_x [expr {$x - $facing * $half / 2.0}]
+    }
     set edge [expr {$y + $half}]
-    vwire metal5 $tab [expr {$edge - 0.2}] [expr {$edge + 1.2}] 0.6
-    square via4 $tab [expr {$edge + 0.8}] 0.4
-    square metal4 $tab [expr {$edge + 0.8}] 0.6
-    square via3 $tab [expr {$edge + 0.8}] 0.3
-    stub3 $bottom $tab [expr {$edge + 0.8}]
+    vwire metal5 $tab_x [expr {$edge - 0.2}] [expr {$edge + 1.2}] 0.6
+    square via4 $tab_x [expr {$edge + 0.8}] 0.4
+    square metal4 $tab_x [expr {$edge + 0.8}] 0.6
+    square via3 $tab_x [expr {$edge + 0.8}] 0.3
+    stub3 $bottom $tab_x [expr {$edge + 0.8}]
 
     set landing [expr {$x + $facing * ($half + 0.8)}]
     hwire metal6 $y $x [expr {$landing + $facing * 0.82}] 1.64
-    square metal6 $landing $y 1.64
-    square via5 $landing $y 0.8
-    square metal5 $landing $y 1.0
-    square via4 $landing $y 0.4
-    square metal4 $landing $y 0.6
-    square via3 $landing $y 0.3
-    stub3 $top $landing $y
-}
-
-# MIM capacitor whose plates both leave at its inner side (inward +1: towards +x): the bottom
-# plate on a tab near that corner of its upper edge, the top plate on a landing beyond that side
-proc inner_mim {name side top bottom inward} {
-    global row_top
-    set half [expr {$side / 2.0 + 0.6}]
-    set x [advance [expr {2 * $half + 2.5}]]
-    set x [expr {$x - $inward * 1.2}]
-    set y [expr {$row_top - 2.0 - $half}]
-    place $name cap_cmim [list w $side l $side] $x $y
-
-    set tab [expr {$x + $inward * ($half - 1.5)}]
-    set edge [expr {$y + $half}]
-    vwire metal5 $tab [expr {$edge - 0.2}] [expr {$edge + 1.2}] 0.6
-    square via4 $tab [expr {$edge + 0.8}] 0.4
-    square metal4 $tab [expr {$edge + 0.8}] 0.6
-    square via3 $tab [expr {$edge + 0.8}] 0.3
-    stub3 $bottom $tab [expr {$edge + 0.8}]
-
-    set landing [expr {$x + $inward * ($half + 0.8)}]
-    hwire metal6 $y $x [expr {$landing + $inward * 0.82}] 1.64
     square metal6 $landing $y 1.64
     square via5 $landing $y 0.8
     square metal5 $landing $y 1.0
@@ -532,7 +508,7 @@ foreach name {Qfp_a Qfp_b} {
     lappend input_bases(INP) [expr {$x + 1.3}]
 }
 mos Mfp sg13_hv_nmos {w 10 l 0.45 nf 10 topc 0} 0.83 10 5.065 -5.125 {VSS ep} ng
-inner_mim Ccp 30 ep BP 1
+mim Ccp 30 ep BP 1 inner
 set row_left [expr {$cursor - 1.0}]
 
 set direction 1
@@ -543,7 +519,7 @@ foreach name {Qfn_a Qfn_b} {
     lappend input_bases(INN) [expr {$x - 1.3}]
 }
 mos Mfn sg13_hv_nmos {w 10 l 0.45 nf 10 topc 0} 0.83 10 5.065 -5.125 {VSS en} ng {} 1
-inner_mim Ccn 30 en BN -1
+mim Ccn 30 en BN -1 inner
 
 set base_y [expr {$follower_y - 1.14}]
 set resistor_y [expr {$follower_y - 9.6}]

@@ -118,8 +118,10 @@ come with the machine. One bench at one corner runs with
 Every bench that simulates the macro trims it first at 27 C and 2.5 V, as production does, and then
 runs at its corner with the trimmed codes. The trim (`tcl/trim.tcl`) measures the I-only and Q-only
 phasors at GT = 8 and ST = 4, steps ST towards 90 degrees of skew until the skew has passed it and
-keeps the nearest code, then sets GT from the ratio measured at that code. The phase word and the trim codes are set with `alter` on
-their fixture sources, operating points go straight to gmin stepping (plain Newton never converged
+keeps the nearest code, then measures I once more at GT = 0 or 15 (the side that the correction
+needs) and sets GT from the ratio at the kept code and the GT step that the circuit showed, trying
+the next code where more than half a step is left. The phase word and the trim codes are set with
+`alter` on their fixture sources, operating points go straight to gmin stepping (plain Newton never converged
 on this circuit, so it only cost time), every deck uses KLU with a Sparse retry for an operating
 point that KLU misses, and the 24 GHz transients use the trapezoidal rule at a 2 ps maximum step
 (10 ps in the quiet bench, whose LO is off). The walk, the quiet and supply benches and the
