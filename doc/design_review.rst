@@ -189,8 +189,8 @@ changed and the run that now covers it.
        from the truth table that the RTL gives in Icarus at build time, through the decoder's own
        output resistance. The walk's transient, the headroom's LO run and ramps and the supply
        bench keep the transistors. One rotate run at tt both ways agreed to 0.0011 degrees and
-       0.0004 dB over the 32 states. Not met yet: 10,156 CPU seconds in the first clean-clone run
-       with it.
+       0.0004 dB over the 32 states. One sign-off now takes 9,718 CPU seconds (clean-clone run of
+       commit 974f6fc, 15,126 before), under the 10,000 but not yet under the 9,000 aimed at.
      - rotate both ways (design note on bench time); the CPU line of ``.ci/run``; listed in
        ``signoff/pending`` (ci-cpu-time)
    * - F14
@@ -198,8 +198,11 @@ changed and the run that now covers it.
      - blocks supply on typical parts
      - Mir and Mn1 at 10 × 3.6 um, the PMOS master and its copies at L = 1 um (about 0.6 % for the
        pair, design note on the bias matching). The opcheck samples now run from 27.30 to 29.50 mA.
-       A project row judges every tt sample at its own trim codes.
-     - supply_samples (rotate at tt, 20 samples)
+       A project row judges every tt sample at its own trim codes: 27.36 to 30.11 mA, one sample
+       over 30 mA, after the input-stage sinks were widened 2.6 % to keep the follower floor.
+       Open until the current plan of P6 comes with F18.
+     - supply_samples (rotate at tt, 20 samples), listed in ``signoff/pending``; headroom at the tt
+       sample with the least bias current (design note on headroom)
    * - F15
      - The filter's bench drove it from ideal sinks and loaded it with first-cut followers, so its
        skew reach read 7.6 degrees where the macro reached 5.8 to 6.8.
@@ -207,7 +210,8 @@ changed and the run that now covers it.
      - The ppf bench drives the filter through the input stage and loads it with both VGAs from
        their own netlists. The bank was resized on it (fixed Q capacitors removed, upper units
        enlarged). A reach bench measures all eight ST codes at the macro's output at the trim's
-       27 C and 2.5 V with each corner's process and passives.
+       27 C and 2.5 V with each corner's process and passives: 7.50 and 7.33 degrees at worst (ss
+       with wcs passives), and 8.79 on the filter's own bench.
      - skew_reach (locked, ``signoff/ppf.toml``), skew_reach_macro_low and skew_reach_macro_high
        (``reach``), core skew_reach (locked, ``signoff/core.toml``)
    * - F16
@@ -216,7 +220,8 @@ changed and the run that now covers it.
      - blocks release
      - The core is drawn by ``layout/core.tcl`` and extracted as one cell, with 4.4 to 5.2 fF on each
        filter output (design note on the core layout). Every macro bench simulates it. The summing
-       tank was retuned for its load.
+       tank was retuned for its load (0.285 nH and a 4.2 kohm rppd shunt): 219.9 mV at slow_cold and
+       225.5 at fast_hot.
      - drc, lvs and skew_reach of ``signoff/core.toml``; amplitude and every other macro row
    * - F17
      - The trim predicted GT with 2.6 % a code where the circuit gives 2.1 %, and GT reached only

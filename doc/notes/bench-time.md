@@ -441,3 +441,35 @@ the factor of 1.5 to 2 between CI and the sum of runs alone that the first cut s
 to 18,700. Either way one sign-off stays above 9,000 CPU seconds. The headroom's LO run and supply
 ramps and the walk's transient carry the decoder's transistors and are about half of what is left,
 and the 63 rotate runs most of the rest.
+
+## The first clean-clone runs with the truth table
+
+Two clean-clone runs of `bash .ci/run` with an empty HOME, on this 8-core machine:
+
+| Commit | CI CPU time | CI wall time | What changed before it |
+|---|---|---|---|
+| dd06197 | 10,156 s | 1,813 s | truth-table lines, core drawn, bias and bank resized |
+| 974f6fc | 9,718 s | 1,881 s | input-stage follower sinks 2.6 % wider, summing coil 0.285 nH |
+
+Each bench's share in the second run, from the times of its run folders (wall time with eight or
+more runs side by side): headroom 3,231 s (12 runs of 235 to 330 s), rotate 2,908 s (63 runs, 55 s on
+average at tt, 36 at slow_cold, 46 at fast_hot), walk 1,731 s, swing 700 s, trim 339 s, quiet 184 s,
+supply 156 s, and the ppf, opcheck and reach runs 102 s together. The earlier estimate of about
+12,000 CI seconds scaled each bench by its time alone; the run came out nearer the sum of runs alone
+(9,350 s), so most of the factor of 1.5 to 2 seen on the first cut was not there this time.
+
+Three smaller cuts were measured on the nominal die at tt (plain ngspice through the benches' own
+procedures, while a sign-off run shared the machine) and not taken:
+
+- An ngspice start with the extracted core and the line netlist takes 2.9 s and the first reset at
+  the corner 0.9 s, against 0.7 to 1.1 s for an operating point with AC. A rotate run makes about
+  45 such points, so the start is under a tenth of it.
+- The LO's share of the supply in each tt rotate run comes from a 1 ns transient (9.7 s). Ending it
+  at 0.6, 0.5 or 0.4 ns with 5, 4 or 3 whole periods read 0.0867, 0.0887 and 0.0899 mA against
+  0.0775 mA (nominal die) and 0.0795 to 0.0826 against 0.0708 (sample 8), in 5.2 to 6.5 s. It
+  saves about 4 s a run, 90 s a sign-off, and reads up to 0.012 mA high.
+- The ramps of the headroom take 28 to 38 s each, four at every one of its 12 points (about 1,500 s
+  a sign-off). Their time is the 2 us sequence itself with the decoder's transistors at reltol 1e-4
+  with Sparse (500 to 630 time points). The bias filters' time constants, estimated from their rhigh
+  and MIM sizes, are 0.2 to 0.25 us, so the last 0.8 us after the latest event were kept and an
+  earlier end was not tried; the looser error control was refused before (see above).

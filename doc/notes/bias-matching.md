@@ -63,3 +63,9 @@ follower current at 0.207 of its mean. The headroom bench was not run again.
 The planted fault (the I reference diode at a tenth of its width) still raises the operating-point
 supply current, to 39.0 mA against 28.2 mA (opcheck, tt, nominal die, with the I reference copy at
 300 uA as first centred).
+
+The first clean-clone sign-off after this change (commit dd06197) could not plant the diode-width
+fault: the patch had been written against the I reference copy's first comment (300 uA), which was
+changed again with the resized bank, so its context no longer matched and `patch` refused it. The
+patch was written again against the bias cell as drawn and was caught in the next run (supply, tt,
+clean-clone run of commit 974f6fc).

@@ -42,3 +42,19 @@ without IREF (run of `signoff sim signoff/picvex.toml headroom --corner tt`).
 The thin-oxide gates driven from VDDD (skew switches, DAC steering switches, trim inverters) see VDDD,
 up to 1.32 V at fast_hot, which is the logic supply's own range. Every other thin-oxide terminal pair
 stays under 1.24 V in the same runs (lv_analog_max_v).
+
+## The tt sample with the least bias current
+
+The bias mirror's mismatch moves every level hung on an IREF copy, so the headroom bench was run
+once at the tt mismatch sample with the least current at the state-4 operating point (sample 6,
+27.29 mA against 28.39 mA nominal; opcheck, tt, 20 samples, with the resized mirror). The runs are
+the headroom bench's own script on the clean-clone run's tt decks of commit 974f6fc with the kit's
+mismatch sections and seed 6, at VCC = 2.625 V, where the largest figures lie:
+
+| Point | Sample 6 | Nominal die (same run) |
+|---|---|---|
+| 85 C, 2.625 V | 1.4370 V (20 ns VCC ramp with IREF after it, 0.21 us after IREF arrives; 1.4363 V in the LO run) | 1.4327 V (LO run) |
+| -20 C, 2.625 V | 1.2965 V (LO run) | 1.3262 V (LO run) |
+
+The sample's largest Vce stays 63 mV under the 1.5 V limit. The 2.375 V points were not run at
+this sample.
