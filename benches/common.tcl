@@ -302,7 +302,7 @@ proc bench::follower_vectors {} {
 # 31.4 mA where the circuit draws 25.8), so every transient begins with a
 # reset. The reset puts gear back, so the method is set again just before
 # the run. A run whose operating point KLU misses is made again from a reset
-# with Sparse, as in phasor::measure. A bench may loosen the error control
+# with Sparse (phasor::command_retry). A bench may loosen the error control
 # to reltol (the deck's 1e-4 otherwise) where its figures were shown to hold
 # (design note on bench time).
 proc bench::transient {handle name method step stop vectors {reltol {}}} {
@@ -318,18 +318,7 @@ proc bench::transient {handle name method step stop vectors {reltol {}}} {
         "tran $step $stop 0 $step" \
         "wrdata $data [join $vectors]" \
         "destroy all"] "\n"]
-    if {[catch {ngspice::command $handle $run} output options]} {
-        if {![regexp {operating point|initial timepoint} $output]} {
-            return -options $options $output
-        }
-        ngspice::reset $handle
-        set failed [catch {ngspice::command $handle "option sparse\n$run"} output options]
-        ngspice::reset $handle
-        if {$failed} {
-            return -options $options $output
-        }
-        incr phasor::retries
-    }
+    phasor::command_retry $handle $run {operating point|initial timepoint}
     set columns [lmap vector $vectors {regsub {^v\((.*)\)$} [string tolower $vector] {\1}}]
     set waves [measure::read_wrdata $data $columns]
     file delete $data
@@ -369,18 +358,7 @@ proc bench::op_supply {handle state} {
     phasor::set_word $handle $state
     phasor::check_lines $handle
     set command "save vccpin#branch vddd#branch\nop\nprint vccpin#branch vddd#branch\ndestroy all"
-    if {[catch {ngspice::command $handle $command} output options]} {
-        if {![regexp {operating point|Timestep too small|singular|convergence} $output]} {
-            return -options $options $output
-        }
-        ngspice::reset $handle
-        set failed [catch {ngspice::command $handle "option sparse\n$command"} output options]
-        ngspice::reset $handle
-        if {$failed} {
-            return -options $options $output
-        }
-        incr phasor::retries
-    }
+    set output [phasor::command_retry $handle $command {operating point|Timestep too small|singular|convergence}]
     set number {([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)}
     if {![regexp -line "^vccpin#branch\\s*=\\s*$number\\s*$" $output -> vcc]
             || ![regexp -line "^vddd#branch\\s*=\\s*$number\\s*$" $output -> vddd]} {

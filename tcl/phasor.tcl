@@ -292,31 +292,38 @@ proc phasor::set_word {handle state} {
     drive_lines $handle
 }
 
-# Sets the rotator state, runs AC and returns one phasor per frequency.
-# KLU misses a few operating points that Sparse finds (the LPB diode in the
-# bias, with the Q reference pulled low). Such a point is tried once more
-# from a reset with Sparse, and the next reset puts the deck's KLU back.
-proc phasor::measure {handle state freqs} {
-    variable print_command
+# Runs a block of commands. KLU misses a few operating points that Sparse
+# finds (the LPB diode in the bias, with the Q reference pulled low), so a
+# block that fails with a message matching pattern is run once more from a
+# reset with Sparse, and the next reset puts the deck's KLU back.
+proc phasor::command_retry {handle text pattern} {
     variable retries
-    set ac [ac_command $freqs]
-    set_word $handle $state
-    check_lines $handle
-    # Only the output is kept, and every plot is dropped once read, because a
-    # run of 60 points of the extracted core otherwise fills ngspice's 4 GB.
-    set ac "save outp outn\n$ac"
-    if {[catch {ngspice::command $handle "$ac\n$print_command\ndestroy all"} output options]} {
-        if {![regexp {operating point|Timestep too small} $output]} {
+    if {[catch {ngspice::command $handle $text} output options]} {
+        if {![regexp $pattern $output]} {
             return -options $options $output
         }
         ngspice::reset $handle
-        set failed [catch {ngspice::command $handle "option sparse\n$ac\n$print_command\ndestroy all"} output options]
+        set failed [catch {ngspice::command $handle "option sparse\n$text"} output options]
         ngspice::reset $handle
         if {$failed} {
             return -options $options $output
         }
         incr retries
     }
+    return $output
+}
+
+# Sets the rotator state, runs AC and returns one phasor per frequency,
+# with the Sparse retry of command_retry.
+proc phasor::measure {handle state freqs} {
+    variable print_command
+    set ac [ac_command $freqs]
+    set_word $handle $state
+    check_lines $handle
+    # Only the output is kept, and every plot is dropped once read, because a
+    # run of 60 points of the extracted core otherwise fills ngspice's 4 GB.
+    set ac "save outp outn\n$ac"
+    set output [command_retry $handle "$ac\n$print_command\ndestroy all" {operating point|Timestep too small}]
     if {[catch {parse $output $freqs} result]} {
         error "$result (state $state, command '$ac')"
     }
