@@ -47,8 +47,10 @@ extracted layout, and the input stage, the output stage, the bias, the coils and
 sg13g2 standard-cell transistors where the word changes) from their schematics with estimated wire
 loads. "tt" is 2.5 V and 27 C; slow_cold is ss with wcs passives and HBTs at 2.375 V and -20 C;
 fast_hot is ff with bcs at 2.625 V and 85 C. The RMS phase row is also judged at 20 fixed-seed
-mismatch samples of each corner. Later commits changed comments, documents and two readers whose
-output was compared (a layout script whose GDS is unchanged, and the SPICE reader of two benches).
+mismatch samples of each corner. Later commits changed documents and three pieces of code whose
+output was compared: the VGA's layout script (its GDS is unchanged layer by layer), the SPICE reader
+of the line netlist and the headroom bench, and the simulator's Sparse retry (rotate and quiet at tt
+printed the same figures).
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
