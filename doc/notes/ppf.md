@@ -171,7 +171,8 @@ degrees (design note on the GT phase) and, because the trim still predicts with 
 with I 2.3 % below Q. The row holds with 0.09 degrees to spare, and the stretch row of 1.5 degrees
 is missed on 12 of the 20 seeds and on the nominal die. At fast_hot (`rotate --corner fast_hot
 --samples 20`) the seeds read 0.78 to 1.85 degrees, the worst again seed 7 (I 14.4 % above Q, ST = 3,
-GT 8 to 3, I turned by 2.94 degrees).
+GT 8 to 3, I turned by 2.94 degrees). At tt the seeds read 1.02 to 1.41 degrees (`rotate --corner tt
+--samples 20`).
 
 ## Trim with injected errors
 
