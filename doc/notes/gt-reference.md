@@ -43,9 +43,14 @@ the corners, since none of them leaves I more than 1 % below Q.
 I-low reach is the narrow side. GT = 14 was not swept. From the shape of the sweep it gives about
 1.175 of GT 8, which at tt reaches 15.6 %, so the code to spare is thin there.
 
-The trim still predicts its GT code with 2.6 % a code, so a move of n codes falls short by about
-n × 0.4 %. The nominal dies move at most two codes and end at I/Q 1.008, 1.000 and 0.997 at tt,
+These runs were made while the trim still predicted its GT code with 2.6 % a code, so a move of n
+codes fell short by about n × 0.4 %. The nominal dies move at most two codes and end at I/Q 1.008, 1.000 and 0.997 at tt,
 slow_cold and fast_hot. Over the 20 slow_cold seeds (`rotate --corner slow_cold --samples 20`) the
 trim moved GT by up to four codes, and seeds 6 and 7 (GT 5 and 4) ended 2.0 and 2.3 % under Q, so
 the trim must take the step from the circuit. The same seeds turned I by 2.01 and 2.75 degrees, and
 gt_i_phase reads 0 to 2.75 degrees over the seeds (the row itself is judged on the nominal die).
+
+The trim now reads the step at GT = 0 or 15 (design note on the trim order). In the clean-clone run
+of commit 974f6fc it measured 3.07, 3.11 and 3.00 % a code on the nominal dies at tt, slow_cold and
+fast_hot, trimmed them to GT 8, 7 and 6, and left at most 0.27 of a step (trim_ratio_residual). The
+GT sweep there reads the same reach as the last rows above to the first decimal.

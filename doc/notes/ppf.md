@@ -167,12 +167,17 @@ leave a larger skew residual after the search (up to half of 3.4 degrees), and f
 larger ratio drift. Over the 20 fixed seeds at slow_cold (`rotate --corner slow_cold --samples 20`)
 the RMS phase reads 1.29 to 1.91 degrees, against 1.67 at worst in the last CI run. The worst seed
 (7) starts with I 11.9 % above Q, keeps ST = 3 and steps GT from 8 to 4, which turns I by 2.75
-degrees (design note on the GT phase) and, because the trim still predicts with 2.6 % a code, ends
+degrees (design note on the GT phase) and, because the trim then predicted with 2.6 % a code, ended
 with I 2.3 % below Q. The row holds with 0.09 degrees to spare, and the stretch row of 1.5 degrees
 is missed on 12 of the 20 seeds and on the nominal die. At fast_hot (`rotate --corner fast_hot
 --samples 20`) the seeds read 0.78 to 1.85 degrees, the worst again seed 7 (I 14.4 % above Q, ST = 3,
 GT 8 to 3, I turned by 2.94 degrees). At tt the seeds read 1.02 to 1.41 degrees (`rotate --corner tt
 --samples 20`).
+
+With the trim reading the GT step from the circuit, the input-stage sinks widened and the summing
+coil at 0.285 nH, the clean-clone run of commit 974f6fc reads 1.07 to 1.49 degrees over the tt seeds
+and the nominal die, 1.42 to 1.81 at slow_cold (worst seed 19) and 0.88 to 1.70 at fast_hot. Seed 7
+at slow_cold now ends at GT 7 and ST 5 with I 0.04 % above Q (1.42 degrees).
 
 ## Trim with injected errors
 
