@@ -53,4 +53,5 @@ gt_i_phase reads 0 to 2.75 degrees over the seeds (the row itself is judged on t
 The trim now reads the step at GT = 0 or 15 (design note on the trim order). In the clean-clone run
 of commit 974f6fc it measured 3.07, 3.11 and 3.00 % a code on the nominal dies at tt, slow_cold and
 fast_hot, trimmed them to GT 8, 7 and 6, and left at most 0.27 of a step (trim_ratio_residual). The
-GT sweep there reads the same reach as the last rows above to the first decimal.
+GT sweep there reads 17.6 / 31.4 %, 18.7 / 30.4 % and 20.9 / 25.3 % (I low / I high) at the three
+corners, with gt_i_phase at 0, 0.43 and 0.996 degrees.
