@@ -190,7 +190,8 @@ changed and the run that now covers it.
        output resistance. The walk's transient, the headroom's LO run and ramps and the supply
        bench keep the transistors. One rotate run at tt both ways agreed to 0.0011 degrees and
        0.0004 dB over the 32 states. One sign-off now takes 9,718 CPU seconds (clean-clone run of
-       commit 974f6fc, 15,126 before), under the 10,000 but not yet under the 9,000 aimed at.
+       commit 974f6fc, 15,126 before), and 10,723 and 11,156 in two later runs of the same circuit
+       that shared the machine, so not yet under the 9,000 aimed at.
      - rotate both ways (design note on bench time); the CPU line of ``.ci/run``; listed in
        ``signoff/pending`` (ci-cpu-time)
    * - F14

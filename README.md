@@ -162,10 +162,15 @@ on each run's CPU time):
 | vga, core (their own configurations) | 3 each | | 167 (the two spec checks) | 216 |
 | planted faults | 2 | | 140 | 184 |
 
+Two later clean-clone runs of the same circuit, of commits fb40b6c and 558da88 (documents, and code
+whose output was compared), printed the same figures and took 10,723 and 11,156 CPU seconds with
+2,162 and 2,025 s of wall time. Other simulations shared the machine for part of both, so repeats of
+one sign-off spread by at least 15 % here.
+
 The truth-table lines took one sign-off from 15,126 to 9,718 CPU seconds and its wall time from
-2,685 to 1,881 s. That is under the 10,000 that a 2-core machine finishes within CI's 120 minutes,
-but above the 9,000 that leaves room for the model and the flow, so the item stays in the pending
-list (ci-cpu-time). The headroom's LO run and supply ramps and the walk's transient keep the decoder's
+2,685 to 1,881 s. That is under the 10,000 that a 2-core machine finishes within CI's 120 minutes
+in the best of the three runs only, and above the 9,000 that leaves room for the model and the flow
+in all three, so the item stays in the pending list (ci-cpu-time). The headroom's LO run and supply ramps and the walk's transient keep the decoder's
 transistors and are half of what is left; the design note on bench time gives what was measured and
 tried.
 

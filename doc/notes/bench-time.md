@@ -444,14 +444,17 @@ and the 63 rotate runs most of the rest.
 
 ## The first clean-clone runs with the truth table
 
-Two clean-clone runs of `bash .ci/run` with an empty HOME, on this 8-core machine:
+Clean-clone runs of `bash .ci/run` with an empty HOME, on this 8-core machine:
 
 | Commit | CI CPU time | CI wall time | What changed before it |
 |---|---|---|---|
 | dd06197 | 10,156 s | 1,813 s | truth-table lines, core drawn, bias and bank resized |
 | 974f6fc | 9,718 s | 1,881 s | input-stage follower sinks 2.6 % wider, summing coil 0.285 nH |
+| fb40b6c | 10,723 s | 2,162 s | one MIM procedure and one SPICE reader (same figures); other runs shared the machine |
+| 558da88 | 11,156 s | 2,025 s | one Sparse retry procedure (same figures); another run shared the machine for its first minutes |
 
-Each bench's share in the second run, from the times of its run folders (wall time with eight or
+The last three runs simulate the same circuit, so their spread of 15 % is the machine's, not the
+work's. Each bench's share in the second run, from the times of its run folders (wall time with eight or
 more runs side by side): headroom 3,231 s (12 runs of 235 to 330 s), rotate 2,908 s (63 runs, 55 s on
 average at tt, 36 at slow_cold, 46 at fast_hot), walk 1,731 s, swing 700 s, trim 339 s, quiet 184 s,
 supply 156 s, and the ppf, opcheck and reach runs 102 s together. The earlier estimate of about
