@@ -138,15 +138,17 @@ replaced by one source and resistor a line. The walk's transient, the headroom's
 ramps, and the supply bench keep the decoder's transistors. One rotate run at tt both ways read
 phases within 0.0011 degrees and gains within 0.0004 dB in every state (design note on bench time).
 
-The clean-clone run of the results above printed, as the last two lines of `.ci/run`:
+The last clean-clone run (commit 558da88, the same circuit and figures as the results above)
+printed, as the last two lines of `.ci/run`:
 
 ```
-CI CPU time: 9718 s (user and system, this script and its children)
-CI wall time: 1881 s
+CI CPU time: 11156 s (user and system, this script and its children)
+CI wall time: 2025 s
 ```
 
+The run of the results above (commit 974f6fc) printed 9718 s and 1881 s.
 That is on this 8-core machine, with eight or more runs side by side. Each bench's share, read from
-the times of its run folders in that run (wall time while the cores were shared, so an upper bound
+the times of its run folders in the run of commit 974f6fc (wall time while the cores were shared, so an upper bound
 on each run's CPU time):
 
 | Bench | Runs in a sign-off | Seconds a run | Sum | Sum in the run before the truth table |
@@ -162,10 +164,10 @@ on each run's CPU time):
 | vga, core (their own configurations) | 3 each | | 167 (the two spec checks) | 216 |
 | planted faults | 2 | | 140 | 184 |
 
-Two later clean-clone runs of the same circuit, of commits fb40b6c and 558da88 (documents, and code
-whose output was compared), printed the same figures and took 10,723 and 11,156 CPU seconds with
-2,162 and 2,025 s of wall time. Other simulations shared the machine for part of both, so repeats of
-one sign-off spread by at least 15 % here.
+The two later clean-clone runs of the same circuit, of commits fb40b6c and 558da88 (documents, and
+code whose output was compared), printed the same figures and took 10,723 and 11,156 CPU seconds
+with 2,162 and 2,025 s of wall time. Other simulations shared the machine for part of both, so
+repeats of one sign-off spread by at least 15 % here.
 
 The truth-table lines took one sign-off from 15,126 to 9,718 CPU seconds and its wall time from
 2,685 to 1,881 s. That is under the 10,000 that a 2-core machine finishes within CI's 120 minutes
