@@ -200,7 +200,7 @@ C {lab_pin.sym} 4620 -30 0 1 {name=l121 sig_type=std_logic lab=l0}
 C {lab_pin.sym} 4580 0 0 0 {name=l122 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 30 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 0 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {9.4 uA unit, 4 % of the 235 uA reference a code; the DAC units turn that into about 3 % of output, so GT spans 15 % each way about every corner's ratio with a code to spare. One geometry for every leg keeps the steps equal} 4720 -40 0 0 0.25 0.25 {}
+T {9.4 uA unit, 3.8 % of the 250 uA reference a code; the DAC units turn that into about 3 % of output, so GT spans 15 % each way about every corner's ratio with a code to spare. One geometry for every leg keeps the steps equal} 4720 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 220 0 0 {name=Ml1 w=1.45u l=4u ng=1 m=2 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 190 0 1 {name=l125 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 4580 220 0 0 {name=l126 sig_type=std_logic lab=NBT}

@@ -86,12 +86,12 @@ C {sg13g2_pr/rsil.sym} 400 -400 1 0 {name=R2IN w=2e-6 l=27.42e-6 model=rsil body
 C {sg13g2_pr/cap_cmim.sym} 400 -300 1 0 {name=C2IN model=cap_cmim w=4.95e-6 l=4.95e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 400 -200 1 0 {name=R2QN w=2e-6 l=27.42e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 T {100 ohm rsil, same cell as stage 1} 340 -1120 0 0 0.2 0.2 {}
-T {C2IP, C2IN 46.4 fF: equals the Q branch
-at ST = 4 with its always-off bank, so the
-skew is near zero there at tt.
-C2QP, C2QN 12 fF fixed: the skew bank
-adds 43 fF at ST = 4 and 109 fF at ST = 7,
-and the drawn bus pair about 4 fF} 340 -80 0 0 0.2 0.2 {}
+T {C2IP, C2IN 4.95 um plates: with the
+always-off bank they equal the Q branch at
+ST = 4, so the skew is near zero there at tt.
+The Q branch has no fixed second-stage
+capacitor: the skew bank alone sets it, which
+keeps the steps large enough at slow passives} 340 -80 0 0 0.2 0.2 {}
 N 370 -700 340 -700 {lab=mid_qn}
 N 340 -700 340 -200 {lab=mid_qn}
 N 430 -700 500 -700 {lab=IP}
@@ -372,11 +372,11 @@ C {lab_pin.sym} 2500 -1250 0 1 {name=p154 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2390 -1250 0 0 {name=p155 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2560 -1240 0 1 {name=p156 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2640 -1140 0 1 {name=p157 sig_type=std_logic lab=VSS}
-T {SKEW BANK ACROSS C2QP, ST UP MAKES Q LAG} 200 140 0 0 0.3 0.3 {}
+T {SKEW BANK FROM MID_IP TO QP, ST UP MAKES Q LAG} 200 140 0 0 0.3 0.3 {}
 T {Each unit is two plates of twice its value in series through the switch. Units 0 to 3 give about
-2.1 deg a step and units 4 to 6 about 2.6 at tt on the extracted layout, so that both halves of the
-range reach 7.6 deg at every corner. The upper units are larger because the Q node carries more
-capacitance once the lower ones are on. Switch width is 0.2 um a fF of unit: wider switches add junction load, which shrinks the steps
+2.3 deg a step and units 4 to 6 about 2.4 to 3.4 at tt on the extracted layout, with both halves of
+the range equal at ss with wcs passives and 27 C, where the reach is shortest. The upper units are at
+the largest plate that the bank rows hold inside the filter's outline. Switch width is 0.2 um a fF of unit: wider switches add junction load, which shrinks the steps
 and the LO at both outputs, and narrower ones make the unit lossy and move the skew at ST = 4 with
 the corner. 20 kohm rhigh returns hold the switch at 0 V} 200 180 0 0 0.2 0.2 {}
 N 150 300 2460 300 {lab=mid_ip}
@@ -399,7 +399,7 @@ C {lab_pin.sym} 340 450 0 1 {name=p30 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 450 0 0 {name=p31 sig_type=std_logic lab=SK0}
 C {lab_pin.sym} 400 460 0 1 {name=p32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 560 0 1 {name=p33 sig_type=std_logic lab=VSS}
-T {8.75 fF unit: 17.5 fF plates, 1.75 um} 240 620 0 0 0.2 0.2 {}
+T {8.44 fF unit: 3.30 um plates, 1.69 um switch} 240 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 660 360 0 0 {name=CSP1A model=cap_cmim w=3.52e-6 l=3.52e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 450 0 0 {name=MSP1 l=0.13u w=1.92u ng=1 m=1 ad=0.6528p as=0.6528p pd=4.52u ps=4.52u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -418,7 +418,7 @@ C {lab_pin.sym} 700 450 0 1 {name=p34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 450 0 0 {name=p35 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} 760 460 0 1 {name=p36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 560 0 1 {name=p37 sig_type=std_logic lab=VSS}
-T {9.95 fF unit: 19.9 fF plates, 1.99 um} 600 620 0 0 0.2 0.2 {}
+T {9.59 fF unit: 3.52 um plates, 1.92 um switch} 600 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 360 0 0 {name=CSP2A model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=MSP2 l=0.13u w=2.16u ng=1 m=1 ad=0.7344p as=0.7344p pd=5u ps=5u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -437,7 +437,7 @@ C {lab_pin.sym} 1060 450 0 1 {name=p38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 450 0 0 {name=p39 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 1120 460 0 1 {name=p40 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 560 0 1 {name=p41 sig_type=std_logic lab=VSS}
-T {11.2 fF unit: 22.4 fF plates, 2.24 um} 960 620 0 0 0.2 0.2 {}
+T {10.80 fF unit: 3.74 um plates, 2.16 um switch} 960 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1380 360 0 0 {name=CSP3A model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 450 0 0 {name=MSP3 l=0.13u w=2.50u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -456,7 +456,7 @@ C {lab_pin.sym} 1420 450 0 1 {name=p42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1310 450 0 0 {name=p43 sig_type=std_logic lab=SK3}
 C {lab_pin.sym} 1480 460 0 1 {name=p44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 560 0 1 {name=p45 sig_type=std_logic lab=VSS}
-T {13.0 fF unit: 26.0 fF plates, 2.60 um} 1320 620 0 0 0.2 0.2 {}
+T {12.51 fF unit: 4.03 um plates, 2.50 um switch} 1320 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1740 360 0 0 {name=CSP4A model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 450 0 0 {name=MSP4 l=0.13u w=4.22u ng=1 m=1 ad=1.435p as=1.435p pd=9.12u ps=9.12u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -475,7 +475,7 @@ C {lab_pin.sym} 1780 450 0 1 {name=p46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 450 0 0 {name=p47 sig_type=std_logic lab=SK4}
 C {lab_pin.sym} 1840 460 0 1 {name=p48 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 560 0 1 {name=p49 sig_type=std_logic lab=VSS}
-T {18.5 fF unit: 37.0 fF plates, 3.70 um} 1680 620 0 0 0.2 0.2 {}
+T {21.09 fF unit: 5.25 um plates, 4.22 um switch} 1680 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 360 0 0 {name=CSP5A model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 450 0 0 {name=MSP5 l=0.13u w=5.14u ng=1 m=1 ad=1.748p as=1.748p pd=10.96u ps=10.96u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -494,7 +494,7 @@ C {lab_pin.sym} 2140 450 0 1 {name=p50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2030 450 0 0 {name=p51 sig_type=std_logic lab=SK5}
 C {lab_pin.sym} 2200 460 0 1 {name=p52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 560 0 1 {name=p53 sig_type=std_logic lab=VSS}
-T {21.7 fF unit: 43.4 fF plates, 4.34 um} 2040 620 0 0 0.2 0.2 {}
+T {25.69 fF unit: 5.80 um plates, 5.14 um switch} 2040 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2460 360 0 0 {name=CSP6A model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 450 0 0 {name=MSP6 l=0.13u w=5.14u ng=1 m=1 ad=1.748p as=1.748p pd=10.96u ps=10.96u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -513,8 +513,8 @@ C {lab_pin.sym} 2500 450 0 1 {name=p54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2390 450 0 0 {name=p55 sig_type=std_logic lab=SK6}
 C {lab_pin.sym} 2560 460 0 1 {name=p56 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2640 560 0 1 {name=p57 sig_type=std_logic lab=VSS}
-T {25.7 fF unit: 51.4 fF plates, 5.14 um} 2400 620 0 0 0.2 0.2 {}
-T {SKEW BANK ACROSS C2QN, SAME UNITS} 200 740 0 0 0.3 0.3 {}
+T {25.69 fF unit: 5.80 um plates, 5.14 um switch} 2400 620 0 0 0.2 0.2 {}
+T {SKEW BANK FROM MID_IN TO QN, SAME UNITS} 200 740 0 0 0.3 0.3 {}
 N 120 900 2460 900 {lab=mid_in}
 N 300 1200 2750 1200 {lab=QN}
 C {sg13g2_pr/cap_cmim.sym} 300 960 0 0 {name=CSN0A model=cap_cmim w=3.30e-6 l=3.30e-6 m=1 spiceprefix=X}
@@ -535,7 +535,7 @@ C {lab_pin.sym} 340 1050 0 1 {name=p60 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 230 1050 0 0 {name=p61 sig_type=std_logic lab=SK0}
 C {lab_pin.sym} 400 1060 0 1 {name=p62 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 480 1160 0 1 {name=p63 sig_type=std_logic lab=VSS}
-T {8.75 fF unit: 17.5 fF plates, 1.75 um} 240 1220 0 0 0.2 0.2 {}
+T {8.44 fF unit: 3.30 um plates, 1.69 um switch} 240 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 660 960 0 0 {name=CSN1A model=cap_cmim w=3.52e-6 l=3.52e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1050 0 0 {name=MSN1 l=0.13u w=1.92u ng=1 m=1 ad=0.6528p as=0.6528p pd=4.52u ps=4.52u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -554,7 +554,7 @@ C {lab_pin.sym} 700 1050 0 1 {name=p64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 590 1050 0 0 {name=p65 sig_type=std_logic lab=SK1}
 C {lab_pin.sym} 760 1060 0 1 {name=p66 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 840 1160 0 1 {name=p67 sig_type=std_logic lab=VSS}
-T {9.95 fF unit: 19.9 fF plates, 1.99 um} 600 1220 0 0 0.2 0.2 {}
+T {9.59 fF unit: 3.52 um plates, 1.92 um switch} 600 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1020 960 0 0 {name=CSN2A model=cap_cmim w=3.74e-6 l=3.74e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1050 0 0 {name=MSN2 l=0.13u w=2.16u ng=1 m=1 ad=0.7344p as=0.7344p pd=5u ps=5u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -573,7 +573,7 @@ C {lab_pin.sym} 1060 1050 0 1 {name=p68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 950 1050 0 0 {name=p69 sig_type=std_logic lab=SK2}
 C {lab_pin.sym} 1120 1060 0 1 {name=p70 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1200 1160 0 1 {name=p71 sig_type=std_logic lab=VSS}
-T {11.2 fF unit: 22.4 fF plates, 2.24 um} 960 1220 0 0 0.2 0.2 {}
+T {10.80 fF unit: 3.74 um plates, 2.16 um switch} 960 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1380 960 0 0 {name=CSN3A model=cap_cmim w=4.03e-6 l=4.03e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 1050 0 0 {name=MSN3 l=0.13u w=2.50u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -592,7 +592,7 @@ C {lab_pin.sym} 1420 1050 0 1 {name=p72 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1310 1050 0 0 {name=p73 sig_type=std_logic lab=SK3}
 C {lab_pin.sym} 1480 1060 0 1 {name=p74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 1160 0 1 {name=p75 sig_type=std_logic lab=VSS}
-T {13.0 fF unit: 26.0 fF plates, 2.60 um} 1320 1220 0 0 0.2 0.2 {}
+T {12.51 fF unit: 4.03 um plates, 2.50 um switch} 1320 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1740 960 0 0 {name=CSN4A model=cap_cmim w=5.25e-6 l=5.25e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 1050 0 0 {name=MSN4 l=0.13u w=4.22u ng=1 m=1 ad=1.435p as=1.435p pd=9.12u ps=9.12u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -611,7 +611,7 @@ C {lab_pin.sym} 1780 1050 0 1 {name=p76 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1670 1050 0 0 {name=p77 sig_type=std_logic lab=SK4}
 C {lab_pin.sym} 1840 1060 0 1 {name=p78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1920 1160 0 1 {name=p79 sig_type=std_logic lab=VSS}
-T {18.5 fF unit: 37.0 fF plates, 3.70 um} 1680 1220 0 0 0.2 0.2 {}
+T {21.09 fF unit: 5.25 um plates, 4.22 um switch} 1680 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 960 0 0 {name=CSN5A model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2080 1050 0 0 {name=MSN5 l=0.13u w=5.14u ng=1 m=1 ad=1.748p as=1.748p pd=10.96u ps=10.96u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -630,7 +630,7 @@ C {lab_pin.sym} 2140 1050 0 1 {name=p80 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2030 1050 0 0 {name=p81 sig_type=std_logic lab=SK5}
 C {lab_pin.sym} 2200 1060 0 1 {name=p82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 1160 0 1 {name=p83 sig_type=std_logic lab=VSS}
-T {21.7 fF unit: 43.4 fF plates, 4.34 um} 2040 1220 0 0 0.2 0.2 {}
+T {25.69 fF unit: 5.80 um plates, 5.14 um switch} 2040 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2460 960 0 0 {name=CSN6A model=cap_cmim w=5.80e-6 l=5.80e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2440 1050 0 0 {name=MSN6 l=0.13u w=5.14u ng=1 m=1 ad=1.748p as=1.748p pd=10.96u ps=10.96u model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
@@ -649,4 +649,4 @@ C {lab_pin.sym} 2500 1050 0 1 {name=p84 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2390 1050 0 0 {name=p85 sig_type=std_logic lab=SK6}
 C {lab_pin.sym} 2560 1060 0 1 {name=p86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2640 1160 0 1 {name=p87 sig_type=std_logic lab=VSS}
-T {25.7 fF unit: 51.4 fF plates, 5.14 um} 2400 1220 0 0 0.2 0.2 {}
+T {25.69 fF unit: 5.80 um plates, 5.14 um switch} 2400 1220 0 0 0.2 0.2 {}
