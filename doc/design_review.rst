@@ -13,7 +13,7 @@ with only the specification and the changed plan, which added T1 to T9. The draw
 VGA drawn and extracted, the trim in the specified order, the sign hold) was read from its netlists,
 benches, notes and one clean-clone CI run, with plain ngspice runs on that run's decks, which added
 F13 to F18, and the plan revised for them was read once more by hand sums, which added P5 to P9. The
-crossed corners added X1 to X5. Each line gives the failing case, how much it matters, what was
+crossed corners added X1 to X6. Each line gives the failing case, how much it matters, what was
 changed and the run that now covers it.
 
 .. list-table::
@@ -80,7 +80,7 @@ changed and the run that now covers it.
        per LO cycle, and the clipped drive's third harmonic moved the I and Q zero crossings apart.
      - blocks the transient rows
      - The filter input is about 47 ohm a side. The input followers sink 4.6 mA behind 150 ohm of rsil,
-       the VGA input followers 1 mA and the output followers 1.3 mA, each sized for its load's peak
+       the VGA input followers 1 mA and the output followers 1.1 mA, each sized for its load's peak
        current.
      - follower_floor_swing and follower_floor_walk (``swing`` and ``walk`` print every follower's
        smallest emitter current over the LO cycle as a fraction of its mean, at least 0.2)
@@ -221,8 +221,7 @@ changed and the run that now covers it.
      - blocks release
      - The core is drawn by ``layout/core.tcl`` and extracted as one cell, with 4.4 to 5.2 fF on each
        filter output (design note on the core layout). Every macro bench simulates it. The summing
-       tank was retuned for its load (0.285 nH and a 4.2 kohm rppd shunt): 219.9 mV at slow_cold and
-       225.5 at fast_hot.
+       tank was retuned for its load, and again for X6.
      - drc, lvs and skew_reach of ``signoff/core.toml``; amplitude and every other macro row
    * - F17
      - The trim predicted GT with 2.6 % a code where the circuit gives 2.1 %, and GT reached only
@@ -306,6 +305,12 @@ changed and the run that now covers it.
      - margin outside the locked corners
      - Not mended yet.
      - ``make crossed`` (``rotate``), listed in ``signoff/pending``
+   * - X6
+     - Slow die at 85 C and 2.375 V: 126.7 mV of output, as Ic / VT fell.
+     - blocks amplitude
+     - DAC references and VGA follower sinks from an rsil/rppd master, no summing shunt (design
+       note on the output amplitude at the hot end).
+     - amplitude_slow_hot (``swing``)
    * - T1
      - The +6 degree injected cases cannot be made with a cap across the Q branch, which only
        lowers the skew.

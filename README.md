@@ -26,6 +26,14 @@ IREF -----> bias ---- sink lines, DAC references (GT[3:0] on I), levels, keeper
 P[4:0], ST[2:0] --> decoder -- I and Q magnitudes and complements, signs, skew thermometer
 ```
 
+IREF is a 50 µA reference current drawn into the pin. It must be present whenever VCC is up: it
+rises with VCC, or steps on within 10 ns after it, and it goes away only with VCC. A reference that
+is ramped, held part of the way to 50 µA or switched off while VCC stays up was seen to put more
+than 1.5 V on the VGA lower pairs. The bias cell copies it into the sink lines, the levels and the
+DAC references. The DAC references and the VGA followers' sinks come from a second master whose
+current follows the ratio of an rsil to an rppd resistor, so the VGA tails rise with temperature and
+each lower pair's Ic / VT stays nearly constant (design note on the output amplitude at the hot end).
+
 The filter and the VGA are drawn by one Magic script each (`layout/ppf.tcl`, `layout/vga.tcl`)
 and pass DRC and LVS in their own configurations. A third script (`layout/core.tcl`) places the
 filter and the VGA cell twice, mirrored about the filter, as one cell, the core, and wires it; the
