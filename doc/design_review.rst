@@ -13,7 +13,7 @@ with only the specification and the changed plan, which added T1 to T9. The draw
 VGA drawn and extracted, the trim in the specified order, the sign hold) was read from its netlists,
 benches, notes and one clean-clone CI run, with plain ngspice runs on that run's decks, which added
 F13 to F18, and the plan revised for them was read once more by hand sums, which added P5 to P9. The
-crossed corners added X1 to X6. Each line gives the failing case, how much it matters, what was
+crossed corners added X1 to X7. Each line gives the failing case, how much it matters, what was
 changed and the run that now covers it.
 
 .. list-table::
@@ -311,6 +311,12 @@ changed and the run that now covers it.
      - DAC references and VGA follower sinks from an rsil/rppd master, no summing shunt (design
        note on the output amplitude at the hot end).
      - amplitude_slow_hot (``swing``)
+   * - X7
+     - The eight-unit GT leg sat in triode behind a 1 um switch, so the I/Q ratio moved 2 to 3 %
+       from 27 to 85 C after the trim.
+     - costs rms_phase
+     - Switches 1 um per leg unit (design note on the GT legs in triode).
+     - rms_phase_slow_hot (``rotate``)
    * - T1
      - The +6 degree injected cases cannot be made with a cap across the Q branch, which only
        lowers the skew.
