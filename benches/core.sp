@@ -26,7 +26,7 @@ rgt0 gt0s gt0 1k
 rgt1 gt1s gt1 1k
 rgt2 gt2s gt2 1k
 rgt3 gt3s gt3 1k
-xbias iref gt0 gt1 gt2 gt3 nbhv nblv refi refq lpb vbce qon nbvg vcc vddd 0 bias
+xbias iref gt0 gt1 gt2 gt3 nbhv nblv refi refq lpb vbce qon vcc vddd 0 bias
 
 * DECODER LINES, THROUGH 1 KOHM AS THE FIXTURE'S CODE PINS
 * Set by the control section: the I-only state 0 (I code 15, Q code 0) or the Q-only
@@ -85,7 +85,7 @@ rsk6 sk6s sk6 1k
 * INPUT STAGE, CORE, OUTPUT STAGE
 xinbuf lop lon fp fn vbce nbhv vcc 0 inbuf
 xcore fp fn sp sn sk0 sk1 sk2 sk3 sk4 sk5 sk6 im0 im1 im2 im3 imb0 imb1 imb2 imb3 ineg
-+ qm0 qm1 qm2 qm3 qmb0 qmb1 qmb2 qmb3 qneg refi refq lpb qon nbvg nblv vcc vddd 0 core
++ qm0 qm1 qm2 qm3 qmb0 qmb1 qmb2 qmb3 qneg refi refq lpb qon nbhv nblv vcc vddd 0 core
 xoutbuf sp sn outp outn nbhv vcc 0 outbuf
 
 * MIXER QUAD LOAD

@@ -10,7 +10,7 @@
 Vcc vcc 0 {vdd}
 Vddd vddd 0 {vddd}
 Iref vcc iref 50u
-xbias iref gt0 gt1 gt2 gt3 nbhv nblv refi refq lpb vbce qon nbvg vcc vddd 0 bias
+xbias iref gt0 gt1 gt2 gt3 nbhv nblv refi refq lpb vbce qon vcc vddd 0 bias
 * GT = 8
 Vgt0 gt0 0 0
 Vgt1 gt1 0 0
@@ -31,8 +31,8 @@ xppf FP FN IP IN QP QN SK0 SK1 SK2 SK3 SK4 SK5 SK6 0 ppf
 * state serves every skew code.
 Vhigh high 0 {vddd}
 Vlow low 0 0
-xvgai IP IN sp sn high high high high low low low low low refi lpb qon nbvg nblv vcc vddd 0 vga
-xvgaq QP QN sp sn low low low low high high high high low refq lpb qon nbvg nblv vcc vddd 0 vga
+xvgai IP IN sp sn high high high high low low low low low refi lpb qon nbhv nblv vcc vddd 0 vga
+xvgaq QP QN sp sn low low low low high high high high low refq lpb qon nbhv nblv vcc vddd 0 vga
 xoutbuf sp sn outp outn nbhv vcc 0 outbuf
 
 * SKEW CODE, THERMOMETER LINES AS THE DECODER DRIVES THEM

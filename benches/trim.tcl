@@ -2,16 +2,16 @@ source [file join [pwd] benches common.tcl]
 
 # INJECTED CASES
 # Gain is injected as a current into (positive) or out of the Q DAC reference,
-# 288 uA at code 8 and 27 C, so Q scales by a pure ratio. Skew is a cap_cmim across both
+# 250 uA at code 8, so Q scales by a pure ratio. Skew is a cap_cmim across both
 # second-stage capacitors of the Q branch (Q lags, negative skew) or of the I
 # branch (I lags, positive skew). Each injection interacts with the other and
 # with the circuit's own imbalance, so both sizes are found by a Newton search
 # on the measured ratio and skew before anything is judged.
 set cases {
-    {name plus_plus   gain 12.5  skew 6.25  skew_branch i gain_ua 76.0  side 2.76}
-    {name plus_minus  gain 12.5  skew -6.25 skew_branch q gain_ua 48.0  side 4.08}
-    {name minus_plus  gain -12.5 skew 6.25  skew_branch i gain_ua -24.1 side 3.85}
-    {name minus_minus gain -12.5 skew -6.25 skew_branch q gain_ua -46.3 side 2.92}
+    {name plus_plus   gain 12.5  skew 6.25  skew_branch i gain_ua 65.0  side 2.76}
+    {name plus_minus  gain 12.5  skew -6.25 skew_branch q gain_ua 41.0  side 4.08}
+    {name minus_plus  gain -12.5 skew 6.25  skew_branch i gain_ua -20.6 side 3.85}
+    {name minus_minus gain -12.5 skew -6.25 skew_branch q gain_ua -39.6 side 2.92}
 }
 set gain_tolerance 0.2      ;# percent
 set skew_tolerance 0.1      ;# degrees

@@ -14,7 +14,7 @@ vgt0 gt0 0 {vddd*(floor(gt/1)%2)}
 vgt1 gt1 0 {vddd*(floor(gt/2)%2)}
 vgt2 gt2 0 {vddd*(floor(gt/4)%2)}
 vgt3 gt3 0 {vddd*(floor(gt/8)%2)}
-xbias iref gt0 gt1 gt2 gt3 nbhv nblv refi refq lpb vbce qon nbvg vcc vddd 0 bias
+xbias iref gt0 gt1 gt2 gt3 nbhv nblv refi refq lpb vbce qon vcc vddd 0 bias
 
 * FILTER OUTPUT STAND-IN
 * The filter's outputs sit one follower Vbe below VCC - 0.25 V. Each is driven through
@@ -74,8 +74,8 @@ rqmb3 qmb3s qmb3 1k
 rqneg qnegs qneg 1k
 
 * VGA PAIR AND SUMMING LOAD
-xvgai ip in sp sn im0 im1 im2 im3 imb0 imb1 imb2 imb3 ineg refi lpb qon nbvg nblv vcc vddd 0 vga
-xvgaq qp qn sp sn qm0 qm1 qm2 qm3 qmb0 qmb1 qmb2 qmb3 qneg refq lpb qon nbvg nblv vcc vddd 0 vga
+xvgai ip in sp sn im0 im1 im2 im3 imb0 imb1 imb2 imb3 ineg refi lpb qon nbhv nblv vcc vddd 0 vga
+xvgaq qp qn sp sn qm0 qm1 qm2 qm3 qmb0 qmb1 qmb2 qmb3 qneg refq lpb qon nbhv nblv vcc vddd 0 vga
 xoutbuf sp sn outp outn nbhv vcc 0 outbuf
 
 * MIXER QUAD LOAD

@@ -34,7 +34,7 @@ C {lab_pin.sym} 120 850 0 1 {name=l17 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 80 880 0 0 {name=l18 sig_type=std_logic lab=nbhd}
 C {lab_pin.sym} 120 910 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 880 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {sink diode, 5 um per 200 uA for every thick-oxide sink. It keeps L = 0.45 um like the sinks it sets, so its 2.4 % of current sigma is the largest mismatch term left} 220 840 0 0 0.25 0.25 {}
+T {sink diode, 5 um per 200 uA for every thick-oxide sink. It keeps L = 0.45 um like the sinks it sets, the drawn VGA's among them, so its 2.4 % of current sigma is the largest mismatch term left} 220 840 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 1100 0 0 {name=Mpl w=20u l=1u ng=4 m=1 ad=3.8p as=5.3p pd=21.52u ps=32.12u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 120 1130 0 1 {name=l21 sig_type=std_logic lab=NBLV}
 C {lab_pin.sym} 80 1100 0 0 {name=l22 sig_type=std_logic lab=pm}
@@ -48,24 +48,24 @@ C {lab_pin.sym} 120 1350 0 1 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 1320 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {thin-oxide diode, 8 um per 50 uA} 220 1280 0 0 0.25 0.25 {}
 T {DAC REFERENCES} 900 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=Mpq w=145.245u l=1u ng=24 m=1 ad=27.597p as=29.412p pd=154.37u ps=167.07u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=Mpq w=126.3u l=1u ng=20 m=1 ad=23.997p as=25.8915p pd=133.9u ps=147.13u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 30 0 1 {name=l29 sig_type=std_logic lab=REFQ}
-C {lab_pin.sym} 980 0 0 0 {name=l30 sig_type=std_logic lab=pvf}
+C {lab_pin.sym} 980 0 0 0 {name=l30 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 -30 0 1 {name=l31 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1020 0 0 1 {name=l32 sig_type=std_logic lab=VCC}
-T {363 uA at 27 C from the VGA master: 288 uA for the Q diode and 76 uA for its replica of the GT legs at code 8} 1120 -40 0 0 0.25 0.25 {}
+T {316 uA: 250 uA for the Q diode and 66 uA for its replica of the GT legs at code 8} 1120 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 220 0 0 {name=Mdq w=40u l=1u ng=2 m=1 ad=7.6p as=13.6p pd=40.76u ps=81.36u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 190 0 1 {name=l33 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 980 220 0 0 {name=l34 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 1020 250 0 1 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 220 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {Q reference diode, a whole DAC unit at 288 uA, so the line recovers from switching kicks within a nanosecond; two 20 um fingers like the unit source, because the model's current depends on the finger width} 1120 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=Mpi w=145.245u l=1u ng=24 m=1 ad=27.597p as=29.412p pd=154.37u ps=167.07u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {Q reference diode, a whole DAC unit at 250 uA, so the line recovers from switching kicks within a nanosecond; two 20 um fingers like the unit source, because the model's current depends on the finger width} 1120 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 660 0 0 {name=Mpi w=126.3u l=1u ng=20 m=1 ad=23.997p as=25.8915p pd=133.9u ps=147.13u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 690 0 1 {name=l37 sig_type=std_logic lab=REFI}
-C {lab_pin.sym} 980 660 0 0 {name=l38 sig_type=std_logic lab=pvf}
+C {lab_pin.sym} 980 660 0 0 {name=l38 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1020 630 0 1 {name=l39 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1020 660 0 1 {name=l40 sig_type=std_logic lab=VCC}
-T {363 uA as Mpq, so the I diode carries the Q diode's 288 uA at GT = 8: the filter's own I/Q ratio at ST = 4 and 27 C is 1.00 to 1.04 over the corners, and GT reaches further down than up} 1120 620 0 0 0.25 0.25 {}
+T {316 uA as Mpq, so the I diode carries the Q diode's 250 uA at GT = 8: the filter's own I/Q ratio at ST = 4 and 27 C is 1.00 to 1.04 over the corners, and GT reaches further down than up} 1120 620 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 880 0 0 {name=Mdi w=40u l=1u ng=2 m=1 ad=7.6p as=13.6p pd=40.76u ps=81.36u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 850 0 1 {name=l41 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 880 0 0 {name=l42 sig_type=std_logic lab=REFI}
@@ -77,25 +77,25 @@ C {lab_pin.sym} 1020 1070 0 1 {name=l45 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 1100 0 0 {name=l46 sig_type=std_logic lab=gb0}
 C {lab_pin.sym} 1020 1130 0 1 {name=l47 sig_type=std_logic lab=l0}
 C {lab_pin.sym} 1020 1100 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {trim switch, on when GT0 is low; 1 um for each unit of its leg, so a switch drops about 20 mV and its leg stays saturated. At 1 um the 8-unit switch dropped 0.16 V, the leg went into triode, and GT lost a fifth of its effect between 27 and 85 C} 1120 1060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1320 0 0 {name=Mg1 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {trim switch, on when GT0 is low} 1120 1060 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1320 0 0 {name=Mg1 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 1290 0 1 {name=l49 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 1320 0 0 {name=l50 sig_type=std_logic lab=gb1}
 C {lab_pin.sym} 1020 1350 0 1 {name=l51 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 1020 1320 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {trim switch, two units} 1120 1280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1540 0 0 {name=Mg2 w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {trim switch} 1120 1280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1540 0 0 {name=Mg2 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 1510 0 1 {name=l53 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 1540 0 0 {name=l54 sig_type=std_logic lab=gb2}
 C {lab_pin.sym} 1020 1570 0 1 {name=l55 sig_type=std_logic lab=l2}
 C {lab_pin.sym} 1020 1540 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {trim switch, four units} 1120 1500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1760 0 0 {name=Mg3 w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {trim switch} 1120 1500 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1760 0 0 {name=Mg3 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 1730 0 1 {name=l57 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 1760 0 0 {name=l58 sig_type=std_logic lab=gb3}
 C {lab_pin.sym} 1020 1790 0 1 {name=l59 sig_type=std_logic lab=l3}
 C {lab_pin.sym} 1020 1760 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {trim switch, eight units} 1120 1720 0 0 0.25 0.25 {}
+T {trim switch} 1120 1720 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2860 0 0 {name=Mip0 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 2890 0 1 {name=l61 sig_type=std_logic lab=gb0}
 C {lab_pin.sym} 980 2860 0 0 {name=l62 sig_type=std_logic lab=GT0}
@@ -145,16 +145,16 @@ C {lab_pin.sym} 1020 4430 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 4400 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {inverter} 1120 4360 0 0 0.25 0.25 {}
 T {LOWER-PAIR LEVEL} 1800 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1900 0 0 0 {name=Mpb w=57.5u l=1u ng=10 m=1 ad=10.925p as=12.65p pd=61.3u ps=73.4u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 0 0 0 {name=Mpb w=50u l=1u ng=10 m=1 ad=9.5p as=11p pd=53.8u ps=64.4u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1920 30 0 1 {name=l93 sig_type=std_logic lab=LPB}
-C {lab_pin.sym} 1880 0 0 0 {name=l94 sig_type=std_logic lab=pv}
+C {lab_pin.sym} 1880 0 0 0 {name=l94 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 1920 -30 0 1 {name=l95 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1920 0 0 1 {name=l96 sig_type=std_logic lab=VCC}
-T {144 uA at 27 C from the VGA master, so the diode runs at the lower pairs' current density at every temperature} 2020 -40 0 0 0.25 0.25 {}
+T {125 uA, the lower pairs' current density in the diode} 2020 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1900 220 0 0 {name=Rl w=1u l=15.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 190 0 0 {name=l97 sig_type=std_logic lab=LPB}
 C {lab_pin.sym} 1900 250 0 0 {name=l98 sig_type=std_logic lab=ld}
-T {4 kohm, 0.57 V above a Vbe at 27 C puts the DAC node near 0.57 V; it rises with the tails, which holds the lower pairs' Vce at 85 C and 2.625 V} 2020 180 0 0 0.25 0.25 {}
+T {4 kohm, 0.5 V above a Vbe puts the DAC node at 0.5 V} 2020 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 1900 440 0 0 {name=Ql Nx=1 selft=0 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 1920 410 0 1 {name=l99 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 1880 440 0 0 {name=l100 sig_type=std_logic lab=ld}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 4620 -30 0 1 {name=l121 sig_type=std_logic lab=l0}
 C {lab_pin.sym} 4580 0 0 0 {name=l122 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 30 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 0 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {10.8 uA unit, 3.8 % of the 288 uA reference a code; the DAC units turn that into about 3 % of output, so GT spans 15 % each way about every corner's ratio with a code to spare. One geometry for every leg keeps the steps equal} 4720 -40 0 0 0.25 0.25 {}
+T {9.4 uA unit, 3.8 % of the 250 uA reference a code; the DAC units turn that into about 3 % of output, so GT spans 15 % each way about every corner's ratio with a code to spare. One geometry for every leg keeps the steps equal} 4720 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 220 0 0 {name=Ml1 w=1.45u l=4u ng=1 m=2 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 190 0 1 {name=l125 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 4580 220 0 0 {name=l126 sig_type=std_logic lab=NBT}
@@ -224,33 +224,33 @@ C {lab_pin.sym} 4620 850 0 1 {name=l137 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4580 880 0 0 {name=l138 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 910 0 1 {name=l139 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 880 0 1 {name=l140 sig_type=std_logic lab=VSS}
-T {leg bias diode, four units at 43 uA, 1.45 um wide so each unit runs at the density of the first 6.5 uA design} 4720 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4600 1100 0 0 {name=Mpt w=17.25u l=1u ng=2 m=1 ad=3.2775p as=5.865p pd=18.01u ps=35.86u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {leg bias diode, four units at 37.5 uA, 1.45 um wide so each unit runs at the density of the first 6.5 uA design} 4720 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4600 1100 0 0 {name=Mpt w=15u l=1u ng=2 m=1 ad=2.85p as=5.1p pd=15.76u ps=31.36u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 1130 0 1 {name=l141 sig_type=std_logic lab=NBT}
-C {lab_pin.sym} 4580 1100 0 0 {name=l142 sig_type=std_logic lab=pvf}
+C {lab_pin.sym} 4580 1100 0 0 {name=l142 sig_type=std_logic lab=pm}
 C {lab_pin.sym} 4620 1070 0 1 {name=l143 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 4620 1100 0 1 {name=l144 sig_type=std_logic lab=VCC}
-T {43 uA, 0.86 of the VGA master, so the legs follow the references over temperature} 4720 1060 0 0 0.25 0.25 {}
+T {37.5 uA, 0.75 of the master} 4720 1060 0 0 0.25 0.25 {}
 T {Q REFERENCE LEGS} 5400 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5500 0 0 0 {name=Mq0 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 -30 0 1 {name=l145 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 5480 0 0 0 {name=l146 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 5520 30 0 1 {name=l147 sig_type=std_logic lab=lq0}
 C {lab_pin.sym} 5520 0 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {replica of the I trim at code 8, switches sized as the I trim's, so both references match at GT = 8 at every temperature} 5620 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 220 0 0 {name=Mq1 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {replica of the I trim at code 8, so both references match at GT = 8} 5620 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 220 0 0 {name=Mq1 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 190 0 1 {name=l149 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 5480 220 0 0 {name=l150 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 5520 250 0 1 {name=l151 sig_type=std_logic lab=lq1}
 C {lab_pin.sym} 5520 220 0 1 {name=l152 sig_type=std_logic lab=VSS}
 T {replica switch, on} 5620 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 440 0 0 {name=Mq2 w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 440 0 0 {name=Mq2 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 410 0 1 {name=l153 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 5480 440 0 0 {name=l154 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 5520 470 0 1 {name=l155 sig_type=std_logic lab=lq2}
 C {lab_pin.sym} 5520 440 0 1 {name=l156 sig_type=std_logic lab=VSS}
 T {replica switch, on} 5620 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 660 0 0 {name=Mq3 w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 660 0 0 {name=Mq3 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 630 0 1 {name=l157 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 5480 660 0 0 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5520 690 0 1 {name=l159 sig_type=std_logic lab=lq3}
@@ -341,70 +341,6 @@ C {opin.sym} -300 240 0 0 {name=p8 lab=REFQ}
 C {opin.sym} -300 270 0 0 {name=p9 lab=LPB}
 C {opin.sym} -300 300 0 0 {name=p10 lab=VBCE}
 C {opin.sym} -300 330 0 0 {name=p11 lab=QON}
-C {opin.sym} -300 450 0 0 {name=p15 lab=NBVG}
 C {iopin.sym} -300 360 0 0 {name=p12 lab=VCC}
 C {iopin.sym} -300 390 0 0 {name=p13 lab=VDDD}
 C {iopin.sym} -300 420 0 0 {name=p14 lab=VSS}
-T {VGA MASTER} 10900 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 11000 0 0 0 {name=Mpg w=20u l=1u ng=4 m=1 ad=3.8p as=5.3p pd=21.52u ps=32.12u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 11020 -30 0 1 {name=l203 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 10980 0 0 0 {name=l204 sig_type=std_logic lab=pm}
-C {lab_pin.sym} 11020 30 0 1 {name=l205 sig_type=std_logic lab=gg}
-C {lab_pin.sym} 11020 0 0 1 {name=l206 sig_type=std_logic lab=VCC}
-T {50 uA copy of the master into the rsil side} 11120 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 11000 220 0 0 {name=Mts w=80u l=1u ng=8 m=1 ad=15.2p as=18.2p pd=83.04u ps=103.64u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 11020 190 0 1 {name=l207 sig_type=std_logic lab=gg}
-C {lab_pin.sym} 10980 220 0 0 {name=l208 sig_type=std_logic lab=gg}
-C {lab_pin.sym} 11020 250 0 1 {name=l209 sig_type=std_logic lab=ts}
-C {lab_pin.sym} 11020 220 0 1 {name=l210 sig_type=std_logic lab=VSS}
-T {80 x 1 um near weak inversion, so the two gate-source voltages differ by a few mV when the resistor ratio moves the current 15 %; 80 um2 keeps their offset near 1 mV against the 0.25 V drop} 11120 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/rsil.sym} 11000 440 0 0 {name=Rts w=1u l=714u model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 11000 410 0 0 {name=l211 sig_type=std_logic lab=ts}
-C {lab_pin.sym} 11000 470 0 0 {name=l212 sig_type=std_logic lab=VSS}
-T {4.9 kohm of rsil, 0.25 V at 50 uA: the filter's own resistor, +3100 ppm/K} 11120 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 11000 660 0 0 {name=Mtp w=80u l=1u ng=8 m=1 ad=15.2p as=18.2p pd=83.04u ps=103.64u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 11020 630 0 1 {name=l213 sig_type=std_logic lab=pv}
-C {lab_pin.sym} 10980 660 0 0 {name=l214 sig_type=std_logic lab=gg}
-C {lab_pin.sym} 11020 690 0 1 {name=l215 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 11020 660 0 1 {name=l216 sig_type=std_logic lab=VSS}
-T {as Mts; its source sits on rppd, so it carries 50 uA times the rsil-to-rppd ratio, 45 uA at -20 C, 50 at 27 C and 57 at 85 C} 11120 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 11000 880 0 0 {name=Rtp w=2u l=38.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 11000 850 0 0 {name=l217 sig_type=std_logic lab=tp}
-C {lab_pin.sym} 11000 910 0 0 {name=l218 sig_type=std_logic lab=VSS}
-T {5.0 kohm of rppd, +170 ppm/K: each VGA's gain is its lower pairs' Ic / VT, which a constant current loses by 30 % from -20 to 85 C} 11120 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 11000 1100 0 0 {name=Mpv w=20u l=1u ng=4 m=1 ad=3.8p as=5.3p pd=21.52u ps=32.12u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 11020 1070 0 1 {name=l219 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 10980 1100 0 0 {name=l220 sig_type=std_logic lab=pv}
-C {lab_pin.sym} 11020 1130 0 1 {name=l221 sig_type=std_logic lab=pv}
-C {lab_pin.sym} 11020 1100 0 1 {name=l222 sig_type=std_logic lab=VCC}
-T {VGA master, 20 x 1 um per 50 uA like the IREF master, so its copies keep their W per uA} 11120 1060 0 0 0.25 0.25 {}
-T {VGA SINK LINE} 11900 -140 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 12000 0 0 0 {name=Mpvg w=40u l=1u ng=8 m=1 ad=7.6p as=9.1p pd=43.04u ps=53.64u model=sg13_hv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 12020 -30 0 1 {name=l223 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 11980 0 0 0 {name=l224 sig_type=std_logic lab=pv}
-C {lab_pin.sym} 12020 30 0 1 {name=l225 sig_type=std_logic lab=nbvd}
-C {lab_pin.sym} 12020 0 0 1 {name=l226 sig_type=std_logic lab=VCC}
-T {100 uA at 27 C from the VGA master, so the VGA input followers rise with temperature as the tails do} 12120 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 12000 220 0 0 {name=Mnvg w=2.5u l=0.45u ng=1 m=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u model=sg13_hv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
-C {lab_pin.sym} 12020 190 0 1 {name=l227 sig_type=std_logic lab=nbvd}
-C {lab_pin.sym} 11980 220 0 0 {name=l228 sig_type=std_logic lab=nbvd}
-C {lab_pin.sym} 12020 250 0 1 {name=l229 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 12020 220 0 1 {name=l230 sig_type=std_logic lab=VSS}
-T {sink diode at the density of Mnh, 2.5 um per 100 uA} 12120 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 12000 440 0 0 {name=Rnbvg w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 12000 410 0 0 {name=l231 sig_type=std_logic lab=nbvd}
-C {lab_pin.sym} 12000 470 0 0 {name=l232 sig_type=std_logic lab=NBVG}
-T {200 kohm with Cnbvg ramps the line over about 1 us, as the sink line} 12120 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 12000 660 0 0 {name=Cnbvg w=25.7u l=25.7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 12000 630 0 0 {name=l233 sig_type=std_logic lab=NBVG}
-C {lab_pin.sym} 12000 690 0 0 {name=l234 sig_type=std_logic lab=VSS}
-T {1 pF} 12120 620 0 0 0.25 0.25 {}
-T {DAC REFERENCE FILTER} 11800 860 0 0 0.4 0.4 {}
-C {sg13g2_pr/rhigh.sym} 11900 1000 0 0 {name=Rpv w=0.5u l=73u model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 11900 970 0 0 {name=l235 sig_type=std_logic lab=pv}
-C {lab_pin.sym} 11900 1030 0 0 {name=l236 sig_type=std_logic lab=pvf}
-T {200 kohm with Cpv ramps the DAC references over about 0.2 us after IREF arrives, as the sink lines ramp; unfiltered, the larger tails pulled the lower-pair emitters to 0.2 V before the bases had settled} 12020 960 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 11900 1220 0 0 {name=Cpv w=25.7u l=25.7u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 11900 1190 0 0 {name=l237 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} 11900 1250 0 0 {name=l238 sig_type=std_logic lab=pvf}
-T {1 pF to VCC, so the copies see no step when VCC ramps} 12020 1180 0 0 0.25 0.25 {}

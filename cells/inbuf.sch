@@ -58,10 +58,10 @@ C {sg13g2_pr/rsil.sym} 1900 220 0 0 {name=Rsh w=1u l=78u model=rsil body=VSS spi
 C {lab_pin.sym} 1900 190 0 0 {name=l28 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1900 250 0 0 {name=l29 sig_type=std_logic lab=cn}
 T {550 ohm shunt sets a low Q, so resonance drift moves the gain little} 2020 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1900 440 0 0 {name=Rct w=8u l=2.44u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1900 440 0 0 {name=Rct w=4u l=49.3u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1900 410 0 0 {name=l30 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} 1900 470 0 0 {name=l31 sig_type=std_logic lab=ct}
-T {88 ohm drops the centre tap 0.25 V below VCC at 2.8 mA; rppd, because rsil took the collectors and the follower sinks 0.07 V lower at 85 C and 2.375 V, where the sinks then left saturation} 2020 400 0 0 0.25 0.25 {}
+T {89 ohm drops the centre tap 0.25 V below VCC at 2.8 mA} 2020 400 0 0 0.25 0.25 {}
 T {FOLLOWERS} 2700 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 2800 0 0 0 {name=Qf1 Nx=4 selft=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 2820 -30 0 1 {name=l32 sig_type=std_logic lab=VCC}
@@ -83,11 +83,11 @@ C {sg13g2_pr/rsil.sym} 2800 660 0 0 {name=Rf2 w=4u l=0.5u model=rsil body=VSS sp
 C {lab_pin.sym} 2800 630 0 0 {name=l42 sig_type=std_logic lab=fe2}
 C {lab_pin.sym} 2800 690 0 0 {name=l43 sig_type=std_logic lab=FN}
 T {as Rf1} 2920 620 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2800 880 0 0 {name=Rs1 w=4u l=2.04u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2800 880 0 0 {name=Rs1 w=2u l=42u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 850 0 0 {name=l44 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 2800 910 0 0 {name=l45 sig_type=std_logic lab=s1}
-T {150 ohm isolates the sink's drain capacitance from the filter and leaves 0.4 V across the sink at slow_cold; rppd keeps the drop constant with temperature} 2920 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 2800 1100 0 0 {name=Rs2 w=4u l=2.04u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {150 ohm isolates the sink's drain capacitance from the filter and leaves 0.4 V across the sink at slow_cold} 2920 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 2800 1100 0 0 {name=Rs2 w=2u l=42u model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2800 1070 0 0 {name=l46 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 2800 1130 0 0 {name=l47 sig_type=std_logic lab=s2}
 T {as Rs1} 2920 1060 0 0 0.25 0.25 {}

@@ -106,7 +106,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=Mu w=40u l=1u ng=2 m=1 ad=7.6p 
 C {lab_pin.sym} 760 260 0 0 {name=l35 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 800 260 0 1 {name=l36 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 800 290 0 1 {name=l37 sig_type=std_logic lab=VSS}
-T {0.29 mA at 27 C, rising with temperature as the bias cell's VGA master does; W L of 40 um2 for 1 % matching; one instance a unit for its own mismatch draw; two 20 um fingers as in the reference diodes, because the model's current depends on the finger width} 840 220 0 0 0.25 0.25 {}
+T {0.25 mA, W L of 40 um2 for 1 % matching; one instance a unit for its own mismatch draw; two 20 um fingers as in the reference diodes, because the model's current depends on the finger width} 840 220 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -400 0 0 {name=p0 lab=BP}
 C {ipin.sym} -200 -370 0 0 {name=p1 lab=BN}
 C {iopin.sym} -200 -340 0 0 {name=p2 lab=SP}

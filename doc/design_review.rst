@@ -80,7 +80,7 @@ changed and the run that now covers it.
        per LO cycle, and the clipped drive's third harmonic moved the I and Q zero crossings apart.
      - blocks the transient rows
      - The filter input is about 47 ohm a side. The input followers sink 4.6 mA behind 150 ohm of rsil,
-       the VGA input followers 1 mA and the output followers 1.1 mA, each sized for its load's peak
+       the VGA input followers 1 mA and the output followers 1.3 mA, each sized for its load's peak
        current.
      - follower_floor_swing and follower_floor_walk (``swing`` and ``walk`` print every follower's
        smallest emitter current over the LO cycle as a fraction of its mean, at least 0.2)
@@ -221,7 +221,8 @@ changed and the run that now covers it.
      - blocks release
      - The core is drawn by ``layout/core.tcl`` and extracted as one cell, with 4.4 to 5.2 fF on each
        filter output (design note on the core layout). Every macro bench simulates it. The summing
-       tank was retuned for its load, and again for X6.
+       tank was retuned for its load (0.285 nH and a 4.2 kohm rppd shunt): 219.9 mV at slow_cold and
+       225.5 at fast_hot.
      - drc, lvs and skew_reach of ``signoff/core.toml``; amplitude and every other macro row
    * - F17
      - The trim predicted GT with 2.6 % a code where the circuit gives 2.1 %, and GT reached only
@@ -308,15 +309,15 @@ changed and the run that now covers it.
    * - X6
      - Slow die at 85 C and 2.375 V: 126.7 mV of output, as Ic / VT fell.
      - blocks amplitude
-     - DAC references and VGA follower sinks from an rsil/rppd master, no summing shunt (design
-       note on the output amplitude at the hot end).
-     - amplitude_slow_hot (``swing``)
+     - Not mended: tracking tails met it but cost rms_phase at slow_cold (design note on the output
+       amplitude at the hot end).
+     - amplitude_slow_hot, in ``signoff/pending``
    * - X7
-     - The eight-unit GT leg sat in triode behind a 1 um switch, so the I/Q ratio moved 2 to 3 %
+     - The eight-unit GT leg sits in triode behind a 1 um switch, so the I/Q ratio moves about 2.5 %
        from 27 to 85 C after the trim.
      - costs rms_phase
-     - Switches 1 um per leg unit (design note on the GT legs in triode).
-     - rms_phase_slow_hot (``rotate``)
+     - Not mended yet: switches 1 um per leg unit (design note on the GT legs in triode).
+     - gt-legs in ``signoff/pending``
    * - T1
      - The +6 degree injected cases cannot be made with a cap across the Q branch, which only
        lowers the skew.

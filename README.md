@@ -29,10 +29,7 @@ P[4:0], ST[2:0] --> decoder -- I and Q magnitudes and complements, signs, skew t
 IREF is a 50 µA reference current drawn into the pin. It must be present whenever VCC is up: it
 rises with VCC, or steps on within 10 ns after it, and it goes away only with VCC. A reference that
 is ramped, held part of the way to 50 µA or switched off while VCC stays up was seen to put more
-than 1.5 V on the VGA lower pairs. The bias cell copies it into the sink lines, the levels and the
-DAC references. The DAC references and the VGA followers' sinks come from a second master whose
-current follows the ratio of an rsil to an rppd resistor, so the VGA tails rise with temperature and
-each lower pair's Ic / VT stays nearly constant (design note on the output amplitude at the hot end).
+than 1.5 V on the VGA lower pairs.
 
 The filter and the VGA are drawn by one Magic script each (`layout/ppf.tcl`, `layout/vga.tcl`)
 and pass DRC and LVS in their own configurations. A third script (`layout/core.tcl`) places the
@@ -71,7 +68,7 @@ printed the same figures).
 | Trim: injected gain mismatch | at least 12 % | 12.49 % | trim, tt | met |
 | Trim: injected skew | at least 6 deg | 6.25 deg | trim, tt | met |
 | Supply current at the macro's pins | at most 30 mA | 28.64 mA | supply, tt | met |
-| Largest HBT Vce | at most 1.5 V | 1.4726 V (slow_cold, 85 C, 2.625 V) | headroom, 3 corners at both supply and temperature ends | met |
+| Largest HBT Vce | at most 1.5 V | 1.4726 V (slow_cold, 85 C, 2.625 V) | headroom, 3 corners at both supply and temperature ends, IREF 50 µA, with VCC or stepped on after it | met |
 | Ringing 3 to 4 ns after a kick | at most 1 mV | 0.0003 mV | quiet, 3 corners | met |
 | Whole circuit at typical, RMS phase | at most 2.0 deg | 1.22 deg (0.70 deg between transient and AC phase) | walk, tt | met |
 | Whole circuit, largest step error | at most 5.6 deg | 1.45 deg (fast_hot) | walk, 3 corners | met |
@@ -98,6 +95,8 @@ The project's own rows, from the same run:
 | GT reach with I high about the corner's own ratio | at least 15 % | 25.3 % (fast_hot) | rotate, 3 corners | met |
 | I/Q ratio left after the trim, in GT steps | at most 0.5 | 0.27 (tt; trimmed GT 8, 7 and 6 at tt, slow_cold and fast_hot, step 3.0 to 3.1 % a code) | rotate, 3 corners | met |
 | Supply current at every tt sample's own trim codes | at most 30 mA | 30.11 mA (sample 8, GT 10; 27.36 to 30.11 over the 20 samples, 28.64 nominal, 29.49 nominal at GT = 15) | rotate, tt, 20 samples | open |
+| Output amplitude, slow process and passives at 85 C and 2.375 V | at least 200 mV | 126.7 mV (state 24, 24.25 GHz) | swing, `signoff sim` | open: the amplitude fails on the slow die at the hot end |
+| RMS phase, slow process and passives at 85 C and 2.375 V | at most 2.0 deg | 2.07 deg (sample 5 of 8); 1.91 deg nominal | rotate, `signoff sim`, nominal die and 8 samples | open: RMS phase fails on a slow-die sample at the hot end |
 | Smallest follower current over the LO cycle | at least 0.2 of its mean | 0.208 (tt, input stage) | swing, 3 corners | met |
 | The same in the walk | at least 0.2 | 0.208 (tt, input stage) | walk, 3 corners | met |
 | Single-ended follower ringing after a kick | at most 1 mV | 0.19 mV | quiet, 3 corners | met |

@@ -93,6 +93,3 @@ lost most at the bottom of the band.
 
 The last two rows are `signoff sim signoff/picvex.toml swing --corner C --samples 0` with the wider
 follower sinks. The follower floor read 0.223 and 0.224 at slow_cold and fast_hot with 0.285 nH.
-
-The summing tank and the output followers were changed again for the slow die at the hot end
-(design note on the output amplitude at the hot end).
