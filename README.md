@@ -59,10 +59,10 @@ printed the same figures).
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| RMS phase error after trim | at most 2.0 deg | 1.81 deg (slow_cold, sample 19); 1.17, 1.56 and 1.10 deg nominal at tt, slow_cold and fast_hot | rotate, 3 corners, 20 samples each | met |
+| RMS phase error after trim | at most 2.0 deg | 1.81 deg (slow_cold, sample 19); 1.17, 1.56 and 1.10 deg nominal at tt, slow_cold and fast_hot | rotate, 3 corners, 20 samples each | met at the three corners, fails on a slow-die sample at the hot end (row below) |
 | RMS gain error | at most 0.8 dB | 0.31 dB (fast_hot) | rotate, 3 corners | met |
 | Largest step error | at most 5.6 deg | 1.62 deg (slow_cold) | rotate, 3 corners | met |
-| Output amplitude into the mixer quad | at least 200 mV | 219.9 mV at slow_cold, 270.3 at tt, 225.5 at fast_hot | swing, 3 corners | met |
+| Output amplitude into the mixer quad | at least 200 mV | 219.9 mV at slow_cold, 270.3 at tt, 225.5 at fast_hot | swing, 3 corners | met at the three corners, fails on the slow die (row below) |
 | Trim: RMS phase before trim | at least 2.5 deg | 3.41 deg | trim, tt | met |
 | Trim: RMS phase after trim | at most 2.0 deg | 2.26 deg (plus_minus case) | trim, tt | open |
 | Trim: injected gain mismatch | at least 12 % | 12.49 % | trim, tt | met |
@@ -95,7 +95,7 @@ The project's own rows, from the same run:
 | GT reach with I high about the corner's own ratio | at least 15 % | 25.3 % (fast_hot) | rotate, 3 corners | met |
 | I/Q ratio left after the trim, in GT steps | at most 0.5 | 0.27 (tt; trimmed GT 8, 7 and 6 at tt, slow_cold and fast_hot, step 3.0 to 3.1 % a code) | rotate, 3 corners | met |
 | Supply current at every tt sample's own trim codes | at most 30 mA | 30.11 mA (sample 8, GT 10; 27.36 to 30.11 over the 20 samples, 28.64 nominal, 29.49 nominal at GT = 15) | rotate, tt, 20 samples | open |
-| Output amplitude, slow process and passives at 85 C and 2.375 V | at least 200 mV | 126.7 mV (state 24, 24.25 GHz) | swing, `signoff sim` | open: the amplitude fails on the slow die at the hot end |
+| Output amplitude, slow process and passives at 85 C and 2.375 V | at least 200 mV | 126.7 mV (state 24, 24.25 GHz) | swing, `signoff sim` | open: the amplitude fails on the slow die at the hot end, and was also seen to fail at 27 C and 2.375 V |
 | RMS phase, slow process and passives at 85 C and 2.375 V | at most 2.0 deg | 2.07 deg (sample 5 of 8); 1.91 deg nominal | rotate, `signoff sim`, nominal die and 8 samples | open: RMS phase fails on a slow-die sample at the hot end |
 | Smallest follower current over the LO cycle | at least 0.2 of its mean | 0.208 (tt, input stage) | swing, 3 corners | met |
 | The same in the walk | at least 0.2 | 0.208 (tt, input stage) | walk, 3 corners | met |
