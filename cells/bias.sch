@@ -77,25 +77,25 @@ C {lab_pin.sym} 1020 1070 0 1 {name=l45 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 1100 0 0 {name=l46 sig_type=std_logic lab=gb0}
 C {lab_pin.sym} 1020 1130 0 1 {name=l47 sig_type=std_logic lab=l0}
 C {lab_pin.sym} 1020 1100 0 1 {name=l48 sig_type=std_logic lab=VSS}
-T {trim switch, on when GT0 is low} 1120 1060 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1320 0 0 {name=Mg1 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {trim switch, on when GT0 is low; 1 um for each unit of its leg, so it drops about 20 mV and the leg stays saturated at 85 C} 1120 1060 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1320 0 0 {name=Mg1 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 1290 0 1 {name=l49 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 1320 0 0 {name=l50 sig_type=std_logic lab=gb1}
 C {lab_pin.sym} 1020 1350 0 1 {name=l51 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 1020 1320 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {trim switch} 1120 1280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1540 0 0 {name=Mg2 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {trim switch, two units: 2 um} 1120 1280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1540 0 0 {name=Mg2 w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 1510 0 1 {name=l53 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 1540 0 0 {name=l54 sig_type=std_logic lab=gb2}
 C {lab_pin.sym} 1020 1570 0 1 {name=l55 sig_type=std_logic lab=l2}
 C {lab_pin.sym} 1020 1540 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {trim switch} 1120 1500 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1760 0 0 {name=Mg3 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {trim switch, four units: 4 um} 1120 1500 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1760 0 0 {name=Mg3 w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 1730 0 1 {name=l57 sig_type=std_logic lab=REFI}
 C {lab_pin.sym} 980 1760 0 0 {name=l58 sig_type=std_logic lab=gb3}
 C {lab_pin.sym} 1020 1790 0 1 {name=l59 sig_type=std_logic lab=l3}
 C {lab_pin.sym} 1020 1760 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {trim switch} 1120 1720 0 0 0.25 0.25 {}
+T {trim switch, eight units: 8 um} 1120 1720 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2860 0 0 {name=Mip0 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 1020 2890 0 1 {name=l61 sig_type=std_logic lab=gb0}
 C {lab_pin.sym} 980 2860 0 0 {name=l62 sig_type=std_logic lab=GT0}
@@ -200,7 +200,7 @@ C {lab_pin.sym} 4620 -30 0 1 {name=l121 sig_type=std_logic lab=l0}
 C {lab_pin.sym} 4580 0 0 0 {name=l122 sig_type=std_logic lab=NBT}
 C {lab_pin.sym} 4620 30 0 1 {name=l123 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4620 0 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {9.4 uA unit, 3.8 % of the 250 uA reference a code; the DAC units turn that into about 3 % of output, so GT spans 15 % each way about every corner's ratio with a code to spare. One geometry for every leg keeps the steps equal} 4720 -40 0 0 0.25 0.25 {}
+T {9.4 uA unit, 3.8 % of the 250 uA reference a code; the DAC units turn that into about 3.3 % of output, so GT spans 15 % each way about every corner's ratio with a code to spare. One geometry for every leg keeps the steps equal} 4720 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 220 0 0 {name=Ml1 w=1.45u l=4u ng=1 m=2 ad=0.493p as=0.493p pd=3.58u ps=3.58u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 4620 190 0 1 {name=l125 sig_type=std_logic lab=l1}
 C {lab_pin.sym} 4580 220 0 0 {name=l126 sig_type=std_logic lab=NBT}
@@ -237,20 +237,20 @@ C {lab_pin.sym} 5520 -30 0 1 {name=l145 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 5480 0 0 0 {name=l146 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 5520 30 0 1 {name=l147 sig_type=std_logic lab=lq0}
 C {lab_pin.sym} 5520 0 0 1 {name=l148 sig_type=std_logic lab=VSS}
-T {replica of the I trim at code 8, so both references match at GT = 8} 5620 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 220 0 0 {name=Mq1 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+T {replica of the I trim at code 8, so both references match at GT = 8; each switch as wide as its I counterpart, so the two references move alike with temperature} 5620 -40 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 220 0 0 {name=Mq1 w=2u l=0.13u ng=1 m=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 190 0 1 {name=l149 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 5480 220 0 0 {name=l150 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 5520 250 0 1 {name=l151 sig_type=std_logic lab=lq1}
 C {lab_pin.sym} 5520 220 0 1 {name=l152 sig_type=std_logic lab=VSS}
 T {replica switch, on} 5620 180 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 440 0 0 {name=Mq2 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 440 0 0 {name=Mq2 w=4u l=0.13u ng=1 m=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 410 0 1 {name=l153 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 5480 440 0 0 {name=l154 sig_type=std_logic lab=VDDD}
 C {lab_pin.sym} 5520 470 0 1 {name=l155 sig_type=std_logic lab=lq2}
 C {lab_pin.sym} 5520 440 0 1 {name=l156 sig_type=std_logic lab=VSS}
 T {replica switch, on} 5620 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 660 0 0 {name=Mq3 w=1u l=0.13u ng=1 m=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 660 0 0 {name=Mq3 w=8u l=0.13u ng=1 m=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m ad=@ad as=@as pd=@pd ps=@ps"}
 C {lab_pin.sym} 5520 630 0 1 {name=l157 sig_type=std_logic lab=REFQ}
 C {lab_pin.sym} 5480 660 0 0 {name=l158 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 5520 690 0 1 {name=l159 sig_type=std_logic lab=lq3}

@@ -230,7 +230,7 @@ changed and the run that now covers it.
      - wrong trim code, blocks gt_reach_high
      - The trim reads the GT step at the end code on the side the correction needs and tries the
        next code where more than half a step is left. The I reference equals Q at GT = 8 on the
-       resized filter's ratio, and the legs give about 3 % a code.
+       resized filter's ratio, and the legs give about 3.3 % a code.
      - ``make test`` (fake rotator at 2.05 % a code and with a bowed DAC), trim_ratio_residual,
        gt_reach_low and gt_reach_high (``rotate``)
    * - F18
@@ -313,11 +313,11 @@ changed and the run that now covers it.
        amplitude at the hot end).
      - amplitude_slow_hot, in ``signoff/pending``
    * - X7
-     - The eight-unit GT leg sits in triode behind a 1 um switch, so the I/Q ratio moves about 2.5 %
-       from 27 to 85 C after the trim.
-     - costs rms_phase
-     - Not mended yet: switches 1 um per leg unit (design note on the GT legs in triode).
-     - gt-legs in ``signoff/pending``
+     - A 1 um switch puts the eight-unit GT leg in triode: I/Q moves 2.5 % from 27 to 85 C, and a
+       slow-die sample read 2.07 deg there.
+     - blocks rms_phase_slow_hot
+     - Switches 1 um per leg unit (design note on the GT legs in triode).
+     - rms_phase_slow_hot (``rotate``)
    * - T1
      - The +6 degree injected cases cannot be made with a cap across the Q branch, which only
        lowers the skew.
