@@ -189,9 +189,10 @@ changed and the run that now covers it.
        from the truth table that the RTL gives in Icarus at build time, through the decoder's own
        output resistance. The walk's transient, the headroom's LO run and ramps and the supply
        bench keep the transistors. One rotate run at tt both ways agreed to 0.0011 degrees and
-       0.0004 dB over the 32 states. One sign-off now takes 9,718 CPU seconds (clean-clone run of
-       commit 974f6fc, 15,126 before), and 10,723 and 11,156 in two later runs of the same circuit
-       that shared the machine, so not yet under the 9,000 aimed at.
+       0.0004 dB over the 32 states. One sign-off took 9,718 CPU seconds (clean-clone run of
+       commit 974f6fc, 15,126 before); with the rows at the slow die's hot end, on this machine
+       with every run about twice as long, it took 19,457 (clean-clone run of commit 5f84229), so
+       not yet under the 9,000 aimed at.
      - rotate both ways (design note on bench time); the CPU line of ``.ci/run``; listed in
        ``signoff/pending`` (ci-cpu-time)
    * - F14
@@ -300,9 +301,8 @@ changed and the run that now covers it.
        gave 1.01 degrees.
      - crossed-corner run of ``vga`` (design note on crossed corners), ``vga``
    * - X5
-     - ss or ff transistors with bcs passives: the filter's ratio at 27 C is 1.05, the trim steps GT
-       down two codes, and the I phase moves by 1.027 degrees (ss) and 0.997 degrees (ff) against
-       the 1 degree of gt_i_phase.
+     - ss transistors with bcs passives: the filter's ratio at 27 C is 1.05, the trim steps GT down
+       two codes, and the I phase moves by 1.319 degrees against the 1 degree of gt_i_phase.
      - margin outside the locked corners
      - Not mended yet.
      - ``make crossed`` (``rotate``), listed in ``signoff/pending``

@@ -47,37 +47,34 @@ The pictures are generated from the layouts by `make pictures` (`tools/layout_pn
 ## Results
 
 Every figure below comes from one clean-clone run of `bash .ci/run` (its four `signoff run`s) on
-commit 974f6fc, with the core (the filter and both VGAs, drawn as one cell) simulated from its
+commit 5f84229, with the core (the filter and both VGAs, drawn as one cell) simulated from its
 extracted layout, and the input stage, the output stage, the bias, the coils and the decoder (as
 sg13g2 standard-cell transistors where the word changes) from their schematics with estimated wire
 loads. "tt" is 2.5 V and 27 C; slow_cold is ss with wcs passives and HBTs at 2.375 V and -20 C;
 fast_hot is ff with bcs at 2.625 V and 85 C. The RMS phase row is also judged at 20 fixed-seed
-mismatch samples of each corner. Later commits changed documents and three pieces of code whose
-output was compared: the VGA's layout script (its GDS is unchanged layer by layer), the SPICE reader
-of the line netlist and the headroom bench, and the simulator's Sparse retry (rotate and quiet at tt
-printed the same figures).
+mismatch samples of each corner. Later commits changed documents only.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| RMS phase error after trim | at most 2.0 deg | 1.81 deg (slow_cold, sample 19); 1.17, 1.56 and 1.10 deg nominal at tt, slow_cold and fast_hot | rotate, 3 corners, 20 samples each | met at the three corners, fails on a slow-die sample at the hot end (row below) |
-| RMS gain error | at most 0.8 dB | 0.31 dB (fast_hot) | rotate, 3 corners | met |
-| Largest step error | at most 5.6 deg | 1.62 deg (slow_cold) | rotate, 3 corners | met |
-| Output amplitude into the mixer quad | at least 200 mV | 219.9 mV at slow_cold, 270.3 at tt, 225.5 at fast_hot | swing, 3 corners | met at the three corners, fails on the slow die (row below) |
+| RMS phase error after trim | at most 2.0 deg | 1.79 deg (slow_cold, sample 19); 1.17, 1.64 and 0.82 deg nominal at tt, slow_cold and fast_hot | rotate, 3 corners, 20 samples each | met at the three corners and on the slow die at the hot end (row below) |
+| RMS gain error | at most 0.8 dB | 0.29 dB (fast_hot) | rotate, 3 corners | met |
+| Largest step error | at most 5.6 deg | 1.59 deg (slow_cold) | rotate, 3 corners | met |
+| Output amplitude into the mixer quad | at least 200 mV | 216.7 mV at slow_cold, 269.8 at tt, 228.3 at fast_hot | swing, 3 corners | met at the three corners, fails on the slow die (row below) |
 | Trim: RMS phase before trim | at least 2.5 deg | 3.41 deg | trim, tt | met |
-| Trim: RMS phase after trim | at most 2.0 deg | 2.26 deg (plus_minus case) | trim, tt | open |
+| Trim: RMS phase after trim | at most 2.0 deg | 2.27 deg (plus_minus case) | trim, tt | open |
 | Trim: injected gain mismatch | at least 12 % | 12.49 % | trim, tt | met |
 | Trim: injected skew | at least 6 deg | 6.25 deg | trim, tt | met |
-| Supply current at the macro's pins | at most 30 mA | 28.64 mA | supply, tt | met |
-| Largest HBT Vce | at most 1.5 V | 1.4726 V (slow_cold, 85 C, 2.625 V) | headroom, 3 corners at both supply and temperature ends, IREF 50 µA, with VCC or stepped on after it | met |
+| Supply current at the macro's pins | at most 30 mA | 28.62 mA | supply, tt | met |
+| Largest HBT Vce | at most 1.5 V | 1.4700 V (slow_cold, 85 C, 2.625 V) | headroom, 3 corners at both supply and temperature ends, IREF 50 µA, with VCC or stepped on after it | met |
 | Ringing 3 to 4 ns after a kick | at most 1 mV | 0.0003 mV | quiet, 3 corners | met |
 | Whole circuit at typical, RMS phase | at most 2.0 deg | 1.22 deg (0.70 deg between transient and AC phase) | walk, tt | met |
-| Whole circuit, largest step error | at most 5.6 deg | 1.45 deg (fast_hot) | walk, 3 corners | met |
+| Whole circuit, largest step error | at most 5.6 deg | 1.57 deg (slow_cold) | walk, 3 corners | met |
 | Filter skew reach, drawn | at least 7 deg | 8.79 deg (fast_hot) | ppf in `signoff/ppf.toml`, extracted, driven by the input stage and loaded by both VGAs | met |
 | VGA pair step error, drawn | at most 5.6 deg | 1.01 deg (slow_cold) | vga in `signoff/vga.toml`, extracted | met |
 | Core skew reach at the summing output, drawn | at least 7 deg | 8.25 deg (fast_hot) | core in `signoff/core.toml`, core extracted | met |
 | Model phase against transistors | at most 1.5 deg | not built | | open |
 | Logic bench and flow | | not built | | open |
-| Stretch: RMS phase | at most 1.5 deg | 1.81 deg over the samples (15 of 60 above 1.5), 1.56 nominal | rotate | printed |
+| Stretch: RMS phase | at most 1.5 deg | 1.79 deg over the samples (14 of 60 above 1.5), 1.64 nominal | rotate | printed |
 | Stretch: second harmonic | at most -30 dBc | -67.3 dBc | swing | printed |
 
 The project's own rows, from the same run:
@@ -89,14 +86,14 @@ The project's own rows, from the same run:
 | Largest skew step over the mean step | at most 1.5 | 1.32 | ppf, 3 corners | met |
 | Filter I/Q ratio drift from 27 C | at most 1.5 % | 3.22 % (fast_hot) | ppf, 3 corners | open (no plain rsil and cap_cmim filter meets it) |
 | Filter skew drift from 27 C | at most 1 deg | 0.08 deg | ppf, 3 corners | met |
-| DAC node at the state-4 operating point | at least 0.3 V | 0.418 V | opcheck, 3 corners | met |
-| I phase moved by the final GT step | at most 1 deg | 0.996 deg at fast_hot (0 at tt, 0.43 at slow_cold) | rotate, 3 corners | met |
-| GT reach with I low about the corner's own ratio | at least 15 % | 17.6 % (tt) | rotate, 3 corners | met |
-| GT reach with I high about the corner's own ratio | at least 15 % | 25.3 % (fast_hot) | rotate, 3 corners | met |
-| I/Q ratio left after the trim, in GT steps | at most 0.5 | 0.27 (tt; trimmed GT 8, 7 and 6 at tt, slow_cold and fast_hot, step 3.0 to 3.1 % a code) | rotate, 3 corners | met |
-| Supply current at every tt sample's own trim codes | at most 30 mA | 30.11 mA (sample 8, GT 10; 27.36 to 30.11 over the 20 samples, 28.64 nominal, 29.49 nominal at GT = 15) | rotate, tt, 20 samples | open |
-| Output amplitude, slow process and passives at 85 C and 2.375 V | at least 200 mV | 126.7 mV (state 24, 24.25 GHz) | swing, `signoff sim` | open: the amplitude fails on the slow die at the hot end, and was also seen to fail at 27 C and 2.375 V |
-| RMS phase, slow process and passives at 85 C and 2.375 V | at most 2.0 deg | 2.07 deg (sample 5 of 8); 1.91 deg nominal | rotate, `signoff sim`, nominal die and 8 samples | open: RMS phase fails on a slow-die sample at the hot end |
+| DAC node at the state-4 operating point | at least 0.3 V | 0.419 V | opcheck, 3 corners | met |
+| I phase moved by the final GT step | at most 1 deg | 0.740 deg at slow_cold (0 at tt, 0.596 at fast_hot) | rotate, 3 corners | met |
+| GT reach with I low about the corner's own ratio | at least 15 % | 17.7 % (tt) | rotate, 3 corners | met |
+| GT reach with I high about the corner's own ratio | at least 15 % | 28.6 % (fast_hot) | rotate, 3 corners | met |
+| I/Q ratio left after the trim, in GT steps | at most 0.5 | 0.49 (fast_hot; trimmed GT 8, 7 and 7 at tt, slow_cold and fast_hot, step 3.24 to 3.38 % a code) | rotate, 3 corners | met |
+| Supply current at every tt sample's own trim codes | at most 30 mA | 30.09 mA (sample 8, GT 10; 27.41 to 30.09 over the 20 samples, 28.62 nominal, 29.48 nominal at GT = 15) | rotate, tt, 20 samples | open |
+| Output amplitude, slow process and passives at 85 C and 2.375 V | at least 200 mV | 125.2 mV (state 24, 24.25 GHz) | swing, slow_cold's process and passives | open: the amplitude fails on the slow die at the hot end, and was also seen to fail at 27 C and 2.375 V |
+| RMS phase, slow process and passives at 85 C and 2.375 V | at most 2.0 deg | 1.83 deg (sample 8 of 8); 1.53 deg on the nominal die (`signoff sim`) | rotate, slow_cold's process and passives, 8 samples | met |
 | Smallest follower current over the LO cycle | at least 0.2 of its mean | 0.208 (tt, input stage) | swing, 3 corners | met |
 | The same in the walk | at least 0.2 | 0.208 (tt, input stage) | walk, 3 corners | met |
 | Single-ended follower ringing after a kick | at most 1 mV | 0.19 mV | quiet, 3 corners | met |
@@ -131,8 +128,9 @@ keeps the nearest code, then measures I once more at GT = 0 or 15 (the side that
 needs) and sets GT from the ratio at the kept code and the GT step that the circuit showed, trying
 the next code where more than half a step is left. The phase word and the trim codes are set with
 `alter` on their fixture sources, operating points go straight to gmin stepping (plain Newton never converged
-on this circuit, so it only cost time), every deck uses KLU with a Sparse retry for an operating
-point that KLU misses, and the 24 GHz transients use the trapezoidal rule at a 2 ps maximum step
+on this circuit, so it only cost time), every Tcl bench uses KLU with a Sparse retry for an
+operating point that KLU misses (of the plain decks, those of the VGA and the core use KLU, and those of
+the filter and the operating-point check Sparse, with no retry), and the 24 GHz transients use the trapezoidal rule at a 2 ps maximum step
 (10 ps in the quiet bench, whose LO is off). The walk, the quiet and supply benches and the
 headroom's LO run loosen the error control from reltol 1e-4 to 1e-3, where their figures were shown
 to move by less than a tenth of their margins (the design notes give the checks).
@@ -145,43 +143,41 @@ replaced by one source and resistor a line. The walk's transient, the headroom's
 ramps, and the supply bench keep the decoder's transistors. One rotate run at tt both ways read
 phases within 0.0011 degrees and gains within 0.0004 dB in every state (design note on bench time).
 
-The last clean-clone run (commit 558da88, the same circuit and figures as the results above)
-printed, as the last two lines of `.ci/run`:
+The run of the results above (commit 5f84229) printed, as the last two lines of `.ci/run`:
 
 ```
-CI CPU time: 11156 s (user and system, this script and its children)
-CI wall time: 2025 s
+CI CPU time: 19457 s (user and system, this script and its children)
+CI wall time: 3567 s
 ```
 
-The run of the results above (commit 974f6fc) printed 9718 s and 1881 s.
-That is on this 8-core machine, with eight or more runs side by side. Each bench's share, read from
-the times of its run folders in the run of commit 974f6fc (wall time while the cores were shared, so an upper bound
-on each run's CPU time):
+That is on this 8-core machine, with eight or more runs side by side, while a `make crossed` run
+(one ngspice at a time) shared it for the first 51 minutes. Each bench's share, read from the times
+of its run folders (wall time while the cores were shared, so an upper bound on each run's CPU
+time), against the clean-clone run of commit 974f6fc, which took 9,718 CPU s and 1,881 s of wall
+time:
 
-| Bench | Runs in a sign-off | Seconds a run | Sum | Sum in the run before the truth table |
+| Bench | Runs in a sign-off | Seconds a run | Sum | Sum in the run of commit 974f6fc |
 |---|---|---|---|---|
-| headroom | 12 | 235 to 330 | 3,231 | 3,804 |
-| rotate | 63 | 31 to 79 (55 at tt with the supply share, 36 at slow_cold, 46 at fast_hot) | 2,908 | 5,832 |
-| walk | 3 | 549 to 613 | 1,731 | 2,638 |
-| swing | 3 | 228 to 239 | 700 | 1,250 |
-| trim | 1 | 339 | 339 | 588 |
-| quiet | 3 | 53 to 67 | 184 | 373 |
-| supply | 1 | 156 | 156 | 186 |
-| ppf, opcheck, reach | 3 each | 12 to 18, 4 to 7, 14 to 15 | 102 | 25 |
-| vga, core (their own configurations) | 3 each | | 167 (the two spec checks) | 216 |
-| planted faults | 2 | | 140 | 184 |
+| rotate | 71 (63 then) | 70 to 172 | 7,641 | 2,908 |
+| headroom | 12 | 472 to 661 | 6,424 | 3,231 |
+| walk | 3 | 1,022 to 1,085 | 3,156 | 1,731 |
+| swing | 4 (3 then) | 425 to 459 | 1,757 | 700 |
+| trim | 1 | 763 | 763 | 339 |
+| quiet | 3 | 121 to 129 | 375 | 184 |
+| supply | 1 | 273 | 273 | 156 |
+| ppf, opcheck, reach | 3 each | 35 to 45, 9 to 11, 27 to 32 | 231 | 102 |
+| ppf, vga and core in their own configurations | 3 each | | 323 (the three spec checks) | 167 (vga and core) |
+| planted faults | 2 | | 229 | 140 |
 
-The two later clean-clone runs of the same circuit, of commits fb40b6c and 558da88 (documents, and
-code whose output was compared), printed the same figures and took 10,723 and 11,156 CPU seconds
-with 2,162 and 2,025 s of wall time. Other simulations shared the machine for part of both, so
-repeats of one sign-off spread by at least 15 % here.
-
-The truth-table lines took one sign-off from 15,126 to 9,718 CPU seconds and its wall time from
-2,685 to 1,881 s. That is under the 10,000 that a 2-core machine finishes within CI's 120 minutes
-in the best of the three runs only, and above the 9,000 that leaves room for the model and the flow
-in all three, so the item stays in the pending list (ci-cpu-time). The headroom's LO run and supply ramps and the walk's transient keep the decoder's
-transistors and are half of what is left; the design note on bench time gives what was measured and
-tried.
+The rows at the slow corner's process and passives at 85 C and 2.375 V added eight rotate runs and
+one swing run. The rest is the runs' own length: one rotate run at fast_hot with `--samples 0`,
+run alone, took 74.5 s here on the circuit of commit aaf1634 (GT switches 1 um each) and 77.3 s on
+that of commit 5f84229, against 46 s in the run folders of the run of commit 974f6fc. One sign-off
+is therefore above the 10,000 CPU seconds that a 2-core machine finishes within CI's 120 minutes,
+and the item stays in the pending list (ci-cpu-time). The truth-table lines took one sign-off from
+15,126 to 9,718 CPU seconds in the runs of that time; the headroom's LO run and supply ramps and
+the walk's transient keep the decoder's transistors and are half of what is left. The design note
+on bench time gives what was measured and tried.
 
 ## Layout of the repository
 

@@ -452,9 +452,10 @@ Clean-clone runs of `bash .ci/run` with an empty HOME, on this 8-core machine:
 | 974f6fc | 9,718 s | 1,881 s | input-stage follower sinks 2.6 % wider, summing coil 0.285 nH |
 | fb40b6c | 10,723 s | 2,162 s | one MIM procedure and one SPICE reader (same figures); other runs shared the machine |
 | 558da88 | 11,156 s | 2,025 s | one Sparse retry procedure (same figures); another run shared the machine for its first minutes |
+| 5f84229 | 19,457 s | 3,567 s | rows at the slow process and passives at 85 C and 2.375 V (8 rotate runs and a swing run more), GT leg switches 1 um per unit; a single-threaded make crossed run shared the machine for its first 51 minutes, and one rotate run at fast_hot alone took 74.5 s on the circuit of commit aaf1634 and 77.3 s on this one, against 46 s in the run folders of 974f6fc's run |
 
-The last three runs simulate the same circuit, so their spread of 15 % is the machine's, not the
-work's. Each bench's share in the second run, from the times of its run folders (wall time with eight or
+The runs of 974f6fc, fb40b6c and 558da88 simulate the same circuit, so their spread of 15 % is the machine's, not the
+work's. Each bench's share in the run of 974f6fc, from the times of its run folders (wall time with eight or
 more runs side by side): headroom 3,231 s (12 runs of 235 to 330 s), rotate 2,908 s (63 runs, 55 s on
 average at tt, 36 at slow_cold, 46 at fast_hot), walk 1,731 s, swing 700 s, trim 339 s, quiet 184 s,
 supply 156 s, and the ppf, opcheck and reach runs 102 s together. The earlier estimate of about

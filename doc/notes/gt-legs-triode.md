@@ -39,26 +39,36 @@ wider switches' gate capacitance (about 10 fF on the widest) costs nothing.
 
 ## Runs
 
-`signoff sim` on the circuit with the resized switches (rotate with its GT sweep, trim and supply),
-against the switches as they were in the clean-clone CI of commit 974f6fc (rms_phase_slow_hot: the
-`signoff sim` run above, on the circuit of commit aaf1634, whose clean-clone CI read the same 2.07
-degrees):
+The clean-clone CI of commit 5f84229, the circuit with the resized switches (the nominal die at the
+slow hot point from `signoff sim`, since that row runs the eight samples alone, and the crossings
+from `make crossed`), against the switches as they were in the clean-clone CI of commit 974f6fc
+(rms_phase_slow_hot: the `signoff sim` run above, on the circuit of commit aaf1634, whose
+clean-clone CI read the same 2.07 degrees):
 
 | Row | Corner | Before | After |
 |---|---|---|---|
 | rms_phase_slow_hot | ss, wcs, 85 C, 2.375 V, nominal and 8 samples | 2.07 deg (sample 5), 1.91 nominal | 1.83 deg (sample 8), 1.53 nominal |
 | rms_phase | tt, 20 samples | 1.17 nominal | 1.50 (sample 12), 1.17 nominal |
 | rms_phase | slow_cold, 20 samples | 1.81 (sample 19), 1.56 nominal | 1.79 (sample 19), 1.64 nominal |
-| rms_phase | fast_hot, nominal | 1.10 | 0.82 |
+| rms_phase | fast_hot, 20 samples | 1.10 nominal | 1.43 (sample 7), 0.82 nominal |
 | gt_i_phase | fast_hot | 0.996 deg (GT 8 to 6) | 0.596 (GT 8 to 7) |
 | gt_i_phase | slow_cold | 0.43 | 0.74 |
-| trim_ratio_residual | fast_hot | | 0.495 steps |
+| trim_ratio_residual | fast_hot | 0.27 steps at worst (tt) | 0.495 steps |
+| gt_i_phase, outside the sign-off | x1 and x6 (ss, bcs; GT 8 to 6) | 1.027 deg (make crossed, commit 3bef969) | 1.319 (make crossed) |
+| rms_phase, outside the sign-off | x4, nominal die | 1.91 deg (make crossed, commit 3bef969) | 1.54 (make crossed) |
 | gt_reach_low | tt | 17.6 % | 17.7 % |
 | trim_after | tt, plus_minus case | 2.26 deg | 2.27 |
 | supply_samples | tt, 20 samples | 30.11 mA (sample 8) | 30.09 (sample 8) |
+| amplitude_slow_hot | ss, wcs, 85 C, 2.375 V | 126.7 mV (clean-clone CI of commit aaf1634) | 125.2 |
 | supply_current | tt | 28.64 mA | 28.62 |
 
 The mismatch samples are the same dies before and after: no device was added or removed, so each
 keeps its draw, scaled by its own area for the resized switches, and sample 19 at slow_cold and
 sample 8 at tt stay the worst. The trim's residual at fast_hot is close to its half step, as the trim's rule allows: it
 takes the code nearest the ratio it measured with the step that the circuit showed.
+
+The cost is the I phase of the GT step where the trim needs two codes: each code now changes the I
+current by 3.3 to 3.4 % instead of 3.0 to 3.1 %, and the VGA's phase follows its unit current
+(design review F18), so the ss die with bcs passives moves I by 1.319 degrees over its two codes,
+against 1.027 before. That crossing was already listed (crossed-gt-phase), and the quad-current
+hold of F18 is what mends it.
