@@ -313,8 +313,8 @@ changed and the run that now covers it.
        amplitude at the hot end).
      - amplitude_slow_hot, in ``signoff/pending``
    * - X7
-     - A 1 um switch puts the eight-unit GT leg in triode: I/Q moves 2.5 % from 27 to 85 C, and a
-       slow-die sample read 2.07 deg there.
+     - The eight-unit GT leg sat in triode: I/Q moved 2.5 % from 27 to 85 C; a slow-die sample read
+       2.07 deg.
      - blocks rms_phase_slow_hot
      - Switches 1 um per leg unit (design note on the GT legs in triode).
      - rms_phase_slow_hot (``rotate``)
