@@ -334,7 +334,7 @@ changed and the run that now covers it.
        expected value, which covers a reversed order in the logic.
      - ``make test`` (trim cases with both signs of step, paths 4 5 3 2 and 4 3 2 1), decoder test
    * - T3
-     - GT has 18.2 % of upward reach, and |Q| moving 1 to 3 % a skew step can use it up in the
+     - GT has 18.2 % of upward reach, and the Q magnitude moving 1 to 3 % a skew step can use it up in the
        plus_minus case.
      - margin
      - Not changed by the search, which keeps the same codes as the sweep. This is the trim_after
