@@ -4,9 +4,9 @@ set states {0 8 16 24}
 set stop 1.2e-9
 set periods 10            ;# window ending at the last point
 set method trap
-set step 2p
+set step 1p
 
-# A half-step run for the convergence check: tclsh benches/swing.tcl -step 1p
+# A half-step run for the convergence check: tclsh benches/swing.tcl -step 0.5p
 if {[llength $argv] == 2 && [lindex $argv 0] eq "-step"} {
     set step [lindex $argv 1]
 } elseif {[llength $argv]} {

@@ -131,7 +131,7 @@ the next code where more than half a step is left. The phase word and the trim c
 on this circuit, so it only cost time), every Tcl bench uses KLU with a Sparse retry for an
 operating point that KLU misses (of the plain decks, those of the VGA and the core use KLU, and those of
 the filter and the operating-point check Sparse, with no retry), and the 24 GHz transients use the trapezoidal rule at a 2 ps maximum step
-(10 ps in the quiet bench, whose LO is off). The walk, the quiet and supply benches and the
+(1 ps in the swing bench, whose amplitude moved by 0.5 % at 2 ps, and 10 ps in the quiet bench, whose LO is off). The walk, the quiet and supply benches and the
 headroom's LO run loosen the error control from reltol 1e-4 to 1e-3, where their figures were shown
 to move by less than a tenth of their margins (the design notes give the checks).
 

@@ -14,7 +14,7 @@ or a trim code, and the integration of a 24 GHz transient at a 2 ps step.
   below), so a measurement or a transient whose operating point fails is made once more from a
   reset with Sparse, and the next reset returns to KLU. Each bench prints how many points needed it.
 - The transients of swing, walk and the headroom LO run use the trapezoidal rule at the same 2 ps
-  maximum step. Gear at 2 ps read the output amplitude about 5 % low (tool notes, measured on the
+  maximum step (swing now at 1 ps, below). Gear at 2 ps read the output amplitude about 5 % low (tool notes, measured on the
   first cut), and trap is faster at the same step.
 - The headroom ramp runs, which have the LO off, let the error control choose the step up to 5 ns
   where the first cut held it at 0.5 ns.
@@ -52,6 +52,12 @@ Each changed setting was run again at half its step. The figures and the limit's
 | swing, tt | h2_dbc (stretch) | −73.5 | −90.8 | 4.4 | same |
 | headroom, fast_hot 2.625 V 85 C | vce_max_lo_v | 1.4541 | 1.4543 | 0.0046 | headroom, signoff sim, and by hand with `-step 1e-12 0.5e-9` |
 | headroom, same | lv_max_lo_v | 1.3678 | 1.3683 | | same |
+| swing, tt at 85 C and 2.375 V | amplitude_mv | 200.02 | 199.05 | (row missed at 1 ps) | swing, signoff sim at each step, circuit of commit 5f84229 |
+
+At the typical die's hot end the amplitude moved by 0.5 % from 2 ps to 1 ps and decided the row, so
+the swing bench now runs at 1 ps, where its runs take about 40 % longer (207 s against 148 s of
+`signoff sim` at that point, with cores to spare on this machine). At 0.5 ps the same point reads 198.1 mV (design note on the output
+amplitude on the typical die at the hot end).
 
 The walk did not converge at 2 ps. Its figures at three maximum steps (walk, tt, trap, signoff sim
 for 2 ps and by hand with `-step 1p` and `-step 0.5p`):
