@@ -10,10 +10,10 @@ C {lab_pin.sym} 80 -30 0 0 {name=l1 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 120 -30 0 1 {name=l2 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 100 30 0 0 {name=l3 sig_type=std_logic lab=VCC}
 T {0.285 nH resonates near 24.5 GHz at tt with the drawn core's quad collectors, its summing wires and the followers, 23.85 at slow_cold and 25.15 at fast_hot, which leaves both extreme corners about the same amplitude margin over the band} 220 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 100 220 0 0 {name=Rq w=1u l=16u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 220 0 0 {name=Rq w=1u l=32u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 190 0 0 {name=l4 sig_type=std_logic lab=SP}
 C {lab_pin.sym} 100 250 0 0 {name=l5 sig_type=std_logic lab=SN}
-T {4.2 kohm of rppd: the coil's own loss sets the Q near 9, for gain at slow_cold, and the short rppd adds under 1 fF where 300 um of rsil added about 20 fF a side; the unit-cell quads load the node alike in every state} 220 180 0 0 0.25 0.25 {}
+T {8.4 kohm of rppd: the coil's own loss sets the Q near 10, for gain at the hot end, where the lower pairs' Ic / VT is lowest, and the short rppd adds about 1 fF where 300 um of rsil added about 20 fF a side; the unit-cell quads load the node alike in every state} 220 180 0 0 0.25 0.25 {}
 T {OUTPUT FOLLOWERS} 900 -140 0 0 0.4 0.4 {}
 C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Qo1 Nx=4 selft=1 model=npn13G2 spiceprefix=X format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 1020 -30 0 1 {name=l6 sig_type=std_logic lab=VCC}

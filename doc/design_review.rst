@@ -13,7 +13,7 @@ with only the specification and the changed plan, which added T1 to T9. The draw
 VGA drawn and extracted, the trim in the specified order, the sign hold) was read from its netlists,
 benches, notes and one clean-clone CI run, with plain ngspice runs on that run's decks, which added
 F13 to F18, and the plan revised for them was read once more by hand sums, which added P5 to P9. The
-crossed corners added X1 to X7. Each line gives the failing case, how much it matters, what was
+crossed corners added X1 to X8. Each line gives the failing case, how much it matters, what was
 changed and the run that now covers it.
 
 .. list-table::
@@ -222,7 +222,7 @@ changed and the run that now covers it.
      - blocks release
      - The core is drawn by ``layout/core.tcl`` and extracted as one cell, with 4.4 to 5.2 fF on each
        filter output (design note on the core layout). Every macro bench simulates it. The summing
-       tank was retuned for its load (0.285 nH and a 4.2 kohm rppd shunt): 219.9 mV at slow_cold and
+       tank was retuned for its load (0.285 nH and an rppd shunt, row X8): 219.9 mV at slow_cold and
        225.5 at fast_hot.
      - drc, lvs and skew_reach of ``signoff/core.toml``; amplitude and every other macro row
    * - F17
@@ -318,6 +318,11 @@ changed and the run that now covers it.
      - blocks rms_phase_slow_hot
      - Switches 1 um per leg unit (design note on the GT legs in triode).
      - rms_phase_slow_hot (``rotate``)
+   * - X8
+     - Typical die at 85 C and 2.375 V: 198.1 mV at state 8; the 2 ps step read 200.0.
+     - blocks amplitude
+     - Summing shunt 4.2 to 8.4 kohm; swing at 1 ps (design note on the typical die at the hot end).
+     - amplitude_typical_hot (``swing``)
    * - T1
      - The +6 degree injected cases cannot be made with a cap across the Q branch, which only
        lowers the skew.
