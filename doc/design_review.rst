@@ -150,9 +150,9 @@ changed and the run that now covers it.
      - blocks landing
      - Codes set by ``alter``, KLU with a Sparse retry, trap at a checked step, and a driver bounded by
        counts. ``.ci/run`` prints its CPU time. With the drawn core, a stepping skew search, fewer
-       MOS fingers in the VGA and shorter quiet and walk runs. Not met yet: 19,011 CPU seconds.
-     - the CPU and wall time in the README, from ``.ci/run``; listed in ``signoff/pending``
-       (ci-cpu-time)
+       MOS fingers in the VGA and shorter quiet and walk runs. One CI run took 8,413 CPU seconds
+       (clean-clone run of commit 4c5af42).
+     - the CPU and wall time in the README, from ``.ci/run``
    * - F12
      - The first cut's leaf schematics were placed by a script, every pin joined by a label.
      - readability
@@ -191,10 +191,9 @@ changed and the run that now covers it.
        bench keep the transistors. One rotate run at tt both ways agreed to 0.0011 degrees and
        0.0004 dB over the 32 states. One sign-off took 9,718 CPU seconds (clean-clone run of
        commit 974f6fc, 15,126 before); with the rows at the slow die's hot end, on this machine
-       with every run about twice as long, it took 19,457 (clean-clone run of commit 5f84229), so
-       not yet under the 9,000 aimed at.
-     - rotate both ways (design note on bench time); the CPU line of ``.ci/run``; listed in
-       ``signoff/pending`` (ci-cpu-time)
+       with every run about twice as long, it took 19,457 (clean-clone run of commit 5f84229), and
+       8,413 with nothing else on the machine (clean-clone run of commit 4c5af42).
+     - rotate both ways (design note on bench time); the CPU line of ``.ci/run``
    * - F14
      - The bias mirror of 0.56 um² devices spread the supply over the tt samples from 26.4 to 31.6 mA.
      - blocks supply on typical parts
@@ -257,7 +256,7 @@ changed and the run that now covers it.
      - blocks landing
      - Each bench is budgeted from the clean-clone run's own run folders, over all its corners and
        samples (design note on bench time).
-     - the CPU line of ``.ci/run``; listed in ``signoff/pending`` (ci-cpu-time)
+     - the CPU line of ``.ci/run``
    * - P8
      - With the VGAs on either side of the filter, the core's wiring alone could take the amplitude's
        margin.
@@ -319,9 +318,9 @@ changed and the run that now covers it.
      - Switches 1 um per leg unit (design note on the GT legs in triode).
      - rms_phase_slow_hot (``rotate``)
    * - X8
-     - Typical die at 85 C and 2.375 V: 198.1 mV at state 8; the 2 ps step read 200.0.
+     - Typical die at 85 C and 2.375 V: 198.1 mV at state 8 (200.0 at the bench's 2 ps).
      - blocks amplitude
-     - Summing shunt 4.2 to 8.4 kohm; swing at 1 ps (design note on the typical die at the hot end).
+     - Summing shunt 8.4 kohm; swing at 1 ps (design note on the typical die at the hot end).
      - amplitude_typical_hot (``swing``)
    * - T1
      - The +6 degree injected cases cannot be made with a cap across the Q branch, which only

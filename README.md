@@ -47,7 +47,7 @@ The pictures are generated from the layouts by `make pictures` (`tools/layout_pn
 ## Results
 
 Every figure below comes from one clean-clone run of `bash .ci/run` (its four `signoff run`s) on
-commit 5f84229, with the core (the filter and both VGAs, drawn as one cell) simulated from its
+commit 4c5af42, with the core (the filter and both VGAs, drawn as one cell) simulated from its
 extracted layout, and the input stage, the output stage, the bias, the coils and the decoder (as
 sg13g2 standard-cell transistors where the word changes) from their schematics with estimated wire
 loads. "tt" is 2.5 V and 27 C; slow_cold is ss with wcs passives and HBTs at 2.375 V and -20 C;
@@ -56,26 +56,26 @@ mismatch samples of each corner. Later commits changed documents only.
 
 | Row | Limit | Figure | Run | State |
 |---|---|---|---|---|
-| RMS phase error after trim | at most 2.0 deg | 1.79 deg (slow_cold, sample 19); 1.17, 1.64 and 0.82 deg nominal at tt, slow_cold and fast_hot | rotate, 3 corners, 20 samples each | met at the three corners and on the slow die at the hot end (row below) |
+| RMS phase error after trim | at most 2.0 deg | 1.83 deg (slow_cold, sample 19); 1.25, 1.67 and 0.84 deg nominal at tt, slow_cold and fast_hot | rotate, 3 corners, 20 samples each | met at the three corners and on the slow die at the hot end (row below) |
 | RMS gain error | at most 0.8 dB | 0.29 dB (fast_hot) | rotate, 3 corners | met |
-| Largest step error | at most 5.6 deg | 1.59 deg (slow_cold) | rotate, 3 corners | met |
-| Output amplitude into the mixer quad | at least 200 mV | 216.7 mV at slow_cold, 269.8 at tt, 228.3 at fast_hot | swing, 3 corners | met at the three corners, fails on the slow die (row below) |
-| Trim: RMS phase before trim | at least 2.5 deg | 3.41 deg | trim, tt | met |
-| Trim: RMS phase after trim | at most 2.0 deg | 2.27 deg (plus_minus case) | trim, tt | open |
+| Largest step error | at most 5.6 deg | 1.61 deg (slow_cold) | rotate, 3 corners | met |
+| Output amplitude into the mixer quad | at least 200 mV | 227.9 mV at slow_cold, 278.8 at tt, 231.0 at fast_hot | swing, 3 corners | met at the three corners and on the typical die at the hot end, fails on the slow die at the hot end (rows below) |
+| Trim: RMS phase before trim | at least 2.5 deg | 3.43 deg | trim, tt | met |
+| Trim: RMS phase after trim | at most 2.0 deg | 2.31 deg (plus_minus case) | trim, tt | open |
 | Trim: injected gain mismatch | at least 12 % | 12.49 % | trim, tt | met |
 | Trim: injected skew | at least 6 deg | 6.25 deg | trim, tt | met |
 | Supply current at the macro's pins | at most 30 mA | 28.62 mA | supply, tt | met |
 | Largest HBT Vce | at most 1.5 V | 1.4700 V (slow_cold, 85 C, 2.625 V) | headroom, 3 corners at both supply and temperature ends, IREF 50 µA, with VCC or stepped on after it | met |
 | Ringing 3 to 4 ns after a kick | at most 1 mV | 0.0003 mV | quiet, 3 corners | met |
-| Whole circuit at typical, RMS phase | at most 2.0 deg | 1.22 deg (0.70 deg between transient and AC phase) | walk, tt | met |
-| Whole circuit, largest step error | at most 5.6 deg | 1.57 deg (slow_cold) | walk, 3 corners | met |
+| Whole circuit at typical, RMS phase | at most 2.0 deg | 1.30 deg (0.75 deg between transient and AC phase) | walk, tt | met |
+| Whole circuit, largest step error | at most 5.6 deg | 1.60 deg (slow_cold) | walk, 3 corners | met |
 | Filter skew reach, drawn | at least 7 deg | 8.79 deg (fast_hot) | ppf in `signoff/ppf.toml`, extracted, driven by the input stage and loaded by both VGAs | met |
-| VGA pair step error, drawn | at most 5.6 deg | 1.01 deg (slow_cold) | vga in `signoff/vga.toml`, extracted | met |
+| VGA pair step error, drawn | at most 5.6 deg | 1.02 deg (slow_cold) | vga in `signoff/vga.toml`, extracted | met |
 | Core skew reach at the summing output, drawn | at least 7 deg | 8.25 deg (fast_hot) | core in `signoff/core.toml`, core extracted | met |
 | Model phase against transistors | at most 1.5 deg | not built | | open |
 | Logic bench and flow | | not built | | open |
-| Stretch: RMS phase | at most 1.5 deg | 1.79 deg over the samples (14 of 60 above 1.5), 1.64 nominal | rotate | printed |
-| Stretch: second harmonic | at most -30 dBc | -67.3 dBc | swing | printed |
+| Stretch: RMS phase | at most 1.5 deg | 1.83 deg over the samples (18 of 60 above 1.5), 1.67 nominal | rotate | printed |
+| Stretch: second harmonic | at most -30 dBc | -67.6 dBc | swing | printed |
 
 The project's own rows, from the same run:
 
@@ -87,13 +87,14 @@ The project's own rows, from the same run:
 | Filter I/Q ratio drift from 27 C | at most 1.5 % | 3.22 % (fast_hot) | ppf, 3 corners | open (no plain rsil and cap_cmim filter meets it) |
 | Filter skew drift from 27 C | at most 1 deg | 0.08 deg | ppf, 3 corners | met |
 | DAC node at the state-4 operating point | at least 0.3 V | 0.419 V | opcheck, 3 corners | met |
-| I phase moved by the final GT step | at most 1 deg | 0.740 deg at slow_cold (0 at tt, 0.596 at fast_hot) | rotate, 3 corners | met |
+| I phase moved by the final GT step | at most 1 deg | 0.740 deg at slow_cold (0 at tt, 0.595 at fast_hot) | rotate, 3 corners | met |
 | GT reach with I low about the corner's own ratio | at least 15 % | 17.7 % (tt) | rotate, 3 corners | met |
 | GT reach with I high about the corner's own ratio | at least 15 % | 28.6 % (fast_hot) | rotate, 3 corners | met |
-| I/Q ratio left after the trim, in GT steps | at most 0.5 | 0.49 (fast_hot; trimmed GT 8, 7 and 7 at tt, slow_cold and fast_hot, step 3.24 to 3.38 % a code) | rotate, 3 corners | met |
+| I/Q ratio left after the trim, in GT steps | at most 0.5 | 0.496 (fast_hot; trimmed GT 8, 7 and 7 at tt, slow_cold and fast_hot, step 3.24 to 3.38 % a code) | rotate, 3 corners | met |
 | Supply current at every tt sample's own trim codes | at most 30 mA | 30.09 mA (sample 8, GT 10; 27.41 to 30.09 over the 20 samples, 28.62 nominal, 29.48 nominal at GT = 15) | rotate, tt, 20 samples | open |
-| Output amplitude, slow process and passives at 85 C and 2.375 V | at least 200 mV | 125.2 mV (state 24, 24.25 GHz) | swing, slow_cold's process and passives | open: the amplitude fails on the slow die at the hot end, and was also seen to fail at 27 C and 2.375 V |
-| RMS phase, slow process and passives at 85 C and 2.375 V | at most 2.0 deg | 1.83 deg (sample 8 of 8); 1.53 deg on the nominal die (`signoff sim`) | rotate, slow_cold's process and passives, 8 samples | met |
+| Output amplitude, slow process and passives at 85 C and 2.375 V | at least 200 mV | 132.4 mV (state 24, 24.25 GHz) | swing, slow_cold's process and passives | open: the amplitude fails on the slow die at the hot end, and was also seen to fail at 27 C and 2.375 V |
+| Output amplitude, typical process and passives at 85 C and 2.375 V | at least 200 mV | 209.1 mV (state 8, 24.0 GHz) | swing, tt's process and passives | met |
+| RMS phase, slow process and passives at 85 C and 2.375 V | at most 2.0 deg | 1.84 deg (sample 8 of 8); 1.56 deg on the nominal die (`signoff sim`) | rotate, slow_cold's process and passives, 8 samples | met |
 | Smallest follower current over the LO cycle | at least 0.2 of its mean | 0.208 (tt, input stage) | swing, 3 corners | met |
 | The same in the walk | at least 0.2 | 0.208 (tt, input stage) | walk, 3 corners | met |
 | Single-ended follower ringing after a kick | at most 1 mV | 0.19 mV | quiet, 3 corners | met |
@@ -143,41 +144,39 @@ replaced by one source and resistor a line. The walk's transient, the headroom's
 ramps, and the supply bench keep the decoder's transistors. One rotate run at tt both ways read
 phases within 0.0011 degrees and gains within 0.0004 dB in every state (design note on bench time).
 
-The run of the results above (commit 5f84229) printed, as the last two lines of `.ci/run`:
+The run of the results above (commit 4c5af42) printed, as the last two lines of `.ci/run`:
 
 ```
-CI CPU time: 19457 s (user and system, this script and its children)
-CI wall time: 3567 s
+CI CPU time: 8413 s (user and system, this script and its children)
+CI wall time: 1439 s
 ```
 
-That is on this 8-core machine, with eight or more runs side by side, while a `make crossed` run
-(one ngspice at a time) shared it for the first 51 minutes. Each bench's share, read from the times
-of its run folders (wall time while the cores were shared, so an upper bound on each run's CPU
-time), against the clean-clone run of commit 974f6fc, which took 9,718 CPU s and 1,881 s of wall
-time:
+That is on this 8-core machine, with up to eight runs side by side and nothing else running. Each
+bench's share, read from the times of its run folders (wall time while the cores were shared, so an
+upper bound on each run's CPU time), against the clean-clone run of commit 5f84229, which took
+19,457 CPU s and 3,567 s of wall time while a `make crossed` run shared the machine for its first
+51 minutes:
 
-| Bench | Runs in a sign-off | Seconds a run | Sum | Sum in the run of commit 974f6fc |
+| Bench | Runs in a sign-off | Seconds a run | Sum | Sum in the run of commit 5f84229 |
 |---|---|---|---|---|
-| rotate | 71 (63 then) | 70 to 172 | 7,641 | 2,908 |
-| headroom | 12 | 472 to 661 | 6,424 | 3,231 |
-| walk | 3 | 1,022 to 1,085 | 3,156 | 1,731 |
-| swing | 4 (3 then) | 425 to 459 | 1,757 | 700 |
-| trim | 1 | 763 | 763 | 339 |
-| quiet | 3 | 121 to 129 | 375 | 184 |
-| supply | 1 | 273 | 273 | 156 |
-| ppf, opcheck, reach | 3 each | 35 to 45, 9 to 11, 27 to 32 | 231 | 102 |
-| ppf, vga and core in their own configurations | 3 each | | 323 (the three spec checks) | 167 (vga and core) |
-| planted faults | 2 | | 229 | 140 |
+| rotate | 71 | 23 to 61 | 2,558 | 7,641 |
+| headroom | 12 | 173 to 351 | 2,426 | 6,424 |
+| walk | 3 | 436 to 478 | 1,357 | 3,156 |
+| swing | 5 (4 then), 1 ps (2 ps then) | 193 to 212 | 1,022 | 1,757 |
+| trim | 1 | 259 | 259 | 763 |
+| quiet | 3 | 40 to 45 | 127 | 375 |
+| supply | 1 | 118 | 118 | 273 |
+| ppf, opcheck, reach | 3 each | 12 to 17, 3 to 4, 11 to 12 | 87 | 231 |
+| ppf, vga and core in their own configurations | 3 each | | 141 (the three spec checks) | 323 |
+| planted faults | 2 | | 115 | 229 |
 
-The rows at the slow corner's process and passives at 85 C and 2.375 V added eight rotate runs and
-one swing run. The rest is the runs' own length: one rotate run at fast_hot with `--samples 0`,
-run alone, took 74.5 s here on the circuit of commit aaf1634 (GT switches 1 um each) and 77.3 s on
-that of commit 5f84229, against 46 s in the run folders of the run of commit 974f6fc. One sign-off
-is therefore above the 10,000 CPU seconds that a 2-core machine finishes within CI's 120 minutes,
-and the item stays in the pending list (ci-cpu-time). The truth-table lines took one sign-off from
-15,126 to 9,718 CPU seconds in the runs of that time; the headroom's LO run and supply ramps and
-the walk's transient keep the decoder's transistors and are half of what is left. The design note
-on bench time gives what was measured and tried.
+The same benches on much the same circuit took 2.3 times the CPU time in the run of commit 5f84229,
+so one sign-off's CPU time moves with the load and the machine, by more than the change of any
+bench. This run is under the 10,000 CPU seconds that a 2-core machine finishes within CI's 120
+minutes, and under the 9,000 that leave room for the model and the flow. The truth-table lines took
+one sign-off from 15,126 to 9,718 CPU seconds in the runs of that time; the headroom's LO run and
+supply ramps and the walk's transient keep the decoder's transistors and are about half of what is
+left. The design note on bench time gives what was measured and tried.
 
 ## Layout of the repository
 
