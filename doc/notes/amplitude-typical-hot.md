@@ -57,9 +57,9 @@ current. The trim measures I and Q through the same node, and it chose the same 
 
 Each VGA's output admittance moves a little with its code, and the summing node's larger impedance
 turns more of that into phase. The per-state errors at tt grew by about 7 % (24.125 GHz), and the
-RMS phase by 2.4 and 2.6 % at slow_cold and fast_hot. On the slow die at 85 C and 2.375 V the RMS phase reads 1.842 deg
-at worst over its eight samples (sample 8), 1.83 before (rotate at that point, `signoff sim`,
-`--samples 8`).
+RMS phase by 2.4 and 2.6 % at slow_cold and fast_hot. On the slow die at 85 C and 2.375 V the RMS
+phase reads 1.842 deg at worst over its eight samples (sample 8), 1.83 before (rotate at that
+point, `signoff sim`, `--samples 8`).
 
 | Summing shunt, typical die at 85 C and 2.375 V, state 8, 24.0 GHz | 1 ps | 0.5 ps |
 |---|---|---|
@@ -69,6 +69,12 @@ at worst over its eight samples (sample 8), 1.83 before (rotate at that point, `
 
 The 1 ps figures of the two shunts are the swing bench, the rest plain ngspice on its deck. No shunt
 at all would leave the node with only the coil's loss to set its Q.
+
+The clean-clone CI of commit 4c5af42 (swing at 1 ps) read 209.1 mV at this point, 278.8 mV at tt,
+227.9 at slow_cold and 231.0 at fast_hot, and 132.4 mV on the slow die at 85 C and 2.375 V, where the
+run of commit 5f84229 (2 ps, 4.2 kohm) read 125.2. The RMS phase over the 60 samples of the three
+corners was 1.83 deg at worst (slow_cold, sample 19), against 1.79 in that run, and the listed
+trim_after 2.31 deg, against 2.27.
 
 The input stage's followers fall to 0.177 of their mean current at this point, with either shunt,
 against the project's 0.2 at the three corners. That floor is in `signoff/pending`.
