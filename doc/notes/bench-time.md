@@ -14,7 +14,8 @@ or a trim code, and the integration of a 24 GHz transient at a 2 ps step.
   below), so a measurement or a transient whose operating point fails is made once more from a
   reset with Sparse, and the next reset returns to KLU. Each bench prints how many points needed it.
 - The transients of swing, walk and the headroom LO run use the trapezoidal rule at the same 2 ps
-  maximum step (swing now at 1 ps, below). Gear at 2 ps read the output amplitude about 5 % low (tool notes, measured on the
+  maximum step (swing now at 1 ps, below). Gear at 2 ps read the output amplitude about 5 % low
+  (tool notes, measured on the
   first cut), and trap is faster at the same step.
 - The headroom ramp runs, which have the LO off, let the error control choose the step up to 5 ns
   where the first cut held it at 0.5 ns.
@@ -56,8 +57,8 @@ Each changed setting was run again at half its step. The figures and the limit's
 
 At the typical die's hot end the amplitude moved by 0.5 % from 2 ps to 1 ps and decided the row, so
 the swing bench now runs at 1 ps, where its runs take about 40 % longer (207 s against 148 s of
-`signoff sim` at that point, with cores to spare on this machine). At 0.5 ps the same point reads 198.1 mV (design note on the output
-amplitude on the typical die at the hot end).
+`signoff sim` at that point, with cores to spare on this machine). At 0.5 ps the same point reads
+198.1 mV (design note on the output amplitude on the typical die at the hot end).
 
 The walk did not converge at 2 ps. Its figures at three maximum steps (walk, tt, trap, signoff sim
 for 2 ps and by hand with `-step 1p` and `-step 0.5p`):
@@ -459,7 +460,7 @@ Clean-clone runs of `bash .ci/run` with an empty HOME, on this 8-core machine:
 | fb40b6c | 10,723 s | 2,162 s | one MIM procedure and one SPICE reader (same figures); other runs shared the machine |
 | 558da88 | 11,156 s | 2,025 s | one Sparse retry procedure (same figures); another run shared the machine for its first minutes |
 | 5f84229 | 19,457 s | 3,567 s | rows at the slow process and passives at 85 C and 2.375 V (8 rotate runs and a swing run more), GT leg switches 1 um per unit; a single-threaded make crossed run shared the machine for its first 51 minutes, and one rotate run at fast_hot alone took 74.5 s on the circuit of commit aaf1634 and 77.3 s on this one, against 46 s in the run folders of 974f6fc's run |
-| 4c5af42 | 8,413 s | 1,439 s | summing shunt 8.4 kohm, swing at 1 ps and a fifth swing run (typical die at 85 C and 2.375 V); nothing else ran on the machine, and every bench's runs took 2.3 to 3 times less than in the run of 5f84229 |
+| 4c5af42 | 8,413 s | 1,439 s | summing shunt 8.4 kohm, swing at 1 ps and a fifth swing run (typical die at 85 C and 2.375 V); nothing else ran on the machine, and the runs of every bench but swing took 2.3 to 3 times less than in the run of 5f84229 (swing, now at 1 ps, 2.1 times less a run) |
 
 The runs of 974f6fc, fb40b6c and 558da88 simulate the same circuit, so their spread of 15 % is the machine's, not the
 work's. Each bench's share in the run of 974f6fc, from the times of its run folders (wall time with eight or
