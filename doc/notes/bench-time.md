@@ -15,8 +15,7 @@ or a trim code, and the integration of a 24 GHz transient at a 2 ps step.
   reset with Sparse, and the next reset returns to KLU. Each bench prints how many points needed it.
 - The transients of swing, walk and the headroom LO run use the trapezoidal rule at the same 2 ps
   maximum step (swing now at 1 ps, below). Gear at 2 ps read the output amplitude about 5 % low
-  (tool notes, measured on the
-  first cut), and trap is faster at the same step.
+  (tool notes, measured on the first cut), and trap is faster at the same step.
 - The headroom ramp runs, which have the LO off, let the error control choose the step up to 5 ns
   where the first cut held it at 0.5 ns.
 - The driver waits for ngspice's output in the event loop instead of polling, and no longer stops a
