@@ -573,16 +573,29 @@ mim Cgn 18 GN VSS
 resistor Rbl rhigh {w 0.5 l 73 bar 0 guard 0} 73 NBLV NBL
 mim Cbl 18 NBL VSS
 
-# Substrate tie along the top of the row
+# Substrate ties along the top and the bottom of the row. Mb, Ma and Mh are 20 um tall, and the
+# two ties keep every part of an NMOS active within 20 um of a tie (the kit's latch-up rule LU.b).
+# The bottom tie lies 23.4 um below the row's top, clear of their lower gate straps, and rises to
+# the VSS track at the row's end.
 set row_right [expr {$cursor + 1.0}]
+proc row_tie {y} {
+    global row_left row_right
+    rect ptap $row_left [expr {$y - 0.35}] $row_right [expr {$y + 0.35}]
+    rect ptapc [expr {$row_left + 0.2}] [expr {$y - 0.15}] [expr {$row_right - 0.2}] [expr {$y + 0.15}]
+    rect metal1 $row_left [expr {$y - 0.35}] $row_right [expr {$y + 0.35}]
+}
 set tie_y [expr {$row_top + 0.25}]
-rect ptap $row_left [expr {$tie_y - 0.35}] $row_right [expr {$tie_y + 0.35}]
-rect ptapc [expr {$row_left + 0.2}] [expr {$tie_y - 0.15}] [expr {$row_right - 0.2}] [expr {$tie_y + 0.15}]
-rect metal1 $row_left [expr {$tie_y - 0.35}] $row_right [expr {$tie_y + 0.35}]
+row_tie $tie_y
 square via1 0.6 $tie_y 0.3
 square metal2 0.6 $tie_y 0.5
 square via2 0.6 $tie_y 0.3
 stub3 VSS 0.6 $tie_y
+set row_tie_y [expr {$row_top - 23.4}]
+row_tie $row_tie_y
+set riser_x [expr {$row_right - 1.0}]
+square via1 $riser_x $row_tie_y 0.3
+square metal2 $riser_x $row_tie_y 0.5
+stub2 VSS $riser_x $row_tie_y 0.3
 
 # The hold divider stands upright past the end of the row, clear of the row's stubs, so that
 # the row does not grow by its length

@@ -18,6 +18,10 @@ its centroid on the middle strip. A strip is one `vga_unit`: ten of the kit's np
 - The bias, follower and sign devices sit in one row below, on Metal4 tracks that span only their
   own taps. BP, BN, ep and en take the four tracks nearest the row, and BP and ep lie left of the
   BP strap while BN and en lie right of the BN strap, so no two of them run side by side.
+- Substrate ties run along the top and the bottom of that row, and each rises to the VSS track.
+  Mb, Ma and Mh are single 20 um fingers as tall as the row, and the two ties keep every part of
+  every NMOS active in the row within 20 um of a tie, as the kit's latch-up rule LU.b asks. The
+  kit's KLayout deck judges an active as a whole, so it would pass these devices with one tie.
 - The input stage sits under the middle of the BP and BN straps, so that the two inputs lie side by
   side and the core reaches them from below (see Input stage).
 - The sign hold's two 73 um rhigh resistors stand upright past the end of the row, above the tracks,
