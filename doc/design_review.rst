@@ -151,7 +151,8 @@ changed and the run that now covers it.
      - Codes set by ``alter``, KLU with a Sparse retry, trap at a checked step, and a driver bounded by
        counts. ``.ci/run`` prints its CPU time. With the drawn core, a stepping skew search, fewer
        MOS fingers in the VGA and shorter quiet and walk runs. One CI run took 8,413 CPU seconds
-       (clean-clone run of commit 4c5af42).
+       (clean-clone run of commit 4c5af42), and 10,929 on a slower machine (clean-clone run of
+       commit 754f676); the pending item ci-cpu-time holds the miss.
      - the CPU and wall time in the README, from ``.ci/run``
    * - F12
      - The first cut's leaf schematics were placed by a script, every pin joined by a label.

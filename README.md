@@ -178,6 +178,18 @@ one sign-off from 15,126 to 9,718 CPU seconds in the runs of that time; the head
 supply ramps and the walk's transient keep the decoder's transistors and are about half of what is
 left. The design note on bench time gives what was measured and tried.
 
+The clean-clone run of commit 754f676, whose one change to the circuit is a substrate tie in the
+VGA's layout, printed on another 8-core machine with nothing else running:
+
+```
+CI CPU time: 10929 s (user and system, this script and its children)
+CI wall time: 1898 s
+```
+
+Each bench's runs took 1.15 to 1.4 times as long as in the run of commit 4c5af42, and the trim run
+alone took 294 s there against 299 s in that CI, so one sign-off is above the 10,000 CPU seconds on
+that machine; `ci-cpu-time` in `signoff/pending` holds the figures.
+
 ## Layout of the repository
 
 | Path | Contents |

@@ -460,6 +460,7 @@ Clean-clone runs of `bash .ci/run` with an empty HOME, on this 8-core machine:
 | 558da88 | 11,156 s | 2,025 s | one Sparse retry procedure (same figures); another run shared the machine for its first minutes |
 | 5f84229 | 19,457 s | 3,567 s | rows at the slow process and passives at 85 C and 2.375 V (8 rotate runs and a swing run more), GT leg switches 1 um per unit; a single-threaded make crossed run shared the machine for its first 51 minutes, and one rotate run at fast_hot alone took 74.5 s on the circuit of commit aaf1634 and 77.3 s on this one, against 46 s in the run folders of 974f6fc's run |
 | 4c5af42 | 8,413 s | 1,439 s | summing shunt 8.4 kohm, swing at 1 ps and a fifth swing run (typical die at 85 C and 2.375 V); nothing else ran on the machine, and the runs of every bench but swing took 2.3 to 3 times less than in the run of 5f84229 (swing, now at 1 ps, 2.1 times less a run) |
+| 754f676 | 10,929 s | 1,898 s | substrate tie along the bottom of the VGA's device row; another 8-core machine with nothing else running, on which every bench's runs took 1.15 to 1.4 times as long as in the run of 4c5af42 and the trim run alone took 294 s (299 s in this CI) |
 
 The runs of 974f6fc, fb40b6c and 558da88 simulate the same circuit, so their spread of 15 % is the machine's, not the
 work's. Each bench's share in the run of 974f6fc, from the times of its run folders (wall time with eight or
