@@ -22,6 +22,9 @@ its centroid on the middle strip. A strip is one `vga_unit`: ten of the kit's np
   Mb, Ma and Mh are single 20 um fingers as tall as the row, and the two ties keep every part of
   every NMOS active in the row within 20 um of a tie, as the kit's latch-up rule LU.b asks. The
   kit's KLayout deck judges an active as a whole, so it would pass these devices with one tie.
+  The distance of every part was read once, with KLayout's Python module on the GDS of commit
+  754f676 (N+ Activ in PWell less the pSD-PWell ties grown by 20 um: nothing left in the VGA, the
+  filter or the core); no check of the project runs that reading.
 - The input stage sits under the middle of the BP and BN straps, so that the two inputs lie side by
   side and the core reaches them from below (see Input stage).
 - The sign hold's two 73 um rhigh resistors stand upright past the end of the row, above the tracks,
